@@ -1,0 +1,62 @@
+BUILD := build
+RTL := rtl/wake_seq.sv
+COSIM_TOP := rtl/wake_seq_cosim.sv
+
+NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
+COSIM_DIR := $(BUILD)/cosim
+
+.PHONY: all cosim lint check check-rtl check-measure clean
+
+all: cosim
+
+# COSIM LIBRARY
+# The same steps as ngspice's vlnggen script, which names its output after a
+# .v file and so cannot name a library built from .sv sources.
+cosim: $(BUILD)/wake_seq_cosim.so
+
+$(BUILD)/wake_seq_cosim.so: $(COSIM_TOP) $(RTL)
+	rm -rf $(COSIM_DIR)
+	mkdir -p $(COSIM_DIR)
+	verilator --cc --Mdir $(COSIM_DIR) --prefix Vlng --top-module wake_seq_cosim $^
+	sed -n 's/.*VL_IN\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/inputs.h
+	sed -n 's/.*VL_OUT\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/outputs.h
+	sed -n 's/.*VL_INOUT\([0-9]*\)(&\(.*\);/VL_DATA(\1,\2/p' $(COSIM_DIR)/Vlng.h > $(COSIM_DIR)/inouts.h
+	verilator --cc --build --exe --Mdir $(COSIM_DIR) --prefix Vlng --top-module wake_seq_cosim \
+		-CFLAGS -fpic -CFLAGS -I$(NGSPICE_SRC) \
+		$(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $^
+	g++ -shared -o $@ $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o \
+		$(COSIM_DIR)/verilated_threads.o $(COSIM_DIR)/Vlng__ALL.a -pthread
+
+# CHECKS
+lint:
+	verilator --lint-only -Wall --top-module wake_seq_cosim $(COSIM_TOP) $(RTL)
+
+# Only a last line of the form "N passed, 0 failed" with N above zero is a pass,
+# so a bench that fails to build or stops early fails here.
+check: check-rtl check-measure
+
+check-measure:
+	python3 tests/test_ifmeasure.py
+
+check-rtl: lint
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -o $(BUILD)/wake_seq_tb.vvp tests/wake_seq_tb.sv $(RTL)
+	vvp -n $(BUILD)/wake_seq_tb.vvp | tee $(BUILD)/wake_seq_tb.log
+	@tail -n 1 $(BUILD)/wake_seq_tb.log | grep -Eq '^[1-9][0-9]* passed, 0 failed$$'
+
+clean:
+	rm -rf $(BUILD)
+
+# SIGN-OFF
+# signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
+.PHONY: test signoff mixer
+test: check cosim
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	signoff run signoff/mixer.toml
+
+signoff: cosim
+	signoff run signoff/mixer.toml
+
+mixer: cosim
+	signoff sim signoff/mixer.toml mixer --corner typical

@@ -1,0 +1,151 @@
+#!/usr/bin/env python3
+"""Figures of the mixer and supply benches from the waveforms that their decks write."""
+import math
+import os
+import sys
+
+IF_HZ = 20e6
+RF_HZ = 2.4e9
+WINDOW = 50e-9  # one IF period, 120 RF periods
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_waves(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as file:
+            lines = [line.split() for line in file if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+    names = [name.lower() for name in lines[0]]
+    columns = {name: [] for name in names}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(names):
+            raise MeasureError(f"{path} line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise MeasureError(f"{path} line {number}: not a number") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    return columns
+
+
+def window(time, values, start, stop):
+    """The samples inside [start, stop], with both ends interpolated onto the window's edges."""
+    if not time or time[0] > start or time[-1] < stop:
+        raise MeasureError(f"the waveform does not cover {start:g} s to {stop:g} s")
+    inside = []
+    for index in range(1, len(time)):
+        left, right = time[index - 1], time[index]
+        if right <= start or left >= stop or right == left:
+            continue
+        slope = (values[index] - values[index - 1]) / (right - left)
+        for moment in (max(left, start), min(right, stop)):
+            if not inside or moment > inside[-1][0]:
+                inside.append((moment, values[index - 1] + slope * (moment - left)))
+    return inside
+
+
+def component(time, values, frequency, start, stop):
+    """Complex amplitude of one frequency over [start, stop], trapezoidal on the simulator's own steps."""
+    omega = 2 * math.pi * frequency
+    real = imaginary = 0.0
+    samples = window(time, values, start, stop)
+    for (left, low), (right, high) in zip(samples, samples[1:]):
+        real += (right - left) * (low * math.cos(omega * left) + high * math.cos(omega * right)) / 2
+        imaginary += (right - left) * (low * math.sin(omega * left) + high * math.sin(omega * right)) / 2
+    return 2 * complex(real, -imaginary) / (stop - start)
+
+
+def average(time, values, start, stop):
+    samples = window(time, values, start, stop)
+    total = sum((right - left) * (low + high) / 2 for (left, low), (right, high) in zip(samples, samples[1:]))
+    return total / (stop - start)
+
+
+def final_value(first, second, third, settled):
+    """Settled value from three equally spaced samples of a decaying response.
+
+    Where the last step is within `settled`, the last sample stands. Otherwise the samples
+    must converge geometrically, and the limit comes from Aitken's extrapolation."""
+    step_one, step_two = second - first, third - second
+    if abs(step_two) <= settled:
+        return third
+    ratio = step_two / step_one if step_one else math.inf
+    if not 0 < ratio < 1:
+        raise MeasureError(f"not settling: steps {step_one:.4g} then {step_two:.4g}")
+    return third + step_two * ratio / (1 - ratio)
+
+
+def gain_db(columns, start):
+    stop = start + WINDOW
+    time = columns["time"]
+    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    source = [p - n for p, n in zip(columns["v(rfp)"], columns["v(rfn)"])]
+    output_amplitude = abs(component(time, output, IF_HZ, start, stop))
+    source_amplitude = abs(component(time, source, RF_HZ, start, stop))
+    if source_amplitude == 0:
+        raise MeasureError("no RF at the input pins")
+    return 20 * math.log10(output_amplitude / source_amplitude)
+
+
+def common_mode(columns, start):
+    values = [(p + n) / 2 for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    return average(columns["time"], values, start, start + WINDOW)
+
+
+def mixer_figures(columns, check, later, last):
+    """Conversion gain, active power and the wake-up errors at the check window."""
+    gains = [gain_db(columns, start) for start in (check, later, last)]
+    modes = [common_mode(columns, start) for start in (check, later, last)]
+    gain_final = final_value(*gains, settled=0.05)
+    mode_final = final_value(*modes, settled=0.5e-3)
+    time = columns["time"]
+    power = [-(v * i + d * j) for v, i, d, j in zip(columns["v(vcc)"], columns["i(vcc)"], columns["v(dvdd)"], columns["i(vdvdd)"])]
+    return {
+        "cg_db": gains[2],
+        "cg_final_db": gain_final,
+        "wake_gain_err_db": abs(gains[0] - gain_final),
+        "wake_cm_err_mv": 1000 * abs(modes[0] - mode_final),
+        "cm_final_v": mode_final,
+        "power_mw": 1000 * average(time, power, last, last + WINDOW),
+    }
+
+
+def tone_mv(columns, start):
+    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    return 1000 * abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
+
+
+def main(arguments):
+    if len(arguments) < 3 or arguments[0] not in ("mixer", "supply"):
+        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | supply WAVES START (times in s)")
+    columns = read_waves(arguments[1])
+    for name in ("time", "v(ifp)", "v(ifn)"):
+        if name not in columns:
+            raise MeasureError(f"{arguments[1]} has no column {name}")
+    times = [float(word) for word in arguments[2:]]
+    if arguments[0] == "mixer":
+        figures = mixer_figures(columns, *times)
+    else:
+        figures = {"if_tone_mv": tone_mv(columns, *times)}
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        arguments = sys.argv[1:]
+        if len(arguments) > 1 and not os.path.isabs(arguments[1]):
+            arguments[1] = os.path.join(folder, arguments[1])
+        main(arguments)
+    except (MeasureError, KeyError, TypeError, ValueError) as error:
+        print(f"Error: ifmeasure: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,83 @@
+mixer: conversion gain, wake-up and active power of the whole circuit
+.include ../spice/csmixer.spice
+
+* SUPPLIES AND REFERENCE
+VCC VCC 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFS REFS 0 {vdd}
+IREF REFS IREF 50u
+
+* CONTROL
+* PD is high at power-up, as the macro requires, and falls at 0.2 us
+VPD PDS 0 pwl(0 {dvdd} 200n {dvdd} 201n 0)
+RPD PDS PD 50
+VCLK CLKS 0 pulse(0 {dvdd} 10n 0.5n 0.5n 12n 25n)
+RCLK CLKS CLK 50
+
+* RF AND LO
+* -30 dBm available at 2.40 GHz is 28.3 mV peak EMF across 2 x 50 ohm
+VRFP RFPS 0 dc 0 sin(0 14.15m 2.4e9)
+VRFN RFNS 0 dc 0 sin(0 -14.15m 2.4e9)
+RRFP RFPS RFP 50
+RRFN RFNS RFN 50
+* -10 dBm available square at 2.38 GHz is 0.2 V peak EMF, edges 60 ps
+VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
+VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+
+* IF LOADS
+CIFP IFP 0 2p
+CIFN IFN 0 2p
+RIFP IFP 0 10k
+RIFN IFN 0 10k
+
+XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
++ v(xdut.ifcp) v(xdut.ifcn) v(xdut.qbp) v(xdut.qbn) v(xdut.xcore.emp) v(xdut.xcore.egp1)
++ v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
+tran 5p 2.7u 0 10p
+
+* ENABLES AT A RAIL AT THE FIRST TIME POINT
+let vsup = v(vcc)[0]
+let rail = abs(v(xdut.en)[0]) lt 0.05 and abs(v(xdut.enb)[0] - vsup) lt 0.05 and abs(v(xdut.xbias.ldenb)[0] - vsup) lt 0.05
+if rail = 0
+  echo "enables not at a rail at the first time point, no waveform written"
+  quit
+end
+
+* READY BEFORE THE CARRIER WINDOWS
+meas tran ready_at when v(ready)=0.5*v(dvdd) rise=1
+let ready_early = ready_at lt 2.15u
+if ready_early = 0
+  echo "READY did not rise, no figure printed"
+  quit
+end
+
+* WAVEFORMS FOR benches/ifmeasure.py
+* checked at 2.15 to 2.2 us, 2 us after PD falls, and settled from 2.4 and 2.65 us
+wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd)
+
+* OPERATING POINT
+let load_drop = v(vcc) - v(xdut.ifcp)
+let vce_quad = v(xdut.ifcp) - v(xdut.xcore.emp)
+let vce_pair = v(xdut.xcore.emp) - v(xdut.xcore.egp1)
+let lo_diff = v(xdut.qbp) - v(xdut.qbn)
+meas tran load_drop_v avg load_drop from=2.65u to=2.7u
+meas tran vce_quad_avg_v avg vce_quad from=2.65u to=2.7u
+meas tran vce_pair_avg_v avg vce_pair from=2.65u to=2.7u
+meas tran tail_v avg v(xdut.xcore.tail) from=2.65u to=2.7u
+meas tran vqb_v avg v(xdut.vqb) from=2.65u to=2.7u
+meas tran vgb_v avg v(xdut.vgb) from=2.65u to=2.7u
+meas tran ota_input_cm_v avg v(xdut.xif.sump) from=2.65u to=2.7u
+meas tran lo_max_v max lo_diff from=2.65u to=2.7u
+meas tran lo_min_v min lo_diff from=2.65u to=2.7u
+let lo_amplitude_v = (lo_max_v - lo_min_v)/2
+print lo_amplitude_v
+.endc
+.end

@@ -1,0 +1,56 @@
+pdcur: supply current of the whole circuit in power-down
+.include ../spice/csmixer.spice
+
+* SUPPLIES AND REFERENCE
+VCC VCC 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFS REFS 0 {vdd}
+IREF REFS IREF 50u
+
+* CONTROL
+VPD PDS 0 {dvdd}
+RPD PDS PD 50
+VCLK CLKS 0 pulse(0 {dvdd} 10n 0.5n 0.5n 12n 25n)
+RCLK CLKS CLK 50
+
+* RF AND LO RUNNING
+VRFP RFPS 0 dc 0 sin(0 14.15m 2.4e9)
+VRFN RFNS 0 dc 0 sin(0 -14.15m 2.4e9)
+RRFP RFPS RFP 50
+RRFN RFNS RFN 50
+VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
+VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+
+* IF LOADS
+CIFP IFP 0 2p
+CIFN IFN 0 2p
+RIFP IFP 0 10k
+RIFN IFN 0 10k
+
+XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
+
+.control
+set num_threads=1
+save i(vcc) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(vcc)
+tran 10p 200n 0 20p
+
+* ENABLES AT A RAIL AT THE FIRST TIME POINT
+let vsup = v(vcc)[0]
+let rail = abs(v(xdut.en)[0]) lt 0.05 and abs(v(xdut.enb)[0] - vsup) lt 0.05 and abs(v(xdut.xbias.ldenb)[0] - vsup) lt 0.05
+if rail = 0
+  echo "enables not at a rail at the first time point, no figure printed"
+  quit
+end
+
+* CURRENTS
+* the macro draws from VCC and DVDD; the bench reference comes from its own source
+meas tran ivcc_avg avg i(vcc) from=100n to=200n
+meas tran idvdd_avg avg i(vdvdd) from=100n to=200n
+let ivcc_only_ua = -1e6*ivcc_avg
+let idvdd_ua = -1e6*idvdd_avg
+let ivcc_ua = ivcc_only_ua + idvdd_ua
+print ivcc_ua ivcc_only_ua idvdd_ua
+.endc
+.end

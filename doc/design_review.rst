@@ -1,0 +1,151 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first circuit. The first round of three
+independent passes found R1 to R14. A second reading of the plan found S1 to S5. Each row
+gives the failing case, its severity, what the design does about it and the run that covers
+it. "Open" means the covering run exists and still fails, and the row stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R1
+     - Power-down at fast, 3.6 V, 125 C: the quad-emitter nodes float up on bleed leakage
+       to about 3.5 V of VCE on the gm pair.
+     - blocker
+     - Every core node is driven in power-down. PMOS pull-ups take both quad-emitter
+       nodes, the tail node, VQB and VGB to VCC with the collectors, so every core HBT
+       sits with all three terminals near VCC, as the limiter's do. The plan's pull-downs
+       to VSS were replaced, because they left the quad bases lagging the collectors at
+       wake-up (see R2).
+     - headroom bench, power-down part, at 3.6 V at every corner
+   * - R2
+     - Wake-up and power-down entry at 3.6 V with one enable edge: the bleed leads the tail
+       and the header closes before VQB is up, about 2 V of quad VCE.
+     - blocker
+     - Staged enables, and no load header. bias_en starts the strings, limiter and IF
+       amplifier and 0.1 mA keep-alive sinks on the quad-emitter nodes and the tail;
+       load_en starts the tail and the bleed, whose reference is a tail replica. Strong
+       pull-ups on the bleed gates and the cascode gate stop the bleed first on
+       power-down. Input switches at the IF amplifier's virtual ground break the DC path
+       that the header broke in the plan.
+     - headroom bench, with PD raised again mid-wake
+   * - R3
+     - RF at -14 to -10 dBm at fast, 3.6 V: signal current beyond the 0.7 mA quad current
+       lifts the quad-emitter node to 1.6 to 2.2 V of gm pair VCE.
+     - major
+     - Cascoded bleed, and a replica-biased PMOS clamp on each quad-emitter node. See S1.
+     - headroom bench at -10 dBm
+   * - R4
+     - The LO swing adds to the gm pair VCE at 3.6 V.
+     - major
+     - VQB and VGB hang from the supply side (now the header node), so the HBTs keep their
+       VCE at every supply and the hv tail absorbs the rest. LO amplitude at the quad bases
+       held at 0.3 to 0.45 V peak.
+     - headroom bench; the mixer bench prints lo_amplitude_v
+   * - R5
+     - 0.12 to 0.19 mA a side through Rin and Rf was left out of the load-drop budget.
+     - minor
+     - Counted in the budget; VOCM at VCC - 1.4 V.
+     - mixer bench operating-point printout
+   * - R6
+     - A model built from the pair gm and OTA gain alone sits 1.7 to 2.5 dB from the
+       transistors at fast.
+     - major
+     - The model takes the core conversion transconductance and the loaded OTA gain from
+       block runs at each corner. Not built yet.
+     - model bench (pending)
+   * - R7
+     - Two tones above -25 dBm each clip the quad before the pair, which a pair-only model
+       misses.
+     - major
+     - The model carries the quad current as its clip level, IIP3 quoted at -30 dBm a
+       tone. Not built yet.
+     - model bench (pending)
+   * - R8
+     - Supply tone, worst of 20 samples: partial common-mode tracking across mismatched
+       Rin and Rf gives 0.8 to 1.0 mV.
+     - major
+     - VOCM decoupled to VCC with 2.4 pF; CMFB loop gain 6 or more at 20 MHz; Rin, Rf and
+       RL built from four series units.
+     - supply bench, 20 samples; loop bench prints t_cm_20mhz
+   * - R9
+     - Power-down with the clock running: about 10 uA of flip-flop clocking from DVDD.
+     - major
+     - The sequencer gates its clock while PD is high. The pdcur figure adds the DVDD
+       current that the deck sees. The routed sequencer's own current comes with the
+       flow, which is not built yet.
+     - make check (no gated edge in power-down); pdcur bench; flow (pending)
+   * - R10
+     - CI time: every supply sample running the full wake-up with the carrier.
+     - major
+     - Only the mixer bench runs the carrier through wake-up; the supply and headroom
+       benches start it at READY. CPU times are tabled in the README.
+     - README CPU table; CI wall time
+   * - R11
+     - Power-down operating point at -40 C with floating nodes and a level shifter that
+       settles mid-rail.
+     - minor
+     - Every node driven in power-down; bridges map an unknown value to low; each
+       whole-circuit deck checks that the enables sit at a rail at its first time point
+       and writes no figure otherwise.
+     - mixer, pdcur, supply and headroom benches at slow
+   * - R12
+     - An hv NMOS CMFB input pair has no headroom for VOCM at slow.
+     - minor
+     - PMOS input pair in its own well.
+     - loop bench at slow
+   * - R13
+     - The supply bench did not say whether the LO runs.
+     - minor
+     - The LO runs at -10 dBm from READY on.
+     - supply bench
+   * - R14
+     - Gain budget used 13.8 mS and 2.5 dB of switching loss.
+     - minor
+     - Budget corrected to about 17 dB typical.
+     - mixer bench, cg_db at every corner
+   * - S1
+     - At -10 dBm one side of the pair falls to 0.23 mA while its bleed gives 1.3 mA; a
+       fixed-gate PMOS cascode keeps conducting and the pair reaches about 1.6 V.
+     - major
+     - A PMOS clamp from each quad-emitter node to VSS, 40 times a replica in bias_bank
+       whose gate sits a VBE and a VSG below a tap 0.27 V above VQB, so it tracks the
+       quad and the pair over temperature and stays off through the LO swing.
+     - headroom bench at -10 dBm
+   * - S2
+     - With the header open after bias_en, the quad must carry 0.7 mA a side through its
+       bases, VQB collapses, and closing the header later gives 1.7 V of quad VCE.
+     - major
+     - The header is gone, the collectors stay at the load's top, and the quad carries
+       its keep-alive current from bias_en, so nothing waits on the quad bases. The tail
+       and bleed start at load_en.
+     - headroom bench, wake-up part
+   * - S3
+     - The wake-up rows compared the 2 us value with one taken at most 0.5 us later, which
+       hides a slow settling.
+     - major
+     - The mixer bench takes the gain and common mode at 2.2, 2.45 and 2.7 us and
+       extrapolates the settled value from the three (Aitken's method), refusing a
+       response that does not converge. A 1 us time constant is caught by the test of
+       that measurement.
+     - mixer bench; tests/test_ifmeasure.py
+   * - S4
+     - Supplies rising with PD low leave the sequencer in a random state.
+     - major
+     - PD must be high until VCC, DVDD and CLK are valid (port table), and every
+       whole-circuit bench starts with PD high.
+     - every whole-circuit bench
+   * - S5
+     - The power-down row left out the DVDD current.
+     - major
+     - The pdcur figure is the sum of the VCC and DVDD currents that the deck sees. The
+       routed sequencer's leakage and clock-pin switching come with the flow.
+     - pdcur bench; flow (pending)

@@ -1,0 +1,65 @@
+// Wake-up sequencer that enables the mixer bias, shorts the IF outputs and raises READY.
+
+module wake_seq (
+    input  logic clk,
+    input  logic pd,
+    output logic bias_en,
+    output logic load_en,
+    output logic if_short,
+    output logic ready
+);
+
+  localparam int LoadDelay = 4;     // clocks from bias_en to load_en
+  localparam int ShortLength = 48;  // clocks with the IF outputs shorted
+  localparam int ReadyCount = LoadDelay + ShortLength;
+
+  logic       clock_enable;
+  logic       gated_clock;
+  logic       pd_released;
+  logic [5:0] count;
+
+  // CLOCK GATE
+  // The enable latch is transparent only while the clock is low, so a PD
+  // edge never cuts a clock pulse short. The registers need no clock in
+  // power-down because PD resets them directly.
+  always_latch
+    if (!clk) clock_enable = !pd;
+
+  assign gated_clock = clk & clock_enable;
+
+  // PD RELEASE
+  // The second synchroniser stage is bias_en itself, which keeps the
+  // worst-case delay from PD falling to two clocks.
+  always_ff @(posedge gated_clock or posedge pd)
+    if (pd) begin
+      pd_released <= 1'b0;
+      bias_en     <= 1'b0;
+    end else begin
+      pd_released <= 1'b1;
+      bias_en     <= pd_released;
+    end
+
+  // SEQUENCE
+  // These registers hold their state until bias_en is high, so the
+  // asynchronous release of PD never meets a changing input here.
+  always_ff @(posedge gated_clock or posedge pd)
+    if (pd) begin
+      count    <= '0;
+      load_en  <= 1'b0;
+      if_short <= 1'b0;
+      ready    <= 1'b0;
+    end else if (bias_en && !ready) begin
+      count <= count + 1'b1;
+
+      if (count == 6'(LoadDelay - 1)) begin
+        load_en  <= 1'b1;
+        if_short <= 1'b1;
+      end
+
+      if (count == 6'(ReadyCount - 1)) begin
+        if_short <= 1'b0;
+        ready    <= 1'b1;
+      end
+    end
+
+endmodule

@@ -1,0 +1,107 @@
+* Junction areas of every MOS: as = ad = W x 0.4u, ps = pd = 2W + 0.8u.
+
+* LEVEL SHIFTER
+* DVDD input, cross-coupled hv PMOS latch on VCC, buffered true and complement outputs
+.subckt bias_level_shift IN OUT OUTB VCC DVDD VSS
+XMIP INB IN DVDD DVDD sg13_lv_pmos w=1u l=0.13u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMIN INB IN VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+* wide inputs: 1.08 V of gate drive must overpower the latch at the slow corner
+XMN1 LATB IN VSS VSS sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XMN2 LAT INB VSS VSS sg13_hv_nmos w=8u l=0.45u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XMP1 LATB LAT VCC VCC sg13_hv_pmos w=0.6u l=1u as=0.24p ad=0.24p ps=2u pd=2u
+XMP2 LAT LATB VCC VCC sg13_hv_pmos w=0.6u l=1u as=0.24p ad=0.24p ps=2u pd=2u
+XMBP1 BUF LATB VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMBN1 BUF LATB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMBP2 OUTB BUF VCC VCC sg13_hv_pmos w=8u l=0.4u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XMBN2 OUTB BUF VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMBP3 BUFB LAT VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMBN3 BUFB LAT VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMBP4 OUT BUFB VCC VCC sg13_hv_pmos w=8u l=0.4u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+XMBN4 OUT BUFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+.ends bias_level_shift
+
+.subckt bias_bank IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC VSS DVDD
+
+* ENABLES
+XLSB BEN EN ENB VCC DVDD VSS bias_level_shift
+XLSL LEN LDEN LDENB VCC DVDD VSS bias_level_shift
+XLSS SHN SHORT SHORTB VCC DVDD VSS bias_level_shift
+
+* REFERENCE
+* 50 uA diode; IREF keeps flowing in power-down, so every output is switched after it
+XMREF IREF IREF VSS VSS sg13_hv_nmos w=12u l=1u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+XMSN1 IREF EN VNB VSS sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMSP1 IREF ENB VNB VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMDN1 VNB ENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* CORE TAIL GATE
+* switched by load_en and ramped by 20 kohm into the tail gate, about 100 ns, so the bleed
+* keeps up and the quad never carries much more than its share on the way up
+XMSN2 IREF LDEN VTU VSS sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMSP2 IREF LDENB VTU VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMDN2 VTU LDENB VSS VSS sg13_hv_nmos w=1u l=0.45u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XRTN1 VTU VT1 VSS rppd w=1u l=19u
+XRTN2 VT1 VT2 VSS rppd w=1u l=19u
+XRTN3 VT2 VT3 VSS rppd w=1u l=19u
+XRTN4 VT3 VTN VSS rppd w=1u l=19u
+XMDN3 VTN LDENB VSS VSS sg13_hv_nmos w=2u l=0.45u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* BLEED REFERENCE
+* replica of the tail at 1/74 of its width feeds a cascoded PMOS diode that is 1/24 of each bleed source
+XMNR BPU VTN VSS VSS sg13_hv_nmos w=13u l=1u as=5.2p ad=5.2p ps=26.8u pd=26.8u
+XRSR VCC SR VSS rppd w=1u l=13.3u
+XMCR CR BPU SR VCC sg13_hv_pmos w=10u l=0.5u as=4p ad=4p ps=20.8u pd=20.8u
+XMKR BPU VBC CR VCC sg13_hv_pmos w=6.67u l=0.4u as=2.7p ad=2.7p ps=14.1u pd=14.1u
+XRBP1 BPU BP1 VSS rppd w=1u l=19u
+XRBP2 BP1 VBP VSS rppd w=1u l=19u
+XCBP VBP VCC cap_cmim w=28u l=28u
+* direct pull-up with no filter, so the bleed turns off no later than the tail
+XMUP1 VBP LDEN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* CASCODE BIAS
+* a 2u diode runs at 2.2 overdrives, so the bleed source keeps 1.2 overdrives of drain voltage
+XRSC VCC SC VSS rppd w=1u l=13.3u
+XMBC VBC VBC SC VCC sg13_hv_pmos w=2u l=0.5u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+XMNC VBC VTN VSS VSS sg13_hv_nmos w=13u l=1u as=5.2p ad=5.2p ps=26.8u pd=26.8u
+XCBC VBC VCC cap_cmim w=25u l=25u
+XMUP2 VBC LDEN VCC VCC sg13_hv_pmos w=8u l=0.4u as=3.2p ad=3.2p ps=16.8u pd=16.8u
+
+* CURRENT OUTPUTS
+XMNP VPB VNB VSS VSS sg13_hv_nmos w=12u l=1u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+XMPP VPB VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
+XMPL IBL VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
+XMPO IBO VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
+XMUP3 VPB EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* BASE BIAS STRING
+* 100 uA from VCC: 0.55 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
+* In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
+XRQ1 VCC Q1 VSS rppd w=1u l=9.5u
+XRQ2 Q1 VQB VSS rppd w=1u l=9.5u
+XRG1 VQB G1 VSS rppd w=1u l=14.9u
+XRG2 G1 VGB VSS rppd w=1u l=14.9u
+XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XCQ VQB VCC cap_cmim w=36.5u l=36.5u
+XCG VGB VCC cap_cmim w=36.5u l=36.5u
+XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* CLAMP GATE
+* 0.27 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
+* and the gm pair over temperature
+XQCR VCC Q1 ECR VSS npn13G2
+XMCL VCL VCL ECR ECR sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCCL VCL VSS cap_cmim w=26u l=26u
+
+* OUTPUT COMMON-MODE REFERENCE
+* 1.4 V below VCC at 50 uA, decoupled to VCC so a supply tone moves it with the collectors
+XRO1 VCC O1 VSS rppd w=1u l=26.7u
+XRO2 O1 O2 VSS rppd w=1u l=26.7u
+XRO3 O2 O3 VSS rppd w=1u l=26.7u
+XRO4 O3 VOCM VSS rppd w=1u l=26.7u
+XMON VOCM VNB VSS VSS sg13_hv_nmos w=12u l=1u as=4.8p ad=4.8p ps=24.8u pd=24.8u
+XCO VOCM VCC cap_cmim w=40u l=40u
+
+.ends bias_bank

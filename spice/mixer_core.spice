@@ -1,0 +1,104 @@
+* Junction areas of every MOS: 0.4 um of contacted diffusion beyond the gate on each side, every strip
+* counted as an outer strip (as = ad = W x 0.4u, ps = pd = 2W + 0.8u), which overstates shared drains.
+
+.subckt mixer_core RFP RFN QBP QBN IFCP IFCN VGB VTN VKN VBP VBC VCL EN VCC VSS
+
+* RF COUPLING
+* 2.0 pF gives 33 ohm at 2.4 GHz against a pair input of about 45 kohm
+XCRP RFP BP cap_cmim w=36.5u l=36.5u
+XCRN RFN BN cap_cmim w=36.5u l=36.5u
+* 4 x 500 ohm to VGB, 2 kohm: carries 2.8 uA of base current with 6 mV of drop
+XRBP1 BP BP1 VSS rppd w=1u l=1.66u
+XRBP2 BP1 BP2 VSS rppd w=1u l=1.66u
+XRBP3 BP2 BP3 VSS rppd w=1u l=1.66u
+XRBP4 BP3 VGB VSS rppd w=1u l=1.66u
+XRBN1 BN BN1 VSS rppd w=1u l=1.66u
+XRBN2 BN1 BN2 VSS rppd w=1u l=1.66u
+XRBN3 BN2 BN3 VSS rppd w=1u l=1.66u
+XRBN4 BN3 VGB VSS rppd w=1u l=1.66u
+
+* GM PAIR
+* four unit HBTs a side at 0.5 mA each, each with its own 240 ohm emitter resistor (60 ohm a side)
+XQGP1 EMP BP EGP1 VSS npn13G2
+XQGP2 EMP BP EGP2 VSS npn13G2
+XQGP3 EMP BP EGP3 VSS npn13G2
+XQGP4 EMP BP EGP4 VSS npn13G2
+XQGN1 EMN BN EGN1 VSS npn13G2
+XQGN2 EMN BN EGN2 VSS npn13G2
+XQGN3 EMN BN EGN3 VSS npn13G2
+XQGN4 EMN BN EGN4 VSS npn13G2
+XREP1 EGP1 TAIL VSS rppd w=1u l=0.66u
+XREP2 EGP2 TAIL VSS rppd w=1u l=0.66u
+XREP3 EGP3 TAIL VSS rppd w=1u l=0.66u
+XREP4 EGP4 TAIL VSS rppd w=1u l=0.66u
+XREN1 EGN1 TAIL VSS rppd w=1u l=0.66u
+XREN2 EGN2 TAIL VSS rppd w=1u l=0.66u
+XREN3 EGN3 TAIL VSS rppd w=1u l=0.66u
+XREN4 EGN4 TAIL VSS rppd w=1u l=0.66u
+
+* TAIL
+* 4.0 mA, 80 times the 12u diode in bias_bank; 0.28 V overdrive leaves it saturated at 0.41 V (slow, 3.0 V)
+XMT TAIL VTN VSS VSS sg13_hv_nmos w=960u l=1u ng=32 as=384p ad=384p ps=1920.8u pd=1920.8u
+
+* BLEED SOURCES
+* 1.3 mA a side, 24 times the bias_bank replica; 150 ohm degeneration drops 0.2 V and sets the match
+XRSP VCC SP VSS rppd w=4u l=2u
+XRSN VCC SN VSS rppd w=4u l=2u
+XMBP CP VBP SP VCC sg13_hv_pmos w=240u l=0.5u ng=24 as=96p ad=96p ps=480.8u pd=480.8u
+XMBN CN VBP SN VCC sg13_hv_pmos w=240u l=0.5u ng=24 as=96p ad=96p ps=480.8u pd=480.8u
+* cascode biased 1.2 overdrives above the source, so the bleed collapses once its drain rises
+XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+
+* QUAD-EMITTER CLAMPS
+* Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
+* quad-emitter node. These PMOS, 40 times the bias_bank replica, sink that excess once the
+* gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it.
+XMKLP VSS VCL EMP EMP sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLN VSS VCL EMN EMN sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+
+* SWITCHING QUAD
+XQ1 IFCP QBP EMP VSS npn13G2
+XQ2 IFCN QBN EMP VSS npn13G2
+XQ3 IFCN QBP EMN VSS npn13G2
+XQ4 IFCP QBN EMN VSS npn13G2
+
+* LOADS
+* 4 x 170 ohm a side, 680 ohm
+XRLP1 VCC LP1 VSS rppd w=2u l=1.05u
+XRLP2 LP1 LP2 VSS rppd w=2u l=1.05u
+XRLP3 LP2 LP3 VSS rppd w=2u l=1.05u
+XRLP4 LP3 IFCP VSS rppd w=2u l=1.05u
+XRLN1 VCC LN1 VSS rppd w=2u l=1.05u
+XRLN2 LN1 LN2 VSS rppd w=2u l=1.05u
+XRLN3 LN2 LN3 VSS rppd w=2u l=1.05u
+XRLN4 LN3 IFCN VSS rppd w=2u l=1.05u
+* IF filter: 1 pF across the collectors and 0.5 pF from each to VCC, pole near 120 MHz
+XCFD IFCP IFCN cap_cmim w=25.8u l=25.8u
+XCFP IFCP VCC cap_cmim w=18.3u l=18.3u
+XCFN IFCN VCC cap_cmim w=18.3u l=18.3u
+
+* POWER-DOWN PULL-UPS
+* Power-down lifts every core node to VCC with the collectors, so no HBT sees a voltage
+* and the wake-up only lowers the emitters by their bias.
+XMUP EMP EN VCC VCC sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMUN EMN EN VCC VCC sg13_hv_pmos w=1u l=0.4u as=0.4p ad=0.4p ps=2.8u pd=2.8u
+XMUT TAIL EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
+
+* KEEP-ALIVE SINKS
+* 0.1 mA on each quad-emitter node and on the tail from bias_en on, so every emitter sits
+* at its bias and the quad carries current before load_en starts the tail and bleed
+XMKP EMP VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XMKN EMN VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XMKT TAIL VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+
+* WIRE LOADS
+XWEP EMP VSS cparasitic c=15f
+XWEN EMN VSS cparasitic c=15f
+XWIP IFCP VSS cparasitic c=10f
+XWIN IFCN VSS cparasitic c=10f
+XWBP BP VSS cparasitic c=10f
+XWBN BN VSS cparasitic c=10f
+XWTL TAIL VSS cparasitic c=10f
+
+.ends mixer_core

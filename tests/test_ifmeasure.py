@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+import math
+import os
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+import ifmeasure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+results = {"passed": 0, "failed": 0}
+
+
+def check(name, condition):
+    results["passed" if condition else "failed"] += 1
+    if not condition:
+        print(f"FAIL {name}")
+
+
+def raises(function, *arguments, **keywords):
+    try:
+        function(*arguments, **keywords)
+    except ifmeasure.MeasureError:
+        return True
+    return False
+
+
+def uneven_time(stop, step):
+    # steps of 0.5 to 1.5 times the nominal, as a simulator takes them
+    time, moment, index = [], 0.0, 0
+    while moment <= stop:
+        time.append(moment)
+        moment += step * (1 + 0.5 * math.sin(index * 0.7))
+        index += 1
+    return time
+
+
+def waves(stop, if_amplitude, rf_amplitude, mode=lambda t: 1.9, if_phase=0.3):
+    time = uneven_time(stop, 4e-12)
+    ifp = [mode(t) + if_amplitude / 2 * math.cos(2 * math.pi * 20e6 * t + if_phase) for t in time]
+    ifn = [mode(t) - if_amplitude / 2 * math.cos(2 * math.pi * 20e6 * t + if_phase) for t in time]
+    rfp = [rf_amplitude / 2 * math.sin(2 * math.pi * 2.4e9 * t) for t in time]
+    rfn = [-value for value in rfp]
+    return {"time": time, "v(ifp)": ifp, "v(ifn)": ifn, "v(rfp)": rfp, "v(rfn)": rfn,
+            "v(vcc)": [3.3] * len(time), "i(vcc)": [-0.01] * len(time),
+            "v(dvdd)": [1.2] * len(time), "i(vdvdd)": [-1e-4] * len(time)}
+
+
+# KNOWN ANSWERS
+columns = waves(200e-9, 0.2, 0.02)
+amplitude = ifmeasure.component(columns["time"], [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])], 20e6, 100e-9, 150e-9)
+check("20 MHz amplitude", abs(abs(amplitude) - 0.2) < 1e-4)
+check("20 MHz phase", abs(math.atan2(amplitude.imag, amplitude.real) - 0.3) < 1e-3)
+check("gain of 10", abs(ifmeasure.gain_db(columns, 100e-9) - 20.0) < 0.01)
+check("gain with half the output", abs(ifmeasure.gain_db(waves(200e-9, 0.1, 0.02), 100e-9) - 20 * math.log10(5)) < 0.01)
+check("tone in mV", abs(ifmeasure.tone_mv(columns, 100e-9) - 200.0) < 0.1)
+check("common mode", abs(ifmeasure.common_mode(columns, 100e-9) - 1.9) < 1e-6)
+check("power", abs(ifmeasure.mixer_figures(waves(410e-9, 0.2, 0.02), 150e-9, 250e-9, 350e-9)["power_mw"] - 33.12) < 0.01)
+
+# A TONE AT ANOTHER FREQUENCY IS NOT THE IF
+columns_off = waves(200e-9, 0.2, 0.02)
+shifted = [1.9 + 0.1 * math.cos(2 * math.pi * 40e6 * t) for t in columns_off["time"]]
+check("40 MHz rejected", abs(ifmeasure.component(columns_off["time"], shifted, 20e6, 100e-9, 150e-9)) < 1e-4)
+
+# SETTLING
+# common mode settling as 30 mV exp(-t / 1 us): the error 2 us after the start is 30 mV exp(-2)
+settle = lambda t: 1.9 + 0.03 * math.exp(-t / 1e-6)
+slow = waves(2.75e-6, 0.2, 0.02, mode=settle)
+figures = ifmeasure.mixer_figures(slow, 1.95e-6, 2.2e-6, 2.45e-6)
+expected = 1000 * 0.03 * math.exp(-(1.95e-6 + 25e-9) / 1e-6)
+check("slow settling found", abs(figures["wake_cm_err_mv"] - expected) < 0.05 * expected)
+check("settled final value", abs(figures["cm_final_v"] - 1.9) < 2e-4)
+check("settled case keeps the last sample", ifmeasure.final_value(1.0, 1.0001, 1.0001, settled=1e-3) == 1.0001)
+check("falling and rising alike", abs(ifmeasure.final_value(2.0, 1.5, 1.25, settled=1e-3) - 1.0) < 1e-9
+      and abs(ifmeasure.final_value(0.0, 0.5, 0.75, settled=1e-3) - 1.0) < 1e-9)
+check("growing response refused", raises(ifmeasure.final_value, 1.0, 1.1, 1.3, settled=1e-3))
+check("ringing response refused", raises(ifmeasure.final_value, 1.0, 1.2, 1.1, settled=1e-3))
+
+# MISSING AND GARBLED INPUT
+check("missing file", raises(ifmeasure.read_waves, os.path.join(CASES, "no_such_file.txt")))
+check("garbled line", raises(ifmeasure.read_waves, os.path.join(CASES, "waves_garbled.txt")))
+check("short line", raises(ifmeasure.read_waves, os.path.join(CASES, "waves_short_line.txt")))
+check("window outside the run", raises(ifmeasure.gain_db, columns, 180e-9))
+check("no RF", raises(ifmeasure.gain_db, waves(200e-9, 0.2, 0.0), 100e-9))
+with tempfile.TemporaryDirectory() as folder:
+    path = os.path.join(folder, "empty.txt")
+    open(path, "w").close()
+    check("empty file", raises(ifmeasure.read_waves, path))
+check("unknown mode", raises(ifmeasure.main, ["noise", "x", "1"]))
+
+print(f"{results['passed']} passed, {results['failed']} failed")
+sys.exit(1 if results["failed"] else 0)

@@ -1,0 +1,72 @@
+# currentsteer-mixer
+
+currentsteer-mixer is a 2.4 GHz Gilbert-cell downconversion mixer for the receive path of an industrial sensor-node radio, built as a hard macro on IHP SG13G2. It converts a 2.40 GHz RF input to a 20 MHz differential IF with a fully differential IF amplifier behind it, runs from 3.0 to 3.6 V over -40 to 125 C, and has a power-down pin with a timed wake-up that ends with READY.
+
+The gm pair is fed by PMOS bleed sources that inject about 65% of its current at its collectors, so the switching quad and its loads carry only the rest. The load drop stays small while the load resistance, and with it the gain, grows.
+
+```
+ LOP/LON ──► lo_limiter ──┐ (MIM coupling, quad bases at VQB)
+                          ▼
+ RFP/RFN ──► ┌──────────────────────────┐  IFCP/IFCN  ┌────────┐
+             │ mixer_core               ├────────────►│ if_amp ├──► IFP/IFN
+             │ gm pair, bleed, quad, RL │             └────────┘
+             └──────────────────────────┘                 ▲ SHORT
+ IREF ──► bias_bank ──► tail, bleed, base and clamp biases, VOCM, enables
+ PD, CLK ──► wake_seq (SystemVerilog in ngspice through d_cosim) ──► READY
+```
+
+## Results
+
+Figures are from transistor-level simulation of the schematics with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout. Each figure names the run that made it.
+
+| Figure | Specification | typical | slow | fast | Run |
+|---|---|---|---|---|---|
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz (dB) | at least 12 | 17.8 | | | mixer bench, signoff sim, typical |
+| Active power at 3.3 V (mW) | at most 45 | 35.7 | | | mixer bench, signoff sim, typical |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | | | mixer bench, signoff sim, typical |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.00001 | | | mixer bench, signoff sim, typical |
+| Power-down current, VCC and DVDD (uA) | at most 2 (fast) | 0.005 | | 0.16 | pdcur bench, signoff sim |
+| Largest HBT VCE at 3.6 V (V) | at most 1.5 | 2.28 | | | headroom bench, signoff sim, typical (unmet) |
+| Differential loop phase margin (deg) | at least 55 | 75.0 | 75.4 | 76.3 | loop bench, signoff sim |
+| CMFB loop phase margin (deg) | at least 45 | 59.2 | 58.9 | 60.1 | loop bench, signoff sim |
+
+Rows not yet met or not yet built stand in `signoff/pending`, which CI prints.
+
+## Sign-off
+
+The project needs the `signoff` command of this machine. It runs every bench at the typical, slow and fast corners of `signoff/mixer.limits.toml`, the mismatch samples where a row asks for them, and compares the project's copy of the limits with the locked one. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+## Use
+
+Two commands set up and run the project on a fresh machine with the kit under `$PDK_ROOT`:
+
+- `make mixer` builds the sequencer's co-simulation library and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
+- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, prints `signoff/pending`, and runs `signoff run signoff/mixer.toml` whole.
+
+CI runs `.ci/run`, which checks the tools and calls `make test`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
+| `rtl/` | the wake-up sequencer and its d_cosim wrapper |
+| `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
+| `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| `tests/` | the sequencer bench, the tests of the measurement code, and their inputs in `tests/cases/` |
+| `doc/` | design review table and design notes |
+
+## CPU time
+
+Each ngspice run uses one thread.
+
+| Bench | Simulated time | CPU at typical |
+|---|---|---|
+| mixer | 2.7 us with the carrier throughout | about 20 min |
+| supply | 1.95 us, carrier for the last 0.5 us | about 6 min per sample |
+| headroom | 2.55 us, carrier for the last 0.4 us | about 10 min |
+| pdcur | 0.2 us in power-down with the carrier | about 1 min |
+| loop | .op and four .ac sweeps | under 1 min |
+| noise | .op, .ac and .noise | under 1 min |
+
+One whole-circuit microsecond with the carrier took 7.7 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3).
