@@ -115,6 +115,7 @@ let vce_max_v = (core + rest + abs(core - rest))/2
 
 * WHERE THE QUAD AND PAIR PEAK
 meas tran pair_wake_v max vce_gp1 from=0 to=2.15u
+meas tran quad_wake_v max vce_q1 from=0 to=2.15u
 meas tran pair_rf30_v max vce_gp1 from=2.15u to=2.35u
 meas tran pair_rf10_v max vce_gp1 from=2.35u to=2.55u
 print vce_max_v vce_quad_v vce_pair_v vce_limiter_v vce_bias_v

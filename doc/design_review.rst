@@ -119,7 +119,7 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - A PMOS clamp from each quad-emitter node to VSS, 40 times a replica in bias_bank
        whose gate sits a VBE and a VSG below a tap 0.27 V above VQB, so it tracks the
        quad and the pair over temperature and stays off through the LO swing.
-     - headroom bench at -10 dBm
+     - headroom bench at -10 dBm; row vce_pair_strong_rf
    * - S2
      - With the header open after bias_en, the quad must carry 0.7 mA a side through its
        bases, VQB collapses, and closing the header later gives 1.7 V of quad VCE.
@@ -127,7 +127,7 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - The header is gone, the collectors stay at the load's top, and the quad carries
        its keep-alive current from bias_en, so nothing waits on the quad bases. The tail
        and bleed start at load_en.
-     - headroom bench, wake-up part
+     - headroom bench, wake-up part; row vce_quad_wake
    * - S3
      - The wake-up rows compared the 2 us value with one taken at most 0.5 us later, which
        hides a slow settling.

@@ -74,10 +74,10 @@ XMPO IBO VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
 XMUP3 VPB EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * BASE BIAS STRING
-* 100 uA from VCC: 0.55 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
+* 100 uA from VCC: 0.62 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
 * In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
-XRQ1 VCC Q1 VSS rppd w=1u l=9.5u
-XRQ2 Q1 VQB VSS rppd w=1u l=9.5u
+XRQ1 VCC Q1 VSS rppd w=1u l=10.7u
+XRQ2 Q1 VQB VSS rppd w=1u l=10.7u
 XRG1 VQB G1 VSS rppd w=1u l=14.9u
 XRG2 G1 VGB VSS rppd w=1u l=14.9u
 XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
@@ -87,13 +87,14 @@ XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 
 * CLAMP GATE
-* 0.27 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
-* and the gm pair over temperature
+* 0.3 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
+* and the gm pair over temperature. Decoupled to VCC: referred to VSS, a supply tone
+* modulated the clamps near the LO peaks and doubled the differential IF tone.
 XQCR VCC Q1 ECR VSS npn13G2
 XMCL VCL VCL ECR ECR sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCCL VCL VSS cap_cmim w=26u l=26u
+XCCL VCL VCC cap_cmim w=26u l=26u
 
 * OUTPUT COMMON-MODE REFERENCE
 * 1.4 V below VCC at 50 uA, decoupled to VCC so a supply tone moves it with the collectors

@@ -16,18 +16,19 @@ XRncas VBNC NCASDIODE VSS rppd w=1u l=50u  ; 13 kohm, about 0.6 V across the sin
 XMncasdiode NCASDIODE NCASDIODE VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
 
 * INPUT RESISTORS
-XRinp1 INP RINP1 VSS rppd w=2u l=3.6u  ; 500 ohm unit
+* input switches at the collector end break the path from the collectors at VCC through Rin,
+* Rf and the output loads in power-down. The collectors follow VCC through the core's loads,
+* so the switches' n-well junctions couple no supply ripple; 60 ohm on, 3% of Rin.
+XMswp INP ENB RSWP VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
+XMswn INN ENB RSWN VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
+XRinp1 RSWP RINP1 VSS rppd w=2u l=3.6u  ; 500 ohm unit
 XRinp2 RINP1 RINP2 VSS rppd w=2u l=3.6u
 XRinp3 RINP2 RINP3 VSS rppd w=2u l=3.6u
-XRinp4 RINP3 RINP4 VSS rppd w=2u l=3.6u
-XRinn1 INN RINN1 VSS rppd w=2u l=3.6u
+XRinp4 RINP3 SUMP VSS rppd w=2u l=3.6u
+XRinn1 RSWN RINN1 VSS rppd w=2u l=3.6u
 XRinn2 RINN1 RINN2 VSS rppd w=2u l=3.6u
 XRinn3 RINN2 RINN3 VSS rppd w=2u l=3.6u
-XRinn4 RINN3 RINN4 VSS rppd w=2u l=3.6u
-* input switches at the virtual ground break the path from the collectors at VCC through
-* Rin, Rf and the output loads in power-down; 60 ohm on, 3% of Rin
-XMswp RINP4 ENB SUMP VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
-XMswn RINN4 ENB SUMN VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
+XRinn4 RINN3 SUMN VSS rppd w=2u l=3.6u
 
 * FEEDBACK NETWORK
 XRfp1 SUMP RFP1 VSS rppd w=2u l=9u  ; 1.2 kohm unit

@@ -58,15 +58,15 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## CPU time
 
-Each ngspice run uses one thread.
+Each ngspice run uses one thread, and signoff runs up to eight at once. Wall times are from the CI sign-off run of the first commit on 8 cores, with every core busy.
 
-| Bench | Simulated time | CPU at typical |
+| Bench | Simulated time | Wall time of one run |
 |---|---|---|
-| mixer | 2.7 us with the carrier throughout | about 20 min |
-| supply | 1.95 us, carrier for the last 0.5 us | about 6 min per sample |
-| headroom | 2.55 us, carrier for the last 0.4 us | about 10 min |
-| pdcur | 0.2 us in power-down with the carrier | about 1 min |
-| loop | .op and four .ac sweeps | under 1 min |
-| noise | .op, .ac and .noise | under 1 min |
+| mixer | 2.7 us with the carrier throughout | 28 to 31 min |
+| supply | 1.95 us, carrier for the last 0.5 us | 6 to 8 min a sample, 20 samples |
+| headroom | 2.55 us, carrier for the last 0.4 us | 7 to 8 min |
+| pdcur | 0.2 us in power-down with the carrier | under 1 min |
+| loop | .op and five .ac sweeps | under 10 s |
+| noise | .op, .ac and .noise | under 10 s |
 
-One whole-circuit microsecond with the carrier took 7.7 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3).
+The whole sign-off run took 37 minutes. One whole-circuit microsecond with the carrier took 7.7 minutes of CPU at the slow corner (mixer deck cut to 1 us, run alone).
