@@ -17,20 +17,22 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-Figures are from transistor-level simulation of the schematics with estimated wire loads; the core is not drawn yet, so no figure is from an extracted layout. Each figure names the run that made it.
+Every figure below is from the CI sign-off run of commit 4fc5cdc (`signoff run signoff/mixer.toml`, 23 Dec 2026), on the transistor schematics with estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
 
-| Figure | Specification | typical | slow | fast | Run |
-|---|---|---|---|---|---|
-| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz (dB) | at least 12 | 17.8 | | | mixer bench, signoff sim, typical |
-| Active power at 3.3 V (mW) | at most 45 | 35.7 | | | mixer bench, signoff sim, typical |
-| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | | | mixer bench, signoff sim, typical |
-| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.00001 | | | mixer bench, signoff sim, typical |
-| Power-down current, VCC and DVDD (uA) | at most 2 (fast) | 0.005 | | 0.16 | pdcur bench, signoff sim |
-| Largest HBT VCE at 3.6 V (V) | at most 1.5 | 2.28 | | | headroom bench, signoff sim, typical (unmet) |
-| Differential loop phase margin (deg) | at least 55 | 75.0 | 75.4 | 76.3 | loop bench, signoff sim |
-| CMFB loop phase margin (deg) | at least 45 | 59.2 | 58.9 | 60.1 | loop bench, signoff sim |
+| Figure | Specification | typical | slow | fast |
+|---|---|---|---|---|
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz (dB) | at least 12 | 17.07 | 17.26 | 16.30 |
+| Active power at 3.3 V (mW) | at most 45 | 36.6 | | |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | 0.0001 | 0.00001 |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0002 | 0.0009 | 0.00005 |
+| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.76 | | |
+| Power-down current, VCC and DVDD at 3.6 V (uA) | at most 2 | | | 0.20 |
+| Largest HBT VCE at 3.6 V (V) | at most 1.5 | 1.35 | 1.41 | 1.25 |
+| Differential loop phase margin (deg) | at least 55 | 75.0 | 75.3 | 76.3 |
+| CMFB loop phase margin (deg) | at least 45 | 62.0 | 59.0 | 60.1 |
+| DSB noise figure, .noise estimate with the quad at its switching point (dB) | at most 14 (stretch) | 9.6 | 9.6 | 9.9 |
 
-Rows not yet met or not yet built stand in `signoff/pending`, which CI prints.
+The largest VCE is the gm pair's with RF at -10 dBm; through power-down and wake-up the quad stays at 1.05 V or less. Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports and the wake-up sequence, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from the mixer bench's typical run) shows the IF output through wake-up.
 
 ## Sign-off
 
@@ -69,4 +71,4 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Wall tim
 | loop | .op and five .ac sweeps | under 10 s |
 | noise | .op, .ac and .noise | under 10 s |
 
-The whole sign-off run took 37 minutes. One whole-circuit microsecond with the carrier took 7.7 minutes of CPU at the slow corner (mixer deck cut to 1 us, run alone).
+The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).

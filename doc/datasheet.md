@@ -29,16 +29,25 @@ The sequencer has no power-on reset. PD high is its only reset, so the chip must
 | load_en, SHORT | 4 clocks later | tail and bleed currents start; IFP and IFN are shorted |
 | READY | 48 clocks later | SHORT is released |
 
-READY rises about 1.34 us after PD falls (signoff sim, supply bench, typical). PD high takes every enable, SHORT and READY down at once.
+READY rises about 1.34 us after PD falls (mixer bench, typical: READY at 1.54 us with PD falling at 0.2 us). PD high takes every enable, SHORT and READY down at once. While SHORT is high the IF outputs still carry about a quarter of the signal, because the short switch's on-resistance is not small against the output impedance, and the output common mode rises to about 2.9 V for some 50 ns as the tail current starts.
 
 ## Performance
 
+Figures are from the CI sign-off run of commit 4fc5cdc.
+
 | Figure | Condition | Specification | Simulated | Source |
 |---|---|---|---|---|
-| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz | at least 12 dB | 17.8 dB typical | schematic, mixer bench |
-| Active power | 3.3 V, typical | at most 45 mW | 35.7 mW | schematic, mixer bench |
-| Power-down current | 3.6 V, 125 C, fast, VCC and DVDD | at most 2 uA | 0.16 uA | schematic, pdcur bench |
+| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, every corner | at least 12 dB | 16.30 to 17.26 dB | schematic, mixer bench |
+| Active power | 3.3 V, typical | at most 45 mW | 36.6 mW | schematic, mixer bench |
+| Gain and common mode 2 us after PD falls | every corner, against the settled values | 1 dB, 20 mV | under 0.001 dB, under 0.001 mV | schematic, mixer bench |
+| Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.76 mV | schematic, supply bench |
+| Power-down current | 3.6 V, 125 C, fast, VCC and DVDD | at most 2 uA | 0.20 uA | schematic, pdcur bench |
+| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.41 V | schematic, headroom bench |
 | Differential loop phase margin | every corner | at least 55 deg | 75.0 to 76.3 deg | schematic, loop bench |
-| CMFB loop phase margin | every corner | at least 45 deg | 58.9 to 60.1 deg | schematic, loop bench |
+| CMFB loop phase margin | every corner | at least 45 deg | 59.0 to 62.0 deg | schematic, loop bench |
+| DSB noise figure | .noise with the quad at its switching point | at most 14 dB (stretch) | 9.6 to 9.9 dB | schematic estimate, noise bench |
+| LO amplitude at the quad bases | -10 dBm LO, typical | 0.3 to 0.45 V peak | 0.38 V | schematic, mixer bench |
 
-The figures at the slow and fast corners, the supply rejection over mismatch and the noise estimate are in the README's results table once the whole sign-off run has been made. The largest HBT collector-emitter voltage is not within its 1.5 V limit yet (2.28 V at typical and 3.6 V, headroom bench), and `signoff/pending` says why.
+The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet.
+
+![IF output through wake-up](wakeup.png)
