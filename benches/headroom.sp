@@ -115,6 +115,7 @@ let vce_max_v = (core + rest + abs(core - rest))/2
 
 * WHERE THE QUAD AND PAIR PEAK
 meas tran pair_wake_v max vce_gp1 from=0 to=2.15u
+* no LO or RF runs before 2.15 us, so the four quad devices see the same voltages
 meas tran quad_wake_v max vce_q1 from=0 to=2.15u
 meas tran pair_rf30_v max vce_gp1 from=2.15u to=2.35u
 meas tran pair_rf10_v max vce_gp1 from=2.35u to=2.55u

@@ -16,9 +16,9 @@ XRncas VBNC NCASDIODE VSS rppd w=1u l=50u  ; 13 kohm, about 0.6 V across the sin
 XMncasdiode NCASDIODE NCASDIODE VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1 as=2p ad=2p ps=10.8u pd=10.8u
 
 * INPUT RESISTORS
-* input switches at the collector end break the path from the collectors at VCC through Rin,
-* Rf and the output loads in power-down. The collectors follow VCC through the core's loads,
-* so the switches' n-well junctions couple no supply ripple; 60 ohm on, 3% of Rin.
+* input switches break the path from the collectors at VCC through Rin, Rf and the output
+* loads in power-down. At the collector end their capacitance stays off the virtual ground,
+* where it cost 10 degrees of differential margin; 60 ohm on, 3% of Rin.
 XMswp INP ENB RSWP VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
 XMswn INN ENB RSWN VCC sg13_hv_pmos w=100u l=0.4u ng=10 as=40p ad=40p ps=200.8u pd=200.8u
 XRinp1 RSWP RINP1 VSS rppd w=2u l=3.6u  ; 500 ohm unit

@@ -5,13 +5,12 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 ## Mixer core and bias bank
 
 - **Bleed current 20% low.** A first core run with a guessed cascode gate voltage gave 1.04 mA a side instead of 1.3 mA and a load drop of 0.73 V (scratch core run with ideal biases, typical). The cascode gate sat so low that the bleed source had 0.15 V across it and ran in triode. We now bias it as a wide-swing cascode mirror: the replica's PMOS diode takes its gate from the drain of a replica cascode, and the cascode gate comes from a 2u diode run at about 2.2 overdrives, so the bleed source keeps 1.2 overdrives of drain voltage and matches its replica.
-- **Base bias strings pulled low by base currents.** With 100 uA in the string, VQB sat 0.11 V below its 0.63 V target drop (scratch core and bias run, typical). About 7.5 uA of base current leaves the string, and the string sink runs 8% above 100 uA from its drain voltage. The string resistors were retrimmed to give the targets under that load, and later to a 0.55 V drop for VQB, which keeps the quad under 1.1 V while it carries only its keep-alive current.
+- **Base bias strings pulled low by base currents.** With 100 uA in the string, VQB sat 0.11 V below its 0.63 V target drop (scratch core and bias run, typical). About 7.5 uA of base current leaves the string, and the string sink runs 8% above 100 uA from its drain voltage. The string resistors were retrimmed to give the targets under that load, and later to a 0.62 V drop for VQB (see the supply tone below).
 - **Wake-up stopped with "timestep too small" in the quad.** The first whole-circuit mixer run failed 60 ns after PD fell (signoff sim, mixer bench, typical). VQB was hung from VCC and rose within 15 ns, while the collectors sat at VSS behind the open load header. The quad saturated, its base-collector junctions charged the collectors and the IF amplifier, and VQB took over 100 ns to rise. Loosening reltol only moved the failure to the limiter, and turning off self-heating did not remove it.
 - **Quad VCE of 2.1 to 2.5 V during wake-up with the strings hung from the header.** As a second attempt the base bias strings hung from the header node and were decoupled to it, the header closed at bias_en through a slew-limited gate, and the tail and bleed started at load_en. The quad no longer saturated, but once the header conducted, the header node rose from 0.3 V to 2.7 V in about 40 ns because it carried little load current. VQB lagged it by up to 0.9 V and the quad bases lagged VQB through the limiter's 10 kohm and 1 pF, so the quad saw 2.28 V at typical and 2.50 V at slow (whole signoff run, headroom bench, 3.6 V).
 - **Power-down state moved to VCC.** The third attempt removes the load header. In power-down, PMOS pull-ups take both quad-emitter nodes, the tail node, VQB and VGB to VCC with the collectors, as the limiter already did, so no core HBT sees a voltage and waking up only lowers each node by its own bias. PMOS switches in series with Rin at the IF amplifier's virtual ground break the path from the collectors through Rf to the output loads instead of the header. From bias_en, 0.1 mA keep-alive sinks on the quad-emitter nodes and the tail give every emitter its bias before load_en starts the tail and bleed. The largest VCE through power-down, wake-up and PD raised again mid-wake is now 1.10 V at slow, 1.00 V at typical and 0.87 V at fast (scratch headroom deck cut to 1.3 us, 3.6 V). At the virtual ground the input switches cost about 10 degrees of differential phase margin (64.9 degrees at typical, loop bench).
 - **gm pair VCE of 1.5 to 2.0 V on entry to power-down.** In the first version of that scheme, a 16u pull-up on the tail node, enabled by EN, pushed 6 mA into it while the tail still drew 4 mA, so the pair starved, and the 1.3 mA of bleed lifted the quad-emitter node by 0.8 V in 0.5 ns. The bleed cascode gate and the bleed gates now have 8u and 16u pull-ups on load_en, the tail pull-up is 2u, and the clamp gate holds 1 pF, so the bleed stops first and the clamps stay on through the edge.
-- **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.27 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
-
+- **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
 
 ## Simulation
