@@ -49,7 +49,7 @@ clean:
 
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
-.PHONY: test signoff mixer
+.PHONY: test signoff mixer gain
 test: check cosim
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -60,3 +60,6 @@ signoff: cosim
 
 mixer: cosim
 	signoff sim signoff/mixer.toml mixer --corner typical
+
+gain:
+	signoff sim signoff/mixer.toml gain --corner typical

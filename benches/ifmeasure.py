@@ -118,23 +118,37 @@ def mixer_figures(columns, check, later, last):
     }
 
 
+def gain_figures(columns, earlier, last):
+    """Conversion gain in the last window, and its change from the window before."""
+    gains = [gain_db(columns, start) for start in (earlier, last)]
+    return {"cg_db": gains[1], "cg_drift_db": abs(gains[1] - gains[0])}
+
+
 def tone_mv(columns, start):
     output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
     return 1000 * abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
 
 
+def supply_figures(columns, start):
+    return {"if_tone_mv": tone_mv(columns, start)}
+
+
 def main(arguments):
-    if len(arguments) < 3 or arguments[0] not in ("mixer", "supply"):
-        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | supply WAVES START (times in s)")
+    modes = {"mixer": (mixer_figures, 3), "gain": (gain_figures, 2), "supply": (supply_figures, 1)}
+    if len(arguments) < 3 or arguments[0] not in modes:
+        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | gain WAVES EARLIER LAST | supply WAVES START (times in s)")
+    measure, count = modes[arguments[0]]
+    if len(arguments) != 2 + count:
+        raise MeasureError(f"{arguments[0]} takes {count} window start times")
     columns = read_waves(arguments[1])
     for name in ("time", "v(ifp)", "v(ifn)"):
         if name not in columns:
             raise MeasureError(f"{arguments[1]} has no column {name}")
-    times = [float(word) for word in arguments[2:]]
-    if arguments[0] == "mixer":
-        figures = mixer_figures(columns, *times)
-    else:
-        figures = {"if_tone_mv": tone_mv(columns, *times)}
+    try:
+        times = [float(word) for word in arguments[2:]]
+    except ValueError:
+        raise MeasureError(f"window start times must be numbers: {' '.join(arguments[2:])}") from None
+    figures = measure(columns, *times)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -146,6 +160,7 @@ if __name__ == "__main__":
         if len(arguments) > 1 and not os.path.isabs(arguments[1]):
             arguments[1] = os.path.join(folder, arguments[1])
         main(arguments)
-    except (MeasureError, KeyError, TypeError, ValueError) as error:
-        print(f"Error: ifmeasure: {error}", file=sys.stderr)
+    # any failure, expected or not, must fail the run that called this
+    except Exception as error:
+        print(f"Error: ifmeasure: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)

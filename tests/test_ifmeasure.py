@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import math
 import os
+import subprocess
 import sys
 import tempfile
 
@@ -57,6 +58,16 @@ check("tone in mV", abs(ifmeasure.tone_mv(columns, 100e-9) - 200.0) < 0.1)
 check("common mode", abs(ifmeasure.common_mode(columns, 100e-9) - 1.9) < 1e-6)
 check("power", abs(ifmeasure.mixer_figures(waves(410e-9, 0.2, 0.02), 150e-9, 250e-9, 350e-9)["power_mw"] - 33.12) < 0.01)
 
+# SHORT GAIN BENCH
+# the output doubles between the two windows, so the gain moves by 6.02 dB
+step = waves(200e-9, 0.2, 0.02)
+step["v(ifp)"] = [value if t < 100e-9 else 1.9 + 2 * (value - 1.9) for t, value in zip(step["time"], step["v(ifp)"])]
+step["v(ifn)"] = [value if t < 100e-9 else 1.9 + 2 * (value - 1.9) for t, value in zip(step["time"], step["v(ifn)"])]
+short_run = ifmeasure.gain_figures(step, 50e-9, 100e-9)
+check("gain bench, last window", abs(short_run["cg_db"] - 20 * math.log10(20)) < 0.01)
+check("gain bench, drift", abs(short_run["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
+check("gain bench, drift either way", abs(ifmeasure.gain_figures(step, 100e-9, 50e-9)["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
+
 # A TONE AT ANOTHER FREQUENCY IS NOT THE IF
 columns_off = waves(200e-9, 0.2, 0.02)
 shifted = [1.9 + 0.1 * math.cos(2 * math.pi * 40e6 * t) for t in columns_off["time"]]
@@ -87,6 +98,23 @@ with tempfile.TemporaryDirectory() as folder:
     open(path, "w").close()
     check("empty file", raises(ifmeasure.read_waves, path))
 check("unknown mode", raises(ifmeasure.main, ["noise", "x", "1"]))
+check("too few window times", raises(ifmeasure.main, ["mixer", os.path.join(CASES, "waves_garbled.txt"), "1e-7"]))
+
+# EXIT STATUS OF THE POST STEP
+# signoff judges a post step by its exit status, so every failure must exit non-zero
+script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "ifmeasure.py")
+with tempfile.TemporaryDirectory() as folder:
+    good = os.path.join(folder, "good.txt")
+    with open(good, "w") as file:
+        file.write("time v(ifp) v(ifn)\n")
+        file.writelines(f"{t * 1e-9:g} 1.9 1.9\n" for t in range(0, 300))
+    for name, arguments in (("missing waveform", ["gain", "waves.txt", "150e-9", "200e-9"]),
+                            ("garbled waveform", ["gain", os.path.join(CASES, "waves_garbled.txt"), "150e-9", "200e-9"]),
+                            ("garbled window time", ["supply", good, "soon"]),
+                            ("no arguments", [])):
+        run = subprocess.run([sys.executable, script, *arguments], capture_output=True, text=True,
+                             env={**os.environ, "SIGNOFF_DIR": folder})
+        check(f"{name} exits non-zero", run.returncode != 0 and "Error: ifmeasure" in run.stderr and not run.stdout)
 
 print(f"{results['passed']} passed, {results['failed']} failed")
 sys.exit(1 if results["failed"] else 0)
