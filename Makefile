@@ -5,9 +5,9 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all cosim lint check check-rtl check-measure clean
+.PHONY: all cosim layout lint check check-rtl check-measure clean
 
-all: cosim
+all: cosim layout
 
 # COSIM LIBRARY
 # The same steps as ngspice's vlnggen script, which names its output after a
@@ -26,6 +26,21 @@ $(BUILD)/wake_seq_cosim.so: $(COSIM_TOP) $(RTL)
 		$(NGSPICE_SRC)/verilator_main.cpp $(NGSPICE_SRC)/verilator_shim.cpp $^
 	g++ -shared -o $@ $(COSIM_DIR)/verilator_shim.o $(COSIM_DIR)/verilated.o \
 		$(COSIM_DIR)/verilated_threads.o $(COSIM_DIR)/Vlng__ALL.a -pthread
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(BUILD)/layout/mixer_core.gds
+
+# Magic leaves the EXTBlock marker off its rppd resistors, so it is added to the GDS after.
+$(BUILD)/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_extblock.py
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl > $(BUILD)/layout.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/layout.log; exit 1; }
+	test -s $@
+	$(PYTHON_EXE) layout/add_extblock.py $@
 
 # CHECKS
 lint:
@@ -50,16 +65,18 @@ clean:
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
 .PHONY: test signoff mixer gain
-test: check cosim
+test: check cosim layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	signoff run signoff/core.toml
 	signoff run signoff/mixer.toml
 
-signoff: cosim
+signoff: cosim layout
+	signoff run signoff/core.toml
 	signoff run signoff/mixer.toml
 
-mixer: cosim
+mixer: cosim layout
 	signoff sim signoff/mixer.toml mixer --corner typical
 
-gain:
+gain: cosim layout
 	signoff sim signoff/mixer.toml gain --corner typical

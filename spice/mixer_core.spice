@@ -4,9 +4,12 @@
 .subckt mixer_core RFP RFN QBP QBN IFCP IFCN VGB VTN VKN VBP VBC VCL EN VCC VSS
 
 * RF COUPLING
-* 2.0 pF gives 33 ohm at 2.4 GHz against a pair input of about 45 kohm
-XCRP RFP BP cap_cmim w=36.5u l=36.5u
-XCRN RFN BN cap_cmim w=36.5u l=36.5u
+* 2.0 pF gives 33 ohm at 2.4 GHz against a pair input of about 45 kohm; two parallel
+* units a side, because the kit's MIM generator stops at 30 um
+XCRP1 RFP BP cap_cmim w=25.8u l=25.8u
+XCRP2 RFP BP cap_cmim w=25.8u l=25.8u
+XCRN1 RFN BN cap_cmim w=25.8u l=25.8u
+XCRN2 RFN BN cap_cmim w=25.8u l=25.8u
 * 4 x 500 ohm to VGB, 2 kohm: carries 2.8 uA of base current with 6 mV of drop
 XRBP1 BP BP1 VSS rppd w=1u l=1.66u
 XRBP2 BP1 BP2 VSS rppd w=1u l=1.66u
@@ -53,9 +56,10 @@ XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=
 * QUAD-EMITTER CLAMPS
 * Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
 * quad-emitter node. These PMOS, 40 times the bias_bank replica, sink that excess once the
-* gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it.
-XMKLP VSS VCL EMP EMP sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
-XMKLN VSS VCL EMN EMN sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+* gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it. Their
+* n-well sits on VCC with the other core PMOS, which keeps the well capacitance off that node.
+XMKLP VSS VCL EMP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLN VSS VCL EMN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
 
 * SWITCHING QUAD
 XQ1 IFCP QBP EMP VSS npn13G2
@@ -91,14 +95,5 @@ XMUT TAIL EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMKP EMP VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
 XMKN EMN VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
 XMKT TAIL VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
-
-* WIRE LOADS
-XWEP EMP VSS cparasitic c=15f
-XWEN EMN VSS cparasitic c=15f
-XWIP IFCP VSS cparasitic c=10f
-XWIN IFCN VSS cparasitic c=10f
-XWBP BP VSS cparasitic c=10f
-XWBN BN VSS cparasitic c=10f
-XWTL TAIL VSS cparasitic c=10f
 
 .ends mixer_core

@@ -1,0 +1,421 @@
+# Draws mixer_core from the kit's device generators and writes build/layout/mixer_core.gds.
+
+# QUAD-EMITTER CLAMP SIZE
+set clamp_w 10     ;# finger width, um
+set clamp_nf 16    ;# fingers, even
+
+# SETUP
+# The npn13G2 comes from the kit's fixed cell, because Magic's own npn generator draws
+# GDS that the DRC deck refuses.
+gds readonly true
+gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
+load mixer_core
+
+# DRAWING HELPERS
+proc rect {layer x1 y1 x2 y2} {
+    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
+    paint $layer
+}
+
+proc hbar {layer x1 x2 y {w 0.5}} {
+    rect $layer $x1 [expr {$y - $w / 2.0}] $x2 [expr {$y + $w / 2.0}]
+}
+
+proc vbar {layer x y1 y2 {w 0.3}} {
+    rect $layer [expr {$x - $w / 2.0}] $y1 [expr {$x + $w / 2.0}] $y2
+}
+
+proc square {layer x y s} {
+    set h [expr {$s / 2.0}]
+    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack from metal lo to metal hi, with a landing on every level.
+proc stack {x y lo hi} {
+    for {set m $lo} {$m <= $hi} {incr m} {
+        if {$m == 6} {
+            square metal6 $x $y 1.7
+        } elseif {$m == 5 && $hi == 6} {
+            square metal5 $x $y 0.9
+        } else {
+            square metal$m $x $y 0.4
+        }
+    }
+    for {set m $lo} {$m < $hi} {incr m} {
+        if {$m == 5} {
+            square via5 $x $y 0.7
+        } else {
+            square via$m $x $y 0.3
+        }
+    }
+}
+
+# Metal3 strap from a pin down or up to a metal2 bus.
+proc drop {x y1 y2} {
+    vbar metal3 $x $y1 $y2
+    stack $x $y2 2 3
+}
+
+proc bus {y x1 x2 {w 0.5}} {
+    hbar metal2 [expr {min($x1, $x2) - 0.3}] [expr {max($x1, $x2) + 0.3}] $y $w
+}
+
+proc tag {name layer x y {s 0.4}} {
+    square $layer $x $y $s
+    box $x $y $x $y
+    label $name c $layer
+    port make
+}
+
+# Generated device at its own origin (x, y).
+proc gen {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sg13g2::$device $name {*}$args
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def child 0 0 parent $x $y
+    identify $name
+}
+
+# DEVICES
+# A MOS is strapped on metal2: drains at +w/4 and sources at -w/4 from its centre.
+# mos(name) holds the first strip's x, the strip pitch and the centre.
+proc mos {name type x y w l nf} {
+    gen $name sg13_hv_$type $x $y w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
+    set p [expr {$l + 0.38}]
+    set x0 [expr {$x - $nf * $p / 2.0}]
+    set ::mos($name) [list $x0 $p $x $y $w $l $nf]
+    if {$nf == 1} {
+        stack $x0 $y 1 3
+        stack [expr {$x0 + $p}] $y 1 3
+        return
+    }
+    set yd [expr {$y + $w / 4.0}]
+    set ys [expr {$y - $w / 4.0}]
+    for {set i 0} {$i <= $nf} {incr i} {
+        set xi [expr {$x0 + $i * $p}]
+        if {$i % 2 == 0} {
+            stack $xi $yd 1 2
+        } else {
+            stack $xi $ys 1 2
+        }
+    }
+    hbar metal2 $x0 [expr {$x0 + $nf * $p}] $yd
+    hbar metal2 $x0 [expr {$x0 + $nf * $p}] $ys
+}
+
+proc strip {name i} {
+    lassign $::mos($name) x0 p
+    return [expr {$x0 + $i * $p}]
+}
+
+# x of the gate finger right of strip i
+proc gate_x {name i} {
+    lassign $::mos($name) x0 p
+    return [expr {$x0 + ($i + 0.5) * $p}]
+}
+
+# Pin positions of a MOS: gate over a finger's contact on the top gate bar, drain and
+# source on their straps.
+proc gate_at {name x} {
+    lassign $::mos($name) x0 p xc yc w
+    set y [expr {$yc + $w / 2.0 + 0.22}]
+    # the via sits on the bar's widening over the poly contact and no wider, since
+    # anything wider leaves a metal2 notch
+    square via2 $x $y 0.26
+    square metal3 $x $y 0.4
+    return $y
+}
+
+proc drain_y {name} {
+    lassign $::mos($name) x0 p xc yc w l nf
+    if {$nf == 1} {return $yc}
+    return [expr {$yc + $w / 4.0}]
+}
+
+proc source_y {name} {
+    lassign $::mos($name) x0 p xc yc w l nf
+    if {$nf == 1} {return $yc}
+    return [expr {$yc - $w / 4.0}]
+}
+
+proc drain_at {name x} {
+    set y [drain_y $name]
+    stack $x $y 2 3
+    return $y
+}
+
+proc source_at {name x} {
+    set y [source_y $name]
+    stack $x $y 2 3
+    return $y
+}
+
+# Well or substrate tie: a metal1 stub from the guard ring's side out to a via stack.
+proc ring_tap {name side} {
+    lassign $::mos($name) x0 p xc yc w l nf
+    set edge [expr {$nf * $p / 2.0 + 0.59}]
+    if {$side eq "left"} {
+        set xr [expr {$xc - $edge}]
+        set xs [expr {$xr - 0.85}]
+        rect metal1 [expr {$xr + 0.1}] [expr {$yc - 0.2}] [expr {$xs - 0.2}] [expr {$yc + 0.2}]
+    } else {
+        set xr [expr {$xc + $edge}]
+        set xs [expr {$xr + 0.85}]
+        rect metal1 [expr {$xr - 0.1}] [expr {$yc - 0.2}] [expr {$xs + 0.2}] [expr {$yc + 0.2}]
+    }
+    stack $xs $yc 1 3
+    return $xs
+}
+
+proc res {name x y w l} {
+    gen $name rppd $x $y w $w l $l bar 0
+    set ::res($name) [list $x [expr {$y + $l / 2.0 + 0.24}] [expr {$y - $l / 2.0 - 0.24}]]
+}
+
+proc res_top {name} {
+    lassign $::res($name) x yt
+    stack $x $yt 2 3
+    return $yt
+}
+
+proc res_bottom {name} {
+    lassign $::res($name) x yt yb
+    stack $x $yb 2 3
+    return $yb
+}
+
+# npn13G2 pins on metal3: collector up at +0.65, base down at -0.65, emitter at the centre.
+proc npn {name x y} {
+    getcell npn13G2 child 0 0 parent $x $y
+    identify $name
+    set xc [expr {$x + 0.65}]
+    set xb [expr {$x - 0.65}]
+    rect metal1 [expr {$xc - 0.2}] [expr {$y + 1.05}] [expr {$xc + 0.2}] [expr {$y + 1.9}]
+    stack $xc [expr {$y + 1.7}] 1 3
+    rect metal1 [expr {$xb - 0.2}] [expr {$y - 1.05}] [expr {$xb + 0.2}] [expr {$y - 1.9}]
+    stack $xb [expr {$y - 1.7}] 1 3
+    stack $x $y 2 3
+}
+
+proc cap {name x y w} {
+    gen $name cap_cmim $x $y w $w l $w
+}
+
+# ROWS AND CHANNELS
+# Devices sit in rows; each row's pins drop on metal3 to metal2 buses in the channels
+# between rows.
+set y_tail 0
+set y_re 24.5
+set y_gm 31.5
+set y_qb 45.5
+set y_qt 53.5
+set y_load 70
+set y_pmos 90
+set y_ifcap 117
+set y_rfcap -35
+
+array set track {
+    VSS 17.5 VTN 18.5 VKN 19.5 TAIL 20.5
+    EMP 36.5 EMN 37.5 BP 38.5 BN 39.5 VGB 40.5
+    IFCP 59.5 IFCN 60.5 QBP 61.5 QBN 62.5 LP1 63.5 LN1 64.5 LP3 65.5 LN3 66.5
+    VCC 74 LP2 75.5 LN2 76.5 IFCP_D 77.5 IFCN_D 78.5 SP 79.5 SN 80.5 CP 81.5 CN 82.5
+    VBP 98 VBC 99 VCL 100 EN 101
+}
+
+# Every pin adds its x to its bus, so each bus spans exactly its pins.
+proc pin {net x y} {
+    drop $x $y $::track($net)
+    lappend ::span($net) $x
+}
+
+# TAIL AND KEEP-ALIVE SINKS
+mos XMT nmos 0 $y_tail 30 1 32
+pin VTN -0.69 [gate_at XMT -0.69]
+pin TAIL 0 [drain_at XMT 0]
+pin VSS 1.38 [source_at XMT 1.38]
+# source strap tied to the guard ring on both sides, so the substrate is VSS here
+foreach side {-1 1} {
+    set xs [expr {$side * 23.45}]
+    hbar metal2 [expr {$side * 22.0}] [expr {$side * 23.7}] -7.5
+    rect metal1 [expr {$side * 22.6}] -7.7 [expr {$side * 23.7}] -7.3
+    stack $xs -7.5 1 2
+}
+
+foreach {name x drain} {XMKP -30 EMP XMKN 30 EMN XMKT -35 TAIL} {
+    mos $name nmos $x $y_tail 24 1 1
+    pin VKN $x [gate_at $name $x]
+    pin $drain [strip $name 0] [drain_y $name]
+    pin VSS [strip $name 1] [source_y $name]
+}
+
+# GM PAIR AND EMITTER RESISTORS
+# P N N P P N N P: both halves share one centroid and see the same gradient.
+set gm_x {-26.25 -18.75 -11.25 -3.75 3.75 11.25 18.75 26.25}
+set gm_side {P N N P P N N P}
+set count(P) 0
+set count(N) 0
+foreach x $gm_x side $gm_side {
+    set k [incr count($side)]
+    npn XQG$side$k $x $y_gm
+    res XRE$side$k $x $y_re 1 0.66
+    drop $x $y_gm [res_top XRE$side$k]
+    pin TAIL $x [res_bottom XRE$side$k]
+    pin EM$side [expr {$x + 0.65}] [expr {$y_gm + 1.7}]
+    pin B$side [expr {$x - 0.65}] [expr {$y_gm - 1.7}]
+}
+
+# BASE BIAS STRINGS
+# Four units each side in series, joined top to top and bottom to bottom on metal2.
+foreach side {P N} sign {-1 1} {
+    set xs {}
+    foreach k {1 2 3 4} {
+        set x [expr {$sign * (31 + 3 * $k)}]
+        res XRB$side$k $x $y_re 1 1.66
+        lappend xs $x
+    }
+    lassign $::res(XRB${side}1) - yt yb
+    hbar metal2 [lindex $xs 0] [lindex $xs 1] $yb 0.37
+    hbar metal2 [lindex $xs 1] [lindex $xs 2] $yt 0.37
+    hbar metal2 [lindex $xs 2] [lindex $xs 3] $yb 0.37
+    pin B$side [lindex $xs 0] [res_top XRB${side}1]
+    pin VGB [lindex $xs 3] [res_top XRB${side}4]
+}
+
+# SWITCHING QUAD
+# Common-centroid cross: Q1 Q3 over Q4 Q2, bottom row shifted by half a pitch so that
+# its straps pass between the top row's devices.
+foreach {name x y emitter collector base} {
+    XQ1 -6 53.5 EMP IFCP QBP
+    XQ3  2 53.5 EMN IFCN QBP
+    XQ4 -2 45.5 EMN IFCP QBN
+    XQ2  6 45.5 EMP IFCN QBN
+} {
+    npn $name $x $y
+    pin $emitter $x $y
+    pin $collector [expr {$x + 0.65}] [expr {$y + 1.7}]
+    pin $base [expr {$x - 0.65}] [expr {$y - 1.7}]
+}
+
+# LOADS
+# P1 N1 N2 P2 P3 N3 N4 P4, each string zig-zagging between the channels above and below.
+foreach {name x top bottom} {
+    XRLP1 -14 VCC LP1   XRLN1 -10 VCC LN1   XRLN2 -6 LN2 LN1   XRLP2 -2 LP2 LP1
+    XRLP3   2 LP2 LP3   XRLN3   6 LN2 LN3   XRLN4 10 IFCN_D LN3   XRLP4 14 IFCP_D LP3
+} {
+    res $name $x $y_load 2 1.05
+    pin $top $x [res_top $name]
+    pin $bottom $x [res_bottom $name]
+}
+pin IFCP_D -18 $track(IFCP_D)
+pin IFCP -18 $track(IFCP_D)
+pin IFCN_D 18 $track(IFCN_D)
+pin IFCN 18 $track(IFCN_D)
+
+# BLEED DEGENERATION
+foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
+    set x [expr {$sign * 24.6}]
+    res $name $x $y_load 4 2
+    pin $side $x [res_top $name]
+    set yb [res_bottom $name]
+    set xj [expr {$sign * 20.6}]
+    hbar metal2 $x $xj $yb 0.37
+    stack $xj $yb 2 3
+    pin VCC $xj $yb
+}
+
+# PMOS ROW
+# Bleed sources nearest the centre line, then cascodes, clamps and pull-ups, mirrored;
+# every n-well is tied to VCC through its guard ring.
+foreach side {P N} sign {-1 1} {
+    if {$side eq "P"} {set tap left} else {set tap right}
+    set gi [expr {$side eq "P" ? 0 : 23}]
+    set di [expr {$side eq "P" ? 2 : 22}]
+    set si [expr {$side eq "P" ? 3 : 21}]
+
+    mos XMB$side pmos [expr {$sign * 15.5}] $y_pmos 10 0.5 24
+    pin VBP [gate_x XMB$side $gi] [gate_at XMB$side [gate_x XMB$side $gi]]
+    pin C$side [strip XMB$side $di] [drain_at XMB$side [strip XMB$side $di]]
+    pin S$side [strip XMB$side $si] [source_at XMB$side [strip XMB$side $si]]
+    pin VCC [ring_tap XMB$side $tap] $y_pmos
+
+    set gi [expr {$side eq "P" ? 0 : 15}]
+    set di [expr {$side eq "P" ? 2 : 14}]
+    set si [expr {$side eq "P" ? 3 : 13}]
+    mos XMC$side pmos [expr {$sign * 37}] $y_pmos 10 0.4 16
+    pin VBC [gate_x XMC$side $gi] [gate_at XMC$side [gate_x XMC$side $gi]]
+    pin EM$side [strip XMC$side $di] [drain_at XMC$side [strip XMC$side $di]]
+    pin C$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
+    pin VCC [ring_tap XMC$side $tap] $y_pmos
+
+    set gi [expr {$side eq "P" ? 0 : $clamp_nf - 1}]
+    set di [expr {$side eq "P" ? 2 : $clamp_nf - 2}]
+    set si [expr {$side eq "P" ? 3 : $clamp_nf - 3}]
+    mos XMKL$side pmos [expr {$sign * 54}] $y_pmos $clamp_w 0.4 $clamp_nf
+    pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
+    pin VSS [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
+    pin EM$side [strip XMKL$side $si] [source_at XMKL$side [strip XMKL$side $si]]
+    pin VCC [ring_tap XMKL$side $tap] $y_pmos
+
+    set x [expr {$sign * 66}]
+    mos XMU$side pmos $x $y_pmos 1 0.4 1
+    pin EN $x [gate_at XMU$side $x]
+    pin EM$side [strip XMU$side 0] $y_pmos
+    pin VCC [strip XMU$side 1] $y_pmos
+    pin VCC [ring_tap XMU$side $tap] $y_pmos
+}
+mos XMUT pmos -71 $y_pmos 2 0.4 1
+pin EN -71 [gate_at XMUT -71]
+pin TAIL [strip XMUT 0] $y_pmos
+pin VCC [strip XMUT 1] $y_pmos
+pin VCC [ring_tap XMUT left] $y_pmos
+
+# IF FILTER CAPACITORS
+# Top plates on TopMetal1, bottom plates on Metal5; every plate joins its bus through
+# a via stack clear of the MIM.
+cap XCFD 0 $y_ifcap 25.8
+cap XCFP -30 $y_ifcap 18.3
+cap XCFN 30 $y_ifcap 18.3
+hbar metal6 -21.5 -12.3 $y_ifcap 2
+stack -17 $y_ifcap 3 6
+pin IFCP_D -17 $y_ifcap
+hbar metal5 13 17.6 $y_ifcap 1
+hbar metal6 16.2 21.5 $y_ifcap 2
+stack 17 $y_ifcap 3 6
+pin IFCN_D 17 $y_ifcap
+foreach sign {-1 1} {
+    hbar metal5 [expr {$sign * 39.5}] [expr {$sign * 45.1}] $y_ifcap 1
+    stack [expr {$sign * 44.65}] $y_ifcap 3 5
+    pin VCC [expr {$sign * 44.65}] $y_ifcap
+}
+
+# RF COUPLING CAPACITORS
+# Each 2 pF coupling capacitor is two parallel units, because the generator stops at 30 um.
+foreach side {P N} sign {-1 1} {
+    cap XCR${side}1 [expr {$sign * 47}] $y_rfcap 25.8
+    cap XCR${side}2 [expr {$sign * 19}] $y_rfcap 25.8
+    hbar metal6 [expr {$sign * 34.7}] [expr {$sign * 31.3}] $y_rfcap 2
+    hbar metal5 [expr {$sign * 33.7}] [expr {$sign * 32.3}] $y_rfcap 20
+    hbar metal5 [expr {$sign * 60.2}] [expr {$sign * 62.2}] $y_rfcap 1
+    stack [expr {$sign * 61.7}] $y_rfcap 3 5
+    pin B$side [expr {$sign * 61.7}] $y_rfcap
+    tag RF$side metal6 [expr {$sign * 47}] $y_rfcap 2
+}
+
+# BUSES AND PORTS
+foreach net [array names span] {
+    set xs [lsort -real $span($net)]
+    if {$net eq "VSS" || $net eq "VCC"} {set w 0.8} else {set w 0.5}
+    bus $track($net) [lindex $xs 0] [lindex $xs end] $w
+}
+# each label sits on bare bus metal just past the bus's first via
+foreach net {VSS VTN VKN VGB IFCP IFCN QBP QBN VCC VBP VBC VCL EN} {
+    tag $net metal2 [expr {[lindex [lsort -real $span($net)] 0] - 0.25}] $track($net)
+}
+
+select top cell
+puts "mixer_core bounding box: [box values]"
+file mkdir build/layout
+gds write build/layout/mixer_core.gds
+quit -noprompt
