@@ -67,6 +67,13 @@ proc tag {name layer x y {s 0.4}} {
     port make
 }
 
+# Internal nets that the benches probe are labelled too, because LVS cannot name
+# the symmetric ones.
+proc name_net {name layer x y} {
+    box $x $y $x $y
+    label $name c $layer
+}
+
 # Generated device at its own origin (x, y).
 proc gen {name device x y args} {
     box 0 0 0 0
@@ -243,7 +250,7 @@ foreach side {-1 1} {
     stack $xs -7.5 1 2
 }
 
-foreach {name x drain} {XMKP -30 EMP XMKN 30 EMN XMKT -35 TAIL} {
+foreach {name x drain} {XMKP -30 EMP XMKN 30 EMN XMKT -36 TAIL} {
     mos $name nmos $x $y_tail 24 1 1
     pin VKN $x [gate_at $name $x]
     pin $drain [strip $name 0] [drain_y $name]
@@ -261,9 +268,21 @@ foreach x $gm_x side $gm_side {
     npn XQG$side$k $x $y_gm
     res XRE$side$k $x $y_re 1 0.66
     drop $x $y_gm [res_top XRE$side$k]
+    name_net EG$side$k metal3 $x [expr {$y_gm - 3.5}]
     pin TAIL $x [res_bottom XRE$side$k]
     pin EM$side [expr {$x + 0.65}] [expr {$y_gm + 1.7}]
     pin B$side [expr {$x - 0.65}] [expr {$y_gm - 1.7}]
+}
+
+# dummy HBT and resistor at each end of the row, every terminal on VSS
+foreach x {-33.75 33.75} {
+    npn XQGD[expr {$x < 0 ? 1 : 2}] $x $y_gm
+    res XRED[expr {$x < 0 ? 1 : 2}] $x $y_re 1 0.66
+    res_top XRED[expr {$x < 0 ? 1 : 2}]
+    res_bottom XRED[expr {$x < 0 ? 1 : 2}]
+    pin VSS $x $y_gm
+    pin VSS [expr {$x + 0.65}] [expr {$y_gm + 1.7}]
+    pin VSS [expr {$x - 0.65}] [expr {$y_gm - 1.7}]
 }
 
 # BASE BIAS STRINGS
@@ -271,7 +290,7 @@ foreach x $gm_x side $gm_side {
 foreach side {P N} sign {-1 1} {
     set xs {}
     foreach k {1 2 3 4} {
-        set x [expr {$sign * (31 + 3 * $k)}]
+        set x [expr {$sign * (35 + 3 * $k)}]
         res XRB$side$k $x $y_re 1 1.66
         lappend xs $x
     }
@@ -308,10 +327,17 @@ foreach {name x top bottom} {
     pin $top $x [res_top $name]
     pin $bottom $x [res_bottom $name]
 }
-pin IFCP_D -18 $track(IFCP_D)
-pin IFCP -18 $track(IFCP_D)
-pin IFCN_D 18 $track(IFCN_D)
-pin IFCN 18 $track(IFCN_D)
+pin IFCP_D -20.2 $track(IFCP_D)
+pin IFCP -20.2 $track(IFCP_D)
+pin IFCN_D 20.2 $track(IFCN_D)
+pin IFCN 20.2 $track(IFCN_D)
+
+# dummy at each end of the row, both ends on VCC
+foreach x {-18 18} {
+    res XRLD[expr {$x < 0 ? 1 : 2}] $x $y_load 2 1.05
+    res_top XRLD[expr {$x < 0 ? 1 : 2}]
+    pin VCC $x [res_bottom XRLD[expr {$x < 0 ? 1 : 2}]]
+}
 
 # BLEED DEGENERATION
 foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
@@ -319,7 +345,7 @@ foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
     res $name $x $y_load 4 2
     pin $side $x [res_top $name]
     set yb [res_bottom $name]
-    set xj [expr {$sign * 20.6}]
+    set xj [expr {$sign * 28.3}]
     hbar metal2 $x $xj $yb 0.37
     stack $xj $yb 2 3
     pin VCC $xj $yb
