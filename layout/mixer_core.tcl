@@ -225,7 +225,7 @@ set y_rfcap -35
 
 array set track {
     VSS 17.5 VTN 18.5 VKN 19.5 TAIL 20.5
-    EMP 36.5 EMN 37.5 BP 38.5 BN 39.5 VGB 40.5
+    EMP 36.5 EMN 37.5 BP 38.5 BN 39.5 VGB 40.5 VSS_Q 41.5
     IFCP 59.5 IFCN 60.5 QBP 61.5 QBN 62.5 LP1 63.5 LN1 64.5 LP3 65.5 LN3 66.5
     VCC 74 LP2 75.5 LN2 76.5 IFCP_D 77.5 IFCN_D 78.5 SP 79.5 SN 80.5 CP 81.5 CN 82.5
     VBP 98 VBC 99 VCL 100 EN 101
@@ -283,6 +283,7 @@ foreach x {-33.75 33.75} {
     pin VSS $x $y_gm
     pin VSS [expr {$x + 0.65}] [expr {$y_gm + 1.7}]
     pin VSS [expr {$x - 0.65}] [expr {$y_gm - 1.7}]
+    pin VSS_Q $x $y_gm
 }
 
 # BASE BIAS STRINGS
@@ -315,6 +316,15 @@ foreach {name x y emitter collector base} {
     pin $emitter $x $y
     pin $collector [expr {$x + 0.65}] [expr {$y + 1.7}]
     pin $base [expr {$x - 0.65}] [expr {$y - 1.7}]
+}
+
+# a dummy at each end of both quad rows, tied to the VSS bus under the quad
+set k 0
+foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
+    npn XQD[incr k] $x $y
+    pin VSS_Q $x $y
+    pin VSS_Q [expr {$x + 0.65}] [expr {$y + 1.7}]
+    pin VSS_Q [expr {$x - 0.65}] [expr {$y - 1.7}]
 }
 
 # LOADS

@@ -13,6 +13,15 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
 
+## Layout
+
+The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, the bleed sources, cascodes, clamps and pull-ups are mirrored about the centre line in one row, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring.
+
+- **lvs and pex stopped at once** on the first drawing (`signoff run signoff/core.toml --only drc,lvs,pex`). The RFP and RFN labels lay over the capacitors' TopMetal1 plates, which belong to the generated cells, so the top cell had no shape under them. A TopMetal1 square is now drawn in the top cell under each label.
+- **28 Metal2 notches at the gate vias** in the same run. A 0.4 um landing on the 0.29 um gate bar left a notch at every gate pin, and even a bare 0.26 um via did so where the bar narrows to 0.2 um between fingers. The gate via now sits without a landing on the bar's widening over a finger's poly contact.
+- **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um.
+- **The gain bench stopped on the extracted core** with "no such vector as 'vce_pair'" (`signoff sim signoff/core.toml gain --corner typical`). LVS matches the four gm units of each side as symmetric, so it cannot give their emitter nodes the schematic's names, and the extraction kept the npn cell's own emitter label. The bench probes EGP1. The emitter straps are now labelled EGP1 to EGP4 and EGN1 to EGN4.
+
 ## Simulation
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
