@@ -1,4 +1,3 @@
-"""Adds the EXTBlock marker (111/0) that Magic leaves off its rppd resistors."""
 import sys
 
 import klayout.db as db

@@ -1,5 +1,3 @@
-# Draws mixer_core from the kit's device generators and writes build/layout/mixer_core.gds.
-
 # QUAD-EMITTER CLAMP SIZE
 set clamp_w 10     ;# finger width, um
 set clamp_nf 16    ;# fingers, even
@@ -193,7 +191,7 @@ proc res_bottom {name} {
     return $yb
 }
 
-# npn13G2 pins on metal3: collector up at +0.65, base down at -0.65, emitter at the centre.
+# npn13G2 pins on metal3: collector above the emitter at +0.65, base below it at -0.65.
 proc npn {name x y} {
     getcell npn13G2 child 0 0 parent $x $y
     identify $name

@@ -17,7 +17,7 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 4fc5cdc (`signoff run signoff/mixer.toml`, 23 Dec 2026), on the transistor schematics with estimated wire loads. The core is not drawn yet, so no figure is from an extracted layout, and the real-number model is not built yet.
+Every figure below is from the CI sign-off run of commit 4fc5cdc (`signoff run signoff/mixer.toml`, 23 Dec 2026), on the transistor schematics with estimated wire loads, and the real-number model is not built yet. The core has since been drawn; its own sign-off gives the conversion gain on the extracted core (see Layout below).
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
@@ -38,12 +38,18 @@ The largest VCE is the gm pair's with RF at -10 dBm; through power-down and wake
 
 The project needs the `signoff` command of this machine. It runs every bench at the typical, slow and fast corners of `signoff/mixer.limits.toml`, the mismatch samples where a row asks for them, and compares the project's copy of the limits with the locked one. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
+`signoff/core.toml` judges the drawn mixer_core alone: DRC in the kit's KLayout deck, LVS against `spice/mixer_core.spice`, extraction, and the gain bench at the three corners with the extracted core in the whole circuit. `signoff/mixer.toml` also simulates the extracted core, through its layout key.
+
+## Layout
+
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`; `doc/layout.png` is drawn from it by `doc/plot_layout.py`. The cell is 25,312 um2. `doc/design_notes.md` describes the placement.
+
 ## Use
 
 Two commands set up and run the project on a fresh machine with the kit under `$PDK_ROOT`:
 
 - `make mixer` builds the sequencer's co-simulation library and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
-- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, prints `signoff/pending`, and runs `signoff run signoff/mixer.toml` whole.
+- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
 
@@ -52,11 +58,12 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
+| `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
-| `tests/` | the sequencer bench, the tests of the measurement code, and their inputs in `tests/cases/` |
-| `doc/` | design review table and design notes |
+| `tests/` | the sequencer bench, the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes and plots |
 
 ## CPU time
 

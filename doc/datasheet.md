@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Every figure below is from the transistor schematics with estimated wire loads, simulated in ngspice with the kit's models. None is from an extracted layout or from the real-number model yet.
+Every figure below is from the transistor schematics with estimated wire loads, simulated in ngspice with the kit's models, except the conversion gain with the extracted core, which has its own table. None is from the real-number model yet.
 
 ## Ports
 
@@ -49,5 +49,11 @@ Figures are from the CI sign-off run of commit 4fc5cdc.
 | LO amplitude at the quad bases | -10 dBm LO, typical | 0.3 to 0.45 V peak | 0.38 V | schematic, mixer bench |
 
 The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet.
+
+The conversion gain with the extracted mixer_core in the whole circuit is from `signoff run signoff/core.toml` (gain bench, 23 Dec 2026), with the other blocks still schematic.
+
+| Figure | Condition | Specification | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, static enables | at least 12 dB | 17.64 dB | 17.94 dB | 16.89 dB | extracted core, gain bench |
 
 ![IF output through wake-up](wakeup.png)
