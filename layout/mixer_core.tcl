@@ -383,24 +383,30 @@ foreach side {P N} sign {-1 1} {
     pin C$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
     pin VCC [ring_tap XMC$side $tap] $y_pmos
 
-    set gi [expr {$side eq "P" ? 0 : $clamp_nf - 1}]
-    set di [expr {$side eq "P" ? 2 : $clamp_nf - 2}]
-    set si [expr {$side eq "P" ? 3 : $clamp_nf - 3}]
-    mos XMKL$side pmos [expr {$sign * 54}] $y_pmos $clamp_w 0.4 $clamp_nf
+    # The clamp keeps 2 um from the cascode's n-well and takes its pins on the side
+    # facing it, so a new clamp size moves only the clamp and the pull-ups beyond it.
+    set half [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
+    set xk [expr {44.52 + 2 + $half}]
+    set gi [expr {$side eq "P" ? $clamp_nf - 1 : 0}]
+    set di [expr {$side eq "P" ? $clamp_nf - 2 : 2}]
+    set si [expr {$side eq "P" ? $clamp_nf - 3 : 3}]
+    mos XMKL$side pmos [expr {$sign * $xk}] $y_pmos $clamp_w 0.4 $clamp_nf
     pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
     pin VSS [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
     pin EM$side [strip XMKL$side $si] [source_at XMKL$side [strip XMKL$side $si]]
     pin VCC [ring_tap XMKL$side $tap] $y_pmos
 
-    set x [expr {$sign * 66}]
+    set xu [expr {$xk + $half + 3.67}]
+    set x [expr {$sign * $xu}]
     mos XMU$side pmos $x $y_pmos 1 0.4 1
     pin EN $x [gate_at XMU$side $x]
     pin EM$side [strip XMU$side 0] $y_pmos
     pin VCC [strip XMU$side 1] $y_pmos
     pin VCC [ring_tap XMU$side $tap] $y_pmos
 }
-mos XMUT pmos -71 $y_pmos 2 0.4 1
-pin EN -71 [gate_at XMUT -71]
+set x [expr {-$xu - 5}]
+mos XMUT pmos $x $y_pmos 2 0.4 1
+pin EN $x [gate_at XMUT $x]
 pin TAIL [strip XMUT 0] $y_pmos
 pin VCC [strip XMUT 1] $y_pmos
 pin VCC [ring_tap XMUT left] $y_pmos
