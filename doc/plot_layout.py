@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-root = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+root = os.path.normpath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 gds = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build", "layout", "mixer_core.gds")
 png = sys.argv[2] if len(sys.argv) > 2 else os.path.join(root, "doc", "layout.png")
 if not os.path.isfile(gds):
@@ -20,5 +20,5 @@ view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image(png, 900, 1100)
+view.save_image(png, 900, 900)
 print(f"plot_layout: wrote {png}")

@@ -219,7 +219,7 @@ set y_qt 53.5
 set y_load 70
 set y_pmos 90
 set y_ifcap 117
-set y_rfcap -35
+set y_rfcap 7.5
 
 array set track {
     VSS 17.5 VTN 18.5 VKN 19.5 TAIL 20.5
@@ -432,15 +432,18 @@ foreach sign {-1 1} {
 
 # RF COUPLING CAPACITORS
 # Each 2 pF coupling capacitor is two parallel units, because the generator stops at 30 um.
+# They stand beside the gm row, so the bottom plate reaches the BP or BN bus in 2 um.
 foreach side {P N} sign {-1 1} {
-    cap XCR${side}1 [expr {$sign * 47}] $y_rfcap 25.8
-    cap XCR${side}2 [expr {$sign * 19}] $y_rfcap 25.8
-    hbar metal6 [expr {$sign * 34.7}] [expr {$sign * 31.3}] $y_rfcap 2
-    hbar metal5 [expr {$sign * 33.7}] [expr {$sign * 32.3}] $y_rfcap 20
-    hbar metal5 [expr {$sign * 60.2}] [expr {$sign * 62.2}] $y_rfcap 1
-    stack [expr {$sign * 61.7}] $y_rfcap 3 5
-    pin B$side [expr {$sign * 61.7}] $y_rfcap
-    tag RF$side metal6 [expr {$sign * 47}] $y_rfcap 2
+    set x [expr {$sign * 64}]
+    cap XCR${side}1 $x [expr {$y_rfcap + 14}] 25.8
+    cap XCR${side}2 $x [expr {$y_rfcap - 14}] 25.8
+    vbar metal6 $x [expr {$y_rfcap - 1.7}] [expr {$y_rfcap + 1.7}] 2
+    rect metal5 [expr {$sign * 54}] [expr {$y_rfcap - 1}] [expr {$sign * 74}] [expr {$y_rfcap + 1}]
+    set xb [expr {$sign * 52.5}]
+    rect metal5 [expr {$xb - 0.5}] [expr {$y_rfcap + 27}] [expr {$xb + 0.5}] 37
+    stack $xb 36.5 3 5
+    pin B$side $xb 36.5
+    tag RF$side metal6 $x [expr {$y_rfcap + 14}] 2
 }
 
 # BUSES AND PORTS
