@@ -42,13 +42,13 @@ The project needs the `signoff` command of this machine. It runs every bench at 
 
 ## Layout
 
-`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`; `doc/layout.png` is drawn from it by `doc/plot_layout.py`. The cell is 25,312 um2. `doc/design_notes.md` describes the placement.
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`; `doc/layout.png` is drawn from it by `doc/plot_layout.py`. The cell is 23,328 um2. `doc/design_notes.md` describes the placement.
 
 ## Use
 
 Two commands set up and run the project on a fresh machine with the kit under `$PDK_ROOT`:
 
-- `make mixer` builds the sequencer's co-simulation library and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
+- `make mixer` builds the sequencer's co-simulation library and the core layout, and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.

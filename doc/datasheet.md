@@ -54,6 +54,6 @@ The conversion gain with the extracted mixer_core in the whole circuit is from `
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, static enables | at least 12 dB | 17.64 dB | 17.94 dB | 16.89 dB | extracted core, gain bench |
+| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, static enables | at least 12 dB | 17.66 dB | 17.96 dB | 16.91 dB | extracted core, gain bench |
 
 ![IF output through wake-up](wakeup.png)

@@ -15,13 +15,14 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
 ## Layout
 
-The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, the bleed sources, cascodes, clamps and pull-ups are mirrored about the centre line in one row, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring.
+The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, the bleed sources, cascodes, clamps and pull-ups are mirrored about the centre line in one row, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring. The RF coupling capacitors stand beside the gm row, two units a side, so their bottom plates reach the BP and BN buses in 2 um, and the IF filter capacitors sit above the PMOS row.
 
-The cell is 25,312 um2 and Magic extracts 881 fF of wiring capacitance in all, of which about 75 fF sits on each quad-emitter node (the schematic had estimated 15 fF), mostly from the long EMP and EMN buses that reach the cascodes, clamps and pull-ups at the row ends. With the extracted core in the whole circuit, the conversion gain is 17.64 dB at typical, 17.94 dB at slow and 16.89 dB at fast, against the specification's 12 dB (`signoff run signoff/core.toml`, gain bench, 23 Dec 2026). The clamps' n-well on VCC is part of that netlist.
+The cell is 23,328 um2 and Magic extracts 870 fF of wiring capacitance in all, of which about 75 fF sits on each quad-emitter node (the schematic had estimated 15 fF), mostly from the EMP and EMN buses and straps that reach the cascodes, clamps and pull-ups in the PMOS row. With the extracted core in the whole circuit, the conversion gain is 17.66 dB at typical, 17.96 dB at slow and 16.91 dB at fast, against the specification's 12 dB (`signoff run signoff/core.toml`, gain bench, 23 Dec 2026). The clamps' n-well on VCC is part of that netlist.
 
 - **lvs and pex stopped at once** on the first drawing (`signoff run signoff/core.toml --only drc,lvs,pex`). The RFP and RFN labels lay over the capacitors' TopMetal1 plates, which belong to the generated cells, so the top cell had no shape under them. A TopMetal1 square is now drawn in the top cell under each label.
 - **28 Metal2 notches at the gate vias** in the same run. A 0.4 um landing on the 0.29 um gate bar left a notch at every gate pin, and even a bare 0.26 um via did so where the bar narrows to 0.2 um between fingers. The gate via now sits without a landing on the bar's widening over a finger's poly contact.
 - **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um.
+- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the pull-ups follow it, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed.
 - **The gain bench stopped on the extracted core** with "no such vector as 'vce_pair'" (`signoff sim signoff/core.toml gain --corner typical`). LVS matches the four gm units of each side as symmetric, so it cannot give their emitter nodes the schematic's names, and the extraction kept the npn cell's own emitter label. The bench probes EGP1. The emitter straps are now labelled EGP1 to EGP4 and EGN1 to EGN4.
 
 ## Simulation
