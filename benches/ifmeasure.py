@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Figures of the mixer and supply benches from the waveforms that their decks write."""
+"""Figures of the mixer, gain, supply and two-tone benches from the waveforms that their decks write."""
 import math
 import os
 import sys
@@ -7,6 +7,14 @@ import sys
 IF_HZ = 20e6
 RF_HZ = 2.4e9
 WINDOW = 50e-9  # one IF period, 120 RF periods
+
+# TWO-TONE TEST
+# LO at 2.38 GHz and tones at 2.400 and 2.405 GHz: wanted IF at 20 and 25 MHz, IM3 at 15 and 30 MHz
+TONES_HZ = (2.4e9, 2.405e9)
+WANTED_HZ = (20e6, 25e6)
+IM3_HZ = (15e6, 30e6)
+TWOTONE_WINDOW = 200e-9  # one period of 5 MHz, 480 and 481 RF periods
+SOURCE_OHMS = 100.0  # differential source, 2 x 50 ohm
 
 
 class MeasureError(Exception):
@@ -129,14 +137,66 @@ def tone_mv(columns, start):
     return 1000 * abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
 
 
+def difference(columns, positive, negative):
+    for name in (positive, negative):
+        if name not in columns:
+            raise MeasureError(f"the waveforms have no column {name}")
+    return [p - n for p, n in zip(columns[positive], columns[negative])]
+
+
+def available_dbm(emf_peak):
+    if emf_peak <= 0:
+        raise MeasureError("no RF tone at the source")
+    return 10 * math.log10(emf_peak ** 2 / (8 * SOURCE_OHMS) / 1e-3)
+
+
+def twotone_figures(columns, start):
+    """IIP3 from the worse of the two IM3 products, each against the wanted tone beside it.
+
+    Pin is the available power of each tone, read from the source EMF, and the two tones must
+    be equal because the figure assumes it."""
+    stop = start + TWOTONE_WINDOW
+    time = columns["time"]
+    output = difference(columns, "v(ifp)", "v(ifn)")
+    emf = difference(columns, "v(rfps)", "v(rfns)")
+    pins = difference(columns, "v(rfp)", "v(rfn)")
+    tone_powers = [available_dbm(abs(component(time, emf, frequency, start, stop))) for frequency in TONES_HZ]
+    if abs(tone_powers[0] - tone_powers[1]) > 0.1:
+        raise MeasureError(f"unequal tones: {tone_powers[0]:.2f} and {tone_powers[1]:.2f} dBm available")
+    power_in = sum(tone_powers) / 2
+    wanted = [abs(component(time, output, frequency, start, stop)) for frequency in WANTED_HZ]
+    products = [abs(component(time, output, frequency, start, stop)) for frequency in IM3_HZ]
+    if min(wanted) == 0 or min(products) == 0:
+        raise MeasureError("a wanted tone or an IM3 product is missing from the IF")
+    # 15 MHz (2 f1 - f2) lies beside 20 MHz, 30 MHz (2 f2 - f1) beside 25 MHz
+    intercepts = [power_in + 10 * math.log10(fundamental / product)
+                  for fundamental, product in zip(wanted, products)]
+    rf_first = abs(component(time, pins, TONES_HZ[0], start, stop))
+    if rf_first == 0:
+        raise MeasureError("no RF at the input pins")
+    return {
+        "iip3_dbm": min(intercepts),
+        "iip3_low_dbm": intercepts[0],
+        "iip3_high_dbm": intercepts[1],
+        "cg_db": 20 * math.log10(wanted[0] / rf_first),
+        "pin_dbm": power_in,
+        "wanted_low_mv": 1000 * wanted[0],
+        "wanted_high_mv": 1000 * wanted[1],
+        "im3_low_mv": 1000 * products[0],
+        "im3_high_mv": 1000 * products[1],
+    }
+
+
 def supply_figures(columns, start):
     return {"if_tone_mv": tone_mv(columns, start)}
 
 
 def main(arguments):
-    modes = {"mixer": (mixer_figures, 3), "gain": (gain_figures, 2), "supply": (supply_figures, 1)}
+    modes = {"mixer": (mixer_figures, 3), "gain": (gain_figures, 2), "supply": (supply_figures, 1),
+             "twotone": (twotone_figures, 1)}
     if len(arguments) < 3 or arguments[0] not in modes:
-        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | gain WAVES EARLIER LAST | supply WAVES START (times in s)")
+        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | gain WAVES EARLIER LAST"
+                           " | supply WAVES START | twotone WAVES START (times in s)")
     measure, count = modes[arguments[0]]
     if len(arguments) != 2 + count:
         raise MeasureError(f"{arguments[0]} takes {count} window start times")

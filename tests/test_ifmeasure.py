@@ -68,6 +68,54 @@ check("gain bench, last window", abs(short_run["cg_db"] - 20 * math.log10(20)) <
 check("gain bench, drift", abs(short_run["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 check("gain bench, drift either way", abs(ifmeasure.gain_figures(step, 100e-9, 50e-9)["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 
+# TWO-TONE BENCH
+# EMF of 28.28 mV peak differential from 100 ohm is exactly -30 dBm available
+def twotone_waves(wanted, products, emf=(0.0282843, 0.0282843), others=0.0):
+    time = uneven_time(215e-9, 4e-12)
+    columns = {"time": time}
+    output = []
+    for t in time:
+        value = sum(amplitude * math.cos(2 * math.pi * frequency * t + 0.4 * index)
+                    for index, (frequency, amplitude) in enumerate(zip((20e6, 25e6, 15e6, 30e6), (*wanted, *products))))
+        # a second-order product and a 45 MHz sum that no figure may take in
+        value += others * (math.cos(2 * math.pi * 5e6 * t) + math.cos(2 * math.pi * 45e6 * t))
+        output.append(value)
+    source = [emf[0] * math.sin(2 * math.pi * 2.4e9 * t) + emf[1] * math.sin(2 * math.pi * 2.405e9 * t) for t in time]
+    columns["v(ifp)"] = [1.9 + value / 2 for value in output]
+    columns["v(ifn)"] = [1.9 - value / 2 for value in output]
+    columns["v(rfps)"] = [value / 2 for value in source]
+    columns["v(rfns)"] = [-value / 2 for value in source]
+    columns["v(rfp)"] = [value / 4 for value in source]
+    columns["v(rfn)"] = [-value / 4 for value in source]
+    return columns
+
+
+# 200 mV against 2 mV is 40 dB, so IIP3 is -30 + 20 = -10 dBm
+lower_worse = ifmeasure.twotone_figures(twotone_waves((0.2, 0.2), (0.002, 0.001), others=0.05), 10e-9)
+check("two-tone IIP3 known", abs(lower_worse["iip3_dbm"] - (-10.0)) < 0.05)
+check("two-tone picks the 15 MHz product", abs(lower_worse["iip3_high_dbm"] - (-10.0 + 10 * math.log10(2))) < 0.05)
+check("two-tone IM3 in mV", abs(lower_worse["im3_low_mv"] - 2.0) < 0.01 and abs(lower_worse["im3_high_mv"] - 1.0) < 0.01)
+check("two-tone wanted in mV", abs(lower_worse["wanted_low_mv"] - 200.0) < 0.1 and abs(lower_worse["wanted_high_mv"] - 200.0) < 0.1)
+check("two-tone available power", abs(lower_worse["pin_dbm"] - (-30.0)) < 0.01)
+# the pins carry half the EMF of the first tone, 14.14 mV, against 200 mV at 20 MHz
+check("two-tone gain", abs(lower_worse["cg_db"] - 20 * math.log10(0.2 / 0.0141421)) < 0.01)
+upper_worse = ifmeasure.twotone_figures(twotone_waves((0.2, 0.2), (0.001, 0.002)), 10e-9)
+check("two-tone picks the 30 MHz product", abs(upper_worse["iip3_dbm"] - (-10.0)) < 0.05
+      and abs(upper_worse["iip3_low_dbm"] - (-10.0 + 10 * math.log10(2))) < 0.05)
+# each product is taken against the wanted tone beside it: pairing 15 MHz with 25 MHz would give -16 dBm
+paired = ifmeasure.twotone_figures(twotone_waves((0.2, 0.05), (0.002, 0.0005)), 10e-9)
+check("two-tone products paired with their neighbours", abs(paired["iip3_low_dbm"] - (-10.0)) < 0.05
+      and abs(paired["iip3_high_dbm"] - (-10.0)) < 0.05)
+# twice the EMF is 6.02 dB more input; with the same output ratio IIP3 moves with it
+stronger = ifmeasure.twotone_figures(twotone_waves((0.2, 0.2), (0.002, 0.002), emf=(0.0565685, 0.0565685)), 10e-9)
+check("two-tone follows the input power", abs(stronger["iip3_dbm"] - (-10.0 + 20 * math.log10(2))) < 0.05)
+check("two-tone unequal tones refused", raises(ifmeasure.twotone_figures, twotone_waves((0.2, 0.2), (0.002, 0.002), emf=(0.0282843, 0.0141421)), 10e-9))
+check("two-tone with a silent IF refused", raises(ifmeasure.twotone_figures, twotone_waves((0.0, 0.0), (0.0, 0.0)), 10e-9))
+without_source = twotone_waves((0.2, 0.2), (0.002, 0.001))
+del without_source["v(rfps)"]
+check("two-tone without the source EMF", raises(ifmeasure.twotone_figures, without_source, 10e-9))
+check("two-tone window outside the run", raises(ifmeasure.twotone_figures, twotone_waves((0.2, 0.2), (0.002, 0.001)), 50e-9))
+
 # A TONE AT ANOTHER FREQUENCY IS NOT THE IF
 columns_off = waves(200e-9, 0.2, 0.02)
 shifted = [1.9 + 0.1 * math.cos(2 * math.pi * 40e6 * t) for t in columns_off["time"]]
@@ -111,6 +159,9 @@ with tempfile.TemporaryDirectory() as folder:
     for name, arguments in (("missing waveform", ["gain", "waves.txt", "150e-9", "200e-9"]),
                             ("garbled waveform", ["gain", os.path.join(CASES, "waves_garbled.txt"), "150e-9", "200e-9"]),
                             ("garbled window time", ["supply", good, "soon"]),
+                            ("two-tone without the source EMF", ["twotone", good, "50e-9"]),
+                            ("garbled two-tone waveform", ["twotone", os.path.join(CASES, "waves_garbled.txt"), "50e-9"]),
+                            ("two-tone with two window times", ["twotone", good, "50e-9", "100e-9"]),
                             ("no arguments", [])):
         run = subprocess.run([sys.executable, script, *arguments], capture_output=True, text=True,
                              env={**os.environ, "SIGNOFF_DIR": folder})
