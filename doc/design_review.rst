@@ -116,9 +116,10 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - At -10 dBm one side of the pair falls to 0.23 mA while its bleed gives 1.3 mA; a
        fixed-gate PMOS cascode keeps conducting and the pair reaches about 1.6 V.
      - major
-     - A PMOS clamp from each quad-emitter node to VSS, 40 times a replica in bias_bank
-       whose gate sits a VBE and a VSG below a tap 0.3 V above VQB, so it tracks the
-       quad and the pair over temperature and stays off through the LO swing.
+     - A PMOS clamp from each quad-emitter node to VSS, its n-well on VCC, 30 times a
+       replica in bias_bank whose gate sits a VBE and a VSG below a tap 0.3 V above VQB,
+       so it tracks the quad and the pair over temperature and stays off through the LO
+       swing.
      - headroom bench at -10 dBm; row vce_pair_strong_rf
    * - S2
      - With the header open after bias_en, the quad must carry 0.7 mA a side through its

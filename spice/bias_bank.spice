@@ -90,8 +90,10 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * 0.3 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
 * and the gm pair over temperature. Decoupled to VCC: referred to VSS, a supply tone
 * modulated the clamps near the LO peaks and doubled the differential IF tone.
+* The replica's well is on VCC like the clamps', so both carry the same body effect where
+* the clamps turn on (quad-emitter node at ECR).
 XQCR VCC Q1 ECR VSS npn13G2
-XMCL VCL VCL ECR ECR sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCL VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCCL VCL VCC cap_cmim w=26u l=26u

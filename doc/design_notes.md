@@ -13,9 +13,36 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
 
+## Linearity of the RF path
+
+The two-tone bench (`benches/twotone.sp`) drives tones at 2.400 and 2.405 GHz, -30 dBm available each, with the LO at -10 dBm and 2.38 GHz and the enables held active. IIP3 is taken from the worse of the IM3 products at 15 and 30 MHz, each against the wanted tone beside it, over 150 to 350 ns. To find where the IM3 arises, scratch copies of this deck put 0 V sources at the pair collectors, the quad emitters, the bleed cascode drains and the clamp drains, and read IIP3 from each current at RF (2.395 and 2.410 GHz against 2.400 and 2.405 GHz) as well as at the collectors and the IF output. Every run below is at typical, with the core as it stood before the clamp change unless the first column says otherwise.
+
+| Run | Quad current a side (mA) | Pair collectors (dBm) | Quad emitters (dBm) | Collectors (dBm) | IF output (dBm) | Gain (dB) |
+|---|---|---|---|---|---|---|
+| Core as landed | 0.73 | +4.9 | -2.4 | -2.7 | -3.0 | 17.09 |
+| Pair alone, quad replaced by a 1.97 V source | | +5.7 | | | | |
+| Clamps removed | 0.72 | +4.6 | -0.3 | -1.2 | -1.7 | 17.73 |
+| Clamps removed, bleed cascode replaced by an ideal 1.37 mA | 0.72 | +4.2 | +2.0 | -0.8 | -1.3 | 17.87 |
+| Ideal 0.3 mA sink on each quad-emitter node | 1.02 | +5.5 | +1.7 | 0.0 | -0.6 | 17.25 |
+| Ideal 0.2 mA into each quad-emitter node | 0.53 | +3.8 | -5.9 | -6.0 | -6.1 | 16.83 |
+
+What we read from these runs:
+- The pair is not the limit. On its own it gives +5.7 dBm, and +3.8 to +5.5 dBm in the circuit, where the node's 23 mV of swing reaches its collectors.
+- The quad-emitter node sets most of the IM3. Two tones swing each side of the pair by up to 0.33 mA against 0.73 mA of quad current, so the quad's emitter resistance swings with the signal, and the share of RF current lost to the node's capacitance swings with it. Between the pair collectors and the quad emitters IIP3 falls by 7.2 dB as landed, by 4.9 dB without the clamps, and by 2.1 dB with neither clamps nor bleed cascode drains on the node.
+- The quad current is the strongest lever, about 3 dB of IIP3 for 0.25 mA (0.53, 0.73 and 1.02 mA give -6.1, -3.0 and -0.6 dBm).
+- The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry below). The clamp sits just below conduction, where its capacitances depend strongly on the node voltage.
+- Commutation and the IF amplifier take 0.3 dB each as landed, but 2.9 and 0.5 dB once neither clamps nor bleed drains load the node, so the quad's own distortion is next in line once the node is mended.
+
+For the real-number model this means:
+- The transconductor's gm and third-order term come from the current into the quad emitters in a large-signal run of mixer_core with its quad, bleed and clamps in place and the LO running, at each corner. A DC sweep or a held-node run of the pair reads about 8 dB high.
+- The clip level is the mean quad-emitter current of the same run (0.72 to 0.73 mA a side at typical).
+- The loss of commutation and the IF amplifier is not negligible, so the model's IIP3 is checked against the two-tone bench's figure at the same corner.
+
 ## Simulation
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
+
+- **IIP3 read 1.6 dB low and moved with the window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV and IIP3 read -1.9 to -6.4 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays at 0.388 mV for every window start from 70 ns on (IIP3 -2.98 dBm). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
 
 ## IF amplifier
 
