@@ -32,7 +32,7 @@ Every figure below is from the CI sign-off run of commit 4fc5cdc (`signoff run s
 | CMFB loop phase margin (deg) | at least 45 | 62.0 | 59.0 | 60.1 |
 | DSB noise figure, .noise estimate with the quad at its switching point (dB) | at most 14 (stretch) | 9.6 | 9.6 | 9.9 |
 
-The largest VCE is the gm pair's with RF at -10 dBm; through power-down and wake-up the quad stays at 1.05 V or less. Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports and the wake-up sequence, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from the mixer bench's typical run) shows the IF output through wake-up.
+The largest VCE is the gm pair's with RF at -10 dBm; through power-down and wake-up the quad stays at 1.05 V or less. Since that run the quad-emitter clamps have their n-well on VCC and are 120u instead of 160u, which raised the gain at typical by about 0.5 dB and the pair's peak VCE at -10 dBm to 1.47 V at slow in single bench runs; `doc/datasheet.md` lists those figures until the next CI run. Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports and the wake-up sequence, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from the mixer bench's typical run) shows the IF output through wake-up.
 
 ## Sign-off
 
@@ -67,8 +67,10 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Wall tim
 | mixer | 2.7 us with the carrier throughout | 28 to 31 min |
 | supply | 1.95 us, carrier for the last 0.5 us | 6 to 8 min a sample, 20 samples |
 | headroom | 2.55 us, carrier for the last 0.4 us | 7 to 8 min |
+| gain | 250 ns, static enables, carrier from the operating point | 1.5 min |
+| twotone | 355 ns, static enables, two RF tones from the operating point | 2 to 3 min |
 | pdcur | 0.2 us in power-down with the carrier | under 1 min |
 | loop | .op and five .ac sweeps | under 10 s |
 | noise | .op, .ac and .noise | under 10 s |
 
-The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).
+The gain and twotone times are from single `signoff sim` runs beside one other simulation. The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).

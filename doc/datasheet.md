@@ -50,4 +50,15 @@ Figures are from the CI sign-off run of commit 4fc5cdc.
 
 The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet.
 
+Since that CI run the quad-emitter clamps have their n-well on VCC and are 120u instead of 160u, which the figures above do not include yet. Single `signoff sim` runs of the short benches on the schematic after the change (23 Dec 2026) gave:
+
+| Figure | Condition | Limit | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| IIP3, transistors | two tones at 2.400 and 2.405 GHz, -30 dBm available each, worse IM3 product | at least -8 dBm (project row at the specification's limit) | -2.59 dBm | -2.47 dBm | -3.18 dBm | schematic, twotone bench |
+| Conversion gain | two-tone bench, 2.400 GHz tone | | 17.61 dB | 17.87 dB | 16.86 dB | schematic, twotone bench |
+| Conversion gain | -30 dBm, static enables | | 17.63 dB | | | schematic, gain bench |
+| Peak gm pair VCE | RF at -10 dBm, 3.6 V | at most 1.5 V | 1.407 V | 1.467 V | 1.314 V | schematic, headroom bench |
+
+The specification's IIP3 row is judged on the real-number model, and the transistor figure stands beside it once the model is built.
+
 ![IF output through wake-up](wakeup.png)
