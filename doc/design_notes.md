@@ -47,15 +47,15 @@ The two-tone bench (`benches/twotone.sp`) drives tones at 2.400 and 2.405 GHz, -
 | Core as landed | 0.73 | +4.9 | -2.4 | -2.7 | -3.0 | 17.09 |
 | Pair alone, quad replaced by a 1.97 V source | | +5.7 | | | | |
 | Clamps removed | 0.72 | +4.6 | -0.3 | -1.2 | -1.7 | 17.73 |
-| Clamps removed, bleed cascode replaced by an ideal 1.37 mA | 0.72 | +4.2 | +2.0 | -0.8 | -1.3 | 17.87 |
+| Clamps removed, bleed cascode replaced by an ideal 1.37 mA source | 0.72 | +4.2 | +2.0 | -0.8 | -1.3 | 17.87 |
 | Ideal 0.3 mA sink on each quad-emitter node | 1.02 | +5.5 | +1.7 | 0.0 | -0.6 | 17.25 |
 | Ideal 0.2 mA into each quad-emitter node | 0.53 | +3.8 | -5.9 | -6.0 | -6.1 | 16.83 |
 
 What we read from these runs:
 - The pair is not the limit. On its own it gives +5.7 dBm, and +3.8 to +5.5 dBm in the circuit, where the node's 23 mV of swing reaches its collectors.
 - The quad-emitter node sets most of the IM3. Two tones swing each side of the pair by up to 0.33 mA against 0.73 mA of quad current, so the quad's emitter resistance swings with the signal, and the share of RF current lost to the node's capacitance swings with it. Between the pair collectors and the quad emitters IIP3 falls by 7.2 dB as landed, by 4.9 dB without the clamps, and by 2.1 dB with neither clamps nor bleed cascode drains on the node.
-- The quad current is the strongest lever, about 3 dB of IIP3 for 0.25 mA (0.53, 0.73 and 1.02 mA give -6.1, -3.0 and -0.6 dBm).
-- The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry below). The clamp sits just below conduction, where its capacitances depend strongly on the node voltage.
+- The quad current is the strongest lever, 2.4 to 3.1 dB of IIP3 for each 0.2 to 0.3 mA (0.53, 0.73 and 1.02 mA give -6.1, -3.0 and -0.6 dBm).
+- The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry above). We read this as the clamp sitting just below conduction, where its capacitances depend strongly on the node voltage.
 - Commutation and the IF amplifier take 0.3 dB each as landed, but 2.9 and 0.5 dB once neither clamps nor bleed drains load the node, so the quad's own distortion is next in line once the node is mended.
 
 For the real-number model this means:
@@ -67,7 +67,7 @@ For the real-number model this means:
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
 
-- **IIP3 read 1.6 dB low and moved with the window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV and IIP3 read -1.9 to -6.4 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays at 0.388 mV for every window start from 70 ns on (IIP3 -2.98 dBm). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
+- **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
 
 ## IF amplifier
 
