@@ -36,7 +36,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Gain, gain bench (dB) | 17.11 at typical | 17.63 | | |
   | Peak pair VCE at -10 dBm and 3.6 V, headroom bench (V) | 1.35, 1.41, 1.25 | 1.407 | 1.467 | 1.314 |
 
-  The new figures are single `signoff sim` runs of each bench on the schematic (headroom with `--at vdd=3.6`). The two-tone figure before the change is the same bench on the landed core, the gain bench's from a scratch copy of the landed core, and the headroom figures before are from the CI sign-off run of commit 4fc5cdc at typical, slow and fast. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show.
+  The new figures are single `signoff sim` runs of each bench on the schematic (headroom with `--at vdd=3.6`). The two-tone figure before the change is the same bench on the landed core, the gain bench's from a scratch copy of the landed core, and the headroom figures before are from the CI sign-off run of commit 4fc5cdc at typical, slow and fast. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
 
 ## Linearity of the RF path
 
