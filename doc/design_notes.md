@@ -29,14 +29,18 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
   120u is the smallest clamp that keeps the pair clear of 1.5 V with the tap left where it was. The project benches on the new clamps:
 
-  | Figure | Before | typical | slow | fast |
+  | Figure | Clamps | typical | slow | fast |
   |---|---|---|---|---|
-  | IIP3, twotone bench (dBm) | -2.98 at typical | -2.59 | -2.47 | -3.18 |
-  | Gain, twotone bench (dB) | 17.09 at typical | 17.61 | 17.87 | 16.86 |
-  | Gain, gain bench (dB) | 17.11 at typical | 17.63 | | |
-  | Peak pair VCE at -10 dBm and 3.6 V, headroom bench (V) | 1.35, 1.41, 1.25 | 1.407 | 1.467 | 1.314 |
+  | IIP3, twotone bench (dBm) | before | -2.98 | -2.66 | -3.34 |
+  | | after | -2.59 | -2.47 | -3.18 |
+  | Gain, twotone bench (dB) | before | 17.09 | 17.27 | 16.31 |
+  | | after | 17.61 | 17.87 | 16.86 |
+  | Gain, gain bench (dB) | before | 17.11 | | |
+  | | after | 17.63 | | |
+  | Peak pair VCE at -10 dBm and 3.6 V, headroom bench (V) | before | 1.35 | 1.41 | 1.25 |
+  | | after | 1.407 | 1.467 | 1.314 |
 
-  The new figures are single `signoff sim` runs of each bench on the schematic (headroom with `--at vdd=3.6`). The two-tone figure before the change is the same bench on the landed core, the gain bench's from a scratch copy of the landed core, and the headroom figures before are from the CI sign-off run of commit 4fc5cdc at typical, slow and fast. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
+  Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast and the gain run before the change used the same decks on a scratch copy of the landed core. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
 
 ## Linearity of the RF path
 
