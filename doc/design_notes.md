@@ -40,7 +40,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Peak pair VCE at -10 dBm and 3.6 V, headroom bench (V) | before | 1.35 | 1.41 | 1.25 |
   | | after | 1.407 | 1.467 | 1.314 |
 
-  Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast and the gain run before the change used the same decks on a scratch copy of the landed core. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
+  Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast before the change used the same deck on a scratch copy of the landed core, and the gain run before it the same deck on a copy with 0 V current senses added. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
 
 ## Linearity of the RF path
 
