@@ -62,7 +62,7 @@ What we read from these runs:
 - The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry above). We read this as the clamp sitting just below conduction, where its capacitances depend strongly on the node voltage.
 - Commutation and the IF amplifier take 0.3 dB each as landed, but 2.9 and 0.5 dB once neither clamps nor bleed drains load the node, so the quad's own distortion is next in line once the node is mended.
 
-The IM3 grows faster than third order at this level. With the new clamps at typical, tones of -35 dBm each give 0.053 and 0.057 mV of IM3 against 0.376 and 0.377 mV at -30 dBm, 16.8 dB for 5 dB of input, so the intercept read at -35 dBm is 0.7 dB higher (-1.9 against -2.6 dBm, scratch copies of the two-tone deck with the tone amplitude scaled). At -40 dBm the products (2.4 and 6.0 uV) sit at the level of the other odd-order bins of the deck (about 10 uV at 10 and 35 MHz), so no figure is taken there. Every IIP3 in these notes is quoted at -30 dBm a tone.
+The IM3 grows faster than third order at this level. With the new clamps at typical, tones of -35 dBm each give 0.053 and 0.057 mV of IM3 against 0.376 and 0.377 mV at -30 dBm, 16.4 to 17.0 dB for 5 dB of input, so the intercept read at -35 dBm is 0.7 dB higher (-1.9 against -2.6 dBm, scratch copies of the two-tone deck with the tone amplitude scaled). At -40 dBm the products (2.4 and 6.0 uV) sit at the level of the other odd-order bins of the deck (about 10 uV at 10 and 35 MHz), so no figure is taken there. Every IIP3 in these notes is quoted at -30 dBm a tone.
 
 For the real-number model this means:
 - The transconductor's gm and third-order term come from the current into the quad emitters in a large-signal run of mixer_core with its quad, bleed and clamps in place and the LO running, at each corner. A DC sweep or a held-node run of the pair reads about 8 dB high.
