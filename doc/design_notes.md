@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while bringing up the first whole circuit, with its cause and the fix that was made. Figures name the run that gave them.
+Each entry is a failure met while bringing up the first whole circuit, with its cause and the fix that was made. The section on linearity records where the IM3 of the RF path arises. Figures name the run that gave them.
 
 ## Mixer core and bias bank
 
@@ -12,6 +12,35 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **gm pair VCE of 1.5 to 2.0 V on entry to power-down.** In the first version of that scheme, a 16u pull-up on the tail node, enabled by EN, pushed 6 mA into it while the tail still drew 4 mA, so the pair starved, and the 1.3 mA of bleed lifted the quad-emitter node by 0.8 V in 0.5 ns. The bleed cascode gate and the bleed gates now have 8u and 16u pull-ups on load_en, the tail pull-up is 2u, and the clamp gate holds 1 pF, so the bleed stops first and the clamps stay on through the edge.
 - **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
+- **Quad-emitter clamps cost 0.6 dB of gain and 1.3 dB of IIP3.** Each clamp was a 160u PMOS whose source and n-well sat on the quad-emitter node, which carries the RF current into the quad (two-tone runs at typical: 17.09 dB and -2.98 dBm with the clamps, 17.73 dB and -1.66 dBm with both removed in a scratch copy). The clamps' n-wells now sit on VCC, beside the bleed devices, and so does the well of the replica XMCL in bias_bank, so that clamp and replica carry the same body effect where the clamps turn on. The replica's tap stays 0.3 V above VQB. The clamps are now 120u in 12 fingers, 30 times the replica.
+
+  The clamp must sink about 0.3 mA at the -10 dBm peaks whatever its size, and a smaller clamp needs more gate drive for it, so the pair's peak VCE rises as the clamp shrinks. A lower replica tap gives some of that back, but the clamp then conducts at -30 dBm and IIP3 falls again. The table below comes from scratch runs: the peak current and VCE from a static-enable deck with one tone at -10 dBm from the operating point to 250 ns (slow, 3.6 V, peaks over 100 to 250 ns), gain and IIP3 from the two-tone deck at typical.
+
+  | Clamp | Peak clamp current (mA) | Peak pair VCE (V) | Gain (dB) | IIP3 (dBm) |
+  |---|---|---|---|---|
+  | 160u, well on the node (as landed) | 0.29 | 1.405 | 17.09 | -2.98 |
+  | 160u, well on VCC | 0.32 | 1.438 | 17.56 | -2.87 |
+  | 120u, well on VCC | 0.32 | 1.463 | 17.61 | -2.63 |
+  | 80u, well on VCC | 0.31 | 1.501 | | |
+  | 40u, well on VCC | 0.27 | 1.566 | 17.70 | -2.02 |
+  | 80u, well on VCC, VCL 85 mV lower | 0.38 | 1.465 | 17.63 | -2.81 |
+  | 40u, well on VCC, VCL 125 mV lower | 0.35 | 1.521 | 17.66 | -2.40 |
+  | none | | | 17.73 | -1.66 |
+
+  120u is the smallest clamp that keeps the pair clear of 1.5 V with the tap left where it was. The project benches on the new clamps:
+
+  | Figure | Clamps | typical | slow | fast |
+  |---|---|---|---|---|
+  | IIP3, twotone bench (dBm) | before | -2.98 | -2.66 | -3.34 |
+  | | after | -2.59 | -2.47 | -3.18 |
+  | Gain, twotone bench (dB) | before | 17.09 | 17.27 | 16.31 |
+  | | after | 17.61 | 17.87 | 16.86 |
+  | Gain, gain bench (dB) | before | 17.11 | | |
+  | | after | 17.63 | | |
+  | Peak pair VCE at -10 dBm and 3.6 V, headroom bench (V) | before | 1.35 | 1.41 | 1.25 |
+  | | after | 1.407 | 1.467 | 1.314 |
+
+  Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast before the change used the same deck on a scratch copy of the landed core, and the gain run before it the same deck on a copy with 0 V current senses added. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
 
 ## Layout
 
@@ -34,16 +63,18 @@ The two-tone bench (`benches/twotone.sp`) drives tones at 2.400 and 2.405 GHz, -
 | Core as landed | 0.73 | +4.9 | -2.4 | -2.7 | -3.0 | 17.09 |
 | Pair alone, quad replaced by a 1.97 V source | | +5.7 | | | | |
 | Clamps removed | 0.72 | +4.6 | -0.3 | -1.2 | -1.7 | 17.73 |
-| Clamps removed, bleed cascode replaced by an ideal 1.37 mA | 0.72 | +4.2 | +2.0 | -0.8 | -1.3 | 17.87 |
+| Clamps removed, bleed cascode replaced by an ideal 1.37 mA source | 0.72 | +4.2 | +2.0 | -0.8 | -1.3 | 17.87 |
 | Ideal 0.3 mA sink on each quad-emitter node | 1.02 | +5.5 | +1.7 | 0.0 | -0.6 | 17.25 |
 | Ideal 0.2 mA into each quad-emitter node | 0.53 | +3.8 | -5.9 | -6.0 | -6.1 | 16.83 |
 
 What we read from these runs:
 - The pair is not the limit. On its own it gives +5.7 dBm, and +3.8 to +5.5 dBm in the circuit, where the node's 23 mV of swing reaches its collectors.
 - The quad-emitter node sets most of the IM3. Two tones swing each side of the pair by up to 0.33 mA against 0.73 mA of quad current, so the quad's emitter resistance swings with the signal, and the share of RF current lost to the node's capacitance swings with it. Between the pair collectors and the quad emitters IIP3 falls by 7.2 dB as landed, by 4.9 dB without the clamps, and by 2.1 dB with neither clamps nor bleed cascode drains on the node.
-- The quad current is the strongest lever, about 3 dB of IIP3 for 0.25 mA (0.53, 0.73 and 1.02 mA give -6.1, -3.0 and -0.6 dBm).
-- The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry below). The clamp sits just below conduction, where its capacitances depend strongly on the node voltage.
+- The quad current is the strongest lever, 2.4 to 3.1 dB of IIP3 for each 0.2 to 0.3 mA (0.53, 0.73 and 1.02 mA give -6.1, -3.0 and -0.6 dBm).
+- The clamps cost more IIP3 than their small-signal capacitance suggests. A lone clamp at its bias loads the node with 129 fF at 2.4 GHz with its well on the node and 71 fF with its well on VCC (scratch .ac of one 160u device, typical), but moving the well only gave 0.1 dB of the 1.3 dB that removing the clamps gives (see the clamp entry above). We read this as the clamp sitting just below conduction, where its capacitances depend strongly on the node voltage.
 - Commutation and the IF amplifier take 0.3 dB each as landed, but 2.9 and 0.5 dB once neither clamps nor bleed drains load the node, so the quad's own distortion is next in line once the node is mended.
+
+The IM3 grows faster than third order at this level. With the new clamps at typical, tones of -35 dBm each give 0.053 and 0.057 mV of IM3 against 0.376 and 0.377 mV at -30 dBm, 16.4 to 17.0 dB for 5 dB of input, so the intercept read at -35 dBm is 0.7 dB higher (-1.9 against -2.6 dBm, scratch copies of the two-tone deck with the tone amplitude scaled). At -40 dBm the products (2.4 and 6.0 uV) sit at the level of the other odd-order bins of the deck (about 10 uV at 10 and 35 MHz), so no figure is taken there. Every IIP3 in these notes is quoted at -30 dBm a tone.
 
 For the real-number model this means:
 - The transconductor's gm and third-order term come from the current into the quad emitters in a large-signal run of mixer_core with its quad, bleed and clamps in place and the LO running, at each corner. A DC sweep or a held-node run of the pair reads about 8 dB high.
@@ -54,7 +85,7 @@ For the real-number model this means:
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
 
-- **IIP3 read 1.6 dB low and moved with the window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV and IIP3 read -1.9 to -6.4 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays at 0.388 mV for every window start from 70 ns on (IIP3 -2.98 dBm). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
+- **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
 
 ## IF amplifier
 
