@@ -1,5 +1,5 @@
 # QUAD-EMITTER CLAMP SIZE
-set clamp_w 10     ;# finger width, um
+set clamp_w 10     ;# finger width, um, at most 10 to fit the quad-emitter row
 set clamp_nf 12    ;# fingers, even
 
 # SETUP
@@ -216,6 +216,7 @@ set y_re 24.5
 set y_gm 31.5
 set y_qb 45.5
 set y_qt 53.5
+set y_em 46.5
 set y_load 70
 set y_pmos 90
 set y_ifcap 117
@@ -223,10 +224,12 @@ set y_rfcap 7.5
 
 array set track {
     VSS 17.5 VTN 18.5 VKN 19.5 TAIL 20.5
-    EMP 36.5 EMN 37.5 BP 38.5 BN 39.5 VGB 40.5 VSS_Q 41.5
+    BN 27 BP 28.6
+    EMP 36.5 EMN 38 VSS_Q 41 VGB 42
+    VCL 55.9 VBC 56.8 EN_B 57.7 VKN_B 58.6
     IFCP 59.5 IFCN 60.5 QBP 61.5 QBN 62.5 LP1 63.5 LN1 64.5 LP3 65.5 LN3 66.5
     VCC 74 LP2 75.5 LN2 76.5 IFCP_D 77.5 IFCN_D 78.5 SP 79.5 SN 80.5 CP 81.5 CN 82.5
-    VBP 98 VBC 99 VCL 100 EN 101
+    VBP 98 EN 101
 }
 
 # Every pin adds its x to its bus, so each bus spans exactly its pins.
@@ -248,12 +251,10 @@ foreach side {-1 1} {
     stack $xs -7.5 1 2
 }
 
-foreach {name x drain} {XMKP -30 EMP XMKN 30 EMN XMKT -36 TAIL} {
-    mos $name nmos $x $y_tail 24 1 1
-    pin VKN $x [gate_at $name $x]
-    pin $drain [strip $name 0] [drain_y $name]
-    pin VSS [strip $name 1] [source_y $name]
-}
+mos XMKT nmos -36 $y_tail 24 1 1
+pin VKN -36 [gate_at XMKT -36]
+pin TAIL [strip XMKT 0] [drain_y XMKT]
+pin VSS [strip XMKT 1] [source_y XMKT]
 
 # GM PAIR AND EMITTER RESISTORS
 # P N N P P N N P: both halves share one centroid and see the same gradient.
@@ -325,6 +326,61 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
     pin VSS_Q [expr {$x - 0.65}] [expr {$y - 1.7}]
 }
 
+# QUAD-EMITTER ROW
+# Cascode, clamp, keep-alive sink and pull-up of each side stand beside the quad,
+# mirrored. Every EMP or EMN diffusion lands on one Metal2 line at y_em, which drops
+# to its bus once, at the cascode's inner end.
+set half_cascode 7.52
+set half_clamp [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
+set half_sink 3.69
+set x_cascode [expr {17.35 + 2.6 + $half_cascode}]
+set x_clamp [expr {$x_cascode + $half_cascode + 2 + $half_clamp}]
+set x_sink [expr {$x_clamp + $half_clamp + 2 + $half_sink}]
+set y_sink [expr {$y_em - 1.5}]
+set y_pullup [expr {$y_em + 6.5}]
+
+foreach side {P N} sign {-1 1} {
+    if {$side eq "P"} {set out left} else {set out right}
+
+    # cascode: EMP on the inner strips at the bottom, CP on the outer ones at the top
+    set gi [expr {$side eq "P" ? 0 : 15}]
+    set di [expr {$side eq "P" ? 2 : 14}]
+    set si [expr {$side eq "P" ? 15 : 1}]
+    mos XMC$side pmos [expr {$sign * $x_cascode}] [expr {$y_em + 2.5}] 10 0.4 16
+    pin VBC [gate_x XMC$side $gi] [gate_at XMC$side [gate_x XMC$side $gi]]
+    pin C$side [strip XMC$side $di] [drain_at XMC$side [strip XMC$side $di]]
+    pin EM$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
+    pin VCC [ring_tap XMC$side $out] [expr {$y_em + 2.5}]
+
+    set gi [expr {$side eq "P" ? $clamp_nf - 1 : 0}]
+    set di [expr {$side eq "P" ? $clamp_nf - 2 : 2}]
+    set y [expr {$y_em + $clamp_w / 4.0}]
+    mos XMKL$side pmos [expr {$sign * $x_clamp}] $y $clamp_w 0.4 $clamp_nf
+    pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
+    pin VSS_Q [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
+    pin VCC [ring_tap XMKL$side $out] $y
+
+    # keep-alive sink drawn as four 6u fingers, EMP on its top strap
+    set gi [expr {$side eq "P" ? 3 : 0}]
+    set si [expr {$side eq "P" ? 3 : 1}]
+    mos XMK$side nmos [expr {$sign * $x_sink}] $y_sink 6 1 4
+    pin VKN_B [gate_x XMK$side $gi] [gate_at XMK$side [gate_x XMK$side $gi]]
+    pin VSS_Q [strip XMK$side $si] [source_at XMK$side [strip XMK$side $si]]
+
+    set x [expr {$sign * $x_sink}]
+    mos XMU$side pmos $x $y_pullup 1 0.4 1
+    pin EN_B $x [gate_at XMU$side $x]
+    set e [expr {$side eq "P" ? 1 : 0}]
+    drop [strip XMU$side $e] $y_pullup $y_em
+    set xt [ring_tap XMU$side $out]
+    hbar metal2 $xt [strip XMU$side [expr {1 - $e}]] $y_pullup
+    pin VCC $xt $y_pullup
+
+    hbar metal2 [expr {$sign * ($x_sink - 2.76)}] [expr {$sign * ($x_cascode - 6.24)}] $y_em
+}
+pin VKN_B 36.69 $track(VKN_B)
+pin VKN 36.69 $track(VKN_B)
+
 # LOADS
 # P1 N1 N2 P2 P3 N3 N4 P4, each string zig-zagging between the channels above and below.
 foreach {name x top bottom} {
@@ -360,8 +416,9 @@ foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
 }
 
 # PMOS ROW
-# Bleed sources nearest the centre line, then cascodes, clamps and pull-ups, mirrored;
-# every n-well is tied to VCC through its guard ring.
+# Bleed sources either side of the centre line, each n-well tied to VCC through its
+# guard ring. The tail pull-up takes its TAIL strap down the gap between the P side
+# cascode and clamp to the XMKT drain.
 foreach side {P N} sign {-1 1} {
     if {$side eq "P"} {set tap left} else {set tap right}
     set gi [expr {$side eq "P" ? 0 : 23}]
@@ -373,43 +430,15 @@ foreach side {P N} sign {-1 1} {
     pin C$side [strip XMB$side $di] [drain_at XMB$side [strip XMB$side $di]]
     pin S$side [strip XMB$side $si] [source_at XMB$side [strip XMB$side $si]]
     pin VCC [ring_tap XMB$side $tap] $y_pmos
-
-    set gi [expr {$side eq "P" ? 0 : 15}]
-    set di [expr {$side eq "P" ? 2 : 14}]
-    set si [expr {$side eq "P" ? 3 : 13}]
-    mos XMC$side pmos [expr {$sign * 37}] $y_pmos 10 0.4 16
-    pin VBC [gate_x XMC$side $gi] [gate_at XMC$side [gate_x XMC$side $gi]]
-    pin EM$side [strip XMC$side $di] [drain_at XMC$side [strip XMC$side $di]]
-    pin C$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
-    pin VCC [ring_tap XMC$side $tap] $y_pmos
-
-    # The clamp keeps 2 um from the cascode's n-well and takes its pins on the side
-    # facing it, so a new clamp size moves only the clamp and the pull-ups beyond it.
-    set half [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
-    set xk [expr {44.52 + 2 + $half}]
-    set gi [expr {$side eq "P" ? $clamp_nf - 1 : 0}]
-    set di [expr {$side eq "P" ? $clamp_nf - 2 : 2}]
-    set si [expr {$side eq "P" ? $clamp_nf - 3 : 3}]
-    mos XMKL$side pmos [expr {$sign * $xk}] $y_pmos $clamp_w 0.4 $clamp_nf
-    pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
-    pin VSS [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
-    pin EM$side [strip XMKL$side $si] [source_at XMKL$side [strip XMKL$side $si]]
-    pin VCC [ring_tap XMKL$side $tap] $y_pmos
-
-    set xu [expr {$xk + $half + 3.67}]
-    set x [expr {$sign * $xu}]
-    mos XMU$side pmos $x $y_pmos 1 0.4 1
-    pin EN $x [gate_at XMU$side $x]
-    pin EM$side [strip XMU$side 0] $y_pmos
-    pin VCC [strip XMU$side 1] $y_pmos
-    pin VCC [ring_tap XMU$side $tap] $y_pmos
 }
-set x [expr {-$xu - 5}]
-mos XMUT pmos $x $y_pmos 2 0.4 1
-pin EN $x [gate_at XMUT $x]
+
+mos XMUT pmos -36.3 $y_pmos 2 0.4 1
+pin EN -36.3 [gate_at XMUT -36.3]
 pin TAIL [strip XMUT 0] $y_pmos
 pin VCC [strip XMUT 1] $y_pmos
 pin VCC [ring_tap XMUT left] $y_pmos
+pin EN_B -40 $track(EN_B)
+pin EN -40 $track(EN_B)
 
 # IF FILTER CAPACITORS
 # Top plates on TopMetal1, bottom plates on Metal5; every plate joins its bus through
