@@ -330,10 +330,12 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
 # Cascode, clamp, keep-alive sink and pull-up of each side stand beside the quad,
 # mirrored. Every EMP or EMN diffusion lands on one Metal2 line at y_em, which drops
 # to its bus once, at the cascode's inner end.
-set half_cascode 7.52
+# The clamp keeps 2 um from the cascode's n-well and the sink column 2 um from the
+# clamp's, so a new clamp size moves only what lies beyond the clamp.
+set half_cascode 7.52   ;# n-well half width
 set half_clamp [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
-set half_sink 3.69
-set x_cascode [expr {17.35 + 2.6 + $half_cascode}]
+set half_sink 3.69      ;# guard ring half width
+set x_cascode [expr {17.35 + 2.6 + $half_cascode}]   ;# 2.6 um clear of the quad dummies
 set x_clamp [expr {$x_cascode + $half_cascode + 2 + $half_clamp}]
 set x_sink [expr {$x_clamp + $half_clamp + 2 + $half_sink}]
 set y_sink [expr {$y_em - 1.5}]
@@ -378,6 +380,8 @@ foreach side {P N} sign {-1 1} {
 
     hbar metal2 [expr {$sign * ($x_sink - 2.76)}] [expr {$sign * ($x_cascode - 6.24)}] $y_em
 }
+# VKN reaches its bus through the N side gap between cascode and clamp, opposite the
+# TAIL strap on the P side.
 pin VKN_B 36.69 $track(VKN_B)
 pin VKN 36.69 $track(VKN_B)
 
@@ -461,7 +465,8 @@ foreach sign {-1 1} {
 
 # RF COUPLING CAPACITORS
 # Each 2 pF coupling capacitor is two parallel units, because the generator stops at 30 um.
-# They stand beside the gm row, so the bottom plate reaches the BP or BN bus in 2 um.
+# They stand beside the gm row, and the bottom plate drops to the BP or BN bus under
+# the gm row beneath its own plate.
 foreach side {P N} sign {-1 1} {
     set x [expr {$sign * 64}]
     cap XCR${side}1 $x [expr {$y_rfcap + 14}] 25.8

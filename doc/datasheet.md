@@ -48,12 +48,13 @@ Figures are from the CI sign-off run of commit 4fc5cdc.
 | DSB noise figure | .noise with the quad at its switching point | at most 14 dB (stretch) | 9.6 to 9.9 dB | schematic estimate, noise bench |
 | LO amplitude at the quad bases | -10 dBm LO, typical | 0.3 to 0.45 V peak | 0.38 V | schematic, mixer bench |
 
-The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet.
+The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet, and the IIP3 of the transistors is in the extracted-core table below.
 
-The conversion gain with the extracted mixer_core in the whole circuit is from `signoff run signoff/core.toml` (gain bench, 23 Dec 2026), with the other blocks still schematic.
+The figures below have the extracted mixer_core in the whole circuit, with the other blocks still schematic. The conversion gain is from `signoff run signoff/core.toml` (gain bench), and the IIP3 from `signoff sim signoff/mixer.toml twotone` at each corner, both on 23 Dec 2026.
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, static enables | at least 12 dB | 17.66 dB | 17.96 dB | 16.91 dB | extracted core, gain bench |
+| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, static enables | at least 12 dB | 17.77 dB | 18.07 dB | 17.03 dB | extracted core, gain bench |
+| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm | -1.52 dBm | -0.65 dBm | -2.61 dBm | extracted core, two-tone bench |
 
 ![IF output through wake-up](wakeup.png)

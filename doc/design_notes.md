@@ -15,15 +15,35 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
 ## Layout
 
-The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, the bleed sources, cascodes, clamps and pull-ups are mirrored about the centre line in one row, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring. The RF coupling capacitors stand beside the gm row, two units a side, so their bottom plates reach the BP and BN buses in 2 um, and the IF filter capacitors sit above the PMOS row.
+The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring. The RF coupling capacitors stand beside the gm row, two units a side, and each bottom plate drops beneath its own plate to the BP or BN bus. The IF filter capacitors sit above the PMOS row.
 
-The cell is 23,328 um2 and Magic extracts 870 fF of wiring capacitance in all, of which about 75 fF sits on each quad-emitter node (the schematic had estimated 15 fF), mostly from the EMP and EMN buses and straps that reach the cascodes, clamps and pull-ups in the PMOS row. With the extracted core in the whole circuit, the conversion gain is 17.66 dB at typical, 17.96 dB at slow and 16.91 dB at fast, against the specification's 12 dB (`signoff run signoff/core.toml`, gain bench, 23 Dec 2026). The clamps' n-well on VCC is part of that netlist.
+Every device on a quad-emitter node stands in one row beside the quad, mirrored about the centre line. Going out from the quad on each side, the row holds the bleed cascode, the clamp, and a column with the keep-alive sink under the pull-up. The lower straps of the cascode and the clamp and the upper strap of the sink lie on one Metal2 line, which drops once, at the cascode's inner end, to the EMP or EMN bus under the quad. The cascode takes EMP or EMN on its eight inner strips and CP or CN on the outer ones, and the keep-alive sink is drawn as four 6u fingers. The clamp, cascode, pull-up and keep-alive gate buses run between this row and the collector channel. The base buses BP and BN run between the gm row and the emitter resistors, so no base strap crosses the emitter buses. The bleed sources and the tail pull-up stay in the PMOS row above the loads, and CP and CN climb about 30 um from the cascodes to them.
+
+The cell is 23,328 um2. The wiring capacitance below is the sum of the capacitors on each net in the extracted netlist (`signoff extract signoff/core.toml`). About 19 fF of what is left on each quad-emitter node lies inside the cascode and the clamp, between their drain and source strips (11 fF to CP or CN) and their gate connections.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| EMP | 70.6 | 45.0 |
+| EMN | 72.0 | 43.9 |
+| BP | 41.2 | 31.7 |
+| BN | 40.9 | 32.5 |
+| Whole cell | 851 | 829 |
+
+Gain and IIP3 with the extracted core in the whole circuit moved as below, from `signoff sim signoff/mixer.toml twotone --corner CORNER` on the previous and the new layout (23 Dec 2026). The gain bench at typical (`signoff sim signoff/mixer.toml gain --corner typical`) went from 17.68 to 17.77 dB, and `signoff run signoff/core.toml` now gives 17.77, 18.07 and 17.03 dB at typical, slow and fast, against 17.66, 17.96 and 16.91 dB before.
+
+| Corner | Gain before (dB) | Gain after (dB) | IIP3 before (dBm) | IIP3 after (dBm) |
+|---|---|---|---|---|
+| typical | 17.66 | 17.75 | -2.08 | -1.52 |
+| slow | 17.95 | 18.05 | -1.80 | -0.65 |
+| fast | 16.91 | 17.01 | -2.87 | -2.61 |
 
 - **lvs and pex stopped at once** on the first drawing (`signoff run signoff/core.toml --only drc,lvs,pex`). The RFP and RFN labels lay over the capacitors' TopMetal1 plates, which belong to the generated cells, so the top cell had no shape under them. A TopMetal1 square is now drawn in the top cell under each label.
 - **28 Metal2 notches at the gate vias** in the same run. A 0.4 um landing on the 0.29 um gate bar left a notch at every gate pin, and even a bare 0.26 um via did so where the bar narrows to 0.2 um between fingers. The gate via now sits without a landing on the bar's widening over a finger's poly contact.
 - **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um.
-- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the pull-ups follow it, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed.
+- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the devices beyond it follow, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed. This was checked again on the quad-emitter row at 8 and 24 fingers (scratch copies, `signoff run signoff/core.toml --only drc,lvs`).
 - **The gain bench stopped on the extracted core** with "no such vector as 'vce_pair'" (`signoff sim signoff/core.toml gain --corner typical`). LVS matches the four gm units of each side as symmetric, so it cannot give their emitter nodes the schematic's names, and the extraction kept the npn cell's own emitter label. The bench probes EGP1. The emitter straps are now labelled EGP1 to EGP4 and EGN1 to EGN4.
+- **Extraction ran for 13 minutes without an end** on the first drawing of the quad-emitter row (`signoff run signoff/core.toml --only drc,lvs,pex`), and the run was stopped. The kit's NMOS generator draws the Metal2 gate bar at the bottom of the device as well as at the top, and the keep-alive sink's lower bar lay on the VSS_Q bus, so VKN was shorted to VSS. The partial netlist showed every keep-alive gate on VSS. VSS_Q now runs at 41 um, below the bar.
+- **Metal3 spacing of 0.09 um** in the same run, at the pull-ups, where the VCC strap rose past the gate pin. The pull-up's VCC strip now joins its n-well tap on Metal2, and one VCC strap rises from the tap on the outer side.
 
 ## Linearity of the RF path
 
