@@ -100,8 +100,19 @@ def common_mode(columns, start):
     return average(columns["time"], values, start, start + WINDOW)
 
 
-def mixer_figures(columns, check, later, last):
-    """Conversion gain, active power and the wake-up errors at the check window."""
+def if_amplitude(columns, start):
+    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    return abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
+
+
+def mixer_figures(columns, short, check, later, last):
+    """Conversion gain, active power, the wake-up errors at the check window, and the IF left
+    inside the SHORT window against the settled IF."""
+    if short + WINDOW > check:
+        raise MeasureError(f"the SHORT window at {short:g} s must end before the check window at {check:g} s")
+    settled = if_amplitude(columns, last)
+    if settled == 0:
+        raise MeasureError("no IF in the settled window")
     gains = [gain_db(columns, start) for start in (check, later, last)]
     modes = [common_mode(columns, start) for start in (check, later, last)]
     gain_final = final_value(*gains, settled=0.05)
@@ -115,6 +126,7 @@ def mixer_figures(columns, check, later, last):
         "wake_cm_err_mv": 1000 * abs(modes[0] - mode_final),
         "cm_final_v": mode_final,
         "power_mw": 1000 * average(time, power, last, last + WINDOW),
+        "short_ratio": if_amplitude(columns, short) / settled,
     }
 
 
@@ -125,8 +137,7 @@ def gain_figures(columns, earlier, last):
 
 
 def tone_mv(columns, start):
-    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
-    return 1000 * abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
+    return 1000 * if_amplitude(columns, start)
 
 
 def supply_figures(columns, start):
@@ -134,9 +145,9 @@ def supply_figures(columns, start):
 
 
 def main(arguments):
-    modes = {"mixer": (mixer_figures, 3), "gain": (gain_figures, 2), "supply": (supply_figures, 1)}
+    modes = {"mixer": (mixer_figures, 4), "gain": (gain_figures, 2), "supply": (supply_figures, 1)}
     if len(arguments) < 3 or arguments[0] not in modes:
-        raise MeasureError("usage: ifmeasure.py mixer WAVES CHECK LATER LAST | gain WAVES EARLIER LAST | supply WAVES START (times in s)")
+        raise MeasureError("usage: ifmeasure.py mixer WAVES SHORT CHECK LATER LAST | gain WAVES EARLIER LAST | supply WAVES START (times in s)")
     measure, count = modes[arguments[0]]
     if len(arguments) != 2 + count:
         raise MeasureError(f"{arguments[0]} takes {count} window start times")

@@ -59,9 +59,11 @@ ISIGN 0 IFCN dc 0 ac 0 180
 
 .control
 set num_threads=1
-save v(vcc) v(en) v(enb) v(xbias.ldenb) v(short) v(ifp) v(ifn) v(fbp) v(fbn) v(cmo) v(cmg)
+save v(vcc) v(dvdd) v(en) v(enb) v(xbias.ldenb) v(short) v(ifp) v(ifn) v(fbp) v(fbn) v(cmo) v(cmg)
 + v(ifcp) v(ifcn) i(vinjp) i(vinjn) i(vinjc)
 op
+let dvdd_level = v(dvdd)
+set short_level = "$&dvdd_level"
 
 * ENABLES AT A RAIL
 let vsup = v(vcc)
@@ -142,9 +144,88 @@ ac dec 40 100k 3g
 let gain_dm = db((v(ifp) - v(ifn))/(v(ifcp) - v(ifcn)))
 meas ac gain_dm_1mhz_db find gain_dm at=1e6
 meas ac gain_dm_20mhz_db find gain_dm at=20e6
+set gain_released = "$&gain_dm_20mhz_db"
 let peak_dm_db = floor(100*(vecmax(gain_dm) - gain_dm_1mhz_db) + 0.5)/100
 echo "peak_dm_db = $&peak_dm_db"
 let gain_dm_3db = gain_dm_1mhz_db - 3
 meas ac bw_dm_hz when gain_dm=gain_dm_3db fall=1
+alter @isigp[acmag]=0
+alter @isign[acmag]=0
+
+* SHORT ASSERTED
+* The wake-up short holds SHORT high for 48 clocks with both loops running.
+alter vshn dc = $short_level
+op
+let vsup = v(vcc)
+let asserted = abs(v(short) - vsup) lt 0.05
+if asserted = 0
+  echo "SHORT not at VCC after the operating point, no figure printed"
+  quit
+end
+
+* DIFFERENTIAL LOOP, SHORT ASSERTED
+* The summing-node switch removes the loop's feedback, so its gain stays below unity at
+* every frequency and there is no crossover to take a margin at. The largest loop gain is
+* printed instead, with its frequency.
+alter @vinjp[acmag]=0.5
+alter @vinjn[acmag]=0.5
+ac dec 40 100k 3g
+let tv_dm = -(v(ifp) - v(ifn))/(v(fbp) - v(fbn))
+set dm_short_voltage = $curplot
+alter @vinjp[acmag]=0
+alter @vinjn[acmag]=0
+alter @iinjp[acmag]=0.5
+alter @iinjn[acmag]=0.5
+ac dec 40 100k 3g
+let return_dm = i(vinjp) - i(vinjn)
+let ti_dm = return_dm/(1 - return_dm)
+let tv = {$dm_short_voltage}.tv_dm
+let t_dm = (tv*ti_dm - 1)/(tv + ti_dm + 2)
+let t_dm_db = db(t_dm)
+let t_dm_short_peak_db = vecmax(t_dm_db)
+echo "t_dm_short_peak_db = $&t_dm_short_peak_db"
+if t_dm_short_peak_db > 0
+  meas ac ugf_dm_short_hz when t_dm_db=0 fall=1
+  let t_dm_phase = 180/pi*cph(t_dm)
+  meas ac phase_dm_short_deg find t_dm_phase at=ugf_dm_short_hz
+  let pm_dm_short_deg = 180 + phase_dm_short_deg
+  echo "pm_dm_short_deg = $&pm_dm_short_deg"
+end
+alter @iinjp[acmag]=0
+alter @iinjn[acmag]=0
+
+* COMMON-MODE LOOP, SHORT ASSERTED
+alter @vinjc[acmag]=1
+ac dec 40 100k 3g
+let tv_cm = -v(cmo)/v(cmg)
+set cm_short_voltage = $curplot
+alter @vinjc[acmag]=0
+alter @iinjc[acmag]=1
+ac dec 40 100k 3g
+let return_cm = i(vinjc)
+let ti_cm = return_cm/(1 - return_cm)
+let tv = {$cm_short_voltage}.tv_cm
+let t_cm = (tv*ti_cm - 1)/(tv + ti_cm + 2)
+let t_cm_mag = mag(t_cm)
+let t_cm_phase = 180/pi*cph(t_cm)
+let ugf_cm_short_hz = 0
+meas ac ugf_cm_short_hz when t_cm_mag=1 fall=1
+if ugf_cm_short_hz > 0
+  meas ac phase_cm_short_deg find t_cm_phase at=ugf_cm_short_hz
+  let pm_cm_short_deg = 180 + phase_cm_short_deg
+  echo "pm_cm_short_deg = $&pm_cm_short_deg"
+else
+  echo "common-mode loop gain never falls through unity with SHORT asserted, no margin printed"
+end
+alter @iinjc[acmag]=0
+
+* CLOSED LOOP, SHORT ASSERTED
+* collector-to-output gain at 20 MHz with SHORT asserted, over the same gain with it released
+alter @isigp[acmag]=0.5
+alter @isign[acmag]=0.5
+ac lin 1 20meg 20meg
+let gain_short = db((v(ifp) - v(ifn))/(v(ifcp) - v(ifcn)))
+let short_gain_db = gain_short - $gain_released
+echo "short_gain_db = $&short_gain_db"
 .endc
 .end

@@ -38,7 +38,7 @@ XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
+save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(xdut.short)
 + v(xdut.ifcp) v(xdut.ifcn) v(xdut.qbp) v(xdut.qbn) v(xdut.xcore.emp) v(xdut.xcore.egp1)
 + v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
 tran 5p 2.7u 0 10p
@@ -59,8 +59,18 @@ if ready_early = 0
   quit
 end
 
+* SHORT ASSERTED AROUND ITS WINDOW
+* SHORT runs from 335 ns to 1535 ns, and its IF window is the last whole IF period in it
+meas tran short_min_v min v(xdut.short) from=1.44u to=1.51u
+let short_high = short_min_v gt 0.9*vsup
+if short_high = 0
+  echo "SHORT not asserted through its window, no waveform written"
+  quit
+end
+
 * WAVEFORMS FOR benches/ifmeasure.py
-* checked at 2.15 to 2.2 us, 2 us after PD falls, and settled from 2.4 and 2.65 us
+* IF inside SHORT at 1.45 to 1.5 us, checked at 2.15 to 2.2 us, 2 us after PD falls,
+* and settled from 2.4 and 2.65 us
 wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd)
 
 * OPERATING POINT

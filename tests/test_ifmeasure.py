@@ -56,7 +56,7 @@ check("gain of 10", abs(ifmeasure.gain_db(columns, 100e-9) - 20.0) < 0.01)
 check("gain with half the output", abs(ifmeasure.gain_db(waves(200e-9, 0.1, 0.02), 100e-9) - 20 * math.log10(5)) < 0.01)
 check("tone in mV", abs(ifmeasure.tone_mv(columns, 100e-9) - 200.0) < 0.1)
 check("common mode", abs(ifmeasure.common_mode(columns, 100e-9) - 1.9) < 1e-6)
-check("power", abs(ifmeasure.mixer_figures(waves(410e-9, 0.2, 0.02), 150e-9, 250e-9, 350e-9)["power_mw"] - 33.12) < 0.01)
+check("power", abs(ifmeasure.mixer_figures(waves(410e-9, 0.2, 0.02), 50e-9, 150e-9, 250e-9, 350e-9)["power_mw"] - 33.12) < 0.01)
 
 # SHORT GAIN BENCH
 # the output doubles between the two windows, so the gain moves by 6.02 dB
@@ -68,6 +68,27 @@ check("gain bench, last window", abs(short_run["cg_db"] - 20 * math.log10(20)) <
 check("gain bench, drift", abs(short_run["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 check("gain bench, drift either way", abs(ifmeasure.gain_figures(step, 100e-9, 50e-9)["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 
+# IF INSIDE THE SHORT WINDOW
+# 5 mV of IF until 200 ns, then 200 mV: the ratio is 0.025, and 40 with the windows swapped
+def shorted_until(stop, release):
+    columns = waves(stop, 0.2, 0.02)
+    for name in ("v(ifp)", "v(ifn)"):
+        columns[name] = [value if t >= release else 1.9 + 0.025 * (value - 1.9) for t, value in zip(columns["time"], columns[name])]
+    return columns
+
+
+shorted = shorted_until(410e-9, 200e-9)
+check("short ratio", abs(ifmeasure.mixer_figures(shorted, 100e-9, 200e-9, 250e-9, 350e-9)["short_ratio"] - 0.025) < 2e-4)
+check("short ratio, gain unaffected", abs(ifmeasure.mixer_figures(shorted, 100e-9, 200e-9, 250e-9, 350e-9)["cg_db"] - 20.0) < 0.01)
+check("short window after the check window refused", raises(ifmeasure.mixer_figures, shorted, 250e-9, 100e-9, 300e-9, 350e-9))
+check("short window overlapping the check window refused", raises(ifmeasure.mixer_figures, shorted, 180e-9, 200e-9, 250e-9, 350e-9))
+check("short ratio read in the other order", abs(ifmeasure.if_amplitude(shorted, 100e-9) / ifmeasure.if_amplitude(shorted, 300e-9) - 0.025) < 2e-4
+      and abs(ifmeasure.if_amplitude(shorted, 300e-9) / ifmeasure.if_amplitude(shorted, 100e-9) - 40) < 0.4)
+check("no IF when settled", raises(ifmeasure.mixer_figures, waves(410e-9, 0.0, 0.02), 50e-9, 150e-9, 250e-9, 350e-9))
+late = waves(410e-9, 0.2, 0.02)
+late = {name: values[25000:] for name, values in late.items()}
+check("short window before the waveform starts", late["time"][0] > 50e-9 and raises(ifmeasure.mixer_figures, late, 50e-9, 150e-9, 250e-9, 350e-9))
+
 # A TONE AT ANOTHER FREQUENCY IS NOT THE IF
 columns_off = waves(200e-9, 0.2, 0.02)
 shifted = [1.9 + 0.1 * math.cos(2 * math.pi * 40e6 * t) for t in columns_off["time"]]
@@ -77,7 +98,7 @@ check("40 MHz rejected", abs(ifmeasure.component(columns_off["time"], shifted, 2
 # common mode settling as 30 mV exp(-t / 1 us): the error 2 us after the start is 30 mV exp(-2)
 settle = lambda t: 1.9 + 0.03 * math.exp(-t / 1e-6)
 slow = waves(2.75e-6, 0.2, 0.02, mode=settle)
-figures = ifmeasure.mixer_figures(slow, 1.95e-6, 2.2e-6, 2.45e-6)
+figures = ifmeasure.mixer_figures(slow, 1.5e-6, 1.95e-6, 2.2e-6, 2.45e-6)
 expected = 1000 * 0.03 * math.exp(-(1.95e-6 + 25e-9) / 1e-6)
 check("slow settling found", abs(figures["wake_cm_err_mv"] - expected) < 0.05 * expected)
 check("settled final value", abs(figures["cm_final_v"] - 1.9) < 2e-4)
@@ -99,6 +120,7 @@ with tempfile.TemporaryDirectory() as folder:
     check("empty file", raises(ifmeasure.read_waves, path))
 check("unknown mode", raises(ifmeasure.main, ["noise", "x", "1"]))
 check("too few window times", raises(ifmeasure.main, ["mixer", os.path.join(CASES, "waves_garbled.txt"), "1e-7"]))
+check("mixer without its SHORT window", raises(ifmeasure.main, ["mixer", os.path.join(CASES, "waves_garbled.txt"), "2.15e-6", "2.4e-6", "2.65e-6"]))
 
 # EXIT STATUS OF THE POST STEP
 # signoff judges a post step by its exit status, so every failure must exit non-zero
