@@ -63,3 +63,31 @@ mixer: cosim
 
 gain:
 	signoff sim signoff/mixer.toml gain --corner typical
+
+# CROSSED CORNERS
+# The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
+# signoff sim runs one simulation at a time, so the sub-make holds the job limit at three.
+CROSSINGS := slow_cold_high slow_hot_low fast_hot_low fast_cold_high \
+	mos_slow_rest_fast mos_fast_rest_slow hbt_slow_mos_fast hbt_fast_mos_slow
+CROSSING_BENCHES := loop noise gain pdcur
+# headroom bears on the 1.5 V limit, which holds at 3.6 V only
+HEADROOM_CROSSINGS := slow_cold_high fast_cold_high
+CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(corner).log)) \
+	$(foreach corner,$(HEADROOM_CROSSINGS),$(BUILD)/crossings/headroom_short.$(corner).log)
+
+.PHONY: crossings crossing-runs
+crossings: cosim
+	rm -rf $(BUILD)/crossings
+	mkdir -p $(BUILD)/crossings
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/date.txt
+	git describe --always --dirty > $(BUILD)/crossings/commit.txt
+	$(MAKE) -j3 crossing-runs
+	python3 crossings/write_doc.py $(BUILD)/crossings doc/crossings.md
+
+crossing-runs: $(CROSSING_LOGS)
+
+# A failed run is recorded with its exit status, not retried, so every crossing appears in the doc.
+$(BUILD)/crossings/%.log:
+	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+		--out $(BUILD)/crossings/runs/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@

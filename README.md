@@ -45,6 +45,8 @@ Two commands set up and run the project on a fresh machine with the kit under `$
 - `make mixer` builds the sequencer's co-simulation library and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, prints `signoff/pending`, and runs `signoff run signoff/mixer.toml` whole.
 
+- `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI. It writes `doc/crossings.md` from the results through `crossings/write_doc.py`.
+
 CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Layout of the repository
@@ -55,6 +57,7 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
 | `tests/` | the sequencer bench, the tests of the measurement code, and their inputs in `tests/cases/` |
 | `doc/` | design review table and design notes |
 
