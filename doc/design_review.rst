@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit. The first round of three
-independent passes found R1 to R14. A second reading of the plan found S1 to S5. Each row
-gives the failing case, its severity, what the design does about it and the run that covers
-it. "Open" means the covering run exists and still fails, and the row stands in
+independent passes found R1 to R14. A second reading of the plan found S1 to S5. A review
+of the first whole circuit found V1 to V7. Each row gives the failing case, its severity,
+what the design does about it and the run that covers it. "Open" means the covering run exists and still fails, and the row stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -149,3 +149,28 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - The pdcur figure is the sum of the VCC and DVDD currents that the deck sees. The
        routed sequencer's leakage and clock-pin switching come with the flow.
      - pdcur bench; flow (pending)
+   * - V1
+     - The noise estimate held only the quad at its switching point, where the gm pair and
+       bleed noise cancel as common mode, and so left out the noise that current injection
+       adds (9.6 dB at typical).
+     - major
+     - The RF stage's noise is taken at 2.40 GHz with the quad steered, referred to the
+       source EMF with the source shunting the base resistors, and added as a noise factor
+       to the switching-point part. The deck states the method and prints both parts.
+     - noise bench; stretch row nf_dsb
+   * - V4
+     - While SHORT is high the IF outputs keep about a quarter of the signal, because the
+       switch across the outputs fights the loop's low output impedance.
+     - major
+     - A PMOS switch across the summing nodes closes with the output switch, now a
+       transmission gate, so the amplifier has no differential input or feedback to fight
+       with. The IF inside SHORT is 0.025 of its released value at typical.
+     - mixer bench, row if_short; loop bench with SHORT high, rows loop_diff_short and
+       pm_cmfb_short
+   * - V7
+     - Slow process, 125 C and 3.0 V, outside the locked corners: the tail leaves
+       saturation (0.31 V, 3.63 mA against 3.90 mA).
+     - minor
+     - The shortest bench of every block runs at eight crossed corners, outside CI, and
+       the results are recorded in doc/crossings.md.
+     - make crossings

@@ -23,6 +23,9 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **PMOS current-source headroom of 0.09 V at the fast corner.** The rppd that sets this headroom is 10% low at bcs and the saturation voltage rises at 125 C. The source and sink headroom resistors were raised to 11.5 and 13 kohm.
 - **0.2 mA in a power-down block bench.** With the collector loads tied straight to VCC, current flowed through Rin, Rf and the 10 kohm loads. The core's PMOS header breaks that path, so any bench that measures power-down current must include it.
 
+- **IF outputs kept about a quarter of the signal while SHORT was high.** The 20u switch across the outputs fought the differential loop, which kept driving the signal into its on-resistance. With SHORT held high the gain bench gave 5.93 dB against 17.11 dB released, a ratio of 0.28 (scratch copy of the gain bench with SHN high, typical). A PMOS switch across the summing nodes now closes with the output switch, so the amplifier loses its differential input and feedback and the output switch no longer works against the loop. The same scratch run gave -12.30 dB (0.034), and a mixer deck cut to 1.6 us gave 0.034 of the settled IF inside the SHORT window (typical). The summing nodes sit near VCC - 0.85 V, where an NMOS with its gate at VCC would barely conduct, so that switch is a PMOS driven by its own inverter. The differential loop gain with SHORT high stays below -27 dB, so that loop has no crossover, and the CMFB margin is unchanged (62.0 degrees at typical). The differential margin with SHORT low fell from 75.0 to 74.6 degrees from the switch's capacitance.
+- **IF short weakest with slow MOS and fast rppd.** At that crossing (3.3 V, 27 C) the collector-to-output gain with SHORT high was only -22.1 dB (loop bench, make crossings), against -27 to -31 dB elsewhere. The output switch was an NMOS alone, and there VOCM is highest while the hv NMOS threshold, raised further by about 1.9 V of source-to-bulk voltage, leaves it little overdrive. A 20u PMOS in parallel makes the output switch a transmission gate. The loop bench then gives -32.0, -31.0 and -32.7 dB at typical, slow and fast and -26.8 dB at that crossing, and the scratch gain bench with SHN high gives -14.94 dB at typical (0.025 of the released 17.12 dB) and -9.88 dB at the crossing (0.046 of 16.95 dB).
+
 ## LO limiter
 
 - **Mirror ratio 17% high and amplitude 6% higher at 3.6 V** with l=0.5u mirrors, because the tail drains follow VCC. The diode, tails and the VLB sink now use l=1u, and the amplitude changes by about 3% over the supply range.
@@ -40,4 +43,5 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 ## Noise estimate
 
 - **A DC level on the LO pins never reaches the quad bases**, because the limiter is AC coupled at both ends. The noise bench steers the quad for its gain estimate with a bench current between the quad bases, which is zero in the noise run.
+- **The estimate left out the RF stage.** At the switching point the gm pair, bleed and base-resistor noise reach the IF only as common mode, so the first estimate (9.6 dB at typical) held the quad, loads, limiter and IF amplifier alone. With the quad steered the IF noise at 20 MHz is 97.5 nV/rtHz against 39.8 nV/rtHz, but a 20 MHz run overstates the 2 kohm base resistors, which the source shunts only at the carrier. The bench now takes each RF-stage device's noise at the collectors at 2.40 GHz with the quad steered, refers it to the source EMF through the same path, and adds its noise factor to the quad part. The RF stage alone gives 2.38 nV/rtHz at the source (gm pair and degeneration 1.96, bleed 1.19, clamps and keep-alive sinks 0.57, base resistors 0.25), and the estimate rises to 11.2 dB (noise bench, typical). The fully-on PMOS input switch of the IF amplifier gives 1.6 nV/rtHz at the IF against 4.5 nV/rtHz for one 500 ohm rppd unit of Rin, the ratio that 60 ohm and 500 ohm of thermal noise should give, so neither the switch nor the rppd noise is suspect in that run.
 - **The quasi-static gain read 7 dB low** when the whole RF path was evaluated at 20 MHz, because the 2 pF coupling capacitor and the 2 kohm bias resistors form a high-pass at the RF input. The bench multiplies the base-to-IF gain at 20 MHz by the pin-to-base gain at 2.4 GHz.
