@@ -13,6 +13,13 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
 
+## Crossed corners
+
+`make crossings` runs the loop, noise, gain, pdcur and short headroom benches at eight crossings of the specification's ranges, and doc/crossings.md records every figure of the last run.
+
+- **Tail out of saturation at slow process, 125 C and 3.0 V.** The tail node sits at 0.31 V and the conversion gain falls to 15.84 dB, against 17.12 dB at typical (gain bench, slow_hot_low, make crossings of de6781b). It still meets the 12 dB row, so the tail was left as it is.
+- **IF short held by slow MOS with fast rppd only.** The weak NMOS output switch (see the IF amplifier notes) showed only where res is bcs and the MOS are ss. Scratch corners of the NMOS-only version gave -22.1 dB with res bcs alone, -26.3 dB with cap bcs or hbt bcs alone, and -27.2 to -31.3 dB for the slow corner at -40, 27 and 125 C and 3.0 or 3.6 V (loop bench, short_gain_db). No `at` condition on the locked corners reaches that case, so it is held by the crossings record rather than by a row.
+
 ## Simulation
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
