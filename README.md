@@ -73,5 +73,6 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Wall tim
 | pdcur | 0.2 us in power-down with the carrier | under 1 min |
 | loop | .op and five .ac sweeps | under 10 s |
 | noise | .op, .ac and .noise | under 10 s |
+| headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
 
 The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).

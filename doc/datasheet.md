@@ -52,6 +52,8 @@ Figures are from the CI sign-off run of commit 4fc5cdc, except the rows with SHO
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, where the gm pair and bleed noise cancel as common mode, referred to the source through the conversion gain of both sidebands. The second is the RF stage's own noise (gm pair, degeneration, base resistors, bleed sources, clamps and keep-alive sinks), taken at 2.40 GHz with the quad steered and referred to the source EMF, where the source shunts the base resistors as it does in use. At typical the first gives 9.8 dB and the second 6.6 dB alone, 11.2 dB together. Noise folded from the LO harmonics is left out.
 
+The locked corners cross the specification's ranges along one diagonal only. doc/crossings.md records the shortest bench of each block at eight further crossings (slow and fast process at the opposite ends of supply and temperature, and the MOS against the passives and HBTs), where every figure with a row meets it.
+
 The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. The model-based rows (IIP3, model agreement) are not built yet.
 
 ![IF output through wake-up](wakeup.png)
