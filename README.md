@@ -51,6 +51,8 @@ Two commands set up and run the project on a fresh machine with the kit under `$
 - `make mixer` builds the sequencer's co-simulation library and the core layout, and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 
+- `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI. It writes `doc/crossings.md` from the results through `crossings/write_doc.py`.
+
 CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## Layout of the repository
@@ -62,8 +64,9 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
 | `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
+| `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
 | `tests/` | the sequencer bench, the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes and plots |
+| `doc/` | design review table, design notes, crossed-corner record and plots |
 
 ## CPU time
 
@@ -79,5 +82,6 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Wall tim
 | pdcur | 0.2 us in power-down with the carrier | under 1 min |
 | loop | .op and five .ac sweeps | under 10 s |
 | noise | .op, .ac and .noise | under 10 s |
+| headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
 
 The gain and twotone times are from single `signoff sim` runs beside one other simulation. The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).
