@@ -93,7 +93,7 @@ CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 	$(foreach corner,$(HEADROOM_CROSSINGS),$(BUILD)/crossings/headroom_short.$(corner).log)
 
 .PHONY: crossings crossing-runs
-crossings: cosim
+crossings: cosim layout
 	rm -rf $(BUILD)/crossings
 	mkdir -p $(BUILD)/crossings
 	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/crossings/date.txt

@@ -19,9 +19,11 @@ VSHN SHNS 0 0
 RSHN SHNS SHN 1k
 
 * RF AND LO
-* -30 dBm available at 2.40 GHz, LO -10 dBm square at 2.38 GHz, both from 2 x 50 ohm
-VRFP RFPS 0 dc 0 sin(0 14.15m 2.4e9)
-VRFN RFNS 0 dc 0 sin(0 -14.15m 2.4e9)
+* rf_emf is the differential peak EMF: 28.3 mV is -30 dBm available across 2 x 50 ohm, and
+* 0.283 V (-10 dBm) is the strong-RF case of the headroom rows
+.param rf_emf = 28.3m
+VRFP RFPS 0 dc 0 sin(0 {rf_emf/2} 2.4e9)
+VRFN RFNS 0 dc 0 sin(0 {-rf_emf/2} 2.4e9)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
@@ -54,7 +56,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(en) v(enb) v(xbias.ldenb) v(short)
-+ v(ifcp) v(ifcn) v(qbp) v(qbn) v(xcore.emp) v(xcore.egp1) v(xcore.tail) v(vqb) v(xif.sump)
++ v(ifcp) v(ifcn) v(qbp) v(qbn) v(xcore.emp) v(xcore.egp1) v(xcore.emn) v(xcore.egn1)
++ v(xcore.tail) v(vqb) v(xif.sump)
 
 * ENABLES AT A RAIL
 op
@@ -82,6 +85,12 @@ let lo_diff = v(qbp) - v(qbn)
 meas tran load_drop_v avg load_drop from=200n to=250n
 meas tran vce_quad_avg_v avg vce_quad from=200n to=250n
 meas tran vce_pair_avg_v avg vce_pair from=200n to=250n
+* both sides, because mismatch moves each clamp's threshold on its own
+let vce_pair_n = v(xcore.emn) - v(xcore.egn1)
+meas tran pair_p_max max vce_pair from=150n to=250n
+meas tran pair_n_max max vce_pair_n from=150n to=250n
+let vce_pair_max_v = (pair_p_max + pair_n_max + abs(pair_p_max - pair_n_max))/2
+print vce_pair_max_v
 meas tran tail_v avg v(xcore.tail) from=200n to=250n
 meas tran ota_input_cm_v avg v(xif.sump) from=200n to=250n
 meas tran lo_max_v max lo_diff from=200n to=250n

@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed twice before and during the first circuit. The first round of three
-independent passes found R1 to R14. A second reading of the plan found S1 to S5. A review
-of the first whole circuit found V1 to V7. Each row gives the failing case, its severity,
-what the design does about it and the run that covers it. "Open" means the covering run exists and still fails, and the row stands in
+independent passes found R1 to R14. A second reading of the plan found S1 to S5. Each row
+gives the failing case, its severity, what the design does about it and the run that covers
+it. "Open" means the covering run exists and still fails, and the row stands in
 ``signoff/pending``.
 
 .. list-table::
@@ -116,8 +116,8 @@ what the design does about it and the run that covers it. "Open" means the cover
      - At -10 dBm one side of the pair falls to 0.23 mA while its bleed gives 1.3 mA; a
        fixed-gate PMOS cascode keeps conducting and the pair reaches about 1.6 V.
      - major
-     - A PMOS clamp from each quad-emitter node to VSS, its n-well on VCC, 30 times a
-       replica in bias_bank whose gate sits a VBE and a VSG below a tap 0.3 V above VQB,
+     - A PMOS clamp from each quad-emitter node to VSS, its n-well on VCC, 40 times a
+       replica in bias_bank whose gate sits a VBE and a VSG below a tap 0.26 V above VQB,
        so it tracks the quad and the pair over temperature and stays off through the LO
        swing.
      - headroom bench at -10 dBm; row vce_pair_strong_rf
@@ -150,28 +150,88 @@ what the design does about it and the run that covers it. "Open" means the cover
      - The pdcur figure is the sum of the VCC and DVDD currents that the deck sees. The
        routed sequencer's leakage and clock-pin switching come with the flow.
      - pdcur bench; flow (pending)
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit, with every transistor row met on its schematic at the three
+corners, was reviewed from its netlists, benches and waveforms and from runs on a copy of
+it. It found V1 to V7. Each case below was run again on this design, and the run that
+covers it is named beside the fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
    * - V1
-     - The noise estimate held only the quad at its switching point, where the gm pair and
-       bleed noise cancel as common mode, and so left out the noise that current injection
-       adds (9.6 dB at typical).
+     - The noise-figure estimate held only the quad at its switching point, where the gm
+       pair and bleed noise cancel as common mode, and so left out the noise that current
+       injection adds (9.6 dB at typical).
      - major
      - The RF stage's noise is taken at 2.40 GHz with the quad steered, referred to the
        source EMF with the source shunting the base resistors, and added as a noise factor
-       to the switching-point part. The deck states the method and prints both parts.
+       to the switching-point part. The deck states the method and prints both parts
+       (nf_quad_db, nf_rf_db) beside the total, still labelled an estimate.
      - noise bench; stretch row nf_dsb
+   * - V2
+     - Two tones at 2.400 and 2.405 GHz, -30 dBm each: IIP3 about -4.6 dBm on the
+       transistors against the plan's +3 dBm, which a model fed by a DC sweep of the pair
+       would print.
+     - major
+     - A two-tone bench with static enables runs at every corner under a project row at
+       the specification's -8 dBm. Part of the -4.6 dBm was the measurement: the LO period
+       put the IF tones 12 kHz off their bins, and the wanted tones leaked into the IM3
+       bins. With an exact period the landed circuit gives -2.98 dBm at typical. Scratch
+       runs with current senses show that the quad-emitter node sets most of the IM3 and
+       the pair alone gives +5.7 dBm, so the model takes its third-order term from the
+       current into the quad emitters (design notes, linearity of the RF path).
+     - twotone bench, row iip3_transistors
+   * - V3
+     - The quad-emitter clamps cost 0.64 dB of gain and 1.0 dB of IIP3 at typical.
+     - major
+     - The clamps' n-wells, and the replica's, moved to VCC, which takes the well and
+       gate-body capacitance off the node (129 fF to 71 fF for one clamp, scratch .ac).
+       The drawn core puts the cascodes and clamps beside the quad, which took the wiring
+       on each quad-emitter node from 71 fF to 45 fF. The clamps stay at 160u, because at
+       120u the pair came within 13 mV of 1.5 V at -10 dBm with the extracted core and
+       mismatch spreads that by 12 mV sigma. Gain and IIP3 before and after are in the
+       design notes.
+     - twotone, gain and headroom benches; rows vce_pair_strong_rf and
+       vce_pair_strong_rf_mismatch
    * - V4
      - While SHORT is high the IF outputs keep about a quarter of the signal, because the
        switch across the outputs fights the loop's low output impedance.
      - major
      - A PMOS switch across the summing nodes closes with the output switch, now a
        transmission gate, so the amplifier has no differential input or feedback to fight
-       with. The IF inside SHORT is 0.025 of its released value at typical.
-     - mixer bench, row if_short; loop bench with SHORT high, rows loop_diff_short and
-       pm_cmfb_short
+       with. The loop bench gives both loops with SHORT asserted as well as released.
+     - mixer bench, row if_short; loop bench, rows loop_diff_short and pm_cmfb_short
+   * - V5
+     - benches/ifmeasure.py printed its error and exited 0 on a missing or garbled
+       waveform, so a failed post step was not a failed run.
+     - minor
+     - Every failure exits non-zero, and the tests run the script itself on a missing
+       waveform, a garbled one, a garbled window time and no arguments.
+     - tests/test_ifmeasure.py (make check)
+   * - V6
+     - The mixer bench takes half an hour at each corner, so it set the CI time and made a
+       slow main job, and extraction adds nodes to every whole-circuit bench.
+     - major
+     - benches/gain.sp runs the conversion gain with static enables and 250 ns of carrier.
+       It is the main job (make gain) and the bench of the core's own configuration. The
+       CPU table in the README gives each bench's time after extraction.
+     - README CPU table; CI wall time
    * - V7
      - Slow process, 125 C and 3.0 V, outside the locked corners: the tail leaves
        saturation (0.31 V, 3.63 mA against 3.90 mA).
      - minor
-     - The shortest bench of every block runs at eight crossed corners, outside CI, and
-       the results are recorded in doc/crossings.md.
-     - make crossings
+     - The shortest bench of every block runs at eight crossed corners outside CI, and the
+       record is doc/crossings.md. Every figure there meets its row. The gain falls to
+       about 15.8 dB at that crossing, which still meets 12 dB, so the tail was left as it
+       is and the case is kept as a row.
+     - make crossings; row conv_gain_slow_hot

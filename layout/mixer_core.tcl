@@ -1,6 +1,6 @@
 # QUAD-EMITTER CLAMP SIZE
 set clamp_w 10     ;# finger width, um, at most 10 to fit the quad-emitter row
-set clamp_nf 12    ;# fingers, even
+set clamp_nf 16    ;# fingers, even
 
 # SETUP
 # The npn13G2 comes from the kit's fixed cell, because Magic's own npn generator draws

@@ -76,8 +76,9 @@ XMUP3 VPB EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * BASE BIAS STRING
 * 100 uA from VCC: 0.62 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
 * In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
-XRQ1 VCC Q1 VSS rppd w=1u l=10.7u
-XRQ2 Q1 VQB VSS rppd w=1u l=10.7u
+* The clamp tap Q1 splits the VQB drop 0.36 to 0.26 V.
+XRQ1 VCC Q1 VSS rppd w=1u l=12.43u
+XRQ2 Q1 VQB VSS rppd w=1u l=8.97u
 XRG1 VQB G1 VSS rppd w=1u l=14.9u
 XRG2 G1 VGB VSS rppd w=1u l=14.9u
 XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
@@ -87,8 +88,9 @@ XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 
 * CLAMP GATE
-* 0.3 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
-* and the gm pair over temperature. Decoupled to VCC: referred to VSS, a supply tone
+* 0.26 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
+* and the gm pair over temperature. With the tap at 0.3 V the pair reached 1.48 V at
+* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for the 13 mV sigma of mismatch. Decoupled to VCC: referred to VSS, a supply tone
 * modulated the clamps near the LO peaks and doubled the differential IF tone.
 * The replica's well is on VCC like the clamps', so both carry the same body effect where
 * the clamps turn on (quad-emitter node at ECR).

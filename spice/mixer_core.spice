@@ -55,13 +55,14 @@ XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=
 
 * QUAD-EMITTER CLAMPS
 * Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
-* quad-emitter node. These PMOS, 30 times the bias_bank replica, sink that excess once the
+* quad-emitter node. These PMOS, 40 times the bias_bank replica, sink that excess once the
 * gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it. They sink
-* 0.32 mA peak at -10 dBm (slow, 3.6 V); 80u let the pair reach 1.50 V.
+* about 0.3 mA peak at -10 dBm (slow, 3.6 V) whatever their size. At 120u the pair reached
+* 1.49 V there with the extracted core, and mismatch spreads it by about 12 mV sigma.
 * The n-well sits on VCC, so its capacitance and the gate-body capacitance stay off the
 * node that carries the RF current into the quad.
-XMKLP VSS VCL EMP VCC sg13_hv_pmos w=120u l=0.4u ng=12 as=48p ad=48p ps=240.8u pd=240.8u
-XMKLN VSS VCL EMN VCC sg13_hv_pmos w=120u l=0.4u ng=12 as=48p ad=48p ps=240.8u pd=240.8u
+XMKLP VSS VCL EMP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLN VSS VCL EMN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
 
 * SWITCHING QUAD
 XQ1 IFCP QBP EMP VSS npn13G2

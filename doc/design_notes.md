@@ -12,7 +12,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **gm pair VCE of 1.5 to 2.0 V on entry to power-down.** In the first version of that scheme, a 16u pull-up on the tail node, enabled by EN, pushed 6 mA into it while the tail still drew 4 mA, so the pair starved, and the 1.3 mA of bleed lifted the quad-emitter node by 0.8 V in 0.5 ns. The bleed cascode gate and the bleed gates now have 8u and 16u pull-ups on load_en, the tail pull-up is 2u, and the clamp gate holds 1 pF, so the bleed stops first and the clamps stay on through the edge.
 - **gm pair VCE of 1.73 V at -10 dBm.** The signal current outruns the 0.7 mA quad current, and a fixed-gate PMOS cascode keeps delivering bleed current as its drain rises, so the quad-emitter node climbs (headroom bench, typical, 3.6 V). Each quad-emitter node now has a PMOS clamp to VSS whose gate comes from a replica in bias_bank: a tap 0.3 V above VQB, less an npn VBE and a PMOS VSG at 5 uA. The clamp stays off through the LO swing and sinks the excess once the pair passes about 1.3 V, which held the pair to 1.37 V at typical and 1.43 V at slow (scratch headroom deck, -10 dBm).
 - **Supply tone of 0.8 to 3.1 mV over mismatch** once the header was removed (CI sign-off run of the first commit, supply bench, 20 samples, against 0.9 mV). The clamp gate was decoupled to VSS, so a 20 MHz supply tone moved the clamps' gate-source voltage while the quad-emitter nodes followed VCC, and near the LO peaks the clamps conducted enough for their mismatch to show. With the 0.55 V VQB drop the quad also came within 0.15 V of saturation at the LO peaks. Decoupling the clamp gate to VCC took the worst sample from 1.91 to 0.69 mV, and a 0.62 V VQB drop with it gave 0.67 mV (scratch supply deck, mismatch seed 1). Moving the IF amplifier's input switches from the virtual ground to the collector end changed nothing measurable (1.88 and 1.91 mV) but gave back the 10 degrees of differential phase margin.
-- **Quad-emitter clamps cost 0.6 dB of gain and 1.3 dB of IIP3.** Each clamp was a 160u PMOS whose source and n-well sat on the quad-emitter node, which carries the RF current into the quad (two-tone runs at typical: 17.09 dB and -2.98 dBm with the clamps, 17.73 dB and -1.66 dBm with both removed in a scratch copy). The clamps' n-wells now sit on VCC, beside the bleed devices, and so does the well of the replica XMCL in bias_bank, so that clamp and replica carry the same body effect where the clamps turn on. The replica's tap stays 0.3 V above VQB. The clamps are now 120u in 12 fingers, 30 times the replica.
+- **Quad-emitter clamps cost 0.6 dB of gain and 1.3 dB of IIP3.** Each clamp was a 160u PMOS whose source and n-well sat on the quad-emitter node, which carries the RF current into the quad (two-tone runs at typical: 17.09 dB and -2.98 dBm with the clamps, 17.73 dB and -1.66 dBm with both removed in a scratch copy). The clamps' n-wells now sit on VCC, beside the bleed devices, and so does the well of the replica XMCL in bias_bank, so that clamp and replica carry the same body effect where the clamps turn on. The replica's tap stays 0.3 V above VQB. The clamps went to 120u in 12 fingers, 30 times the replica, and back to 160u once the core was drawn (see the entry after the table).
 
   The clamp must sink about 0.3 mA at the -10 dBm peaks whatever its size, and a smaller clamp needs more gate drive for it, so the pair's peak VCE rises as the clamp shrinks. A lower replica tap gives some of that back, but the clamp then conducts at -30 dBm and IIP3 falls again. The table below comes from scratch runs: the peak current and VCE from a static-enable deck with one tone at -10 dBm from the operating point to 250 ns (slow, 3.6 V, peaks over 100 to 250 ns), gain and IIP3 from the two-tone deck at typical.
 
@@ -27,7 +27,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | 40u, well on VCC, VCL 125 mV lower | 0.35 | 1.521 | 17.66 | -2.40 |
   | none | | | 17.73 | -1.66 |
 
-  120u is the smallest clamp that keeps the pair clear of 1.5 V with the tap left where it was. The project benches on the new clamps:
+  On the schematic, 120u was the smallest clamp that kept the pair clear of 1.5 V with the tap left where it was. The project benches on the 120u clamps:
 
   | Figure | Clamps | typical | slow | fast |
   |---|---|---|---|---|
@@ -41,6 +41,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | | after | 1.407 | 1.467 | 1.314 |
 
   Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast before the change used the same deck on a scratch copy of the landed core, and the gain run before it the same deck on a copy with 0 V current senses added. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
+- **gm pair VCE within 13 mV of 1.5 V with 120u clamps on the drawn core.** With the extracted core the gain bench at -10 dBm (`rf_emf=0.283`, slow, 3.6 V) gave 1.487 V, against 1.475 V on the schematic in the same bench, and four mismatch samples gave 1.468 to 1.491 V (12 mV sigma), so the worst of ten or twenty would have crossed 1.5 V. The clamp threshold comes from a 4u replica, an npn VBE and a resistor tap, and each sample moves it on its own. The clamps went back to 160u with their n-wells kept on VCC, which gave 1.439 to 1.461 V over four samples on the first drawing (`signoff sim signoff/mixer.toml gain --corner slow --at vdd=3.6 --at rf_emf=0.283 --samples 4`). On the drawn core with the quad-emitter row beside the quad, the same five samples gave 1.457 to 1.485 V, because the node with less wiring capacitance follows the RF faster, and the headroom bench gave 1.479 V (slow, 3.6 V). The clamp tap then moved from 0.30 to 0.26 V above VQB, with the string's total unchanged, which gave 1.418 to 1.446 V over the five samples and cost 0.65 dB of IIP3 at typical (-1.75 to -2.40 dBm, twotone bench) as the clamps come nearer to conduction at the LO peaks. The row vce_pair_strong_rf_mismatch holds this case over ten samples.
 
 ## Layout
 
