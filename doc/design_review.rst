@@ -162,9 +162,9 @@ what the design does about it and the run that covers it. "Open" means the cover
      - While SHORT is high the IF outputs keep about a quarter of the signal, because the
        switch across the outputs fights the loop's low output impedance.
      - major
-     - A PMOS switch across the summing nodes closes with the output switch, now a
-       transmission gate, so the amplifier has no differential input or feedback to fight
-       with. The IF inside SHORT is 0.025 of its released value at typical.
+     - A PMOS switch across the summing nodes closes with the output switch, now 60u,
+       so the amplifier has no differential input or feedback to fight with. The IF
+       inside SHORT is 0.012 of its settled value at typical.
      - mixer bench, row if_short; loop bench with SHORT high, rows loop_diff_short and
        pm_cmfb_short
    * - V7

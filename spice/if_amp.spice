@@ -78,14 +78,13 @@ XCz CMZERO VSS cap_cmim w=36.5u l=36.5u
 * A switch across the outputs alone fights the loop, which keeps driving the signal into
 * it. The summing-node switch takes the differential input and feedback away first, so
 * the output switch then holds the outputs together. The summing nodes sit near VCC - 0.85 V,
-* too high for an NMOS gate at VCC, hence the PMOS and its own inverter. The outputs sit at
-* VOCM, where the NMOS alone has little overdrive with slow MOS and fast rppd, so a PMOS
-* joins it.
+* too high for an NMOS gate at VCC, hence the PMOS and its own inverter.
 XMshinvp SHORTB SHORT VCC VCC sg13_hv_pmos w=2u l=0.4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 XMshinvn SHORTB SHORT VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 XMshortsum SUMP SHORTB SUMN VCC sg13_hv_pmos w=20u l=0.4u ng=2 as=8p ad=8p ps=40.8u pd=40.8u
-XMshort OUTP SHORT OUTN VSS sg13_hv_nmos w=20u l=0.45u ng=2 as=8p ad=8p ps=40.8u pd=40.8u
-XMshortp OUTP SHORTB OUTN VCC sg13_hv_pmos w=20u l=0.4u ng=2 as=8p ad=8p ps=40.8u pd=40.8u
+* 60u because at VOCM the source-to-bulk voltage leaves little overdrive with slow MOS and
+* fast rppd. A PMOS beside it stopped the power-down operating point converging at fast.
+XMshort OUTP SHORT OUTN VSS sg13_hv_nmos w=60u l=0.45u ng=6 as=24p ad=24p ps=120.8u pd=120.8u
 
 * POWER DOWN
 XMoffibo IBO ENB VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

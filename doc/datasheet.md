@@ -29,7 +29,7 @@ The sequencer has no power-on reset. PD high is its only reset, so the chip must
 | load_en, SHORT | 4 clocks later | tail and bleed currents start; IFP and IFN are shorted |
 | READY | 48 clocks later | SHORT is released |
 
-READY rises about 1.34 us after PD falls (mixer bench, typical: READY at 1.54 us with PD falling at 0.2 us). PD high takes every enable, SHORT and READY down at once. While SHORT is high a switch across the IF amplifier's summing nodes takes away its differential input and feedback, and a transmission gate holds IFP and IFN together. The differential IF inside the SHORT window is 0.025 of its settled value, or -32 dB (gain bench with SHORT held high, typical). The output common mode rises to about 2.9 V for some 50 ns as the tail current starts.
+READY rises about 1.34 us after PD falls (mixer bench, typical: READY at 1.54 us with PD falling at 0.2 us). PD high takes every enable, SHORT and READY down at once. While SHORT is high a switch across the IF amplifier's summing nodes takes away its differential input and feedback, and a 60u NMOS holds IFP and IFN together. The differential IF inside the SHORT window is 0.012 of its settled value, or -38.5 dB (mixer deck cut to 1.6 us, typical). The output common mode rises to about 2.9 V for some 50 ns as the tail current starts.
 
 ## Performance
 
@@ -45,8 +45,8 @@ Figures are from the CI sign-off run of commit 4fc5cdc, except the rows with SHO
 | Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.41 V | schematic, headroom bench |
 | Differential loop phase margin | every corner | at least 55 deg | 75.0 to 76.3 deg | schematic, loop bench |
 | CMFB loop phase margin | every corner | at least 45 deg | 59.0 to 62.0 deg | schematic, loop bench |
-| Differential loop gain with SHORT high | every corner | at most -6 dB | -33.7 to -29.9 dB | schematic, loop bench |
-| CMFB loop phase margin with SHORT high | every corner | at least 45 deg | 59.3 to 62.0 deg | schematic, loop bench |
+| Differential loop gain with SHORT high | every corner | at most -6 dB | -37.0 to -35.7 dB | schematic, loop bench |
+| CMFB loop phase margin with SHORT high | every corner | at least 45 deg | 59.6 to 62.1 deg | schematic, loop bench |
 | DSB noise figure | quad at its switching point plus the RF stage at 2.40 GHz with the quad steered | at most 14 dB (stretch) | 11.0 to 11.6 dB | schematic estimate, noise bench |
 | LO amplitude at the quad bases | -10 dBm LO, typical | 0.3 to 0.45 V peak | 0.38 V | schematic, mixer bench |
 

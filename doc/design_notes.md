@@ -31,7 +31,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **0.2 mA in a power-down block bench.** With the collector loads tied straight to VCC, current flowed through Rin, Rf and the 10 kohm loads. The core's PMOS header breaks that path, so any bench that measures power-down current must include it.
 
 - **IF outputs kept about a quarter of the signal while SHORT was high.** The 20u switch across the outputs fought the differential loop, which kept driving the signal into its on-resistance. With SHORT held high the gain bench gave 5.93 dB against 17.11 dB released, a ratio of 0.28 (scratch copy of the gain bench with SHN high, typical). A PMOS switch across the summing nodes now closes with the output switch, so the amplifier loses its differential input and feedback and the output switch no longer works against the loop. The same scratch run gave -12.30 dB (0.034), and a mixer deck cut to 1.6 us gave 0.034 of the settled IF inside the SHORT window (typical). The summing nodes sit near VCC - 0.85 V, where an NMOS with its gate at VCC would barely conduct, so that switch is a PMOS driven by its own inverter. The differential loop gain with SHORT high stays below -27 dB, so that loop has no crossover, and the CMFB margin is unchanged (62.0 degrees at typical). The differential margin with SHORT low fell from 75.0 to 74.6 degrees from the switch's capacitance.
-- **IF short weakest with slow MOS and fast rppd.** At that crossing (3.3 V, 27 C) the collector-to-output gain with SHORT high was only -22.1 dB (loop bench, make crossings), against -27 to -31 dB elsewhere. The output switch was an NMOS alone, and there VOCM is highest while the hv NMOS threshold, raised further by about 1.9 V of source-to-bulk voltage, leaves it little overdrive. A 20u PMOS in parallel makes the output switch a transmission gate. The loop bench then gives -32.0, -31.0 and -32.7 dB at typical, slow and fast and -26.8 dB at that crossing, and the scratch gain bench with SHN high gives -14.94 dB at typical (0.025 of the released 17.12 dB) and -9.88 dB at the crossing (0.046 of 16.95 dB).
+- **IF short weakest with slow MOS and fast rppd.** At that crossing (3.3 V, 27 C) the collector-to-output gain with SHORT high was only -22.1 dB (loop bench, make crossings), against -27 to -31 dB elsewhere. The output switch is an NMOS, and there VOCM is highest while the hv NMOS threshold, raised further by about 1.9 V of source-to-bulk voltage, leaves it little overdrive. A 20u PMOS beside it (a transmission gate) gave -26.8 dB there, but the power-down operating point then failed to converge at fast (pdcur and a cut mixer deck, timestep too small), so the NMOS was widened to 60u instead. The loop bench then gives -38.4, -39.6 and -36.6 dB at typical, slow and fast and -30.7 dB at that crossing. The scratch gain bench with SHN high gives -21.41 dB at typical (0.012 of the released 17.12 dB) and -13.81 dB at the crossing (0.020 of 16.95 dB), and the mixer deck cut to 1.6 us gives a short_ratio of 0.012 at typical and 0.014 at fast.
 
 ## LO limiter
 
