@@ -207,9 +207,9 @@ covers it is named beside the fix.
      - While SHORT is high the IF outputs keep about a quarter of the signal, because the
        switch across the outputs fights the loop's low output impedance.
      - major
-     - A PMOS switch across the summing nodes closes with the output switch, now a
-       transmission gate, so the amplifier has no differential input or feedback to fight
-       with. The loop bench gives both loops with SHORT asserted as well as released.
+     - A PMOS switch across the summing nodes closes with the output switch, now a 60u
+       NMOS, so the amplifier has no differential input or feedback to fight with. The loop
+       bench gives both loops with SHORT asserted as well as released.
      - mixer bench, row if_short; loop bench, rows loop_diff_short and pm_cmfb_short
    * - V5
      - benches/ifmeasure.py printed its error and exited 0 on a missing or garbled
