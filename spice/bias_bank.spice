@@ -90,8 +90,9 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * CLAMP GATE
 * 0.26 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
 * and the gm pair over temperature. With the tap at 0.3 V the pair reached 1.48 V at
-* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for the 13 mV sigma of mismatch. Decoupled to VCC: referred to VSS, a supply tone
-* modulated the clamps near the LO peaks and doubled the differential IF tone.
+* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for 13 mV sigma of mismatch.
+* Decoupled to VCC: referred to VSS, a supply tone modulated the clamps near the LO peaks
+* and doubled the differential IF tone.
 * The replica's well is on VCC like the clamps', so both carry the same body effect where
 * the clamps turn on (quad-emitter node at ECR).
 XQCR VCC Q1 ECR VSS npn13G2

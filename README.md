@@ -17,41 +17,49 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit 4fc5cdc (`signoff run signoff/mixer.toml`, 23 Dec 2026), on the transistor schematics with estimated wire loads, and the real-number model is not built yet. The core has since been drawn; its own sign-off gives the conversion gain on the extracted core (see Layout below).
+Every figure below is from the CI sign-off run of commit d082134 (`make test` through `.ci/run` on a fresh clone, 23 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The real-number model is not built yet.
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz (dB) | at least 12 | 17.07 | 17.26 | 16.30 |
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, mixer bench (dB) | at least 12 | 17.68 | 17.92 | 16.97 |
+| Conversion gain, static enables, gain bench of `signoff/core.toml` (dB) | at least 12 | 17.72 | 17.96 | 17.00 |
 | Active power at 3.3 V (mW) | at most 45 | 36.6 | | |
-| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | 0.0001 | 0.00001 |
-| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0002 | 0.0009 | 0.00005 |
-| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.76 | | |
-| Power-down current, VCC and DVDD at 3.6 V (uA) | at most 2 | | | 0.20 |
-| Largest HBT VCE at 3.6 V (V) | at most 1.5 | 1.35 | 1.41 | 1.25 |
-| Differential loop phase margin (deg) | at least 55 | 75.0 | 75.3 | 76.3 |
-| CMFB loop phase margin (deg) | at least 45 | 62.0 | 59.0 | 60.1 |
-| DSB noise figure, .noise estimate with the quad at its switching point (dB) | at most 14 (stretch) | 9.6 | 9.6 | 9.9 |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0002 | 0.00001 |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0002 | 0.001 | 0.000002 |
+| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.53 | | |
+| Power-down current, VCC and DVDD at 3.6 V (uA) | at most 2 | | | 0.19 |
+| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.39 | 1.44 | 1.31 |
+| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.46 | |
+| Differential loop phase margin (deg) | at least 55 | 74.6 | 74.9 | 76.0 |
+| CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.1 / 59.6 | 60.1 / 59.8 |
+| IIP3 of the transistors, two tones at -30 dBm each (dBm) | at least -8 (project row; the specification's row is the model's) | -2.40 | -2.45 | -2.96 |
+| IF inside the SHORT window over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 |
 
-The largest VCE is the gm pair's with RF at -10 dBm; through power-down and wake-up the quad stays at 1.05 V or less. Since that run the quad-emitter clamps have their n-well on VCC and are 120u instead of 160u, which raised the gain at typical by about 0.5 dB and the pair's peak VCE at -10 dBm to 1.47 V at slow in single bench runs; `doc/datasheet.md` lists those figures until the next CI run. Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports and the wake-up sequence, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from the mixer bench's typical run) shows the IF output through wake-up.
+The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The stretch row on the DSB noise figure was not measured in that run: the noise bench picks out the RF stage's devices by their schematic names, which the extracted core renumbers, so it stops on the drawn core. On the schematic it gives 11.20, 11.04 and 11.61 dB at typical, slow and fast (`signoff sim --schematic`, noise bench, 23 Dec 2026). The core's own configuration ended SIGNOFF PASS with both planted faults caught. The mixer configuration ended SIGNOFF FAIL, only because signoff/pending still listed that stretch row, which gates nothing. The row was then taken out of the list, and the whole run was not repeated afterwards.
+
+Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from a mixer bench run) shows the IF output through wake-up.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine. It runs every bench at the typical, slow and fast corners of `signoff/mixer.limits.toml`, the mismatch samples where a row asks for them, and compares the project's copy of the limits with the locked one. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the `signoff` command of this machine. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-`signoff/core.toml` judges the drawn mixer_core alone: DRC in the kit's KLayout deck, LVS against `spice/mixer_core.spice`, extraction, and the gain bench at the three corners with the extracted core in the whole circuit. `signoff/mixer.toml` also simulates the extracted core, through its layout key.
+- `signoff/core.toml` judges the drawn mixer_core alone: DRC in the kit's KLayout deck, LVS against `spice/mixer_core.spice`, extraction, and the gain bench at the three corners with the extracted core in the whole circuit. It also plants two faults: a quad collector strap taken to the wrong IF node in the layout, which LVS must refuse, and a bleed replica sized against half the tail, which the gain row must refuse.
+- `signoff/mixer.toml` runs every bench at the typical, slow and fast corners of `signoff/mixer.limits.toml`, with the extracted core through its layout key, the mismatch samples where a row asks for them, and compares the project's copy of the limits with the locked one.
 
 ## Layout
 
-`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`; `doc/layout.png` is drawn from it by `doc/plot_layout.py`. The cell is 23,328 um2. `doc/design_notes.md` describes the placement.
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad so the quad-emitter nodes stay short. The cell is 23,328 um2. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, and `doc/design_notes.md` describes the placement.
+
+![mixer_core layout](doc/layout.png)
 
 ## Use
 
-Two commands set up and run the project on a fresh machine with the kit under `$PDK_ROOT`:
+Run from a fresh clone with the kit under `$PDK_ROOT`:
 
-- `make mixer` builds the sequencer's co-simulation library and the core layout, and runs the mixer bench at the typical corner, printing conversion gain, active power and the wake-up errors.
-- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
-
-- `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI. It writes `doc/crossings.md` from the results through `crossings/write_doc.py`.
+- `make gain` is the main job. It builds the sequencer's co-simulation library and the core layout, and runs the short conversion-gain bench at the typical corner (static enables, 250 ns of carrier, a few minutes), printing the gain and the core's operating point.
+- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog and the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
+- `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
+- `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
 
@@ -70,18 +78,18 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. Wall times are from the CI sign-off run of the first commit on 8 cores, with every core busy.
+Each ngspice run uses one thread, and signoff runs up to eight at once. Times are from the CI run of commit d082134 on 8 cores with every core busy, with the extracted core.
 
 | Bench | Simulated time | Wall time of one run |
 |---|---|---|
-| mixer | 2.7 us with the carrier throughout | 28 to 31 min |
-| supply | 1.95 us, carrier for the last 0.5 us | 6 to 8 min a sample, 20 samples |
-| headroom | 2.55 us, carrier for the last 0.4 us | 7 to 8 min |
-| gain | 250 ns, static enables, carrier from the operating point | 1.5 min |
-| twotone | 355 ns, static enables, two RF tones from the operating point | 2 to 3 min |
+| mixer | 2.7 us with the carrier throughout | 40 to 50 min |
+| supply | 1.95 us, carrier for the last 0.5 us | 8 to 10 min a sample, 20 samples |
+| headroom | 2.55 us, carrier for the last 0.4 us | about 15 min |
+| gain | 250 ns, static enables, carrier from the operating point | 1.5 to 2 min at -30 dBm, 4 to 5 min at -10 dBm |
+| twotone | 355 ns, static enables, two RF tones from the operating point | 4 to 5 min |
 | pdcur | 0.2 us in power-down with the carrier | under 1 min |
-| loop | .op and five .ac sweeps | under 10 s |
+| loop | .op and .ac sweeps with SHORT released and asserted | under 20 s |
 | noise | .op, .ac and .noise | under 10 s |
 | headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
 
-The gain and twotone times are from single `signoff sim` runs beside one other simulation. The whole sign-off run of the first commit took 37 minutes. One whole-circuit microsecond with the carrier took 9.0 minutes of CPU at the slow corner (mixer deck cut to 1 us, reltol=1e-3, run beside a sign-off run).
+That CI run took 61 minutes in all, against 45 minutes aimed for: the core configuration took about 5 minutes, and the mixer configuration 56 minutes, of which the three mixer runs take the first 45 and the headroom runs and the ten strong-RF samples, scheduled after the mixer and supply runs, most of the rest.
