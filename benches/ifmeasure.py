@@ -91,11 +91,18 @@ def final_value(first, second, third, settled):
     return third + step_two * ratio / (1 - ratio)
 
 
+def difference(columns, positive, negative):
+    for name in (positive, negative):
+        if name not in columns:
+            raise MeasureError(f"the waveforms have no column {name}")
+    return [p - n for p, n in zip(columns[positive], columns[negative])]
+
+
 def gain_db(columns, start):
     stop = start + WINDOW
     time = columns["time"]
-    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
-    source = [p - n for p, n in zip(columns["v(rfp)"], columns["v(rfn)"])]
+    output = difference(columns, "v(ifp)", "v(ifn)")
+    source = difference(columns, "v(rfp)", "v(rfn)")
     output_amplitude = abs(component(time, output, IF_HZ, start, stop))
     source_amplitude = abs(component(time, source, RF_HZ, start, stop))
     if source_amplitude == 0:
@@ -109,7 +116,7 @@ def common_mode(columns, start):
 
 
 def if_amplitude(columns, start):
-    output = [p - n for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    output = difference(columns, "v(ifp)", "v(ifn)")
     return abs(component(columns["time"], output, IF_HZ, start, start + WINDOW))
 
 
@@ -146,13 +153,6 @@ def gain_figures(columns, earlier, last):
 
 def tone_mv(columns, start):
     return 1000 * if_amplitude(columns, start)
-
-
-def difference(columns, positive, negative):
-    for name in (positive, negative):
-        if name not in columns:
-            raise MeasureError(f"the waveforms have no column {name}")
-    return [p - n for p, n in zip(columns[positive], columns[negative])]
 
 
 def available_dbm(emf_peak):
