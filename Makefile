@@ -64,7 +64,7 @@ clean:
 
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
-.PHONY: test signoff mixer gain
+.PHONY: test signoff mixer gain logic
 test: check cosim layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -80,6 +80,9 @@ mixer: cosim layout
 
 gain: cosim layout
 	signoff sim signoff/mixer.toml gain --corner typical
+
+logic:
+	signoff sim signoff/mixer.toml logic --corner typical
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.

@@ -59,6 +59,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`:
 - `make gain` is the main job. It builds the sequencer's co-simulation library and the core layout, and runs the short conversion-gain bench at the typical corner (static enables, 250 ns of carrier, a few minutes), printing the gain and the core's operating point.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog and the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 - `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
+- `make logic` runs the logic bench through signoff (under a minute): the self-checking testbench of the wake-up sequence through the real-number model, and the reset test of the sequencer from unknown inputs, both in Icarus Verilog with the model's typical parameter file.
 - `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -70,10 +71,10 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
 | `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
 | `rtl/` | the wake-up sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
+| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, and the script of the logic bench |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
-| `tests/` | the sequencer bench, the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | the sequencer benches (around the RTL, around the real-number model, and the reset test), the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | design review table, design notes, crossed-corner record and plots |
 
 ## CPU time
