@@ -136,7 +136,9 @@ For the real-number model this means:
 - **Verilator does not create a missing parent folder**, so a clean build failed. The Makefile makes build/cosim first.
 - **A one-flop synchroniser passed the first bench**, because 75 ns still holds with one flop. The bench now also checks that bias_en rises on exactly the second clock edge after PD falls.
 - **A clock-gate latch cleared directly by PD** was mapped by Yosys to a latch whose enable mixed CLK and PD, which could pass a short clock pulse when PD fell with CLK high. The gate is now the standard latch on the low clock phase, and PD resets the registers directly.
-- **Icarus 13 returns 1 from $isunknown on known scalars**, which gave false unknown reports. The bench tests the reduction XOR of the outputs against 1'bx instead.
+- **Icarus 13 returns 1 from $isunknown on known scalars**, which gave false unknown reports. The bench tests the reduction XOR of the outputs against 1'bx instead. The reset test calls $isunknown on each output on its own.
+- **The bench around the model took 80 s** in its first form (Icarus, scratch parameter file with typical-like values). The model takes its 1 ps step whether or not RF is applied, about 4 s of CPU for each simulated microsecond, so RF at zero saves nothing. The bench now runs RF only through the first wake-up, waits for the power-down outputs only once, and lets each PD glitch fall inside the restart of the glitch before it. It now simulates about 10.6 us, which took 46 s (scratch parameter file, typical).
+- **Removing the clock gate passed the bench around the model.** In a scratch copy with the gated clock tied to CLK the bench gave failures = 0, because PD resets every register directly and the gate only keeps the clock out of the registers in power-down. The sequencer bench around the RTL holds the gate by counting gated clock edges while PD is high.
 
 ## Noise estimate
 
