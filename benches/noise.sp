@@ -81,46 +81,27 @@ set gain_pins = "$&gain_pins"
 set gain_source = "$&gain_source"
 set gain_collectors = "$&gain_collectors"
 
+* RF INPUT IMPEDANCE
+let zin = (v(rfp) - v(rfn))/((v(rfps) - v(rfns) - v(rfp) + v(rfn))/100)
+let zin_re_ohm = real(zin)
+let zin_im_ohm = imag(zin)
+print zin_re_ohm zin_im_ohm
+
 * RF STAGE NOISE AT 2.40 GHZ, QUAD STEERED
-* Each RF-stage device's noise at the collectors is taken at the carrier, where the source
-* and the coupling shunt the 2 kohm base resistors, and referred to the source EMF by the
-* same path's gain. Downconversion then scales this noise and the source's alike, so the
-* stage adds en^2 / 4kT0 Rs to the noise factor at any switching efficiency. Rs and the
-* IF loads are noiseless, and the quad, loads and IF amplifier are left to the next part.
-* A single frequency leaves no integrated-noise plot, so the spectra stay current.
+* The whole noise at the collectors at the carrier is taken as the RF stage's, where the
+* source and the coupling shunt the 2 kohm base resistors, and referred to the source EMF by
+* the same path's gain. Downconversion then scales this noise and the source's alike, so the
+* stage adds en^2 / 4kT0 Rs to the noise factor at any switching efficiency. Rs and the IF
+* loads are noiseless. Device names do not survive extraction, so no device is picked out,
+* and the little that the loads, quad and IF amplifier put on the collectors at 2.4 GHz,
+* where the IF filter shunts them, is counted here as well as in the next part.
+* A single frequency leaves no integrated-noise plot, so the spectrum stays current.
 noise v(ifcp,ifcn) vrfp lin 1 2.4g 2.4g 1
-* Devices are named as in the schematic netlist, inside the kit's npn13G2 (q.) and
-* rppd and MOS (n.) subcircuits: the gm pair and its degeneration, the base resistors,
-* the bleed sources and their degeneration, and the clamps, keep-alive sinks and tail.
-let pair = 0
-let base = 0
-let bleed = 0
-let node = 0
-foreach device q.xcore.xqgp1.qnpn13g2 q.xcore.xqgp2.qnpn13g2 q.xcore.xqgp3.qnpn13g2 q.xcore.xqgp4.qnpn13g2 q.xcore.xqgn1.qnpn13g2 q.xcore.xqgn2.qnpn13g2 q.xcore.xqgn3.qnpn13g2 q.xcore.xqgn4.qnpn13g2
-  let pair = pair + onoise_$device^2
-end
-foreach device n.xcore.xrep1.nr1 n.xcore.xrep2.nr1 n.xcore.xrep3.nr1 n.xcore.xrep4.nr1 n.xcore.xren1.nr1 n.xcore.xren2.nr1 n.xcore.xren3.nr1 n.xcore.xren4.nr1
-  let pair = pair + onoise_$device^2
-end
-foreach device n.xcore.xrbp1.nr1 n.xcore.xrbp2.nr1 n.xcore.xrbp3.nr1 n.xcore.xrbp4.nr1 n.xcore.xrbn1.nr1 n.xcore.xrbn2.nr1 n.xcore.xrbn3.nr1 n.xcore.xrbn4.nr1
-  let base = base + onoise_$device^2
-end
-foreach device n.xcore.xrsp.nr1 n.xcore.xrsn.nr1 n.xcore.xmbp.nsg13_hv_pmos n.xcore.xmbn.nsg13_hv_pmos n.xcore.xmcp.nsg13_hv_pmos n.xcore.xmcn.nsg13_hv_pmos
-  let bleed = bleed + onoise_$device^2
-end
-foreach device n.xcore.xmklp.nsg13_hv_pmos n.xcore.xmkln.nsg13_hv_pmos n.xcore.xmkp.nsg13_hv_nmos n.xcore.xmkn.nsg13_hv_nmos n.xcore.xmkt.nsg13_hv_nmos n.xcore.xmt.nsg13_hv_nmos
-  let node = node + onoise_$device^2
-end
 let density_source = 4*1.380649e-23*290*100
-let referred = 1/$gain_collectors^2
-let rf_stage = (pair + base + bleed + node)*referred
+let rf_stage = onoise_spectrum^2/$gain_collectors^2
 let f_rf = rf_stage/density_source
 let en_rf_nv = 1e9*sqrt(rf_stage)
-let en_pair_nv = 1e9*sqrt(pair*referred)
-let en_base_nv = 1e9*sqrt(base*referred)
-let en_bleed_nv = 1e9*sqrt(bleed*referred)
-let en_node_nv = 1e9*sqrt(node*referred)
-print en_rf_nv en_pair_nv en_base_nv en_bleed_nv en_node_nv
+print en_rf_nv
 set f_rf = "$&f_rf"
 
 * QUAD AT ITS SWITCHING POINT, 20 MHZ

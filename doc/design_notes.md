@@ -143,3 +143,4 @@ For the real-number model this means:
 - **A DC level on the LO pins never reaches the quad bases**, because the limiter is AC coupled at both ends. The noise bench steers the quad for its gain estimate with a bench current between the quad bases, which is zero in the noise run.
 - **The estimate left out the RF stage.** At the switching point the gm pair, bleed and base-resistor noise reach the IF only as common mode, so the first estimate (9.6 dB at typical) held the quad, loads, limiter and IF amplifier alone. With the quad steered the IF noise at 20 MHz is 97.5 nV/rtHz against 39.8 nV/rtHz, but a 20 MHz run overstates the 2 kohm base resistors, which the source shunts only at the carrier. The bench now takes each RF-stage device's noise at the collectors at 2.40 GHz with the quad steered, refers it to the source EMF through the same path, and adds its noise factor to the quad part. The RF stage alone gives 2.38 nV/rtHz at the source (gm pair and degeneration 1.96, bleed 1.19, clamps and keep-alive sinks 0.57, base resistors 0.25), and the estimate rises to 11.2 dB (noise bench, typical). The fully-on PMOS input switch of the IF amplifier gives 1.6 nV/rtHz at the IF against 4.5 nV/rtHz for one 500 ohm rppd unit of Rin, the ratio that 60 ohm and 500 ohm of thermal noise should give, so neither the switch nor the rppd noise is suspect in that run.
 - **The quasi-static gain read 7 dB low** when the whole RF path was evaluated at 20 MHz, because the 2 pF coupling capacitor and the 2 kohm bias resistors form a high-pass at the RF input. The bench multiplies the base-to-IF gain at 20 MHz by the pin-to-base gain at 2.4 GHz.
+- **The device list did not survive extraction.** Magic renumbers the core's resistors and MOS devices, so the deck could not name the RF-stage devices once the core was drawn. The bench now takes the whole noise at the collectors at 2.40 GHz, with the quad steered, as the RF stage's. On the schematic at typical this reads 2.57 nV/rtHz at the source against 2.34 nV/rtHz from the named devices, so the estimate is about 0.2 dB high. With the extracted core it gives 11.36, 11.21 and 11.79 dB at typical, slow and fast (noise bench, `signoff sim`, commit after f90b032).
