@@ -5,7 +5,7 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all cosim layout lint check check-rtl check-measure clean
+.PHONY: all cosim layout lint check check-rtl check-measure check-logic clean
 
 all: cosim layout
 
@@ -48,10 +48,13 @@ lint:
 
 # Only a last line of the form "N passed, 0 failed" with N above zero is a pass,
 # so a bench that fails to build or stops early fails here.
-check: check-rtl check-measure
+check: check-rtl check-measure check-logic
 
 check-measure:
 	python3 tests/test_ifmeasure.py
+
+check-logic:
+	python3 tests/test_logic_bench.py
 
 check-rtl: lint
 	mkdir -p $(BUILD)

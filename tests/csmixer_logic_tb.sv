@@ -36,6 +36,7 @@ module csmixer_logic_tb;
   localparam real     ModeError = 20e-3;         // V
   localparam real     GainSettled = 0.05;        // dB
   localparam real     ModeSettled = 0.5e-3;      // V
+  localparam real     SettlingRatio = 0.9;       // largest ratio of the steps, a time constant of 1.9 us
 
   // The model's output common mode decays with its wake-up time constant, so
   // the power-down outputs are judged ten time constants after PD rises.
@@ -201,7 +202,7 @@ module csmixer_logic_tb;
   // Settled value from three equally spaced samples of a decaying response.
   // Where the last step is within the given size the last sample stands,
   // otherwise the limit comes from Aitken's extrapolation, which needs steps
-  // that shrink geometrically.
+  // that shrink geometrically and fast enough to be told from a drift.
   task automatic final_value(input real first, input real second, input real third, input real settled,
                             input string name, output real limit);
     real ratio;
@@ -209,8 +210,8 @@ module csmixer_logic_tb;
     limit = third;
     if (third - second <= settled && second - third <= settled) return;
     ratio = second == first ? 0.0 : (third - second) / (second - first);
-    check(ratio > 0.0 && ratio < 1.0, {name, " settling"});
-    if (ratio > 0.0 && ratio < 1.0) limit = third + (third - second) * ratio / (1.0 - ratio);
+    check(ratio > 0.0 && ratio < SettlingRatio, {name, " settling"});
+    if (ratio > 0.0 && ratio < SettlingRatio) limit = third + (third - second) * ratio / (1.0 - ratio);
   endtask
 
   // STEPS
