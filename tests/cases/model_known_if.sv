@@ -32,9 +32,10 @@ module csmixer_model #(
   real wake_tau = 30e-9;
 
   // CASE
-  // gain_db: settled gain; gain_step_db and mode_step_v: the distance from the
-  // settled values at bias_en, decaying with the time constant tau_ns;
-  // mode_slope_v_per_us: a drift that never settles; if_mhz: the IF.
+  // The plusargs set the settled gain (gain_db), the distance from the settled
+  // gain and common mode at bias_en (gain_step_db, mode_step_v), which decays
+  // with tau_ns, a drift that never settles (mode_slope_v_per_us) and the IF
+  // (if_mhz).
   real gain_db = 17.0, gain_step_db = 0.0;
   real mode_v = 1.8, mode_step_v = 0.0, mode_slope = 0.0;
   real tau_ns = 30.0, if_mhz = 20.0;
