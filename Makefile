@@ -1,5 +1,5 @@
 BUILD := build
-RTL := rtl/wake_seq.sv
+RTL := rtl/wake_seq.sv rtl/clock_gate.sv
 COSIM_TOP := rtl/wake_seq_cosim.sv
 
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)

@@ -13,7 +13,6 @@ module wake_seq (
   localparam int ShortLength = 48;  // clocks with the IF outputs shorted
   localparam int ReadyCount = LoadDelay + ShortLength;
 
-  logic       clock_enable;
   logic       gated_clock;
   logic       pd_released;
   logic [5:0] count;
@@ -22,10 +21,11 @@ module wake_seq (
   // The enable latch is transparent only while the clock is low, so a PD
   // edge never cuts a clock pulse short. The registers need no clock in
   // power-down because PD resets them directly.
-  always_latch
-    if (!clk) clock_enable = !pd;
-
-  assign gated_clock = clk & clock_enable;
+  clock_gate gate (
+      .clk        (clk),
+      .enable     (!pd),
+      .gated_clock(gated_clock)
+  );
 
   // PD RELEASE
   // The second synchroniser stage is bias_en itself, which keeps the

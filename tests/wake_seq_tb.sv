@@ -145,7 +145,7 @@ module wake_seq_tb;
     repeat (10) @(posedge clk);
     #1;
     check_all_low("power-down with clock");
-    check(dut.clock_enable === 1'b0, "clock gate closed");
+    check(dut.gate.enable_latched === 1'b0, "clock gate closed");
 
     // Release at several clock phases
     pulse_and_wake(0.5, 40.0, "release 0.5 ns after edge");
