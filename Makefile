@@ -52,6 +52,7 @@ check: check-rtl check-measure
 
 check-measure:
 	python3 tests/test_ifmeasure.py
+	python3 tests/test_flow.py
 
 check-rtl: lint
 	mkdir -p $(BUILD)
@@ -80,6 +81,17 @@ mixer: cosim layout
 
 gain: cosim layout
 	signoff sim signoff/mixer.toml gain --corner typical
+
+# SEQUENCER FLOW
+# The flow bench fails when flow/wake_seq_routed.spice differs from the run's
+# own netlist. flow-netlist writes it again from a fresh run.
+.PHONY: flow flow-netlist
+flow:
+	signoff sim signoff/mixer.toml flow --corner typical
+
+flow-netlist:
+	rm -rf $(BUILD)/flow-netlist
+	sh flow/run.sh --update-netlist $(BUILD)/flow-netlist
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
