@@ -1,5 +1,7 @@
 pdcur: supply current of the whole circuit in power-down
 .include ../spice/csmixer.spice
+.include ../flow/wake_seq_routed.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
@@ -30,6 +32,18 @@ RIFP IFP 0 10k
 RIFN IFN 0 10k
 
 XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
+
+* ROUTED SEQUENCER CELLS
+* csmixer runs the sequencer's RTL through d_cosim, which draws no current, so
+* the routed cells sit beside it on DVDD, PD and CLK to add their leakage and
+* the clock gate's switching to the DVDD current.
+XSEQ SEQ_BEN CLK SEQ_SHN SEQ_LEN PD SEQ_READY DVDD 0 wake_seq
+
+* level-shifter inputs
+CSEQ_BEN SEQ_BEN 0 10f
+CSEQ_SHN SEQ_SHN 0 10f
+CSEQ_LEN SEQ_LEN 0 10f
+CSEQ_READY SEQ_READY 0 10f
 
 .control
 set num_threads=1

@@ -51,7 +51,9 @@ openroad -exit -no_init "$root/flow/cdl.tcl" > "$work/cdl.log" 2>&1 \
 python3 "$root/flow/spice_netlist.py" "$CDL_NETLIST" "$work/wake_seq_routed.spice"
 
 # FIGURES
-# The fast Liberty is characterised at 1.32 V, the DVDD of the fast corner.
+# The fast Liberty is characterised at 1.32 V, the DVDD of the fast corner, but
+# at -40 C, so pd_dvdd_ua holds far less leakage than at 125 C. The pdcur bench
+# gives the 125 C figure from the cells' transistor netlists.
 python3 "$root/flow/figures.py" "$work" 1.32
 
 # NETLIST AGAINST THE COMMITTED COPY

@@ -35,6 +35,8 @@ Every figure below is from the CI sign-off run of commit d082134 (`make test` th
 | IIP3 of the transistors, two tones at -30 dBm each (dBm) | at least -8 (project row; the specification's row is the model's) | -2.40 | -2.45 | -2.96 |
 | IF inside the SHORT window over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 |
 
+Since that run the pdcur bench also carries the routed sequencer's standard cells on DVDD, and the power-down current is 2.70 uA at fast (`signoff sim`, pdcur, fast, 23 Dec 2026), over the 2 uA limit and listed in `signoff/pending`. The sequencer's flow bench gives 19.07 ns of setup slack, 0.126 ns of hold slack and no routing violations (`signoff sim`, flow, 23 Dec 2026).
+
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The stretch row on the DSB noise figure was not measured in that run: the noise bench picks out the RF stage's devices by their schematic names, which the extracted core renumbers, so it stops on the drawn core. On the schematic it gives 11.20, 11.04 and 11.61 dB at typical, slow and fast (`signoff sim --schematic`, noise bench, 23 Dec 2026). The core's own configuration ended SIGNOFF PASS with both planted faults caught. The mixer configuration ended SIGNOFF FAIL, only because signoff/pending still listed that stretch row, which gates nothing. The row was then taken out of the list, and the whole run was not repeated afterwards.
 
 Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from a mixer bench run) shows the IF output through wake-up.
@@ -59,6 +61,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`:
 - `make gain` is the main job. It builds the sequencer's co-simulation library and the core layout, and runs the short conversion-gain bench at the typical corner (static enables, 250 ns of carrier, a few minutes), printing the gain and the core's operating point.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog and the tests of the bench measurement code, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 - `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
+- `make flow` runs the sequencer through the OpenROAD flow on ihp-sg13g2 (flow bench, about a minute) and prints its worst slacks of the slow and fast Liberty corners, its routing violations and its power-down DVDD current at the fast Liberty. The bench fails when `flow/wake_seq_routed.spice` differs from the run's own netlist of the routed cells, and `make flow-netlist` writes that file again.
 - `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -69,7 +72,8 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
 | `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
-| `rtl/` | the wake-up sequencer and its d_cosim wrapper |
+| `rtl/` | the wake-up sequencer, its clock-gate model and its d_cosim wrapper |
+| `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, run script, report readers and the netlist of the routed cells |
 | `benches/` | ngspice decks of the sign-off benches, and the waveform measurement they share |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
@@ -87,7 +91,8 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Times ar
 | headroom | 2.55 us, carrier for the last 0.4 us | about 15 min |
 | gain | 250 ns, static enables, carrier from the operating point | 1.5 to 2 min at -30 dBm, 4 to 5 min at -10 dBm |
 | twotone | 355 ns, static enables, two RF tones from the operating point | 4 to 5 min |
-| pdcur | 0.2 us in power-down with the carrier | under 1 min |
+| pdcur | 0.2 us in power-down with the carrier and the routed sequencer cells | about 6 min (under 1.5 min before the cells were added, `signoff sim`, fast, 23 Dec 2026) |
+| flow | OpenROAD flow of the sequencer, two cores | about 1 min (`signoff sim`, 23 Dec 2026) |
 | loop | .op and .ac sweeps with SHORT released and asserted | under 20 s |
 | noise | .op, .ac and .noise | under 10 s |
 | headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |

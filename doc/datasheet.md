@@ -45,17 +45,19 @@ Every figure is from the CI run of commit d082134 (23 Dec 2026), with the drawn 
 | Gain and common mode 2 us after PD falls | against the settled values | 1 dB, 20 mV | under 0.001 dB and 0.002 mV at every corner | | | extracted core, mixer bench |
 | IF inside the SHORT window | over the settled IF | at most 0.1 | 0.012 | 0.010 | 0.014 | extracted core, mixer bench |
 | Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted core, supply bench |
-| Power-down current | 3.6 V, 125 C, VCC and DVDD | at most 2 uA | | | 0.19 uA | extracted core, pdcur bench |
+| Power-down current | 3.6 V, 125 C, VCC and DVDD, CLK running | at most 2 uA | | | 2.70 uA, not met | extracted core and the routed sequencer's cells, pdcur bench (`signoff sim`, 23 Dec 2026) |
 | Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.39 V | 1.44 V | 1.31 V | extracted core, headroom bench |
 | gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted core, gain bench |
 | Differential loop phase margin | SHORT released | at least 55 deg | 74.6 deg | 74.9 deg | 76.0 deg | extracted core, loop bench |
 | Differential loop gain | SHORT asserted, largest at any frequency | at most -6 dB | -36.3 dB | -35.6 dB | -37.0 dB | extracted core, loop bench |
 | CMFB loop phase margin | SHORT released / asserted | at least 45 deg | 62.0 / 62.1 deg | 59.1 / 59.6 deg | 60.1 / 59.8 deg | extracted core, loop bench |
+| Sequencer setup and hold slack | 40 MHz, slow and fast Liberty, 5% derate | at least 0 ns | 19.07 / 0.126 ns | | | flow bench (`signoff sim`, 23 Dec 2026) |
+| Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench (`signoff sim`, 23 Dec 2026) |
 | DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.20 dB | 11.04 dB | 11.61 dB | schematic estimate, noise bench (`signoff sim --schematic`) |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, referred to the source through the conversion gain of both sidebands. The second is the RF stage's own noise (gm pair, degeneration, base resistors, bleed sources, clamps and keep-alive sinks), taken at 2.40 GHz with the quad steered and referred to the source EMF. Noise folded from the LO harmonics is left out. The bench names the RF stage's devices as in the schematic, so it does not run on the extracted core, and the figure above is the schematic's.
 
-The IIP3 row of the specification is judged on the real-number model, which is not built yet; the transistor figure above will stand beside the model's. The DVDD current of the routed sequencer is not in the power-down figure yet, because the sequencer has not been through the flow. doc/crossings.md records the shortest bench of each block at eight crossed corners, from an earlier commit (de6781b) with the schematic core.
+The IIP3 row of the specification is judged on the real-number model, which is not built yet; the transistor figure above will stand beside the model's. The power-down figure includes the routed sequencer's cells on DVDD, which draw 2.52 uA of it, so that row is not met. Without them the CI run of commit d082134 gave 0.19 uA. doc/crossings.md records the shortest bench of each block at eight crossed corners, from an earlier commit (de6781b) with the schematic core.
 
 ![mixer_core layout](layout.png)
 

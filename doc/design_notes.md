@@ -137,6 +137,11 @@ For the real-number model this means:
 - **A one-flop synchroniser passed the first bench**, because 75 ns still holds with one flop. The bench now also checks that bias_en rises on exactly the second clock edge after PD falls.
 - **A clock-gate latch cleared directly by PD** was mapped by Yosys to a latch whose enable mixed CLK and PD, which could pass a short clock pulse when PD fell with CLK high. The gate is now the standard latch on the low clock phase, and PD resets the registers directly.
 - **Icarus 13 returns 1 from $isunknown on known scalars**, which gave false unknown reports. The bench tests the reduction XOR of the outputs against 1'bx instead.
+- **The platform lists the kit's clock-gate cell as don't-use**, so synthesis never infers sg13g2_lgcp_1. The gate is its own module (rtl/clock_gate.sv, the latch and AND for simulation), and the flow reads flow/clock_gate_map.v in its place, which instantiates the cell.
+- **The platform's power grid did not fit a 53 um core** (PDN-0185 on the TopMetal2 straps). The die is 130 um square with a 95 um core, about 11% filled by the 48 cells (925 um2). The flow run takes about a minute on two cores.
+- **OpenSTA's power report ignored case analysis.** With PD held high by case analysis alone, report_power still gave PD its default input activity and passed the clock through the closed gate to every register, 35 uW against 0.77 uW at the fast Liberty. flow/power_down.tcl gives PD and the gate's output no activity as well.
+- **The fast Liberty is characterised at -40 C**, where the whole block leaks 23 nW. The 125 C figure comes from the pdcur bench, which simulates the routed cells from the kit's transistor netlists (flow/wake_seq_routed.spice).
+- **The routed cells put the power-down current over 2 uA.** pdcur at fast gave 0.19 uA before the cells were added and 2.70 uA after, 2.52 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). A scratch deck of the cells alone (ff, 125 C, 1.32 V) gave 1.61 uA with CLK stopped and 2.51 uA with it running. Most of the leakage is in the 11 flip-flops, and the flow's clock and port buffers hold about a fifth of it in the slow Liberty. The limit needs a design change, such as a switch that takes DVDD off the sequencer in power-down or a clock stopped there, so the row stays pending.
 
 ## Noise estimate
 
