@@ -13,13 +13,13 @@ if [ -z "$base" ]; then
   exit 2
 fi
 
-root=$(cd "$(dirname "$0")/.." && pwd)
-mkdir -p "$base"
-base=$(cd "$base" && pwd)
+root=$(cd "$(dirname "$0")/.." && pwd -P)
+base=$(realpath -m "$base")
 case "$base/" in
   "$root/build/"*) ;;
   "$root/"*) echo "flow/run.sh: $base lies in the source tree" >&2; exit 2 ;;
 esac
+mkdir -p "$base"
 work=$base/orfs
 if [ -e "$work" ]; then
   echo "flow/run.sh: $work holds an earlier run; give every run its own folder" >&2
