@@ -20,9 +20,11 @@ module wake_seq (
   // CLOCK GATE
   // The enable latch is transparent only while the clock is low, so a PD
   // edge never cuts a clock pulse short. The registers need no clock in
-  // power-down because PD resets them directly.
+  // power-down because PD resets them directly. PD also holds the gate's
+  // own clock input high, so the gate cell's clock nodes stay still and draw
+  // nothing from DVDD while the 40 MHz clock runs in power-down.
   clock_gate gate (
-      .clk        (clk),
+      .clk        (clk | pd),
       .enable     (!pd),
       .gated_clock(gated_clock)
   );

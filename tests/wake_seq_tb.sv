@@ -27,6 +27,9 @@ module wake_seq_tb;
   realtime pd_fall;
   realtime bias_rise, load_rise, short_rise, short_fall, ready_rise;
   int      bias_changes, load_changes, short_changes, ready_changes;
+  int      gated_changes;
+
+  always @(dut.gated_clock) gated_changes++;
 
   always @(bias_en)
     if (recording) begin
@@ -142,10 +145,11 @@ module wake_seq_tb;
 
     // Power-down with the clock running
     clock_running = 1'b1;
+    gated_changes = 0;
     repeat (10) @(posedge clk);
     #1;
     check_all_low("power-down with clock");
-    check(dut.gate.enable_latched === 1'b0, "clock gate closed");
+    check(gated_changes == 0, "gated clock still in power-down");
 
     // Release at several clock phases
     pulse_and_wake(0.5, 40.0, "release 0.5 ns after edge");

@@ -35,7 +35,7 @@ Every figure below is from the CI sign-off run of commit d082134 (`make test` th
 | IIP3 of the transistors, two tones at -30 dBm each (dBm) | at least -8 (project row; the specification's row is the model's) | -2.40 | -2.45 | -2.96 |
 | IF inside the SHORT window over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 |
 
-Since that run the pdcur bench also carries the routed sequencer's standard cells on DVDD, and the power-down current is 2.70 uA at fast (`signoff sim`, pdcur, fast, 23 Dec 2026), over the 2 uA limit and listed in `signoff/pending`. The sequencer's flow bench gives 19.07 ns of setup slack, 0.126 ns of hold slack and no routing violations (`signoff sim`, flow, 23 Dec 2026).
+Since that run the pdcur bench also carries the routed sequencer's standard cells on DVDD, and the power-down current is 1.69 uA at fast, 1.50 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). The sequencer's flow bench gives 18.90 ns of setup slack, 0.123 ns of hold slack and no routing violations (`signoff sim`, flow, 23 Dec 2026).
 
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The stretch row on the DSB noise figure was not measured in that run: the noise bench picks out the RF stage's devices by their schematic names, which the extracted core renumbers, so it stops on the drawn core. On the schematic it gives 11.20, 11.04 and 11.61 dB at typical, slow and fast (`signoff sim --schematic`, noise bench, 23 Dec 2026). The core's own configuration ended SIGNOFF PASS with both planted faults caught. The mixer configuration ended SIGNOFF FAIL, only because signoff/pending still listed that stretch row, which gates nothing. The row was then taken out of the list, and the whole run was not repeated afterwards.
 

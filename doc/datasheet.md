@@ -45,7 +45,7 @@ Every figure is from the CI run of commit d082134 (23 Dec 2026), with the drawn 
 | Gain and common mode 2 us after PD falls | against the settled values | 1 dB, 20 mV | under 0.001 dB and 0.002 mV at every corner | | | extracted core, mixer bench |
 | IF inside the SHORT window | over the settled IF | at most 0.1 | 0.012 | 0.010 | 0.014 | extracted core, mixer bench |
 | Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted core, supply bench |
-| Power-down current | 3.6 V, 125 C, VCC and DVDD, CLK running | at most 2 uA | | | 2.70 uA, not met | extracted core and the routed sequencer's cells, pdcur bench (`signoff sim`, 23 Dec 2026) |
+| Power-down current | 3.6 V, 125 C, VCC and DVDD, CLK running | at most 2 uA | | | 1.69 uA | extracted core and the routed sequencer's cells, pdcur bench (`signoff sim`, 23 Dec 2026) |
 | Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.39 V | 1.44 V | 1.31 V | extracted core, headroom bench |
 | gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted core, gain bench |
 | Differential loop phase margin | SHORT released | at least 55 deg | 74.6 deg | 74.9 deg | 76.0 deg | extracted core, loop bench |

@@ -141,7 +141,7 @@ For the real-number model this means:
 - **The platform's power grid did not fit a 53 um core** (PDN-0185 on the TopMetal2 straps). The die is 130 um square with a 95 um core, about 11% filled by the 48 cells (925 um2). The flow run takes about a minute on two cores.
 - **OpenSTA's power report ignored case analysis.** With PD held high by case analysis alone, report_power still gave PD its default input activity and passed the clock through the closed gate to every register, 35 uW against 0.77 uW at the fast Liberty. flow/power_down.tcl gives PD and the gate's output no activity as well.
 - **The fast Liberty is characterised at -40 C**, where the whole block leaks 23 nW. The 125 C figure comes from the pdcur bench, which simulates the routed cells from the kit's transistor netlists (flow/wake_seq_routed.spice).
-- **The routed cells put the power-down current over 2 uA.** pdcur at fast gave 0.19 uA before the cells were added and 2.70 uA after, 2.52 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). A scratch deck of the cells alone (ff, 125 C, 1.32 V) gave 1.61 uA with CLK stopped and 2.51 uA with it running. Most of the leakage is in the 11 flip-flops, and the flow's clock and port buffers hold about a fifth of it in the slow Liberty. The limit needs a design change, such as a switch that takes DVDD off the sequencer in power-down or a clock stopped there, so the row stays pending.
+- **The routed cells put the power-down current over 2 uA.** pdcur at fast gave 0.19 uA before the cells were added and 2.70 uA after, 2.52 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). A scratch deck of the cells alone (ff, 125 C, 1.32 V) gave 1.61 uA with CLK stopped and 2.51 uA with it running. The clock-gate cell held its enable low, but its own latch and clock inverter still switched at 40 MHz. PD now also holds the gate's clock input high (CLK OR PD), so nothing inside the cell moves in power-down. The latch then keeps whatever it held when PD rose, and the gated clock stays still at that level while PD resets the registers. When PD falls the gated clock can only fall first, so the first rising edge still comes a whole clock phase after the release. With this change pdcur at fast gives 1.69 uA, 1.50 uA of it from DVDD, and the flow's Liberty figure falls from 0.58 to 0.03 uA (`signoff sim`, pdcur and flow, 23 Dec 2026). The rest is leakage, mostly in the 11 flip-flops.
 
 ## Noise estimate
 
