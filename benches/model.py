@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model from block simulations at one corner, and the model's figures."""
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import ifmeasure  # noqa: E402
+import modelfit  # noqa: E402
+from ifmeasure import MeasureError, component, average  # noqa: E402
+
+TONES_HZ = ifmeasure.TONES_HZ
+PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
+WANTED_HZ = ifmeasure.WANTED_HZ
+IM3_HZ = ifmeasure.IM3_HZ
+CORE_WINDOW = (150e-9, 350e-9)
+GAIN_WINDOW = (200e-9, 250e-9)
+MODEL_WINDOW = (1.8e-6, 2.0e-6)  # inside the testbench's record, whole periods of 5 MHz
+BEN_AT = 50e-9
+LEN_AT = BEN_AT + 4 * 25e-9
+DONE = "model run complete"
+
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+# the enables must sit at a rail, as in the gain and two-tone benches
+RAIL_CHECK = """op
+let vsup = v(vcc)
+let rail = abs(v(en) - vsup) lt 0.05 and abs(v(enb)) lt 0.05 and abs(v(xbias.ldenb)) lt 0.05 and abs(v(short)) lt 0.05
+if rail = 0
+  echo "enables not at a rail after the operating point"
+  quit
+end
+"""
+ENABLE_NODES = "v(vcc) v(en) v(enb) v(xbias.ldenb) v(short)"
+SENSES = "i(v.xcore.vqep) i(v.xcore.vqen) i(v.xcore.vqcp) i(v.xcore.vqcn)"
+
+
+class Run:
+    def __init__(self, folder, header, netlist):
+        self.folder = folder
+        self.includes = [f".include {header}", f".include {netlist}"]
+
+    def startup(self):
+        """ngspice's startup file in the run folder, which loads the kit's compiled MOS models."""
+        models = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+        libraries = sorted(name for name in os.listdir(models) if name.endswith(".osdi")) \
+            if os.path.isdir(models) else []
+        if not libraries:
+            raise MeasureError(f"no compiled device models in {models}")
+        lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+        lines += [f"osdi {os.path.join(models, name)}" for name in libraries]
+        with open(os.path.join(self.folder, ".spiceinit"), "w") as file:
+            file.write("\n".join(lines) + "\n")
+
+    def deck(self, name, title, body, control):
+        text = "\n".join([title] + self.includes + body + [CONTROL + control + f'echo "{DONE}"', ".endc", ".end"])
+        with open(os.path.join(self.folder, name + ".sp"), "w") as file:
+            file.write(text + "\n")
+        return name
+
+    def start(self, name):
+        log = open(os.path.join(self.folder, name + ".log"), "w")
+        process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=self.folder, stdout=log,
+                                   stderr=subprocess.STDOUT)
+        return name, process, log
+
+    def finish(self, started):
+        name, process, log = started
+        status = process.wait()
+        log.close()
+        with open(os.path.join(self.folder, name + ".log")) as file:
+            text = file.read()
+        errors = modelfit.ngspice_errors(text)
+        if status != 0 or errors or DONE not in text:
+            reason = errors[0].strip() if errors else f"exit status {status}" if status else "stopped before its end"
+            raise MeasureError(f"ngspice run {name} failed: {reason} (see {name}.log)")
+
+    def waves(self, name):
+        return ifmeasure.read_waves(os.path.join(self.folder, name))
+
+
+# DECKS
+def core_deck(run, bench):
+    control = f"save v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES} {ENABLE_NODES}\n"
+    control += RAIL_CHECK + ("tran 5p 355n 0 10p\n"
+                f"wrdata core_waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES}\n")
+    return run.deck("core", "model core: two tones with the quad currents sensed", bench, control)
+
+
+def gain_deck(run, bench):
+    control = f"save v(ifp) v(ifn) v(rfp) v(rfn) {ENABLE_NODES}\n" + RAIL_CHECK
+    control += "tran 5p 250n 0 10p\nwrdata gain_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
+    return run.deck("gain", "model gain: single tone at -30 dBm", bench, control)
+
+
+def quiet(bench):
+    """The gain bench with RF and LO held at zero."""
+    for name, line in (("VRFP", "VRFP RFPS 0 0"), ("VRFN", "VRFN RFNS 0 0"),
+                       ("VLOP", "VLOP LOPS 0 0"), ("VLON", "VLON LONS 0 0")):
+        bench = modelfit.replace_element(bench, name, line)
+    return bench
+
+
+def ac_deck(run, bench, dvdd):
+    body = quiet(bench) + ["* IF CURRENT", "IACP 0 IFCP dc 0 ac 0.5", "IACN 0 IFCN dc 0 ac 0.5 180"]
+    ratio = "mag((v(ifp) - v(ifn))/(v(ifcp) - v(ifcn)))"
+    control = (f"save v(ifp) v(ifn) v(ifcp) v(ifcn) {ENABLE_NODES}\n" + RAIL_CHECK
+               + f"ac dec 20 100k 10g\nlet released = {ratio}\nwrdata ac_sweep.txt released\n"
+               + f"ac lin 3 10meg 30meg\nlet released = {ratio}\nwrdata ac_released.txt released\n"
+               + f"alter vshn dc = {dvdd}\nop\n"
+               + "if abs(v(short) - v(vcc)) gt 0.05\n  echo \"SHORT not asserted\"\n  quit\nend\n"
+               + f"ac lin 3 10meg 30meg\nlet asserted = {ratio}\nwrdata ac_asserted.txt asserted\n")
+    return run.deck("ac", "model ac: IF amplifier from the collectors, SHORT released and asserted", body, control)
+
+
+def wake_deck(run, bench):
+    body = quiet(bench)
+    body = modelfit.replace_element(body, "VBEN", f"VBEN BENS 0 pwl(0 0 {BEN_AT:g} 0 {BEN_AT + 0.1e-9:g} {{dvdd}})")
+    body = modelfit.replace_element(body, "VLEN", f"VLEN LENS 0 pwl(0 0 {LEN_AT:g} 0 {LEN_AT + 0.1e-9:g} {{dvdd}})")
+    control = "save v(ifp) v(ifn)\ntran 0.1n 1.5u 0 1n\nwrdata wake_waves.txt v(ifp) v(ifn)\n"
+    return run.deck("wake", "model wake: enables stepped as the sequencer does, no RF, LO stopped", body, control)
+
+
+# FIGURES OF THE BLOCK SIMULATIONS
+def core_parameters(columns):
+    start, stop = CORE_WINDOW
+    time = columns["time"]
+    pins = modelfit.differential(columns, "v(rfp)", "v(rfn)")
+    emitters = modelfit.differential(columns, "i(v.xcore.vqep)", "i(v.xcore.vqen)")
+    collectors = modelfit.differential(columns, "i(v.xcore.vqcp)", "i(v.xcore.vqcn)")
+    collector_voltage = modelfit.differential(columns, "v(ifcp)", "v(ifcn)")
+
+    voltages = modelfit.phasors(time, pins, TONES_HZ, start, stop)
+    currents = modelfit.phasors(time, emitters, TONES_HZ, start, stop)
+    products = modelfit.phasors(time, emitters, PRODUCTS_HZ, start, stop)
+    if_currents = modelfit.phasors(time, collectors, WANTED_HZ, start, stop)
+    g1, g3 = modelfit.transconductor(currents, products, voltages)
+    resistance, capacitance = modelfit.load(component(time, collector_voltage, WANTED_HZ[0], start, stop),
+                                            if_currents[0], WANTED_HZ[0])
+    mode = [(p + n) / 2 for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    sides = [average(time, columns[name], start, stop) for name in ("i(v.xcore.vqep)", "i(v.xcore.vqen)")]
+    emf = modelfit.differential(columns, "v(rfps)", "v(rfns)")
+    parameters = {
+        "gm_s": g1,
+        "gm3_s_per_v2": g3,
+        "quad_current_a": min(sides),
+        "switching_efficiency": modelfit.switching_efficiency(if_currents, currents),
+        "load_ohm": resistance,
+        "load_farad": capacitance,
+        "output_cm_v": average(time, mode, start, stop),
+    }
+    record = {
+        "pin_amplitudes": [abs(voltage) for voltage in voltages],
+        "tone_dbm": modelfit.tone_power_dbm([abs(value) for value in modelfit.phasors(time, emf, TONES_HZ, start, stop)]),
+        "iip3_transistors_dbm": ifmeasure.twotone_figures(columns, start)["iip3_dbm"],
+    }
+    return parameters, record
+
+
+def gain_record(columns):
+    pins = modelfit.differential(columns, "v(rfp)", "v(rfn)")
+    amplitude = abs(component(columns["time"], pins, TONES_HZ[0], *GAIN_WINDOW))
+    return ifmeasure.gain_figures(columns, 150e-9, GAIN_WINDOW[0])["cg_db"], amplitude
+
+
+def at_frequency(columns, name, frequency):
+    hits = [value for point, value in zip(columns["frequency"], columns[name]) if abs(point - frequency) < 1]
+    if len(hits) != 1:
+        raise MeasureError(f"no single point of {name} at {frequency:g} Hz")
+    return hits[0]
+
+
+def ac_parameters(sweep, released, asserted):
+    gain, bandwidth = modelfit.one_pole(sweep["frequency"], sweep["released"])
+    reference = at_frequency(released, "released", WANTED_HZ[0])
+    if not reference > 0:
+        raise MeasureError("no IF gain at 20 MHz with SHORT released")
+    return {"ota_gain": gain, "ota_bandwidth_hz": bandwidth,
+            "short_ratio": at_frequency(asserted, "asserted", WANTED_HZ[0]) / reference}
+
+
+def wake_parameters(columns):
+    time = columns["time"]
+    mode = [(p + n) / 2 for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
+    settled = average(time, mode, time[-1] - 200e-9, time[-1])
+    return {"wake_tau_s": modelfit.settling_tau(time, mode, LEN_AT, settled)}
+
+
+# MODEL RUNS
+def model_run(folder, params, name, tones):
+    waves = os.path.join(folder, name + ".txt")
+    arguments = ["vvp", "-n", os.path.join(folder, "model.vvp"), f"+params={params}", f"+waves={waves}"]
+    for index, (amplitude, frequency) in enumerate(tones, start=1):
+        arguments += [f"+rf_amp{index}={amplitude:.9e}", f"+rf_freq{index}={frequency:.9e}"]
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        status = subprocess.run(arguments, stdout=log, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        raise MeasureError(f"model run {name} failed with exit status {status} (see {name}.log)")
+    return ifmeasure.read_waves(waves)
+
+
+def model_figures(one_tone, two_tones, tone_dbm):
+    start, stop = MODEL_WINDOW
+    output = modelfit.differential(one_tone, "ifp", "ifn")
+    rf = one_tone["rf"]
+    time = one_tone["time"]
+    cg = modelfit.decibels(abs(component(time, output, WANTED_HZ[0], start, stop))
+                           / abs(component(time, rf, TONES_HZ[0], start, stop)))
+    time = two_tones["time"]
+    output = modelfit.differential(two_tones, "ifp", "ifn")
+    wanted = [abs(value) for value in modelfit.phasors(time, output, WANTED_HZ, start, stop)]
+    products = [abs(value) for value in modelfit.phasors(time, output, IM3_HZ, start, stop)]
+    return cg, modelfit.intercept_dbm(tone_dbm, wanted, products)
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_DVDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError(f"{', '.join(missing)} not set; signoff runs this bench")
+    folder, header, netlist, corner, dvdd = (os.environ[name] for name in names)
+
+    # NETLIST AND DECKS
+    with open(netlist) as file:
+        sensed = modelfit.sense_quad(file.read())
+    sensed_path = os.path.join(folder, "cells_sensed.spice")
+    with open(sensed_path, "w") as file:
+        file.write(sensed)
+    with open("benches/twotone.sp") as file:
+        twotone = modelfit.deck_body(file.read())
+    with open("benches/gain.sp") as file:
+        gain = modelfit.deck_body(file.read())
+    run = Run(folder, header, sensed_path)
+    run.startup()
+    decks = [core_deck(run, twotone), gain_deck(run, gain), ac_deck(run, gain, dvdd), wake_deck(run, gain)]
+
+    # SIMULATIONS
+    # the core run takes longest, so the others run one after another beside it
+    core = run.start(decks[0])
+    try:
+        for name in decks[1:]:
+            run.finish(run.start(name))
+    finally:
+        run.finish(core)
+
+    # PARAMETERS
+    parameters, record = core_parameters(run.waves("core_waves.txt"))
+    parameters.update(ac_parameters(run.waves("ac_sweep.txt"), run.waves("ac_released.txt"),
+                                    run.waves("ac_asserted.txt")))
+    parameters.update(wake_parameters(run.waves("wake_waves.txt")))
+    cg_transistors, gain_amplitude = gain_record(run.waves("gain_waves.txt"))
+    params = os.path.join(folder, "params.txt")
+    header_lines = [f"Generated by benches/model.py from the block simulations at corner {corner}; do not edit."]
+    with open(params, "w") as file:
+        file.write(modelfit.parameter_text(parameters, header_lines))
+
+    # MODEL
+    build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp"), "rtl/wake_seq.sv",
+                            "rtl/csmixer_model.sv", "benches/model_tb.sv"], capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"the model does not build: {build.stderr.strip()}")
+    one_tone = model_run(folder, params, "model_one_tone", [(gain_amplitude, TONES_HZ[0])])
+    two_tones = model_run(folder, params, "model_two_tones", list(zip(record["pin_amplitudes"], TONES_HZ)))
+    cg, iip3 = model_figures(one_tone, two_tones, record["tone_dbm"])
+
+    figures = {"cg_error_db": abs(cg - cg_transistors), "iip3_dbm": iip3, "cg_db": cg,
+               "cg_transistors_db": cg_transistors, "iip3_transistors_dbm": record["iip3_transistors_dbm"]}
+    figures.update(parameters)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    # any failure, expected or not, must fail the bench
+    except Exception as error:
+        print(f"Error: model: {type(error).__name__}: {error}", file=sys.stderr)
+        sys.exit(1)
