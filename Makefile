@@ -52,6 +52,7 @@ check: check-rtl check-measure
 
 check-measure:
 	python3 tests/test_ifmeasure.py
+	python3 tests/test_model.py
 
 check-rtl: lint
 	mkdir -p $(BUILD)
@@ -80,6 +81,20 @@ mixer: cosim layout
 
 gain: cosim layout
 	signoff sim signoff/mixer.toml gain --corner typical
+
+# MODEL PARAMETERS
+# The model bench at each corner writes params.txt in its run folder; the committed copies
+# carry the commit they came from on their second line.
+MODEL_CORNERS := typical slow fast
+.PHONY: model-params
+model-params: cosim layout
+	mkdir -p model/params
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/mixer.toml model --corner $$corner || exit 1; \
+		{ head -n 1 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; \
+		  echo "# Commit $$(git describe --always --dirty)"; \
+		  tail -n +2 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; } > model/params/$$corner.txt; \
+	done
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.

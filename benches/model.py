@@ -138,7 +138,12 @@ def core_parameters(columns):
     currents = modelfit.phasors(time, emitters, TONES_HZ, start, stop)
     products = modelfit.phasors(time, emitters, PRODUCTS_HZ, start, stop)
     if_currents = modelfit.phasors(time, collectors, WANTED_HZ, start, stop)
-    g1, g3 = modelfit.transconductor(currents, products, voltages)
+    if_products = modelfit.phasors(time, collectors, IM3_HZ, start, stop)
+    g1, g3_emitters = modelfit.transconductor(currents, products, voltages)
+    # The quad's commutation adds about 1 dB of IM3 to that of the emitter current on the drawn
+    # core, and the model's quad is ideal, so g3 is referred from the collectors.
+    conversion = sum(abs(out) / abs(into) for out, into in zip(if_currents, currents)) / 2
+    g3 = modelfit.referred_third_order(g3_emitters, if_products, conversion, voltages)
     resistance, capacitance = modelfit.load(component(time, collector_voltage, WANTED_HZ[0], start, stop),
                                             if_currents[0], WANTED_HZ[0])
     mode = [(p + n) / 2 for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
@@ -155,6 +160,7 @@ def core_parameters(columns):
     }
     record = {
         "pin_amplitudes": [abs(voltage) for voltage in voltages],
+        "gm3_emitters_s_per_v2": g3_emitters,
         "tone_dbm": modelfit.tone_power_dbm([abs(value) for value in modelfit.phasors(time, emf, TONES_HZ, start, stop)]),
         "iip3_transistors_dbm": ifmeasure.twotone_figures(columns, start)["iip3_dbm"],
     }
@@ -268,7 +274,8 @@ def main():
     cg, iip3 = model_figures(one_tone, two_tones, record["tone_dbm"])
 
     figures = {"cg_error_db": abs(cg - cg_transistors), "iip3_dbm": iip3, "cg_db": cg,
-               "cg_transistors_db": cg_transistors, "iip3_transistors_dbm": record["iip3_transistors_dbm"]}
+               "cg_transistors_db": cg_transistors, "iip3_transistors_dbm": record["iip3_transistors_dbm"],
+               "gm3_emitters_s_per_v2": record["gm3_emitters_s_per_v2"]}
     figures.update(parameters)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -145,6 +145,21 @@ def transconductor(currents, products, voltages):
     return abs(g1), sign * abs(cubic)
 
 
+def referred_third_order(g3, collector_products, conversion, voltages):
+    """g3 that gives the IM3 of the quad collectors through the model's ideal quad.
+
+    conversion is the collector IF current over the emitter RF current of the wanted tones.
+    The IM3 at the collectors (2 f1 - f2 and 2 f2 - f1 brought down to IF) is referred to the
+    emitters through it and to the pins through the cubic law, and the larger product stands.
+    The sign is that of g3 fitted at the emitters."""
+    first, second = (abs(voltage) for voltage in voltages)
+    if first == 0 or second == 0 or not conversion > 0:
+        raise MeasureError("no RF tone at the pins or no conversion through the quad")
+    candidates = [4 / 3 * abs(collector_products[0]) / (conversion * first ** 2 * second),
+                  4 / 3 * abs(collector_products[1]) / (conversion * second ** 2 * first)]
+    return math.copysign(max(candidates), g3)
+
+
 def switching_efficiency(if_currents, rf_currents):
     """Mean over both tones of the IF current against (2/pi) of the RF current that made it."""
     if min(abs(current) for current in rf_currents) == 0:

@@ -118,6 +118,17 @@ small_second = 3 / 4 * -1.0 * tones[1] ** 2 * tones[0].conjugate()
 check("larger product first", abs(modelfit.transconductor(unit, (large_first, small_second), tones)[1] + 2.0) < 1e-9)
 check("no tone refused", raises(modelfit.transconductor, unit, (small, large), (0j, tones[1])))
 
+# IM3 at the collectors: a conversion of 0.6 and 1 uA at 15 MHz from 10 mV tones give
+# (4/3) 1e-6 / (0.6 x 1e-6) = 2.22 S/V^2, signed as at the emitters
+pins = (0.01 + 0j, 0.01j)
+referred = modelfit.referred_third_order(-0.5, (1e-6, 0.5e-6), 0.6, pins)
+check("referred g3 known", abs(referred + 4 / 3 / 0.6) < 1e-9)
+check("referred g3, larger product second", modelfit.referred_third_order(-0.5, (0.5e-6, 1e-6), 0.6, pins) == referred)
+check("referred g3 keeps an expanding sign", abs(modelfit.referred_third_order(0.5, (1e-6, 0.5e-6), 0.6, pins) + referred) < 1e-12)
+check("referred g3 halves with twice the conversion",
+      abs(modelfit.referred_third_order(-0.5, (1e-6, 0.5e-6), 1.2, pins) - referred / 2) < 1e-9)
+check("referred g3 without conversion refused", raises(modelfit.referred_third_order, -0.5, (1e-6, 1e-6), 0.0, pins))
+
 # QUAD AND LOAD
 check("switching efficiency known",
       abs(modelfit.switching_efficiency((2 / math.pi * 0.9 * 1e-3, 2 / math.pi * 0.8 * 2e-3j), (1e-3, 2e-3)) - 0.85) < 1e-9)
