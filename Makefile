@@ -96,6 +96,15 @@ model-params: cosim layout
 		  tail -n +2 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; } > model/params/$$corner.txt; \
 	done
 
+# MODEL SWEEPS
+# Gain against RF power and IIP3 from the model at every corner, outside CI.
+.PHONY: sweeps
+sweeps:
+	rm -rf $(BUILD)/sweeps
+	mkdir -p $(BUILD)/sweeps
+	python3 model/sweeps.py $(BUILD)/sweeps "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)"
+	python3 model/plot_compression.py $(BUILD)/sweeps/sweeps.csv doc/model_compression.png
+
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
 # signoff sim runs one simulation at a time, so the sub-make holds the job limit at three.

@@ -189,6 +189,9 @@ def ac_parameters(sweep, released, asserted):
             "short_ratio": at_frequency(asserted, "asserted", WANTED_HZ[0]) / reference}
 
 
+# wake_tau_s is the time constant of the output common mode's approach to its settled value
+# after LEN rises, from the decay of its error between 30% and 3% of the largest error after
+# LEN. The settled value is the mean of the last 200 ns of the run.
 def wake_parameters(columns):
     time = columns["time"]
     mode = [(p + n) / 2 for p, n in zip(columns["v(ifp)"], columns["v(ifn)"])]
@@ -250,8 +253,11 @@ def main():
     try:
         for name in decks[1:]:
             run.finish(run.start(name))
-    finally:
-        run.finish(core)
+    except MeasureError:
+        core[1].kill()
+        core[1].wait()
+        raise
+    run.finish(core)
 
     # PARAMETERS
     parameters, record = core_parameters(run.waves("core_waves.txt"))

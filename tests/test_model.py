@@ -11,6 +11,9 @@ import ifmeasure  # noqa: E402
 import modelfit  # noqa: E402
 import model  # noqa: E402
 
+sys.path.insert(1, os.path.join(BENCHES, "..", "model"))
+import sweeps  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 results = {"passed": 0, "failed": 0}
 
@@ -189,6 +192,15 @@ check("model without IM3 refused", raises(model.model_figures, one_tone, model_w
 check("intercept in either order", modelfit.intercept_dbm(-30, (0.2, 0.1), (0.002, 0.002)) == modelfit.intercept_dbm(-30, (0.1, 0.2), (0.002, 0.002)))
 check("unequal tone powers refused", raises(modelfit.tone_power_dbm, (0.0282843, 0.02)))
 check("tone power known", abs(modelfit.tone_power_dbm((0.0282843, 0.0282843)) + 30) < 0.01)
+
+# COMPRESSION POINT
+# gain of 18 dB falling 0.5 dB a step from -20 dBm: 17 dB is crossed half-way from -15 to -12.5 dBm
+flat_then_falling = [(-40 + 2.5 * step, 18.0 - max(0, step - 8) * 0.5) for step in range(15)]
+check("compression point known", abs(sweeps.compression_point(flat_then_falling) + 15.0) < 1e-9)
+check("compression point with a faster fall", abs(sweeps.compression_point(
+    [(power, 18.0 - max(0, power + 20) * 0.4) for power, gain in flat_then_falling]) + 17.5) < 1e-9)
+check("no compression reached", sweeps.compression_point([(power, 18.0) for power, gain in flat_then_falling]) is None)
+check("pin amplitude of -30 dBm", abs(sweeps.amplitude(-30.0) - 0.0282843) < 1e-6)
 
 # PARAMETER FILE
 values = {name: index + 1.5 for index, name in enumerate(modelfit.PARAMETERS)}

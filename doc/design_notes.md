@@ -102,6 +102,8 @@ For the real-number model this means:
 - The clip level is the mean quad-emitter current of the same run (0.72 to 0.73 mA a side at typical).
 - The loss of commutation and the IF amplifier is not negligible, so the model's IIP3 is checked against the two-tone bench's figure at the same corner.
 
+- **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm and the clip level still come from the emitter current.
+
 ## Crossed corners
 
 `make crossings` runs the loop, noise, gain, pdcur and short headroom benches at eight crossings of the specification's ranges, and doc/crossings.md records every figure of the last run.
