@@ -8,7 +8,7 @@ import zlib
 
 WIDTH, HEIGHT, MARGIN = 640, 400, 40
 POWER_RANGE = (-40.0, -5.0)
-GAIN_RANGE = (8.0, 20.0)
+GAIN_RANGE = (6.0, 20.0)
 COLOURS = {"typical": (31, 119, 180), "slow": (44, 160, 44), "fast": (214, 39, 40)}
 GRID = (215, 215, 215)
 AXES = (0, 0, 0)

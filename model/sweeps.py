@@ -96,7 +96,7 @@ def main(folder, date, commit):
     lines += ["", "## Failures", ""] + ([f"- {failure}" for failure in failures] if failures else ["None."])
     lines += ["", "![Model conversion gain against RF power](model_compression.png)", "",
               "doc/model_compression.png is drawn by model/plot_compression.py from the same run. It shows the gain "
-              "from 8 to 20 dB against RF power from -40 to -5 dBm, typical in blue, slow in green and fast in red, "
+              "from 6 to 20 dB against RF power from -40 to -5 dBm, typical in blue, slow in green and fast in red, "
               "with grid lines every 5 dBm and every 2 dB."]
     with open(os.path.join(ROOT, "doc", "model_sweeps.md"), "w") as file:
         file.write("\n".join(lines) + "\n")
