@@ -1,5 +1,5 @@
 BUILD := build
-RTL := rtl/wake_seq.sv
+RTL := rtl/wake_seq.sv rtl/clock_gate.sv
 COSIM_TOP := rtl/wake_seq_cosim.sv
 
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
@@ -52,6 +52,8 @@ check: check-rtl check-measure check-logic
 
 check-measure:
 	python3 tests/test_ifmeasure.py
+	python3 tests/test_flow.py
+	python3 tests/test_model.py
 
 check-logic:
 	python3 tests/test_logic_bench.py
@@ -86,6 +88,40 @@ gain: cosim layout
 
 logic:
 	signoff sim signoff/mixer.toml logic --corner typical
+
+# SEQUENCER FLOW
+# The flow bench fails when flow/wake_seq_routed.spice differs from the run's
+# own netlist. flow-netlist writes it again from a fresh run.
+.PHONY: flow flow-netlist
+flow:
+	signoff sim signoff/mixer.toml flow --corner typical
+
+flow-netlist:
+	rm -rf $(BUILD)/flow-netlist
+	sh flow/run.sh --update-netlist $(BUILD)/flow-netlist
+
+# MODEL PARAMETERS
+# The model bench at each corner writes params.txt in its run folder; the committed copies
+# carry the commit they came from on their second line.
+MODEL_CORNERS := typical slow fast
+.PHONY: model-params
+model-params: cosim layout
+	mkdir -p model/params
+	for corner in $(MODEL_CORNERS); do \
+		signoff sim signoff/mixer.toml model --corner $$corner || exit 1; \
+		{ head -n 1 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; \
+		  echo "# Commit $$(git describe --always --dirty)"; \
+		  tail -n +2 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; } > model/params/$$corner.txt; \
+	done
+
+# MODEL SWEEPS
+# Gain against RF power and IIP3 from the model at every corner, outside CI.
+.PHONY: sweeps
+sweeps:
+	rm -rf $(BUILD)/sweeps
+	mkdir -p $(BUILD)/sweeps
+	python3 model/sweeps.py $(BUILD)/sweeps "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)"
+	python3 model/plot_compression.py $(BUILD)/sweeps/sweeps.csv doc/model_compression.png
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.

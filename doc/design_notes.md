@@ -102,6 +102,8 @@ For the real-number model this means:
 - The clip level is the mean quad-emitter current of the same run (0.72 to 0.73 mA a side at typical).
 - The loss of commutation and the IF amplifier is not negligible, so the model's IIP3 is checked against the two-tone bench's figure at the same corner.
 
+- **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm and the clip level still come from the emitter current.
+
 ## Crossed corners
 
 `make crossings` runs the loop, noise, gain, pdcur and short headroom benches at eight crossings of the specification's ranges, and doc/crossings.md records every figure of the last run.
@@ -137,6 +139,11 @@ For the real-number model this means:
 - **A one-flop synchroniser passed the first bench**, because 75 ns still holds with one flop. The bench now also checks that bias_en rises on exactly the second clock edge after PD falls.
 - **A clock-gate latch cleared directly by PD** was mapped by Yosys to a latch whose enable mixed CLK and PD, which could pass a short clock pulse when PD fell with CLK high. The gate is now the standard latch on the low clock phase, and PD resets the registers directly.
 - **Icarus 13 returns 1 from $isunknown on known scalars**, which gave false unknown reports. The bench tests the reduction XOR of the outputs against 1'bx instead. The reset test calls $isunknown on each output on its own.
+- **The platform lists the kit's clock-gate cell as don't-use**, so synthesis never infers sg13g2_lgcp_1. The gate is its own module (rtl/clock_gate.sv, the latch and AND for simulation), and the flow reads flow/clock_gate_map.v in its place, which instantiates the cell.
+- **The platform's power grid did not fit a 53 um core** (PDN-0185 on the TopMetal2 straps). The die is 130 um square with a 95 um core, about 11% filled by the 48 cells (925 um2). The flow run takes about a minute on two cores.
+- **OpenSTA's power report ignored case analysis.** With PD held high by case analysis alone, report_power still gave PD its default input activity and passed the clock through the closed gate to every register, 35 uW against 0.77 uW at the fast Liberty. flow/power_down.tcl gives PD and the gate's output no activity as well.
+- **The fast Liberty is characterised at -40 C**, where the whole block leaks 23 nW. The 125 C figure comes from the pdcur bench, which simulates the routed cells from the kit's transistor netlists (flow/wake_seq_routed.spice).
+- **The routed cells put the power-down current over 2 uA.** pdcur at fast gave 0.19 uA before the cells were added and 2.70 uA after, 2.52 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). A scratch deck of the cells alone (ff, 125 C, 1.32 V) gave 1.61 uA with CLK stopped and 2.51 uA with it running. The clock-gate cell held its enable low, but its own latch and clock inverter still switched at 40 MHz. PD now also holds the gate's clock input high (CLK OR PD), so nothing inside the cell moves in power-down. The latch then keeps whatever it held when PD rose, and the gated clock stays still at that level while PD resets the registers. When PD falls the gated clock can only fall first, so the first rising edge still comes a whole clock phase after the release. With this change pdcur at fast gives 1.69 uA, 1.50 uA of it from DVDD, and the flow's Liberty figure falls from 0.58 to 0.03 uA (`signoff sim`, pdcur and flow, 23 Dec 2026). The rest is leakage, mostly in the 11 flip-flops.
 - **The bench around the model took 80 s** in its first form (Icarus, scratch parameter file with typical-like values). The model takes its 1 ps step whether or not RF is applied, about 4 s of CPU for each simulated microsecond, so RF at zero saves nothing. The bench now runs RF only through the first wake-up, waits for the power-down outputs only once, and lets each PD glitch fall inside the restart of the glitch before it. It now simulates about 10.6 us, which took 46 s (scratch parameter file, typical).
 - **Removing the clock gate passed the bench around the model.** In a scratch copy with the gated clock tied to CLK the bench gave failures = 0, because PD resets every register directly and the gate only keeps the clock out of the registers in power-down. The sequencer bench around the RTL holds the gate by counting gated clock edges while PD is high.
 
