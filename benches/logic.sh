@@ -2,7 +2,7 @@
 set -u
 
 folder=${SIGNOFF_DIR:-build/logic}
-sources="rtl/csmixer_model.sv rtl/wake_seq.sv"
+sources="rtl/csmixer_model.sv rtl/wake_seq.sv rtl/clock_gate.sv"
 
 # Arguments reach both runs as plusargs, such as +params=FILE for another
 # parameter file of the model.

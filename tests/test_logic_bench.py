@@ -25,7 +25,7 @@ def check(name, condition):
 folder = tempfile.mkdtemp(prefix="logic_bench_")
 bench = os.path.join(folder, "known_if.vvp")
 build = subprocess.run(["iverilog", "-g2012", "-Wno-timescale", "-o", bench, "tests/csmixer_logic_tb.sv",
-                        "tests/cases/model_known_if.sv", "rtl/wake_seq.sv"],
+                        "tests/cases/model_known_if.sv", "rtl/wake_seq.sv", "rtl/clock_gate.sv"],
                        cwd=ROOT, capture_output=True, text=True)
 if build.returncode != 0:
     print(build.stdout + build.stderr)
