@@ -144,8 +144,8 @@ For the real-number model this means:
 - **OpenSTA's power report ignored case analysis.** With PD held high by case analysis alone, report_power still gave PD its default input activity and passed the clock through the closed gate to every register, 35 uW against 0.77 uW at the fast Liberty. flow/power_down.tcl gives PD and the gate's output no activity as well.
 - **The fast Liberty is characterised at -40 C**, where the whole block leaks 23 nW. The 125 C figure comes from the pdcur bench, which simulates the routed cells from the kit's transistor netlists (flow/wake_seq_routed.spice).
 - **The routed cells put the power-down current over 2 uA.** pdcur at fast gave 0.19 uA before the cells were added and 2.70 uA after, 2.52 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). A scratch deck of the cells alone (ff, 125 C, 1.32 V) gave 1.61 uA with CLK stopped and 2.51 uA with it running. The clock-gate cell held its enable low, but its own latch and clock inverter still switched at 40 MHz. PD now also holds the gate's clock input high (CLK OR PD), so nothing inside the cell moves in power-down. The latch then keeps whatever it held when PD rose, and the gated clock stays still at that level while PD resets the registers. When PD falls the gated clock can only fall first, so the first rising edge still comes a whole clock phase after the release. With this change pdcur at fast gives 1.69 uA, 1.50 uA of it from DVDD, and the flow's Liberty figure falls from 0.58 to 0.03 uA (`signoff sim`, pdcur and flow, 23 Dec 2026). The rest is leakage, mostly in the 11 flip-flops.
-- **The bench around the model took 80 s** in its first form (Icarus, scratch parameter file with typical-like values). The model takes its 1 ps step whether or not RF is applied, about 4 s of CPU for each simulated microsecond, so RF at zero saves nothing. The bench now runs RF only through the first wake-up, waits for the power-down outputs only once, and lets each PD glitch fall inside the restart of the glitch before it. It now simulates about 10.6 us, which took 46 s (scratch parameter file, typical).
-- **Removing the clock gate passed the bench around the model.** In a scratch copy with the gated clock tied to CLK the bench gave failures = 0, because PD resets every register directly and the gate only keeps the clock out of the registers in power-down. The sequencer bench around the RTL holds the gate by counting gated clock edges while PD is high.
+- **The bench around the model took 80 s** in its first form (Icarus, scratch parameter file with typical-like values). The model takes its 1 ps step whether or not RF is applied, about 4 s of CPU for each simulated microsecond, so RF at zero saves nothing. The bench now runs RF only through the first wake-up, waits for the power-down outputs only once, and lets each PD glitch fall inside the restart of the glitch before it. It now simulates about 10.6 us, and `make logic` took 39 s with the committed typical parameter file, the reset test running beside it.
+- **Removing the clock gate passed the bench around the model.** In a scratch copy with the clock gate's output tied to CLK the bench gave failures = 0 (committed typical parameter file), because PD resets every register directly and the gate only keeps the clock out of the registers in power-down. The sequencer bench around the RTL holds the gate by counting gated clock edges while PD is high.
 
 ## Noise estimate
 
