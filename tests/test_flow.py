@@ -11,22 +11,10 @@ sys.path.insert(0, os.path.join(HERE, "..", "flow"))
 import figures  # noqa: E402
 import spice_netlist  # noqa: E402
 
+sys.path.insert(0, HERE)
+from tally import check, finish as report_tally, raises  # noqa: E402
+
 CASES = os.path.join(HERE, "cases")
-results = {"passed": 0, "failed": 0}
-
-
-def check(name, condition):
-    results["passed" if condition else "failed"] += 1
-    if not condition:
-        print(f"FAIL {name}")
-
-
-def raises(error, function, *arguments):
-    try:
-        function(*arguments)
-    except error:
-        return True
-    return False
 
 
 def case(name):
@@ -135,5 +123,4 @@ for name, text in (
         ("empty", "")):
     check(name, raises(spice_netlist.NetlistError, spice_netlist.convert, text))
 
-print(f"{results['passed']} passed, {results['failed']} failed")
-sys.exit(1 if results["failed"] else 0)
+report_tally()

@@ -8,22 +8,14 @@ import tempfile
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import ifmeasure  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tally import check, finish, raises as tally_raises  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-results = {"passed": 0, "failed": 0}
-
-
-def check(name, condition):
-    results["passed" if condition else "failed"] += 1
-    if not condition:
-        print(f"FAIL {name}")
 
 
 def raises(function, *arguments, **keywords):
-    try:
-        function(*arguments, **keywords)
-    except ifmeasure.MeasureError:
-        return True
-    return False
+    return tally_raises(ifmeasure.MeasureError, function, *arguments, **keywords)
 
 
 def uneven_time(stop, step):
@@ -189,5 +181,4 @@ with tempfile.TemporaryDirectory() as folder:
                              env={**os.environ, "SIGNOFF_DIR": folder})
         check(f"{name} exits non-zero", run.returncode != 0 and "Error: ifmeasure" in run.stderr and not run.stdout)
 
-print(f"{results['passed']} passed, {results['failed']} failed")
-sys.exit(1 if results["failed"] else 0)
+finish()

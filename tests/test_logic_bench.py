@@ -6,17 +6,13 @@ import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tally import check, finish  # noqa: E402
+
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-results = {"passed": 0, "failed": 0}
 
 FIGURES = re.compile(r"^gain (\S+), (\S+), (\S+) dB, final (\S+) dB; "
                      r"common mode (\S+), (\S+), (\S+) V, final (\S+) V$", re.M)
-
-
-def check(name, condition):
-    results["passed" if condition else "failed"] += 1
-    if not condition:
-        print(f"FAIL {name}")
 
 
 # BUILD
@@ -100,5 +96,4 @@ for name in os.listdir(folder):
     os.remove(os.path.join(folder, name))
 os.rmdir(folder)
 
-print(f"{results['passed']} passed, {results['failed']} failed")
-sys.exit(1 if results["failed"] else 0)
+finish()

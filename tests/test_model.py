@@ -14,22 +14,14 @@ import model  # noqa: E402
 sys.path.insert(1, os.path.join(BENCHES, "..", "model"))
 import sweeps  # noqa: E402
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from tally import check, finish, raises as tally_raises  # noqa: E402
+
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
-results = {"passed": 0, "failed": 0}
-
-
-def check(name, condition):
-    results["passed" if condition else "failed"] += 1
-    if not condition:
-        print(f"FAIL {name}")
 
 
 def raises(function, *arguments, **keywords):
-    try:
-        function(*arguments, **keywords)
-    except ifmeasure.MeasureError:
-        return True
-    return False
+    return tally_raises(ifmeasure.MeasureError, function, *arguments, **keywords)
 
 
 def uneven_time(start, stop, step):
@@ -243,5 +235,4 @@ with tempfile.TemporaryDirectory() as folder:
                          env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")})
     check("outside signoff exits non-zero", run.returncode != 0 and "Error: model" in run.stderr)
 
-print(f"{results['passed']} passed, {results['failed']} failed")
-sys.exit(1 if results["failed"] else 0)
+finish()
