@@ -9,6 +9,18 @@ import ifmeasure  # noqa: E402
 import modelfit  # noqa: E402
 from ifmeasure import MeasureError, component, average  # noqa: E402
 
+# the model, its sequencer and the tone testbench, from the project root
+MODEL_SOURCES = ["rtl/wake_seq.sv", "rtl/clock_gate.sv", "rtl/csmixer_model.sv", "benches/model_tb.sv"]
+
+
+def build_model(folder, root):
+    sources = [os.path.join(root, source) for source in MODEL_SOURCES]
+    build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp")] + sources,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise MeasureError(f"the model does not build: {build.stderr.strip()}")
+
+
 TONES_HZ = ifmeasure.TONES_HZ
 PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
 WANTED_HZ = ifmeasure.WANTED_HZ
@@ -271,10 +283,7 @@ def main():
         file.write(modelfit.parameter_text(parameters, header_lines))
 
     # MODEL
-    build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp"), "rtl/wake_seq.sv",
-                            "rtl/csmixer_model.sv", "benches/model_tb.sv"], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"the model does not build: {build.stderr.strip()}")
+    build_model(folder, ".")
     one_tone = model_run(folder, params, "model_one_tone", [(gain_amplitude, TONES_HZ[0])])
     two_tones = model_run(folder, params, "model_two_tones", list(zip(record["pin_amplitudes"], TONES_HZ)))
     cg, iip3 = model_figures(one_tone, two_tones, record["tone_dbm"])

@@ -3,7 +3,6 @@
 import csv
 import math
 import os
-import subprocess
 import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -50,11 +49,7 @@ def compression_point(rows):
 
 
 def main(folder, date, commit):
-    build = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(folder, "model.vvp"),
-                            os.path.join(ROOT, "rtl/wake_seq.sv"), os.path.join(ROOT, "rtl/csmixer_model.sv"),
-                            os.path.join(ROOT, "benches/model_tb.sv")], capture_output=True, text=True)
-    if build.returncode != 0:
-        raise MeasureError(f"the model does not build: {build.stderr.strip()}")
+    model.build_model(folder, ROOT)
     results, failures = {}, []
     for corner in CORNERS:
         try:

@@ -216,6 +216,14 @@ check("ngspice error lines found", modelfit.ngspice_errors("Circuit: x\nError on
       == ["Error on line 379 or its substitute:"])
 check("ngspice warnings pass", modelfit.ngspice_errors("OSDI(debug) n.x: WARNING: V(i1,c) above vmax\n") == [])
 
+# MODEL BUILD
+# the source list must hold every module that the model and its sequencer use
+with tempfile.TemporaryDirectory() as folder:
+    model.build_model(folder, os.path.join(BENCHES, ".."))
+    check("model builds from its source list", os.path.exists(os.path.join(folder, "model.vvp")))
+    check("model build with its sources missing refused",
+          raises(model.build_model, folder, os.path.join(folder, "no_such_root")))
+
 # EXIT STATUS OF THE BENCH
 # signoff judges the command by its exit status, so every failure must exit non-zero
 with tempfile.TemporaryDirectory() as folder:

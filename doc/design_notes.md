@@ -103,6 +103,7 @@ For the real-number model this means:
 - The loss of commutation and the IF amplifier is not negligible, so the model's IIP3 is checked against the two-tone bench's figure at the same corner.
 
 - **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm and the clip level still come from the emitter current.
+- **The model compresses earlier than the transistors.** The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so the quad can carry more than its standing current. The gain bench at the typical corner and 125 C gives 17.06, 16.57 and 14.61 dB at -30, -15 and -10 dBm (`signoff sim --at rf_emf=0.159,0.283` at commit d0e4d80, extracted core), 2.45 dB of compression at -10 dBm. The model at typical and 27 C gives 5.2 dB there (doc/model_sweeps.md). The model's compression point is therefore a lower bound, and its IIP3 at -30 dBm a tone is unaffected.
 
 ## Crossed corners
 
@@ -152,4 +153,4 @@ For the real-number model this means:
 - **A DC level on the LO pins never reaches the quad bases**, because the limiter is AC coupled at both ends. The noise bench steers the quad for its gain estimate with a bench current between the quad bases, which is zero in the noise run.
 - **The estimate left out the RF stage.** At the switching point the gm pair, bleed and base-resistor noise reach the IF only as common mode, so the first estimate (9.6 dB at typical) held the quad, loads, limiter and IF amplifier alone. With the quad steered the IF noise at 20 MHz is 97.5 nV/rtHz against 39.8 nV/rtHz, but a 20 MHz run overstates the 2 kohm base resistors, which the source shunts only at the carrier. The bench now takes each RF-stage device's noise at the collectors at 2.40 GHz with the quad steered, refers it to the source EMF through the same path, and adds its noise factor to the quad part. The RF stage alone gives 2.38 nV/rtHz at the source (gm pair and degeneration 1.96, bleed 1.19, clamps and keep-alive sinks 0.57, base resistors 0.25), and the estimate rises to 11.2 dB (noise bench, typical). The fully-on PMOS input switch of the IF amplifier gives 1.6 nV/rtHz at the IF against 4.5 nV/rtHz for one 500 ohm rppd unit of Rin, the ratio that 60 ohm and 500 ohm of thermal noise should give, so neither the switch nor the rppd noise is suspect in that run.
 - **The quasi-static gain read 7 dB low** when the whole RF path was evaluated at 20 MHz, because the 2 pF coupling capacitor and the 2 kohm bias resistors form a high-pass at the RF input. The bench multiplies the base-to-IF gain at 20 MHz by the pin-to-base gain at 2.4 GHz.
-- **The device list did not survive extraction.** Magic renumbers the core's resistors and MOS devices, so the deck could not name the RF-stage devices once the core was drawn. The bench now takes the whole noise at the collectors at 2.40 GHz, with the quad steered, as the RF stage's. On the schematic at typical this reads 2.57 nV/rtHz at the source against 2.34 nV/rtHz from the named devices, so the estimate is about 0.2 dB high. With the extracted core it gives 11.36, 11.21 and 11.79 dB at typical, slow and fast (noise bench, `signoff sim`, commit after f90b032).
+- **The device list did not survive extraction.** Magic renumbers the core's resistors and MOS devices, so the deck could not name the RF-stage devices once the core was drawn. The bench now takes the whole noise at the collectors at 2.40 GHz, with the quad steered, as the RF stage's. On the schematic at typical this reads 2.57 nV/rtHz at the source against 2.34 nV/rtHz from the named devices, so the estimate is about 0.2 dB high. With the extracted core it gives 11.36, 11.21 and 11.79 dB at typical, slow and fast (noise bench, `signoff sim` at commit 3bfee97).
