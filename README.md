@@ -17,29 +17,31 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-Every figure below is from the CI sign-off run of commit d082134 (`make test` through `.ci/run` on a fresh clone, 23 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. The real-number model is not built yet.
+The transistor figures below are from the CI sign-off run of commit c4170eb (`make test` through `.ci/run` on a fresh clone, 23 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. In that run every row was met except the two rows of the real-number model, whose bench could not build the model because its source list lacked the sequencer's clock-gate module, and so the planted fault on the model row could not be told apart either. Commit 16ea37b mends the source list and adds a test that the model builds. The model figures come from `signoff sim` of the model bench at 16ea37b (typical) and from `make model-params` at c3fb865 (slow and fast), on the same circuit.
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
 | Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, mixer bench (dB) | at least 12 | 17.68 | 17.92 | 16.97 |
-| Conversion gain, static enables, gain bench of `signoff/core.toml` (dB) | at least 12 | 17.72 | 17.96 | 17.00 |
+| Conversion gain of the real-number model against the model bench's transistor run (dB) | at most 1 | 0.04 | 0.05 | 0.04 |
+| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.94 | -2.27 | -2.35 |
+| IIP3 of the transistors, twotone bench (dBm) | at least -8 (project row) | -2.40 | -2.45 | -2.96 |
 | Active power at 3.3 V (mW) | at most 45 | 36.6 | | |
 | Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0002 | 0.00001 |
 | Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0002 | 0.001 | 0.000002 |
 | Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.53 | | |
-| Power-down current, VCC and DVDD at 3.6 V (uA) | at most 2 | | | 0.19 |
+| Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.69 |
 | Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.39 | 1.44 | 1.31 |
 | gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.46 | |
 | Differential loop phase margin (deg) | at least 55 | 74.6 | 74.9 | 76.0 |
 | CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.1 / 59.6 | 60.1 / 59.8 |
-| IIP3 of the transistors, two tones at -30 dBm each (dBm) | at least -8 (project row; the specification's row is the model's) | -2.40 | -2.45 | -2.96 |
-| IF inside the SHORT window over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 |
+| DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.36 | 11.21 | 11.79 |
+| Sequencer logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
+| Sequencer setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 18.90 / 0.123 | | |
+| Sequencer detailed-routing violations | 0 | 0 | | |
 
-Since that run the pdcur bench also carries the routed sequencer's standard cells on DVDD, and the power-down current is 1.69 uA at fast, 1.50 uA of it from DVDD (`signoff sim`, pdcur, fast, 23 Dec 2026). The sequencer's flow bench gives 18.90 ns of setup slack, 0.123 ns of hold slack and no routing violations (`signoff sim`, flow, 23 Dec 2026).
+The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The core's own configuration ended SIGNOFF PASS with both of its planted faults caught. In the mixer configuration the planted logic fault was caught, and the planted circuit fault on the model's IIP3 row was refused by signoff only because the row failed without it too. On a patched copy the model bench gives -13.3, -17.2 and -11.8 dBm at typical, slow and fast against the -8 dBm limit (scratch runs at c707880).
 
-The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The stretch row on the DSB noise figure was not measured in that run: the noise bench picks out the RF stage's devices by their schematic names, which the extracted core renumbers, so it stops on the drawn core. On the schematic it gives 11.20, 11.04 and 11.61 dB at typical, slow and fast (`signoff sim --schematic`, noise bench, 23 Dec 2026). The core's own configuration ended SIGNOFF PASS with both planted faults caught. The mixer configuration ended SIGNOFF FAIL, only because signoff/pending still listed that stretch row, which gates nothing. The row was then taken out of the list, and the whole run was not repeated afterwards.
-
-Rows not yet met or not yet built stand in `signoff/pending`, which CI prints. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source, and `doc/wakeup.png` (drawn by `doc/plot_wakeup.py` from a mixer bench run) shows the IF output through wake-up.
+`signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. `doc/wakeup.png` is drawn by `doc/plot_wakeup.py` from the mixer bench's waveforms at typical in the CI run of c4170eb, and `doc/model_compression.png` by `model/plot_compression.py` from `make sweeps`.
 
 ## Sign-off
 
@@ -63,6 +65,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`:
 - `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
 - `make flow` runs the sequencer through the OpenROAD flow on ihp-sg13g2 (flow bench, about a minute) and prints its worst slacks of the slow and fast Liberty corners, its routing violations and its power-down DVDD current at the fast Liberty. The bench fails when `flow/wake_seq_routed.spice` differs from the run's own netlist of the routed cells, and `make flow-netlist` writes that file again.
 - `make logic` runs the logic bench through signoff (under a minute): the self-checking testbench of the wake-up sequence through the real-number model, and the reset test of the sequencer from unknown inputs, both in Icarus Verilog with the model's typical parameter file.
+- `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 20 minutes). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
 - `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 
 CI runs `.ci/run`, which checks the tools and calls `make test`.
@@ -73,9 +76,10 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 |---|---|
 | `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
 | `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
-| `rtl/` | the wake-up sequencer, its clock-gate model and its d_cosim wrapper |
+| `rtl/` | the wake-up sequencer, its clock-gate model, its d_cosim wrapper, and the real-number model of the macro |
+| `model/` | the model's parameter files for each corner, generated by the model bench, and the sweep scripts |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, run script, report readers and the netlist of the routed cells |
-| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, and the script of the logic bench |
+| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, the model bench with its fits and tone testbench, and the script of the logic bench |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
 | `tests/` | the sequencer benches (around the RTL, around the real-number model, and the reset test), the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
@@ -83,19 +87,21 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. Times are from the CI run of commit d082134 on 8 cores with every core busy, with the extracted core.
+Each ngspice run uses one thread, and signoff runs up to eight at once. Times are from the CI run of commit c4170eb on 8 cores with every core busy, with the extracted core, read from the run folders' file times.
 
 | Bench | Simulated time | Wall time of one run |
 |---|---|---|
-| mixer | 2.7 us with the carrier throughout | 40 to 50 min |
+| mixer | 2.7 us with the carrier throughout | 35 to 50 min |
 | supply | 1.95 us, carrier for the last 0.5 us | 8 to 10 min a sample, 20 samples |
-| headroom | 2.55 us, carrier for the last 0.4 us | about 15 min |
+| headroom | 2.55 us, carrier for the last 0.4 us | 14 to 18 min |
+| model | core run of 355 ns with two tones, gain run of 250 ns, wake-up transient and .ac, then the model in Icarus Verilog | 6 to 8 min a corner |
+| twotone | 355 ns, static enables, two RF tones from the operating point | 5 to 6 min |
+| pdcur | 0.2 us in power-down with the carrier and the routed sequencer cells | 4.5 min |
 | gain | 250 ns, static enables, carrier from the operating point | 1.5 to 2 min at -30 dBm, 4 to 5 min at -10 dBm |
-| twotone | 355 ns, static enables, two RF tones from the operating point | 4 to 5 min |
-| pdcur | 0.2 us in power-down with the carrier and the routed sequencer cells | about 6 min (under 1.5 min before the cells were added, `signoff sim`, fast, 23 Dec 2026) |
-| flow | OpenROAD flow of the sequencer, two cores | about 1 min (`signoff sim`, 23 Dec 2026) |
+| flow | OpenROAD flow of the sequencer, two cores | about 1.3 min |
+| logic | the sequencer benches around the model and the RTL in Icarus Verilog | about 1 min |
 | loop | .op and .ac sweeps with SHORT released and asserted | under 20 s |
 | noise | .op, .ac and .noise | under 10 s |
 | headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
 
-That CI run took 61 minutes in all, against 45 minutes aimed for: the core configuration took about 5 minutes, and the mixer configuration 56 minutes, of which the three mixer runs take the first 45 and the headroom runs and the ten strong-RF samples, scheduled after the mixer and supply runs, most of the rest.
+That CI run took 79 minutes in all, against 30 minutes aimed for: the core configuration took about 9 minutes, the mixer configuration's benches 61 minutes and its two planted faults 7 minutes. The three mixer runs take the first 35 to 50 minutes, and every other bench fits beside them on the remaining cores.

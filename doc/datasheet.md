@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Every figure below was simulated in ngspice with the kit's models, and each says whether it comes from the extracted core or the schematic. None is from the real-number model yet.
+Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit c4170eb (23 Dec 2026, `make test` through `.ci/run` on a fresh clone).
 
 ## Ports
 
@@ -16,7 +16,7 @@ Every figure below was simulated in ngspice with the kit's models, and each says
 | IFP, IFN | output | common mode about VCC - 1.4 V | differential IF, each loaded by up to 2 pF and 10 kohm to VSS |
 | IREF | input | about 0.9 V | 50 uA reference current into the macro |
 | PD | input | DVDD logic | high powers the macro down at once; must be high until VCC, DVDD and CLK are valid |
-| CLK | input | DVDD logic | 40 MHz clock |
+| CLK | input | DVDD logic | 40 MHz clock, may keep running in power-down |
 | READY | output | DVDD logic | high once the wake-up sequence has ended |
 
 The sequencer has no power-on reset. PD high is its only reset, so the chip must hold PD high while the supplies and the clock come up.
@@ -27,38 +27,83 @@ The sequencer has no power-on reset. PD high is its only reset, so the chip must
 |---|---|---|
 | bias_en | 2 clock edges, under 75 ns | bias references, base bias strings, LO limiter and IF amplifier start; the core pull-ups release and 0.1 mA keep-alive sinks bias the quad and the gm pair |
 | load_en, SHORT | 4 clocks later | tail and bleed currents start; IFP and IFN are shorted |
-| READY | 48 clocks later | SHORT is released |
+| READY | 48 clocks later, on the 54th clock edge after PD falls | SHORT is released |
 
-READY rises about 1.34 us after PD falls (mixer bench, typical: READY at 1.54 us with PD falling at 0.2 us). PD high takes every enable, SHORT and READY down at once. While SHORT is high a switch across the IF amplifier's summing nodes takes away its differential input and feedback, and a 60u NMOS holds IFP and IFN together. The differential IF inside the SHORT window is 0.012 of its settled value at typical (mixer bench, CI run of commit d082134). The output common mode rises to about 2.9 V for some 50 ns as the tail current starts.
+READY rises about 1.34 us after PD falls. PD high takes every enable, SHORT and READY down at once, and a new PD fall restarts the sequence from the start. While SHORT is high a switch across the IF amplifier's summing nodes takes away its differential input and feedback, and a 60u NMOS holds IFP and IFN together. In power-down PD also holds the clock gate's own clock input, so the clock may keep running. The logic bench checks these steps in clocks, with PD raised mid-wake, the clock stopped and restarted, and PD glitches shorter than a clock, around the real-number model.
+
+![IF output through wake-up](wakeup.png)
+
+The plot is drawn by doc/plot_wakeup.py from the mixer bench's waveforms at typical in the CI run of commit c4170eb (extracted core).
 
 ## Performance
 
-Every figure is from the CI run of commit d082134 (23 Dec 2026), with the drawn mixer_core extracted (capacitance only) in the whole circuit and the other blocks as schematics with estimated wire loads, unless its source says otherwise. None comes from the real-number model, which is not built yet.
+### Conversion gain
+
+| Condition | Specification | typical | slow | fast | Source |
+|---|---|---|---|---|---|
+| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.68 dB | 17.92 dB | 16.97 dB | extracted layout, mixer bench |
+| the same, static enables | at least 12 dB | 17.72 dB | 17.96 dB | 17.00 dB | extracted layout, gain bench (core configuration) |
+| the same, model bench's own transistor run | | 17.72 dB | 17.96 dB | 17.00 dB | extracted layout, model bench (`signoff sim` at 16ea37b for typical, `make model-params` at c3fb865 for slow and fast) |
+| the same, real-number model | within 1 dB of the transistors | 17.68 dB | 17.91 dB | 16.96 dB | model, model bench (the same runs) |
+| slow process, 3.0 V, 125 C | at least 12 dB | | 16.89 dB | | extracted layout, gain bench |
+| gain error 2 us after PD falls | at most 1 dB | 0.0002 dB | 0.0002 dB | 0.00001 dB | extracted layout, mixer bench |
+
+Against temperature at the typical process and 3.3 V, the gain bench gives 17.95 dB at -40 C, 17.72 dB at 27 C and 17.06 dB at 125 C (extracted layout, `signoff sim --at temp=-40,125` at commit 3bfee97, and the CI run for 27 C).
+
+### Linearity
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain | -30 dBm at 2.40 GHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.68 dB | 17.92 dB | 16.97 dB | extracted core, mixer bench |
-| Conversion gain | the same, static enables | at least 12 dB | 17.72 dB | 17.96 dB | 17.00 dB | extracted core, gain bench (core configuration) |
-| Conversion gain | slow process, 3.0 V, 125 C | at least 12 dB | | 16.89 dB | | extracted core, gain bench |
-| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm | -2.40 dBm | -2.45 dBm | -2.96 dBm | extracted core, twotone bench |
-| Active power | 3.3 V | at most 45 mW | 36.6 mW | | | extracted core, mixer bench |
-| Gain and common mode 2 us after PD falls | against the settled values | 1 dB, 20 mV | under 0.001 dB and 0.002 mV at every corner | | | extracted core, mixer bench |
-| IF inside the SHORT window | over the settled IF | at most 0.1 | 0.012 | 0.010 | 0.014 | extracted core, mixer bench |
-| Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted core, supply bench |
-| Power-down current | 3.6 V, 125 C, VCC and DVDD, CLK running | at most 2 uA | | | 1.69 uA | extracted core and the routed sequencer's cells, pdcur bench (`signoff sim`, 23 Dec 2026) |
-| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.39 V | 1.44 V | 1.31 V | extracted core, headroom bench |
-| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted core, gain bench |
-| Differential loop phase margin | SHORT released | at least 55 deg | 74.6 deg | 74.9 deg | 76.0 deg | extracted core, loop bench |
-| Differential loop gain | SHORT asserted, largest at any frequency | at most -6 dB | -36.3 dB | -35.6 dB | -37.0 dB | extracted core, loop bench |
-| CMFB loop phase margin | SHORT released / asserted | at least 45 deg | 62.0 / 62.1 deg | 59.1 / 59.6 deg | 60.1 / 59.8 deg | extracted core, loop bench |
-| Sequencer setup and hold slack | 40 MHz, slow and fast Liberty, 5% derate | at least 0 ns | 19.07 / 0.126 ns | | | flow bench (`signoff sim`, 23 Dec 2026) |
-| Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench (`signoff sim`, 23 Dec 2026) |
-| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.20 dB | 11.04 dB | 11.61 dB | schematic estimate, noise bench (`signoff sim --schematic`) |
+| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.94 dBm | -2.27 dBm | -2.35 dBm | model, model bench (`signoff sim` at 16ea37b for typical, `make model-params` at c3fb865 for slow and fast) |
+| IIP3 | the same | at least -8 dBm (project row) | -2.40 dBm | -2.45 dBm | -2.96 dBm | extracted layout, twotone bench |
+| Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -15.3 dBm | -16.0 dBm | -14.8 dBm | model, `make sweeps` at commit 777d716 |
+| Gain at -15 and -10 dBm | single tone, typical process, 125 C | | 16.57 and 14.61 dB (17.06 dB at -30 dBm) | | | extracted layout, gain bench (`signoff sim` at commit d0e4d80) |
 
-The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, referred to the source through the conversion gain of both sidebands. The second is the RF stage's own noise (gm pair, degeneration, base resistors, bleed sources, clamps and keep-alive sinks), taken at 2.40 GHz with the quad steered and referred to the source EMF. Noise folded from the LO harmonics is left out. The bench names the RF stage's devices as in the schematic, so it does not run on the extracted core, and the figure above is the schematic's.
+The model takes the transconductor's gm, its third-order term and the quad current as its clip level from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.2 to 0.6 dB above the transistors', within the 1 dB that the model may be optimistic. Its compression is a lower bound. The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so at -10 dBm the transistors compress by 2.5 dB (125 C) and the model by 5.2 dB (27 C). The differential IF at the model's 1 dB compression point is about 1.0 V peak at typical.
 
-The IIP3 row of the specification is judged on the real-number model, which is not built yet; the transistor figure above will stand beside the model's. The power-down figure includes the routed sequencer's cells on DVDD, which draw 2.52 uA of it, so that row is not met. Without them the CI run of commit d082134 gave 0.19 uA. doc/crossings.md records the shortest bench of each block at eight crossed corners, from an earlier commit (de6781b) with the schematic core.
+![Model conversion gain against RF power](model_compression.png)
+
+### Input, IF and noise
+
+| Figure | Condition | Specification | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| RF input impedance, differential | 2.40 GHz, quad steered, small signal | | 1117 - j1760 ohm | 1069 - j1821 ohm | 1152 - j1682 ohm | extracted layout, noise bench |
+| IF bandwidth, collectors to IF pins | -3 dB, SHORT released, 2 pF and 10 kohm loads | | 173 MHz | 171 MHz | 162 MHz | extracted layout, loop bench |
+| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.36 dB | 11.21 dB | 11.79 dB | extracted layout, noise bench |
+| Output common-mode error 2 us after PD falls | against the settled value | at most 20 mV | 0.0002 mV | 0.001 mV | 0.000002 mV | extracted layout, mixer bench |
+| IF inside the SHORT window | over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 | extracted layout, mixer bench |
+
+The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, referred to the source through the conversion gain of both sidebands. The second is the whole noise at the collectors at 2.40 GHz with the quad steered, counted as the RF stage's and referred to the source EMF. The second part also holds the little that the loads, quad and IF amplifier put on the collectors at the carrier, so the estimate is about 0.25 dB high (schematic, typical). Noise folded from the LO harmonics is left out.
+
+### Supplies and power-down
+
+| Figure | Condition | Specification | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| Active power | 3.3 V | at most 45 mW | 36.6 mW | | | extracted layout, mixer bench |
+| Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.69 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
+| of which VCC / DVDD | the same | | | | 0.18 / 1.50 uA | the same |
+| Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted layout, supply bench |
+| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.39 V | 1.44 V | 1.31 V | extracted layout, headroom bench |
+| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted layout, gain bench |
+
+The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.
+
+### Loops and logic
+
+| Figure | Condition | Specification | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| Differential loop phase margin | SHORT released | at least 55 deg | 74.6 deg | 74.9 deg | 76.0 deg | extracted layout, loop bench |
+| Differential loop gain | SHORT asserted, largest at any frequency | at most -6 dB | -36.3 dB | -35.6 dB | -37.0 dB | extracted layout, loop bench |
+| CMFB loop phase margin | SHORT released / asserted | at least 45 deg | 62.0 / 62.1 deg | 59.1 / 59.6 deg | 60.1 / 59.8 deg | extracted layout, loop bench |
+| Sequencer setup and hold slack | 40 MHz, slow and fast Liberty, 5% derate | at least 0 ns | 18.90 / 0.123 ns | | | flow bench |
+| Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench |
+| Logic bench failures, unknown outputs after reset | model and RTL in Icarus Verilog | 0, 0 | 0, 0 | | | logic bench |
+
+doc/crossings.md records the shortest bench of each block at eight crossed corners, from an earlier commit (de6781b) with the schematic core, and was not run again for this circuit.
+
+## Layout
+
+mixer_core is 23,328 um2. The sequencer's routed block is 130 um square and holds 51 standard cells (flow/wake_seq_routed.spice).
 
 ![mixer_core layout](layout.png)
 
-![IF output through wake-up](wakeup.png)
