@@ -59,16 +59,18 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - A model built from the pair gm and OTA gain alone sits 1.7 to 2.5 dB from the
        transistors at fast.
      - major
-     - The model takes the core conversion transconductance and the loaded OTA gain from
-       block runs at each corner. Not built yet.
-     - model bench (pending)
+     - The model takes the transconductor's gm, the quad's switching efficiency, the
+       collector load and the loaded OTA gain and bandwidth from block runs at each corner.
+       Its gain is within 0.05 dB of the model bench's own transistor run.
+     - model bench, row model_agreement
    * - R7
      - Two tones above -25 dBm each clip the quad before the pair, which a pair-only model
        misses.
      - major
      - The model carries the quad current as its clip level, IIP3 quoted at -30 dBm a
-       tone. Not built yet.
-     - model bench (pending)
+       tone. Its clip is harder than the transistors', whose bleed cascode gives up current,
+       so its compression point is a lower bound (design notes, linearity of the RF path).
+     - model bench, row iip3; make sweeps; gain bench at -15 and -10 dBm
    * - R8
      - Supply tone, worst of 20 samples: partial common-mode tracking across mismatched
        Rin and Rf gives 0.8 to 1.0 mV.
@@ -79,10 +81,12 @@ it. "Open" means the covering run exists and still fails, and the row stands in
    * - R9
      - Power-down with the clock running: about 10 uA of flip-flop clocking from DVDD.
      - major
-     - The sequencer gates its clock while PD is high. The pdcur figure adds the DVDD
-       current that the deck sees. The routed sequencer's own current comes with the
-       flow, which is not built yet.
-     - make check (no gated edge in power-down); pdcur bench; flow (pending)
+     - The sequencer gates its clock while PD is high, and PD also holds the gate cell's
+       own clock input, which drew 0.9 uA at 125 C with the clock running. The pdcur bench
+       carries the routed sequencer as the kit's standard-cell transistor netlists on DVDD
+       (1.69 uA in all at fast, 1.50 uA of it from DVDD), and the flow bench reports the
+       power at the fast Liberty.
+     - make check (no gated edge in power-down); pdcur bench, row pd_current; flow bench
    * - R10
      - CI time: every supply sample running the full wake-up with the carrier.
      - major
@@ -188,8 +192,10 @@ covers it is named beside the fix.
        put the IF tones 12 kHz off their bins, and the wanted tones leaked into the IM3
        bins. With an exact period the landed circuit gives -2.98 dBm at typical. Scratch
        runs with current senses show that the quad-emitter node sets most of the IM3 and
-       the pair alone gives +5.7 dBm, so the model takes its third-order term from the
-       current into the quad emitters (design notes, linearity of the RF path).
+       the pair alone gives +5.7 dBm, so the model takes its gm and clip level from the
+       current into the quad emitters and its third-order term from the collectors' IM3
+       referred back through the quad, which holds the quad's own distortion (design
+       notes, linearity of the RF path).
      - twotone bench, row iip3_transistors
    * - V3
      - The quad-emitter clamps cost 0.64 dB of gain and 1.0 dB of IIP3 at typical.
