@@ -5,7 +5,7 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all cosim layout lint check check-rtl check-measure check-logic clean
+.PHONY: all cosim layout lint check check-rtl check-measure check-logic clean cost
 
 all: cosim layout
 
@@ -54,6 +54,7 @@ check-measure:
 	python3 tests/test_ifmeasure.py
 	python3 tests/test_flow.py
 	python3 tests/test_model.py
+	python3 tests/test_run_cost.py
 
 check-logic:
 	python3 tests/test_logic_bench.py
@@ -66,6 +67,10 @@ check-rtl: lint
 
 clean:
 	rm -rf $(BUILD)
+
+# COST OF THE LAST SIGN-OFF RUNS
+cost:
+	python3 tools/run_cost.py $(BUILD)/signoff
 
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
