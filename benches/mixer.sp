@@ -8,8 +8,8 @@ VREFS REFS 0 {vdd}
 IREF REFS IREF 50u
 
 * CONTROL
-* PD is high at power-up, as the macro requires, and falls at 0.2 us
-VPD PDS 0 pwl(0 {dvdd} 200n {dvdd} 201n 0)
+* PD is high at power-up, as the macro requires, and falls at 50 ns
+VPD PDS 0 pwl(0 {dvdd} 50n {dvdd} 51n 0)
 RPD PDS PD 50
 VCLK CLKS 0 pulse(0 {dvdd} 10n 0.5n 0.5n 12n 25n)
 RCLK CLKS CLK 50
@@ -41,7 +41,8 @@ set wr_vecnames
 save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(xdut.short)
 + v(xdut.ifcp) v(xdut.ifcn) v(xdut.qbp) v(xdut.qbn) v(xdut.xcore.emp) v(xdut.xcore.egp1)
 + v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
-tran 5p 2.7u 0 10p
+tran 5p 2.35u 0 10p
+rusage all
 
 * ENABLES AT A RAIL AT THE FIRST TIME POINT
 let vsup = v(vcc)[0]
@@ -53,15 +54,15 @@ end
 
 * READY BEFORE THE CARRIER WINDOWS
 meas tran ready_at when v(ready)=0.5*v(dvdd) rise=1
-let ready_early = ready_at lt 2.15u
+let ready_early = ready_at lt 2.0u
 if ready_early = 0
   echo "READY did not rise, no figure printed"
   quit
 end
 
 * SHORT ASSERTED AROUND ITS WINDOW
-* SHORT runs from 335 ns to 1535 ns, and its IF window is the last whole IF period in it
-meas tran short_min_v min v(xdut.short) from=1.44u to=1.51u
+* SHORT runs from 185 ns to 1385 ns, and its IF window is the last whole IF period in it
+meas tran short_min_v min v(xdut.short) from=1.29u to=1.36u
 let short_high = short_min_v gt 0.9*vsup
 if short_high = 0
   echo "SHORT not asserted through its window, no waveform written"
@@ -69,8 +70,8 @@ if short_high = 0
 end
 
 * WAVEFORMS FOR benches/ifmeasure.py
-* IF inside SHORT at 1.45 to 1.5 us, checked at 2.15 to 2.2 us, 2 us after PD falls,
-* and settled from 2.4 and 2.65 us
+* IF inside SHORT at 1.30 to 1.35 us, checked at 2.00 to 2.05 us, 2 us after PD falls,
+* and settled from 2.15 and 2.30 us
 wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd)
 
 * OPERATING POINT
@@ -78,15 +79,15 @@ let load_drop = v(vcc) - v(xdut.ifcp)
 let vce_quad = v(xdut.ifcp) - v(xdut.xcore.emp)
 let vce_pair = v(xdut.xcore.emp) - v(xdut.xcore.egp1)
 let lo_diff = v(xdut.qbp) - v(xdut.qbn)
-meas tran load_drop_v avg load_drop from=2.65u to=2.7u
-meas tran vce_quad_avg_v avg vce_quad from=2.65u to=2.7u
-meas tran vce_pair_avg_v avg vce_pair from=2.65u to=2.7u
-meas tran tail_v avg v(xdut.xcore.tail) from=2.65u to=2.7u
-meas tran vqb_v avg v(xdut.vqb) from=2.65u to=2.7u
-meas tran vgb_v avg v(xdut.vgb) from=2.65u to=2.7u
-meas tran ota_input_cm_v avg v(xdut.xif.sump) from=2.65u to=2.7u
-meas tran lo_max_v max lo_diff from=2.65u to=2.7u
-meas tran lo_min_v min lo_diff from=2.65u to=2.7u
+meas tran load_drop_v avg load_drop from=2.3u to=2.35u
+meas tran vce_quad_avg_v avg vce_quad from=2.3u to=2.35u
+meas tran vce_pair_avg_v avg vce_pair from=2.3u to=2.35u
+meas tran tail_v avg v(xdut.xcore.tail) from=2.3u to=2.35u
+meas tran vqb_v avg v(xdut.vqb) from=2.3u to=2.35u
+meas tran vgb_v avg v(xdut.vgb) from=2.3u to=2.35u
+meas tran ota_input_cm_v avg v(xdut.xif.sump) from=2.3u to=2.35u
+meas tran lo_max_v max lo_diff from=2.3u to=2.35u
+meas tran lo_min_v min lo_diff from=2.3u to=2.35u
 let lo_amplitude_v = (lo_max_v - lo_min_v)/2
 print lo_amplitude_v
 .endc
