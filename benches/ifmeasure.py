@@ -198,16 +198,18 @@ def twotone_figures(columns, start):
     }
 
 
-def supply_figures(columns, start):
-    return {"if_tone_mv": tone_mv(columns, start)}
+def supply_figures(columns, earlier, last):
+    """IF tone in the last window, and its change from the window before."""
+    tones = [tone_mv(columns, start) for start in (earlier, last)]
+    return {"if_tone_mv": tones[1], "if_tone_drift_mv": abs(tones[1] - tones[0])}
 
 
 def main(arguments):
-    modes = {"mixer": (mixer_figures, 4), "gain": (gain_figures, 2), "supply": (supply_figures, 1),
+    modes = {"mixer": (mixer_figures, 4), "gain": (gain_figures, 2), "supply": (supply_figures, 2),
              "twotone": (twotone_figures, 1)}
     if len(arguments) < 3 or arguments[0] not in modes:
         raise MeasureError("usage: ifmeasure.py mixer WAVES SHORT CHECK LATER LAST | gain WAVES EARLIER LAST"
-                           " | supply WAVES START | twotone WAVES START (times in s)")
+                           " | supply WAVES EARLIER LAST | twotone WAVES START (times in s)")
     measure, count = modes[arguments[0]]
     if len(arguments) != 2 + count:
         raise MeasureError(f"{arguments[0]} takes {count} window start times")

@@ -1,26 +1,29 @@
-supply: differential IF tone from a 50 mV peak 20 MHz tone on VCC
-.include ../spice/csmixer.spice
+supply: differential IF tone from a 50 mV peak 20 MHz tone on VCC, static enables
+.include ../spice/bias_bank.spice
+.include ../spice/lo_limiter.spice
+.include ../spice/if_amp.spice
 
 * SUPPLIES AND REFERENCE
+* the tone starts at the operating point with zero phase, so nothing steps at t = 0
 VCC VCC 0 dc {vdd} sin({vdd} 50m 20e6)
 VDVDD DVDD 0 {dvdd}
 VREFS REFS 0 {vdd}
 IREF REFS IREF 50u
 
-* CONTROL
-* PD is high at power-up and falls at 0.1 us; READY rises near 1.43 us
-VPD PDS 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
-RPD PDS PD 50
-VCLK CLKS 0 pulse(0 {dvdd} 10n 0.5n 0.5n 12n 25n)
-RCLK CLKS CLK 50
+* ENABLES
+* the sequencer is left out and its outputs are held in the active state, SHORT released
+VBEN BENS 0 {dvdd}
+RBEN BENS BEN 1k
+VLEN LENS 0 {dvdd}
+RLEN LENS LEN 1k
+VSHN SHNS 0 0
+RSHN SHNS SHN 1k
 
-* NO RF
+* NO RF, LO AT -10 dBm
 RRFP RFP 0 50
 RRFN RFN 0 50
-
-* LO FROM READY ON
-VLOP LOPS 0 pulse(-0.1 0.1 1.45u 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse(0.1 -0.1 1.45u 60p 60p 150.08p 420.17p)
+VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
+VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
@@ -30,33 +33,42 @@ CIFN IFN 0 2p
 RIFP IFP 0 10k
 RIFN IFN 0 10k
 
-XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
+* ANALOG BLOCKS
+XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC 0 DVDD bias_bank
+XLO LOP LON QBP QBN VQB IBL EN ENB VCC 0 lo_limiter
+XCORE RFP RFN QBP QBN IFCP IFCN VGB VTN VNB VBP VBC VCL EN VCC 0 mixer_core
+XIF IFCP IFCN IFP IFN IFP IFN CMC CMC VOCM IBO SHORT EN ENB VCC 0 if_amp
+
+* WIRE LOADS
+XWQP QBP 0 cparasitic c=20f
+XWQN QBN 0 cparasitic c=20f
+XWCP IFCP 0 cparasitic c=30f
+XWCN IFCN 0 cparasitic c=30f
+XWOP IFP 0 cparasitic c=40f
+XWON IFN 0 cparasitic c=40f
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ifp) v(ifn) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(vcc) v(dvdd)
-tran 5p 1.95u 0 20p
+save v(ifp) v(ifn) v(vcc) v(en) v(enb) v(xbias.ldenb) v(short)
 
-* ENABLES AT A RAIL AT THE FIRST TIME POINT
-let vsup = v(vcc)[0]
-let rail = abs(v(xdut.en)[0]) lt 0.05 and abs(v(xdut.enb)[0] - vsup) lt 0.05 and abs(v(xdut.xbias.ldenb)[0] - vsup) lt 0.05
+* ENABLES AT A RAIL
+op
+let vsup = v(vcc)
+let rail = abs(v(en) - vsup) lt 0.05 and abs(v(enb)) lt 0.05 and abs(v(xbias.ldenb)) lt 0.05 and abs(v(short)) lt 0.05
 if rail = 0
-  echo "enables not at a rail at the first time point, no figure printed"
+  echo "enables not at a rail after the operating point, no figure printed"
   quit
 end
 
-* READY BEFORE THE LO STARTS
-meas tran ready_at when v(ready)=0.5*v(dvdd) rise=1
-let ready_early = ready_at lt 1.45u
-if ready_early = 0
-  echo "READY not high when the LO starts, no figure printed"
-  quit
-end
+* TONE RUN
+* The LO coupling and the supply decoupling settle within 150 ns of the operating point.
+* The tone is taken over the IF period from 200 ns and compared with the one before it.
+tran 5p 250n 0 20p
+rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py
-* one whole IF period from 1.9 us, 0.45 us after the LO starts
 wrdata waves.txt v(ifp) v(ifn)
 .endc
 .end

@@ -60,6 +60,14 @@ check("gain bench, last window", abs(short_run["cg_db"] - 20 * math.log10(20)) <
 check("gain bench, drift", abs(short_run["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 check("gain bench, drift either way", abs(ifmeasure.gain_figures(step, 100e-9, 50e-9)["cg_drift_db"] - 20 * math.log10(2)) < 0.01)
 
+# SUPPLY BENCH
+# the same doubling seen as a supply tone: 200 mV then 400 mV at 20 MHz
+tone = ifmeasure.supply_figures(step, 50e-9, 100e-9)
+check("supply bench, last window", abs(tone["if_tone_mv"] - 400.0) < 0.2)
+check("supply bench, drift", abs(tone["if_tone_drift_mv"] - 200.0) < 0.2)
+check("supply bench, drift either way", abs(ifmeasure.supply_figures(step, 100e-9, 50e-9)["if_tone_drift_mv"] - 200.0) < 0.2
+      and abs(ifmeasure.supply_figures(step, 100e-9, 50e-9)["if_tone_mv"] - 200.0) < 0.2)
+
 # TWO-TONE BENCH
 # EMF of 28.28 mV peak differential from 100 ohm is exactly -30 dBm available
 def twotone_waves(wanted, products, emf=(0.0282843, 0.0282843), others=0.0):
@@ -172,7 +180,8 @@ with tempfile.TemporaryDirectory() as folder:
         file.writelines(f"{t * 1e-9:g} 1.9 1.9\n" for t in range(0, 300))
     for name, arguments in (("missing waveform", ["gain", "waves.txt", "150e-9", "200e-9"]),
                             ("garbled waveform", ["gain", os.path.join(CASES, "waves_garbled.txt"), "150e-9", "200e-9"]),
-                            ("garbled window time", ["supply", good, "soon"]),
+                            ("garbled window time", ["supply", good, "100e-9", "soon"]),
+                            ("supply with one window time", ["supply", good, "100e-9"]),
                             ("two-tone without the source EMF", ["twotone", good, "50e-9"]),
                             ("garbled two-tone waveform", ["twotone", os.path.join(CASES, "waves_garbled.txt"), "50e-9"]),
                             ("two-tone with two window times", ["twotone", good, "50e-9", "100e-9"]),
