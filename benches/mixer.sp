@@ -39,7 +39,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(xdut.short)
-+ v(xdut.ifcp) v(xdut.ifcn) v(xdut.qbp) v(xdut.qbn) v(xdut.xcore.emp) v(xdut.xcore.egp1)
++ v(xdut.ifcp) v(xdut.ifcn) v(xdut.qbp) v(xdut.qbn) v(xdut.xcore.emp) v(xdut.xcore.emn)
++ v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
++ v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
 tran 5p 2.35u 0 10p
 rusage all
@@ -90,5 +92,44 @@ meas tran lo_max_v max lo_diff from=2.3u to=2.35u
 meas tran lo_min_v min lo_diff from=2.3u to=2.35u
 let lo_amplitude_v = (lo_max_v - lo_min_v)/2
 print lo_amplitude_v
+
+* QUAD AND PAIR VCE THROUGH THE WAKE-UP
+* LO and RF run from the start, so the LO peaks lift the quad-emitter nodes at every step
+* of the wake-up. The larger of a and b is (a + b + abs(a - b))/2.
+let vce_q1 = v(xdut.ifcp) - v(xdut.xcore.emp)
+meas tran q1 max vce_q1
+let vce_q2 = v(xdut.ifcn) - v(xdut.xcore.emp)
+meas tran q2 max vce_q2
+let vce_q3 = v(xdut.ifcn) - v(xdut.xcore.emn)
+meas tran q3 max vce_q3
+let vce_q4 = v(xdut.ifcp) - v(xdut.xcore.emn)
+meas tran q4 max vce_q4
+let vce_gp1 = v(xdut.xcore.emp) - v(xdut.xcore.egp1)
+meas tran gp1 max vce_gp1
+let vce_gp2 = v(xdut.xcore.emp) - v(xdut.xcore.egp2)
+meas tran gp2 max vce_gp2
+let vce_gp3 = v(xdut.xcore.emp) - v(xdut.xcore.egp3)
+meas tran gp3 max vce_gp3
+let vce_gp4 = v(xdut.xcore.emp) - v(xdut.xcore.egp4)
+meas tran gp4 max vce_gp4
+let vce_gn1 = v(xdut.xcore.emn) - v(xdut.xcore.egn1)
+meas tran gn1 max vce_gn1
+let vce_gn2 = v(xdut.xcore.emn) - v(xdut.xcore.egn2)
+meas tran gn2 max vce_gn2
+let vce_gn3 = v(xdut.xcore.emn) - v(xdut.xcore.egn3)
+meas tran gn3 max vce_gn3
+let vce_gn4 = v(xdut.xcore.emn) - v(xdut.xcore.egn4)
+meas tran gn4 max vce_gn4
+let q12 = (q1 + q2 + abs(q1 - q2))/2
+let q34 = (q3 + q4 + abs(q3 - q4))/2
+let wake_vce_quad_v = (q12 + q34 + abs(q12 - q34))/2
+let gp12 = (gp1 + gp2 + abs(gp1 - gp2))/2
+let gp34 = (gp3 + gp4 + abs(gp3 - gp4))/2
+let gn12 = (gn1 + gn2 + abs(gn1 - gn2))/2
+let gn34 = (gn3 + gn4 + abs(gn3 - gn4))/2
+let gp = (gp12 + gp34 + abs(gp12 - gp34))/2
+let gn = (gn12 + gn34 + abs(gn12 - gn34))/2
+let wake_vce_pair_v = (gp + gn + abs(gp - gn))/2
+print wake_vce_quad_v wake_vce_pair_v
 .endc
 .end
