@@ -42,7 +42,8 @@ save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.ecr)
-tran 5p 2.55u 0 20p
+tran 5p 2.55u 0 1n
+rusage all
 
 * ENABLES AT A RAIL AT THE FIRST TIME POINT
 let vsup = v(vcc)[0]

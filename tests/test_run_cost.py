@@ -23,19 +23,19 @@ Total analysis time (seconds) = 119.5
 """
 
 
-def run_folder(top, path, deck, log, wall_s, command="ngspice -b run.sp"):
+def run_folder(top, path, deck, log, wall_s, command="ngspice -b run.sp", stem="run", deck_name="run.sp"):
     folder = os.path.join(top, *path.split("/"))
     os.makedirs(folder)
-    with open(os.path.join(folder, "run.log.cmd"), "w") as file:
+    with open(os.path.join(folder, stem + ".log.cmd"), "w") as file:
         file.write(command)
     if deck is not None:
-        with open(os.path.join(folder, "run.sp"), "w") as file:
+        with open(os.path.join(folder, deck_name), "w") as file:
             file.write(deck)
     if log is not None:
-        with open(os.path.join(folder, "run.log"), "w") as file:
+        with open(os.path.join(folder, stem + ".log"), "w") as file:
             file.write(log)
-        os.utime(os.path.join(folder, "run.log.cmd"), (1000.0, 1000.0))
-        os.utime(os.path.join(folder, "run.log"), (1000.0 + wall_s, 1000.0 + wall_s))
+        os.utime(os.path.join(folder, stem + ".log.cmd"), (1000.0, 1000.0))
+        os.utime(os.path.join(folder, stem + ".log"), (1000.0 + wall_s, 1000.0 + wall_s))
     return folder
 
 
@@ -62,8 +62,15 @@ with tempfile.TemporaryDirectory() as top:
     run_folder(top, "mixer/spec/supply/typical_sample_2", "tran 5p 250n 0 20p\n", "No. of Data Rows : 900\n", 90)
     run_folder(top, "core/faults/bleed_replica_ratio", None, "", 10, command="signoff run signoff/core.toml --only =spec")
     run_folder(top, "core/faults/bleed_replica_ratio/run/spec/gain/slow", "tran 5p 250n 0 10p\n", RUSAGE, 200)
+    model = run_folder(top, "mixer/spec/model/fast", "tran 5p 355n 0 10p\n", "model figures\n", 480,
+                       command="python3 model/model.py", stem="command", deck_name="core.sp")
+    with open(os.path.join(model, "core.log"), "w") as file:
+        file.write("No. of Data Rows : 45632\n")
     rows = run_cost.table(top)
-    check("the fault's own sign-off run is not a simulation", len(rows) == 3)
+    check("the fault's own sign-off run is not a simulation", len(rows) == 4)
+    command_bench = [row[4] for row in rows if row[2] == "model"][0]
+    check("command bench from its own decks and logs", abs(command_bench["simulated_s"] - 355e-9) < 1e-15
+          and command_bench["points"] == 45632 and abs(command_bench["wall_s"] - 480) < 1e-6)
     by_run = {(row[0], row[1], row[2], row[3]): row[4] for row in rows}
     gain = by_run[("core", "", "gain", "typical")]
     check("CPU from rusage, not the wall time", gain["cpu_s"] == 119.5 and abs(gain["wall_s"] - 130) < 1e-6)
@@ -73,8 +80,8 @@ with tempfile.TemporaryDirectory() as top:
     check("time points from the data rows", supply["points"] == 900)
     check("fault run labelled", ("core", "bleed_replica_ratio", "gain", "slow") in by_run)
     text = run_cost.markdown(rows)
-    # 119.5 s, 90 s and 119.5 s of CPU or wall in all
-    check("total of every run", "| all | | 3 | 5.5 |" in text)
+    # 119.5 s, 90 s, 480 s and 119.5 s of CPU or wall in all
+    check("total of every run", "| all | | 4 | 13.5 |" in text)
     check("fault kept apart in the sums", "gain (fault bleed_replica_ratio)" in text)
 
 with tempfile.TemporaryDirectory() as top:

@@ -48,9 +48,10 @@ def run_folders(top):
     """Every folder under top in which signoff ran one simulation (a deck or a command bench)."""
     found = []
     for folder, _, files in os.walk(top):
-        if "run.log.cmd" not in files:
+        names = [name for name in ("run.log.cmd", "command.log.cmd") if name in files]
+        if not names:
             continue
-        with open(os.path.join(folder, "run.log.cmd")) as file:
+        with open(os.path.join(folder, names[0])) as file:
             command = file.read()
         # a planted fault's own sign-off run holds run folders of its own
         if re.search(r"\bsignoff run\b", command):
@@ -60,10 +61,12 @@ def run_folders(top):
 
 
 def run_cost(folder):
-    started = os.path.getmtime(os.path.join(folder, "run.log.cmd"))
-    log_path = os.path.join(folder, "run.log")
+    # a deck runs as run.log, a command bench as command.log
+    stem = "run" if os.path.isfile(os.path.join(folder, "run.log.cmd")) else "command"
+    started = os.path.getmtime(os.path.join(folder, stem + ".log.cmd"))
+    log_path = os.path.join(folder, stem + ".log")
     if not os.path.isfile(log_path):
-        raise CostError(f"{folder} has no run.log")
+        raise CostError(f"{folder} has no {stem}.log")
     ended = os.path.getmtime(log_path)
     decks = [name for name in sorted(os.listdir(folder)) if name.endswith(".sp")]
     logs = [log_path] + [os.path.join(folder, name[:-3] + ".log") for name in decks if name != "run.sp"]
