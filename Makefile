@@ -5,9 +5,15 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all cosim layout lint check check-rtl check-measure check-logic clean
+.PHONY: all setup cosim layout lint check check-rtl check-measure check-logic clean
 
 all: cosim layout
+
+# PYTHON PACKAGES
+PYTHON_EXE ?= python3
+
+setup:
+	$(PYTHON_EXE) -m pip install -q -r requirements.txt
 
 # COSIM LIBRARY
 # The same steps as ngspice's vlnggen script, which names its output after a
@@ -29,7 +35,6 @@ $(BUILD)/wake_seq_cosim.so: $(COSIM_TOP) $(RTL)
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 layout: $(BUILD)/layout/mixer_core.gds
 
