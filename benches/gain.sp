@@ -19,15 +19,17 @@ VSHN SHNS 0 0
 RSHN SHNS SHN 1k
 
 * RF AND LO
-* rf_emf is the differential peak EMF: 28.3 mV is -30 dBm available across 2 x 50 ohm, and
-* 0.283 V (-10 dBm) is the strong-RF case of the headroom rows
+* rf_emf and lo_emf are differential peak EMFs from 2 x 50 ohm. 28.3 mV of RF is -30 dBm
+* available, and 0.283 V (-10 dBm) is the strong-RF case of the headroom rows. The LO is a
+* trapezoid of lo_emf/2 a side, and its 0.2 V is taken as -10 dBm, as for a square wave.
 .param rf_emf = 28.3m
+.param lo_emf = 0.2
 VRFP RFPS 0 dc 0 sin(0 {rf_emf/2} 2.4e9)
 VRFN RFNS 0 dc 0 sin(0 {-rf_emf/2} 2.4e9)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
+VLOP LOPS 0 pulse({-lo_emf/2} {lo_emf/2} 0 60p 60p 150.08p 420.17p)
+VLON LONS 0 pulse({lo_emf/2} {-lo_emf/2} 0 60p 60p 150.08p 420.17p)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
@@ -58,6 +60,8 @@ set wr_vecnames
 save v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(en) v(enb) v(xbias.ldenb) v(short)
 + v(ifcp) v(ifcn) v(qbp) v(qbn) v(xcore.emp) v(xcore.egp1) v(xcore.emn) v(xcore.egn1)
 + v(xcore.tail) v(vqb) v(xif.sump)
++ v(xcore.egp2) v(xcore.egp3) v(xcore.egp4) v(xcore.egn2) v(xcore.egn3) v(xcore.egn4)
++ v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c2n) v(xlo.e1) v(xlo.e2) v(xbias.ecr)
 
 * ENABLES AT A RAIL
 op
@@ -97,5 +101,45 @@ meas tran lo_max_v max lo_diff from=200n to=250n
 meas tran lo_min_v min lo_diff from=200n to=250n
 let lo_amplitude_v = (lo_max_v - lo_min_v)/2
 print lo_amplitude_v
+
+* LARGEST VCE OF EVERY HBT
+* The same devices as benches/headroom.sp, over the carrier from 150 ns. The maxima are taken
+* with vecmax on an offset wave rather than meas, so the bench prints one figure for all 17.
+let early = 100 * (time lt 150e-9)
+let q1 = vecmax(v(ifcp) - v(xcore.emp) - early)
+let q2 = vecmax(v(ifcn) - v(xcore.emp) - early)
+let q3 = vecmax(v(ifcn) - v(xcore.emn) - early)
+let q4 = vecmax(v(ifcp) - v(xcore.emn) - early)
+let gp1 = vecmax(v(xcore.emp) - v(xcore.egp1) - early)
+let gp2 = vecmax(v(xcore.emp) - v(xcore.egp2) - early)
+let gp3 = vecmax(v(xcore.emp) - v(xcore.egp3) - early)
+let gp4 = vecmax(v(xcore.emp) - v(xcore.egp4) - early)
+let gn1 = vecmax(v(xcore.emn) - v(xcore.egn1) - early)
+let gn2 = vecmax(v(xcore.emn) - v(xcore.egn2) - early)
+let gn3 = vecmax(v(xcore.emn) - v(xcore.egn3) - early)
+let gn4 = vecmax(v(xcore.emn) - v(xcore.egn4) - early)
+let l1p = vecmax(v(xlo.c1n) - v(xlo.e1) - early)
+let l1n = vecmax(v(xlo.c1p) - v(xlo.e1) - early)
+let l2p = vecmax(v(xlo.c2n) - v(xlo.e2) - early)
+let l2n = vecmax(v(xlo.c2p) - v(xlo.e2) - early)
+let cr = vecmax(v(vcc) - v(xbias.ecr) - early)
+* the larger of a and b is (a + b + abs(a - b))/2
+let q12 = (q1 + q2 + abs(q1 - q2))/2
+let q34 = (q3 + q4 + abs(q3 - q4))/2
+let quad = (q12 + q34 + abs(q12 - q34))/2
+let gp12 = (gp1 + gp2 + abs(gp1 - gp2))/2
+let gp34 = (gp3 + gp4 + abs(gp3 - gp4))/2
+let gn12 = (gn1 + gn2 + abs(gn1 - gn2))/2
+let gn34 = (gn3 + gn4 + abs(gn3 - gn4))/2
+let gp = (gp12 + gp34 + abs(gp12 - gp34))/2
+let gn = (gn12 + gn34 + abs(gn12 - gn34))/2
+let pair = (gp + gn + abs(gp - gn))/2
+let l1 = (l1p + l1n + abs(l1p - l1n))/2
+let l2 = (l2p + l2n + abs(l2p - l2n))/2
+let limiter = (l1 + l2 + abs(l1 - l2))/2
+let core = (quad + pair + abs(quad - pair))/2
+let rest = (limiter + cr + abs(limiter - cr))/2
+let vce_max_v = (core + rest + abs(core - rest))/2
+print vce_max_v
 .endc
 .end
