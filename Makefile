@@ -124,9 +124,45 @@ model-params: cosim layout
 .PHONY: sweeps
 sweeps:
 	rm -rf $(BUILD)/sweeps
-	mkdir -p $(BUILD)/sweeps
+	mkdir -p $(BUILD)/sweeps doc/data
 	python3 model/sweeps.py $(BUILD)/sweeps "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)"
-	python3 model/plot_compression.py $(BUILD)/sweeps/sweeps.csv doc/model_compression.png
+	$(PYTHON_EXE) doc/plots.py compression doc/data/model_sweeps.csv doc/model_compression.png
+
+# WAKE-UP
+# The mixer bench at typical, reduced to the IF amplitude and output common mode of each 50 ns
+# window. WAKEUP_RUN names an existing signoff folder of that bench instead, and then the commit
+# and date of its run must be given as WAKEUP_COMMIT and WAKEUP_DATE.
+WAKEUP_RUN ?=
+WAKEUP_COMMIT ?=
+WAKEUP_DATE ?=
+WAKEUP_COMMAND := signoff sim signoff/mixer.toml mixer --corner typical
+.PHONY: wakeup
+wakeup:
+ifeq ($(WAKEUP_RUN),)
+	$(MAKE) cosim layout
+	rm -rf $(BUILD)/wakeup
+	mkdir -p $(BUILD)/wakeup doc/data
+	$(WAKEUP_COMMAND) --out $(BUILD)/wakeup > $(BUILD)/wakeup.log 2>&1 || { tail -n 5 $(BUILD)/wakeup.log; exit 1; }
+	$(PYTHON_EXE) doc/wakeup_table.py $(BUILD)/wakeup/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
+		"$(WAKEUP_COMMAND), commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')"
+else
+	test -n "$(WAKEUP_COMMIT)" -a -n "$(WAKEUP_DATE)" || { echo "WAKEUP_RUN needs WAKEUP_COMMIT and WAKEUP_DATE" >&2; exit 1; }
+	mkdir -p doc/data
+	$(PYTHON_EXE) doc/wakeup_table.py $(WAKEUP_RUN)/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
+		"$(WAKEUP_COMMAND), commit $(WAKEUP_COMMIT), $(WAKEUP_DATE)"
+endif
+	$(PYTHON_EXE) doc/plots.py wakeup doc/data/wakeup.csv doc/wakeup.png
+
+# PLOTS
+# Every plot of doc/ from its committed table, and the layout from the GDS; nothing is simulated.
+# The LO range is drawn once its table is committed.
+.PHONY: plots
+plots: layout
+	$(PYTHON_EXE) doc/plots.py compression doc/data/model_sweeps.csv doc/model_compression.png
+	$(PYTHON_EXE) doc/plots.py wakeup doc/data/wakeup.csv doc/wakeup.png
+	$(PYTHON_EXE) doc/plots.py layout $(BUILD)/layout/mixer_core.gds doc/layout.png \
+		"make layout, commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')"
+	if [ -f doc/data/lo_range.csv ]; then $(PYTHON_EXE) doc/plots.py lo_range doc/data/lo_range.csv doc/lo_range.png; fi
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
