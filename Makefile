@@ -164,6 +164,31 @@ plots: layout
 		"make layout, commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')"
 	if [ -f doc/data/lo_range.csv ]; then $(PYTHON_EXE) doc/plots.py lo_range doc/data/lo_range.csv doc/lo_range.png; fi
 
+# LO RANGE
+# Gain at each corner's own supply with RF at -30 dBm, and the largest HBT VCE at 3.6 V with RF
+# at -10 dBm, against LO power, outside CI. LO_POWERS and LO_CORNERS may be narrowed for a trial.
+LO_POWERS := -16 -13 -10 -7 -4
+LO_CORNERS := typical slow fast
+LO_JOBS := 3
+LO_RANGE_LOGS := $(foreach kind,gain vce,$(foreach corner,$(LO_CORNERS),$(foreach power,$(LO_POWERS),$(BUILD)/lo_range/$(kind).$(corner).$(power).log)))
+
+.PHONY: lo-range lo-range-runs
+lo-range: cosim layout
+	rm -rf $(BUILD)/lo_range
+	mkdir -p $(BUILD)/lo_range doc/data
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/lo_range/date.txt
+	git describe --always --dirty > $(BUILD)/lo_range/commit.txt
+	$(MAKE) -j$(LO_JOBS) lo-range-runs LO_POWERS="$(LO_POWERS)" LO_CORNERS="$(LO_CORNERS)"
+	python3 lo_range/lo_range.py record $(BUILD)/lo_range doc/lo_range.md doc/data/lo_range.csv
+	$(PYTHON_EXE) doc/plots.py lo_range doc/data/lo_range.csv doc/lo_range.png
+
+lo-range-runs: $(LO_RANGE_LOGS)
+
+# As for the crossings, a failed run is recorded with its exit status and not retried.
+$(BUILD)/lo_range/%.log:
+	python3 lo_range/lo_range.py run $* $(BUILD)/lo_range/runs/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
+
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
 # signoff sim runs one simulation at a time, so the sub-make holds the job limit at three.
