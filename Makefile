@@ -59,6 +59,7 @@ check-measure:
 	python3 tests/test_ifmeasure.py
 	python3 tests/test_flow.py
 	python3 tests/test_model.py
+	python3 tests/test_crossings.py
 
 check-logic:
 	python3 tests/test_logic_bench.py
