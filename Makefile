@@ -60,6 +60,7 @@ check-measure:
 	python3 tests/test_flow.py
 	python3 tests/test_model.py
 	python3 tests/test_crossings.py
+	python3 tests/test_lo_range.py
 
 check-logic:
 	python3 tests/test_logic_bench.py

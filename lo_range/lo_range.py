@@ -11,6 +11,7 @@ from datatable import write_table  # noqa: E402
 
 CONFIGURATION = "signoff/core.toml"
 CORNERS = ("typical", "slow", "fast")
+SWEEP_DBM = (-16.0, -13.0, -10.0, -7.0, -4.0)  # LO_POWERS of the Makefile
 KINDS = ("gain", "vce")
 NEEDED = {"gain": "cg_db", "vce": "vce_max_v"}
 REFERENCE_DBM = -10.0
@@ -171,12 +172,22 @@ def write_record(folder, document, table):
             f"over the 17 HBTs (quad, gm pair units, limiter and bias bank) comes from a second run with "
             f"`--at vdd={VCE_VDD:g} --at rf_emf={STRONG_RF_EMF_V:g}`, RF at -10 dBm, over the carrier from 150 ns. "
             "The enables are static. These are records and gate nothing.", ""]
-    text += [f"Every run names its views as follows: {'; '.join(views)}.", ""] if views else \
-        ["No run stated its simulated views.", ""]
-    missing = [f"{corner} at {power:g} dBm" for corner in CORNERS for power in powers if (corner, power) not in points]
-    missing += [f"{corner} (no point)" for corner in CORNERS if corner not in corners]
-    text += [f"Points of the sweep that this run left out: {', '.join(missing)}." if missing
-             else "The run covers every corner at every LO power.", ""]
+    if views == ["Extracted netlists"]:
+        text += ["signoff states the views of every run as 'Extracted netlists'. In signoff/core.toml mixer_core is the "
+                 "only library cell, so it is simulated from its extracted layout, and the other blocks from the "
+                 "schematics that benches/gain.sp includes.", ""]
+    else:
+        text += [f"signoff states the views of the runs as: {'; '.join(views) or 'none stated'}.", ""]
+    missing = []
+    for corner in CORNERS:
+        absent = [f"{power:g}" for power in SWEEP_DBM if (corner, power) not in points]
+        if len(absent) == len(SWEEP_DBM):
+            missing.append(f"{corner} at every power")
+        elif absent:
+            missing.append(f"{corner} at {', '.join(absent)} dBm")
+    text += [f"Points of the full sweep ({', '.join(f'{power:g}' for power in SWEEP_DBM)} dBm at "
+             f"{', '.join(CORNERS)}) that this run left out: {'; '.join(missing)}." if missing
+             else "The run covers the full sweep.", ""]
 
     failures = []
     for corner in corners:
