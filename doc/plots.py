@@ -80,9 +80,14 @@ def lo_range(table, output):
     for corner, points in by_corner(rows, "lo_dbm", "vce_max_v").items():
         right.plot(*zip(*points), marker="o", color=CORNER_COLOURS[corner], label=corner)
     right.axhline(VCE_LIMIT_V, color="black", linewidth=0.8, linestyle="--", label="1.5 V limit")
+    # at least 3 dB of gain axis, so that a few hundredths of a dB do not fill the plot
+    low, high = left.get_ylim()
+    if high - low < 3:
+        middle = (high + low) / 2
+        left.set_ylim(middle - 1.5, middle + 1.5)
     left.set_ylabel("conversion gain (dB)")
     left.set_title("gain, RF at -30 dBm, corner supply", fontsize=8)
-    right.set_ylabel("largest HBT collector-emitter voltage (V)")
+    right.set_ylabel("largest HBT VCE (V)")
     right.set_title("VCE, RF at -10 dBm, 3.6 V", fontsize=8)
     for axis in (left, right):
         axis.set_xlabel("LO power available (dBm)")
