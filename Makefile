@@ -5,7 +5,7 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all setup cosim layout lint check check-rtl check-measure check-logic clean
+.PHONY: all setup cosim layout lint check check-rtl check-measure check-logic check-plots clean
 
 all: cosim layout
 
@@ -53,7 +53,7 @@ lint:
 
 # Only a last line of the form "N passed, 0 failed" with N above zero is a pass,
 # so a bench that fails to build or stops early fails here.
-check: check-rtl check-measure check-logic
+check: check-rtl check-measure check-logic check-plots
 
 check-measure:
 	python3 tests/test_ifmeasure.py
@@ -64,6 +64,10 @@ check-measure:
 
 check-logic:
 	python3 tests/test_logic_bench.py
+
+# Draws every plot from its committed table into build/plots-check.
+check-plots:
+	$(PYTHON_EXE) tests/test_plots.py
 
 check-rtl: lint
 	mkdir -p $(BUILD)

@@ -58,17 +58,18 @@ def wakeup(table, output):
     run, rows = read_table(table, ("start_us", "if_mv", "cm_v"))
     time = [row["start_us"] for row in rows]
     figure, (upper, lower) = plt.subplots(2, 1, sharex=True, figsize=(7, 5), dpi=100)
-    upper.plot(time, [row["if_mv"] for row in rows], color="tab:blue", label="IF at 20 MHz")
-    upper.set_ylabel("differential IF amplitude (mV)")
+    upper.plot(time, [row["if_mv"] for row in rows], color="tab:blue", label="20 MHz IF, differential")
+    upper.set_ylabel("IF amplitude (mV)")
     lower.plot(time, [row["cm_v"] for row in rows], color="tab:orange", label="output common mode")
-    lower.set_ylabel("output common mode (V)")
+    lower.set_ylabel("output CM (V)")
     lower.set_xlabel("start of each 50 ns window (us)")
     for axis in (upper, lower):
         axis.axvline(PD_FALLS_US, color="black", linewidth=0.8, linestyle=":", label="PD falls")
         axis.axvspan(*SHORT_US, color="grey", alpha=0.15, label="SHORT asserted")
         axis.axvline(CHECK_US, color="tab:red", linewidth=0.8, linestyle="--", label="wake-up check window")
         axis.grid(linewidth=0.3)
-        axis.legend(fontsize=7, loc="best")
+    upper.legend(fontsize=7, loc="center right")
+    lower.legend(handles=lower.get_lines()[:1], fontsize=7, loc="center right")
     finish(figure, "Wake-up with RF at -30 dBm and LO at -10 dBm from the start", run, output)
 
 
