@@ -41,7 +41,7 @@ The transistor figures below are from the CI sign-off run of commit c4170eb (`ma
 
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The core's own configuration ended SIGNOFF PASS with both of its planted faults caught. In the mixer configuration the planted logic fault was caught, and the planted circuit fault on the model's IIP3 row was refused by signoff only because the row failed without it too. On a patched copy the model bench gives -13.3, -17.2 and -11.8 dBm at typical, slow and fast against the -8 dBm limit (scratch runs at c707880).
 
-`signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. `doc/wakeup.png` is drawn by `doc/plot_wakeup.py` from the mixer bench's waveforms at typical in the CI run of c4170eb, and `doc/model_compression.png` by `model/plot_compression.py` from `make sweeps`.
+`signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
 ## Sign-off
 
@@ -52,23 +52,26 @@ The project needs the `signoff` command of this machine. Only a last line of SIG
 
 ## Layout
 
-`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad so the quad-emitter nodes stay short. The cell is 23,328 um2. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, and `doc/design_notes.md` describes the placement.
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad so the quad-emitter nodes stay short. The cell is 23,328 um2. `doc/layout.png` is KLayout's rendering of the GDS on axes in um, drawn by `make plots`, and `doc/design_notes.md` describes the placement.
 
 ![mixer_core layout](doc/layout.png)
 
 ## Use
 
-Run from a fresh clone with the kit under `$PDK_ROOT`:
+Run from a fresh clone with the kit under `$PDK_ROOT`, after `make setup`, which installs the Python packages of `requirements.txt` (KLayout's module and matplotlib) into `$PYTHON_EXE` from PyPI:
 
 - `make gain` is the main job. It builds the sequencer's co-simulation library and the core layout, and runs the short conversion-gain bench at the typical corner (static enables, 250 ns of carrier, a few minutes), printing the gain and the core's operating point.
-- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code and of the logic bench's wake-up measurement (against a stand-in model in `tests/cases/`), draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
+- `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, of the record scripts and of the logic bench's wake-up measurement (against a stand-in model in `tests/cases/`), draws every plot from its committed table into `build/plots-check/`, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
 - `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
 - `make flow` runs the sequencer through the OpenROAD flow on ihp-sg13g2 (flow bench, about a minute) and prints its worst slacks of the slow and fast Liberty corners, its routing violations and its power-down DVDD current at the fast Liberty. The bench fails when `flow/wake_seq_routed.spice` differs from the run's own netlist of the routed cells, and `make flow-netlist` writes that file again.
 - `make logic` runs the logic bench through signoff (under a minute): the self-checking testbench of the wake-up sequence through the real-number model, and the reset test of the sequencer from unknown inputs, both in Icarus Verilog with the model's typical parameter file.
-- `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 20 minutes). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
+- `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 20 minutes). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md`, `doc/data/model_sweeps.csv` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
 - `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
+- `make wakeup` runs the mixer bench at typical and reduces its waveforms to `doc/data/wakeup.csv`, the differential IF amplitude and output common mode of each 50 ns window stepped by 5 ns, then draws `doc/wakeup.png`. Given `WAKEUP_RUN` (a signoff folder of that bench), `WAKEUP_COMMIT` and `WAKEUP_DATE`, it reads that run instead of simulating.
+- `make lo-range` runs the gain bench of `signoff/core.toml` at LO powers from -16 to -4 dBm in 3 dB steps at the three corners: the gain at each corner's own supply with RF at -30 dBm, and the largest HBT collector-emitter voltage at 3.6 V with RF at -10 dBm (30 runs, three at a time, outside CI). `lo_range/lo_range.py` writes `doc/lo_range.md` and `doc/data/lo_range.csv`, and `doc/lo_range.png` is drawn from the table. `LO_POWERS` and `LO_CORNERS` narrow the sweep for a trial.
+- `make plots` redraws every plot of `doc/` from its committed table, and the layout from the GDS of `make layout`, in seconds and without simulating.
 
-CI runs `.ci/run`, which checks the tools and calls `make test`.
+CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make test`.
 
 ## Layout of the repository
 
@@ -82,8 +85,10 @@ CI runs `.ci/run`, which checks the tools and calls `make test`.
 | `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, the model bench with its fits and tone testbench, and the script of the logic bench |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
+| `lo_range/` | the script that runs each point of the LO-power sweep and writes its record |
 | `tests/` | the sequencer benches (around the RTL, around the real-number model, and the reset test), the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossed-corner record and plots |
+| `doc/` | design review table, design notes, crossed-corner record, plots with their script, and the plots' tables in `doc/data/` |
+| `requirements.txt` | the Python packages that `make setup` installs |
 
 ## CPU time
 
