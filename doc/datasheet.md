@@ -33,7 +33,7 @@ READY rises about 1.34 us after PD falls. PD high takes every enable, SHORT and 
 
 ![IF output through wake-up](wakeup.png)
 
-The plot is drawn by doc/plot_wakeup.py from the mixer bench's waveforms at typical in the CI run of commit c4170eb (extracted core).
+The plot shows the differential IF amplitude at 20 MHz and the output common mode of each 50 ns window, stepped by 5 ns, in the mixer bench at typical with the extracted core (`signoff sim` at commit e32f219, reduced by `make wakeup` to doc/data/wakeup.csv).
 
 ## Performance
 
@@ -50,6 +50,8 @@ The plot is drawn by doc/plot_wakeup.py from the mixer bench's waveforms at typi
 
 Against temperature at the typical process and 3.3 V, the gain bench gives 17.95 dB at -40 C, 17.72 dB at 27 C and 17.06 dB at 125 C (extracted layout, `signoff sim --at temp=-40,125` at commit 3bfee97, and the CI run for 27 C).
 
+Against LO power, a trial of `make lo-range` at typical only (commit 802f979, extracted layout) gives 17.70, 17.72 and 17.72 dB at -16, -10 and -4 dBm. The limiter holds the LO at the quad bases at 0.384, 0.381 and 0.376 V differential peak over that span. With 3.6 V and RF at -10 dBm the largest HBT collector-emitter voltage is 1.388 V at all three powers, in the gm pair. The sweep at the three corners has not been run on this circuit, so no LO range is stated yet.
+
 ### Linearity
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
@@ -62,6 +64,8 @@ Against temperature at the typical process and 3.3 V, the gain bench gives 17.95
 The model takes the transconductor's gm, its third-order term and the quad current as its clip level from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.2 to 0.6 dB above the transistors', within the 1 dB that the model may be optimistic. Its compression is a lower bound. The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so at -10 dBm the transistors compress by 2.5 dB (125 C) and the model by 5.2 dB (27 C). The differential IF at the model's 1 dB compression point is about 1.0 V peak at typical.
 
 ![Model conversion gain against RF power](model_compression.png)
+
+The plot is drawn from doc/data/model_sweeps.csv of `make sweeps` at commit f85d252, whose figures equal those of the run at 777d716.
 
 ### Input, IF and noise
 
@@ -106,4 +110,6 @@ doc/crossings.md records the shortest bench of each block at eight crossed corne
 mixer_core is 23,328 um2. The sequencer's routed block is 130 um square and holds 51 standard cells (flow/wake_seq_routed.spice).
 
 ![mixer_core layout](layout.png)
+
+The layout plot is KLayout's rendering of the GDS of `make layout`, drawn by `make plots`.
 
