@@ -112,12 +112,18 @@ For the real-number model this means:
 
 - **Tail out of saturation at slow process, 125 C and 3.0 V.** The tail node sits at 0.31 V and the conversion gain falls to 15.84 dB, against 17.12 dB at typical (gain bench, slow_hot_low, make crossings of de6781b). It still meets the 12 dB row, so the tail was left as it is.
 - **IF short held by slow MOS with fast rppd only.** The weak NMOS output switch (see the IF amplifier notes) showed only where res is bcs and the MOS are ss. Scratch corners of the NMOS-only version gave -22.1 dB with res bcs alone, -26.3 dB with cap bcs or hbt bcs alone, and -27.2 to -31.3 dB for the slow corner at -40, 27 and 125 C and 3.0 or 3.6 V (loop bench, short_gain_db). No `at` condition on the locked corners reaches that case, so it is held by the crossings record rather than by a row.
+- **The record step refused the crossings run of the landed circuit.** crossings/write_doc.py required every run to name the same cells as schematics and stopped otherwise. Once pdcur took in the routed sequencer's standard cells, its runs named those cells too, so all 34 simulations ran and no record was written. The record now quotes signoff's statement of the simulated views in each bench's section, with the corners where runs differ, and says so where mixer_core ran as a schematic. tests/test_crossings.py runs it on hand-made logs in which gain and pdcur name different cells.
 
 ## Simulation
 
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
 
 - **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
+
+## Plots and records
+
+- **The compression plot had no axes or text.** model/plot_compression.py wrote the PNG pixels itself and could draw lines only, so doc/model_compression.png had no tick labels, units, legend or title. The wake-up plot's script imported matplotlib, which no install step provided, and read a raw waveform file that is never committed. Every plot is now drawn by doc/plots.py with matplotlib, which `make setup` installs from requirements.txt, from a small table under doc/data whose first lines name its generator and run. `make wakeup` reduces the mixer bench's waveforms to one line for each 50 ns window, and `make check` draws every plot from its committed table.
+- **The test logs were not committed.** The hand-made logs of the crossings and LO-range record tests end in .log, which .gitignore leaves out, so the tests would have failed on a fresh clone for want of their inputs. .gitignore now keeps every log under tests/cases.
 
 ## IF amplifier
 
