@@ -97,7 +97,8 @@ def lo_range(table, output):
     finish(figure, "Conversion gain and HBT headroom against LO power", run, output)
 
 
-def layout(gds, output, run):
+def render(gds, width=1200):
+    """KLayout's picture of the top cell, with the extent in um that it covers."""
     import klayout.lay as lay
 
     if not os.path.isfile(gds):
@@ -115,19 +116,27 @@ def layout(gds, output, run):
     box = cell.bbox().to_dtype(layout.dbu)
     if box.empty():
         raise TableError(f"{gds} holds an empty top cell")
-    width = 1200
     height = max(1, round(width * box.height() / box.width()))
+    # The view is sized before zooming. At its default 100 x 100 pixels the zoom widens the
+    # shorter side to a square, and the axes would no longer match the picture.
+    view.resize(width, height)
     view.zoom_box(box)
     shown = view.box()
     with tempfile.TemporaryDirectory() as folder:
         picture = os.path.join(folder, "layout.png")
         view.save_image(picture, width, height)
         image = matplotlib.image.imread(picture)
+    return image, (shown.left, shown.right, shown.bottom, shown.top), cell.name, box
+
+
+def layout(gds, output, run):
+    image, extent, name, box = render(gds)
+    height, width = image.shape[:2]
     figure, axis = plt.subplots(figsize=(7, 7 * height / width + 0.9), dpi=130)
-    axis.imshow(image, extent=(shown.left, shown.right, shown.bottom, shown.top), interpolation="antialiased")
+    axis.imshow(image, extent=extent, interpolation="antialiased")
     axis.set_xlabel("x (um)")
     axis.set_ylabel("y (um)")
-    finish(figure, f"{cell.name} layout, {box.width():.1f} um x {box.height():.1f} um", run, output)
+    finish(figure, f"{name} layout, {box.width():.1f} um x {box.height():.1f} um", run, output)
 
 
 KINDS = {"compression": compression, "wakeup": wakeup, "lo_range": lo_range}

@@ -138,6 +138,9 @@ with tempfile.TemporaryDirectory() as folder:
     cell.shapes(layout.layer(10, 0)).insert(db.Box(5000, 5000, 15000, 30000))
     gds = os.path.join(folder, "core.gds")
     layout.write(gds)
+    image, extent, name, box = plots.render(gds, width=400)
+    check("layout picture covers the cell exactly", name == "mixer_core" and image.shape[:2] == (300, 400)
+          and all(abs(found - wanted) < 0.05 for found, wanted in zip(extent, (0, 40, 0, 30))))
     output = os.path.join(OUTPUT, "layout.png")
     if os.path.exists(output):
         os.remove(output)
