@@ -148,9 +148,11 @@ ifeq ($(WAKEUP_RUN),)
 	$(MAKE) cosim layout
 	rm -rf $(BUILD)/wakeup
 	mkdir -p $(BUILD)/wakeup doc/data
+	git describe --always --dirty > $(BUILD)/wakeup.commit
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/wakeup.date
 	$(WAKEUP_COMMAND) --out $(BUILD)/wakeup > $(BUILD)/wakeup.log 2>&1 || { tail -n 5 $(BUILD)/wakeup.log; exit 1; }
 	$(PYTHON_EXE) doc/wakeup_table.py $(BUILD)/wakeup/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
-		"$(WAKEUP_COMMAND), commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')"
+		"$(WAKEUP_COMMAND), commit $$(cat $(BUILD)/wakeup.commit), $$(cat $(BUILD)/wakeup.date)"
 else
 	test -n "$(WAKEUP_COMMIT)" -a -n "$(WAKEUP_DATE)" || { echo "WAKEUP_RUN needs WAKEUP_COMMIT and WAKEUP_DATE" >&2; exit 1; }
 	mkdir -p doc/data
