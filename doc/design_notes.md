@@ -123,6 +123,7 @@ For the real-number model this means:
 ## Plots and records
 
 - **The compression plot had no axes or text.** model/plot_compression.py wrote the PNG pixels itself and could draw lines only, so doc/model_compression.png had no tick labels, units, legend or title. The wake-up plot's script imported matplotlib, which no install step provided, and read a raw waveform file that is never committed. Every plot is now drawn by doc/plots.py with matplotlib, which `make setup` installs from requirements.txt, from a small table under doc/data whose first lines name its generator and run. `make wakeup` reduces the mixer bench's waveforms to one line for each 50 ns window, and `make check` draws every plot from its committed table.
+- **The layout plot's y axis read 3% long.** KLayout's view is 100 x 100 pixels until it is sized, so zooming to the 155 x 150.5 um cell widened the view to a square, and the axes spanned 155 um in y over a picture of 150.5 um. doc/plots.py now sizes the view to the picture before zooming, and tests/test_plots.py checks the extent on a 40 x 30 um test cell.
 - **The test logs were not committed.** The hand-made logs of the crossings and LO-range record tests end in .log, which .gitignore leaves out, so the tests would have failed on a fresh clone for want of their inputs. .gitignore now keeps every log under tests/cases.
 
 ## IF amplifier
