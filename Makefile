@@ -5,9 +5,15 @@ COSIM_TOP := rtl/wake_seq_cosim.sv
 NGSPICE_SRC ?= $(abspath $(dir $(shell command -v ngspice))/../share/ngspice/scripts/src)
 COSIM_DIR := $(BUILD)/cosim
 
-.PHONY: all cosim layout lint check check-rtl check-measure check-logic clean cost
+.PHONY: all setup cosim layout lint check check-rtl check-measure check-logic check-plots clean cost
 
 all: cosim layout
+
+# PYTHON PACKAGES
+PYTHON_EXE ?= python3
+
+setup:
+	$(PYTHON_EXE) -m pip install -q -r requirements.txt
 
 # COSIM LIBRARY
 # The same steps as ngspice's vlnggen script, which names its output after a
@@ -29,7 +35,6 @@ $(BUILD)/wake_seq_cosim.so: $(COSIM_TOP) $(RTL)
 
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-PYTHON_EXE ?= python3
 
 layout: $(BUILD)/layout/mixer_core.gds
 
@@ -48,16 +53,22 @@ lint:
 
 # Only a last line of the form "N passed, 0 failed" with N above zero is a pass,
 # so a bench that fails to build or stops early fails here.
-check: check-rtl check-measure check-logic
+check: check-rtl check-measure check-logic check-plots
 
 check-measure:
 	python3 tests/test_ifmeasure.py
 	python3 tests/test_flow.py
 	python3 tests/test_model.py
 	python3 tests/test_run_cost.py
+	python3 tests/test_crossings.py
+	python3 tests/test_lo_range.py
 
 check-logic:
 	python3 tests/test_logic_bench.py
+
+# Draws every plot from its committed table into build/plots-check.
+check-plots:
+	$(PYTHON_EXE) tests/test_plots.py
 
 check-rtl: lint
 	mkdir -p $(BUILD)
@@ -126,9 +137,72 @@ model-params: cosim layout
 .PHONY: sweeps
 sweeps:
 	rm -rf $(BUILD)/sweeps
-	mkdir -p $(BUILD)/sweeps
+	mkdir -p $(BUILD)/sweeps doc/data
 	python3 model/sweeps.py $(BUILD)/sweeps "$$(date -u '+%Y-%m-%d %H:%M UTC')" "$$(git describe --always --dirty)"
-	python3 model/plot_compression.py $(BUILD)/sweeps/sweeps.csv doc/model_compression.png
+	$(PYTHON_EXE) doc/plots.py compression doc/data/model_sweeps.csv doc/model_compression.png
+
+# WAKE-UP
+# The mixer bench at typical, reduced to the IF amplitude and output common mode of each 50 ns
+# window. WAKEUP_RUN names an existing signoff folder of that bench instead, and then the commit
+# and date of its run must be given as WAKEUP_COMMIT and WAKEUP_DATE.
+WAKEUP_RUN ?=
+WAKEUP_COMMIT ?=
+WAKEUP_DATE ?=
+WAKEUP_COMMAND := signoff sim signoff/mixer.toml mixer --corner typical
+.PHONY: wakeup
+wakeup:
+ifeq ($(WAKEUP_RUN),)
+	$(MAKE) cosim layout
+	rm -rf $(BUILD)/wakeup
+	mkdir -p $(BUILD)/wakeup doc/data
+	git describe --always --dirty > $(BUILD)/wakeup.commit
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/wakeup.date
+	$(WAKEUP_COMMAND) --out $(BUILD)/wakeup > $(BUILD)/wakeup.log 2>&1 || { tail -n 5 $(BUILD)/wakeup.log; exit 1; }
+	$(PYTHON_EXE) doc/wakeup_table.py $(BUILD)/wakeup/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
+		"$(WAKEUP_COMMAND), commit $$(cat $(BUILD)/wakeup.commit), $$(cat $(BUILD)/wakeup.date)"
+else
+	test -n "$(WAKEUP_COMMIT)" -a -n "$(WAKEUP_DATE)" || { echo "WAKEUP_RUN needs WAKEUP_COMMIT and WAKEUP_DATE" >&2; exit 1; }
+	mkdir -p doc/data
+	$(PYTHON_EXE) doc/wakeup_table.py $(WAKEUP_RUN)/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
+		"$(WAKEUP_COMMAND), commit $(WAKEUP_COMMIT), $(WAKEUP_DATE)"
+endif
+	$(PYTHON_EXE) doc/plots.py wakeup doc/data/wakeup.csv doc/wakeup.png
+
+# PLOTS
+# Every plot of doc/ from its committed table, and the layout from the GDS; nothing is simulated.
+# The LO range is drawn once its table is committed.
+.PHONY: plots
+plots: layout
+	$(PYTHON_EXE) doc/plots.py compression doc/data/model_sweeps.csv doc/model_compression.png
+	$(PYTHON_EXE) doc/plots.py wakeup doc/data/wakeup.csv doc/wakeup.png
+	$(PYTHON_EXE) doc/plots.py layout $(BUILD)/layout/mixer_core.gds doc/layout.png \
+		"make layout, commit $$(git describe --always --dirty), $$(date -u '+%Y-%m-%d %H:%M UTC')"
+	if [ -f doc/data/lo_range.csv ]; then $(PYTHON_EXE) doc/plots.py lo_range doc/data/lo_range.csv doc/lo_range.png; fi
+
+# LO RANGE
+# Gain at each corner's own supply with RF at -30 dBm, and the largest HBT VCE at 3.6 V with RF
+# at -10 dBm, against LO power, outside CI. LO_POWERS and LO_CORNERS may be narrowed for a trial.
+LO_POWERS := -16 -13 -10 -7 -4
+LO_CORNERS := typical slow fast
+LO_JOBS := 3
+LO_RANGE_LOGS := $(foreach kind,gain vce,$(foreach corner,$(LO_CORNERS),$(foreach power,$(LO_POWERS),$(BUILD)/lo_range/$(kind).$(corner).$(power).log)))
+
+.PHONY: lo-range lo-range-runs
+lo-range: cosim layout
+	rm -rf $(BUILD)/lo_range
+	mkdir -p $(BUILD)/lo_range doc/data
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/lo_range/date.txt
+	git describe --always --dirty > $(BUILD)/lo_range/commit.txt
+	$(MAKE) -j$(LO_JOBS) lo-range-runs LO_POWERS="$(LO_POWERS)" LO_CORNERS="$(LO_CORNERS)"
+	python3 lo_range/lo_range.py record $(BUILD)/lo_range doc/lo_range.md doc/data/lo_range.csv
+	$(PYTHON_EXE) doc/plots.py lo_range doc/data/lo_range.csv doc/lo_range.png
+
+lo-range-runs: $(LO_RANGE_LOGS)
+
+# As for the crossings, a failed run is recorded with its exit status and not retried.
+$(BUILD)/lo_range/%.log:
+	python3 lo_range/lo_range.py run $* $(BUILD)/lo_range/runs/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@
 
 # CROSSED CORNERS
 # The shortest bench of each block at every corner of crossings/crossings.toml, outside CI.
