@@ -63,9 +63,9 @@ if rail = 0
 end
 
 * TONE RUN
-* The LO coupling and the supply decoupling settle within 150 ns of the operating point.
-* The tone is taken over the IF period from 200 ns and compared with the one before it.
-tran 5p 250n 0 20p
+* The LO coupling and the supply decoupling settle within 100 ns of the operating point.
+* The tone is taken over the IF period from 150 ns and compared with the one before it.
+tran 5p 200n 0 20p
 rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py

@@ -17,9 +17,9 @@ from datatable import TableError, read_table  # noqa: E402
 CORNER_COLOURS = {"typical": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
 
 # events of benches/mixer.sp
-PD_FALLS_US = 0.2
-SHORT_US = (0.335, 1.535)
-CHECK_US = 2.15
+PD_FALLS_US = 0.05
+SHORT_US = (0.185, 1.385)
+CHECK_US = 2.00
 VCE_LIMIT_V = 1.5
 
 
