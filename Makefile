@@ -213,7 +213,7 @@ CROSSING_BENCHES := loop noise gain pdcur
 # headroom bears on the 1.5 V limit, which holds at 3.6 V only
 HEADROOM_CROSSINGS := slow_cold_high fast_cold_high
 CROSSING_LOGS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),$(BUILD)/crossings/$(bench).$(corner).log)) \
-	$(foreach corner,$(HEADROOM_CROSSINGS),$(BUILD)/crossings/headroom_short.$(corner).log)
+	$(foreach corner,$(HEADROOM_CROSSINGS),$(BUILD)/crossings/headroom.$(corner).log)
 
 .PHONY: crossings crossing-runs
 crossings: cosim layout

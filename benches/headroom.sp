@@ -42,6 +42,9 @@ save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.ecr)
+* No step limit below the LO edges: the wake-up has no carrier, and from 2.15 us the LO
+* pulse's own breakpoints and the truncation error set the step (within 0.2 mV of a 20 ps
+* limit on every VCE).
 tran 5p 2.55u 0 1n
 rusage all
 

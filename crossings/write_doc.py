@@ -16,9 +16,9 @@ LIMITS = {
     ("gain", "cg_db"): "at least 12",
     ("noise", "nf_dsb_db"): "at most 14 (stretch)",
     ("pdcur", "ivcc_ua"): "at most 2",
-    ("headroom_short", "vce_max_v"): "at most 1.5",
-    ("headroom_short", "pair_rf10_v"): "at most 1.5",
-    ("headroom_short", "quad_wake_v"): "at most 1.5",
+    ("headroom", "vce_max_v"): "at most 1.5",
+    ("headroom", "pair_rf10_v"): "at most 1.5",
+    ("headroom", "quad_wake_v"): "at most 1.5",
 }
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)=(\S+)$")
 VIEWS = re.compile(r"^Not a sign-off\. (.+?); runs in ")
