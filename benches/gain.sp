@@ -3,6 +3,9 @@ gain: conversion gain with static enables and a short carrier run
 .include ../spice/lo_limiter.spice
 .include ../spice/if_amp.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -77,6 +80,7 @@ end
 * coupling and the IF loop; the gain is taken over the IF period from 200 ns and compared
 * with the one before it.
 tran 5p 250n 0 10p
+rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py
 wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd)

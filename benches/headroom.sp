@@ -1,6 +1,9 @@
 headroom: largest collector-emitter voltage of any HBT through power-down, wake-up and strong RF
 .include ../spice/csmixer.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}

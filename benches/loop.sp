@@ -179,5 +179,6 @@ foreach short 0 1
   alter @isigp[acmag]=0
   alter @isign[acmag]=0
 end
+rusage all
 .endc
 .end

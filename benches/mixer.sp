@@ -1,6 +1,9 @@
 mixer: conversion gain, wake-up and active power of the whole circuit
 .include ../spice/csmixer.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}

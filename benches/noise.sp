@@ -126,5 +126,6 @@ let nf_dsb_db = 10*log10(1 + f_quad + $f_rf)
 let cg_est_db = 20*log10((2/pi)*$gain_if*$gain_pins)
 let vn_out_nv = 1e9*vn
 print nf_dsb_db nf_quad_db nf_rf_db cg_est_db vn_out_nv
+rusage all
 .endc
 .end

@@ -3,6 +3,9 @@ pdcur: supply current of the whole circuit in power-down
 .include ../flow/wake_seq_routed.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -49,6 +52,7 @@ CSEQ_READY SEQ_READY 0 10f
 set num_threads=1
 save i(vcc) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(vcc)
 tran 10p 200n 0 20p
+rusage all
 
 * ENABLES AT A RAIL AT THE FIRST TIME POINT
 let vsup = v(vcc)[0]

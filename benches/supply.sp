@@ -3,6 +3,9 @@ supply: differential IF tone from a 50 mV peak 20 MHz tone on VCC, static enable
 .include ../spice/lo_limiter.spice
 .include ../spice/if_amp.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 * the tone starts at the operating point with zero phase, so nothing steps at t = 0
 VCC VCC 0 dc {vdd} sin({vdd} 50m 20e6)

@@ -3,6 +3,9 @@ twotone: third-order intermodulation with static enables, two RF tones at -30 dB
 .include ../spice/lo_limiter.spice
 .include ../spice/if_amp.spice
 
+* SOLVER
+.option klu
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -75,6 +78,7 @@ end
 * 150 to 350 ns holds whole periods of 5 MHz, so of every IF tone and IM3 product, and of
 * both RF tones (480 and 481 periods).
 tran 5p 355n 0 10p
+rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py
 wrdata waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns)
