@@ -5,13 +5,12 @@ import subprocess
 import sys
 import tempfile
 
-BENCHES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches")
-sys.path.insert(0, BENCHES)
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(1, os.path.join(ROOT, "benches"))
 import ifmeasure  # noqa: E402
 import modelfit  # noqa: E402
 import model  # noqa: E402
-
-sys.path.insert(1, os.path.join(BENCHES, "..", "model"))
 import sweeps  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
@@ -219,7 +218,7 @@ check("ngspice warnings pass", modelfit.ngspice_errors("OSDI(debug) n.x: WARNING
 # MODEL BUILD
 # the source list must hold every module that the model and its sequencer use
 with tempfile.TemporaryDirectory() as folder:
-    model.build_model(folder, os.path.join(BENCHES, ".."))
+    model.build_model(folder, ROOT)
     check("model builds from its source list", os.path.exists(os.path.join(folder, "model.vvp")))
     check("model build with its sources missing refused",
           raises(model.build_model, folder, os.path.join(folder, "no_such_root")))
@@ -235,11 +234,11 @@ with tempfile.TemporaryDirectory() as folder:
                                ("netlist with three quad devices", os.path.join(folder, "three.spice"))):
         with open(os.path.join(folder, "three.spice"), "w") as file:
             file.write(three)
-        run = subprocess.run([sys.executable, os.path.join(BENCHES, "model.py")], capture_output=True, text=True,
+        run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model.py")], capture_output=True, text=True,
                              env={**environment, "SIGNOFF_NETLIST": netlist_path},
-                             cwd=os.path.join(BENCHES, ".."))
+                             cwd=ROOT)
         check(f"{name} exits non-zero", run.returncode != 0 and "Error: model" in run.stderr and not run.stdout)
-    run = subprocess.run([sys.executable, os.path.join(BENCHES, "model.py")], capture_output=True, text=True,
+    run = subprocess.run([sys.executable, os.path.join(ROOT, "model", "model.py")], capture_output=True, text=True,
                          env={key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")})
     check("outside signoff exits non-zero", run.returncode != 0 and "Error: model" in run.stderr)
 

@@ -104,7 +104,7 @@ For the real-number model this means:
 
 - **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm and the clip level still come from the emitter current.
 - **The model compresses earlier than the transistors.** The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so the quad can carry more than its standing current. The gain bench at the typical corner and 125 C gives 17.06, 16.57 and 14.61 dB at -30, -15 and -10 dBm (`signoff sim --at rf_emf=0.159,0.283` at commit d0e4d80, extracted core), 2.45 dB of compression at -10 dBm. The model at typical and 27 C gives 5.2 dB there (doc/model_sweeps.md). The model's compression point is therefore a lower bound, and its IIP3 at -30 dBm a tone is unaffected.
-- **The model bench could not build the model in CI.** Its compile list named the sequencer's source but not the clock-gate module that the sequencer had since taken on, so the model rows had no value in the CI run of commit c4170eb, and the planted fault on the model row failed without its patch too. The model and the sweeps now build from one list in benches/model.py, and tests/test_model.py builds the model from it.
+- **The model bench could not build the model in CI.** Its compile list named the sequencer's source but not the clock-gate module that the sequencer had since taken on, so the model rows had no value in the CI run of commit c4170eb, and the planted fault on the model row failed without its patch too. The model and the sweeps now build from one list in the model bench's script (model/model.py), and tests/test_model.py builds the model from it.
 
 ## Crossed corners
 
