@@ -112,6 +112,17 @@ def replace_element(body, name, line):
     return result
 
 
+def set_parameter(body, name, value):
+    """Set the .param line of name (case-insensitive) to value; it must appear exactly once."""
+    hits = [index for index, text in enumerate(body)
+            if len(text.split()) >= 2 and text.split()[0].lower() == ".param" and text.split()[1].lower() == name.lower()]
+    if len(hits) != 1:
+        raise MeasureError(f"{len(hits)} .param lines of {name} in the bench deck")
+    result = list(body)
+    result[hits[0]] = f".param {name} = {value}"
+    return result
+
+
 # PHASORS AND FITS
 def differential(columns, positive, negative):
     for name in (positive, negative):
@@ -223,6 +234,68 @@ def settling_tau(time, values, start, settled):
     return (last_above(0.03) - last_above(0.3)) / math.log(10)
 
 
+# LARGE-SIGNAL LIMIT
+# Rapp's smoothness 4 puts the limit's first term at the ninth power, so the IM3 at -30 dBm a tone
+# stays with gm3 (about 0.003 dB of IIP3 at a limit of three quad currents).
+LIMIT_SMOOTHNESS = 4
+LIMIT_RANGE_A = (1e-6, 1.0)
+FUNDAMENTAL_POINTS = 720
+
+
+def transconductor_current(voltage, gm, gm3):
+    """gm v + gm3 v^3, held at its turning point sqrt(gm / (-3 gm3)) when gm3 compresses."""
+    if gm3 < 0:
+        turning = math.sqrt(gm / (-3 * gm3))
+        voltage = max(-turning, min(turning, voltage))
+    return gm * voltage + gm3 * voltage ** 3
+
+
+def soft_limit(current, limit):
+    """Rapp's limit: i / (1 + (i / limit)^2p)^(1/2p), which tends to the limit for large i."""
+    power = 2 * LIMIT_SMOOTHNESS
+    return current / (1 + (current / limit) ** power) ** (1 / power)
+
+
+def fundamental(amplitude, gm, gm3, limit):
+    """Fundamental of the limited signal current for a pin voltage of this peak amplitude."""
+    total = 0.0
+    for index in range(FUNDAMENTAL_POINTS):
+        phase = 2 * math.pi * (index + 0.5) / FUNDAMENTAL_POINTS
+        total += soft_limit(transconductor_current(amplitude * math.cos(phase), gm, gm3), limit) * math.cos(phase)
+    return 2 * total / FUNDAMENTAL_POINTS
+
+
+def compression_db(weak, strong, gm, gm3, limit):
+    """Fall of the model's gain from the weak to the strong pin amplitude, positive for compression."""
+    return decibels(fundamental(weak, gm, gm3, limit) / weak) - decibels(fundamental(strong, gm, gm3, limit) / strong)
+
+
+def fit_limit_current(gm, gm3, weak, strong, compression):
+    """Limit current that gives the model the transistors' compression from the weak to the strong amplitude.
+
+    The compression falls as the limit rises. Where the transconductor alone compresses more than
+    the transistors, no limit helps, and the top of LIMIT_RANGE_A (in effect none) is returned."""
+    for name, value in (("gm", gm), ("gm3", gm3), ("weak amplitude", weak), ("strong amplitude", strong),
+                        ("compression", compression)):
+        if not math.isfinite(value):
+            raise MeasureError(f"the {name} of the limit fit is not a number")
+    if not gm > 0 or not 0 < weak < strong:
+        raise MeasureError(f"limit fit needs gm above zero and 0 < weak < strong amplitude "
+                           f"(gm {gm:.3g} S, {weak:.3g} V, {strong:.3g} V)")
+    low, high = (math.log(value) for value in LIMIT_RANGE_A)
+    if compression <= compression_db(weak, strong, gm, gm3, LIMIT_RANGE_A[1]):
+        return LIMIT_RANGE_A[1]
+    if compression >= compression_db(weak, strong, gm, gm3, LIMIT_RANGE_A[0]):
+        raise MeasureError(f"a compression of {compression:.3g} dB is beyond every limit current")
+    for _ in range(60):
+        middle = (low + high) / 2
+        if compression_db(weak, strong, gm, gm3, math.exp(middle)) > compression:
+            low = middle
+        else:
+            high = middle
+    return math.exp((low + high) / 2)
+
+
 # TWO-TONE FIGURES
 def intercept_dbm(power_dbm, wanted, products):
     """IIP3 from the worse IM3 product, each against the wanted tone beside it (first with first).
@@ -241,7 +314,7 @@ def tone_power_dbm(emf_amplitudes):
 
 
 # PARAMETER FILE
-PARAMETERS = ("gm_s", "gm3_s_per_v2", "quad_current_a", "switching_efficiency", "load_ohm", "load_farad",
+PARAMETERS = ("gm_s", "gm3_s_per_v2", "limit_current_a", "switching_efficiency", "load_ohm", "load_farad",
               "ota_gain", "ota_bandwidth_hz", "output_cm_v", "wake_tau_s", "short_ratio")
 
 

@@ -17,7 +17,7 @@ module csmixer_model #(
   // PARAMETERS
   real gm;              // S
   real gm3;             // S/V^2
-  real quad_current;    // A a side
+  real limit_current;   // A, differential
   real efficiency;      // against an ideal square commutation
   real load_ohm;
   real load_farad;
@@ -45,7 +45,7 @@ module csmixer_model #(
         $fatal(1, "csmixer_model: unreadable line in %s: %s", path, line);
       if      (name == "gm_s")                 gm = value;
       else if (name == "gm3_s_per_v2")         gm3 = value;
-      else if (name == "quad_current_a")       quad_current = value;
+      else if (name == "limit_current_a")      limit_current = value;
       else if (name == "switching_efficiency") efficiency = value;
       else if (name == "load_ohm")             load_ohm = value;
       else if (name == "load_farad")           load_farad = value;
@@ -60,7 +60,7 @@ module csmixer_model #(
     $fclose(fd);
 
     if (found != 11) $fatal(1, "csmixer_model: %s holds %0d of 11 parameters", path, found);
-    if (quad_current <= 0 || load_ohm <= 0 || load_farad <= 0 || ota_bandwidth <= 0 || wake_tau <= 0)
+    if (gm <= 0 || limit_current <= 0 || load_ohm <= 0 || load_farad <= 0 || ota_bandwidth <= 0 || wake_tau <= 0)
       $fatal(1, "csmixer_model: a parameter in %s that must be positive is not", path);
   endtask
 
@@ -77,8 +77,9 @@ module csmixer_model #(
   );
 
   // SIGNAL PATH
+  real drive;           // pin voltage seen by the cubic
   real rf_current;      // into the quad emitters
-  real quad_signal;     // after the clip at the quad current
+  real quad_signal;     // after the soft limit
   real if_current;      // at the collectors
   real collector;       // differential collector voltage
   real amplified;       // IF amplifier output before the short
@@ -88,6 +89,7 @@ module csmixer_model #(
 
   // one-step decay factors
   real load_decay, ota_decay, wake_decay;
+  real turning;         // V, where a compressing cubic peaks
 
   function automatic real clip(input real value, input real limit);
     return value > limit ? limit : (value < -limit ? -limit : value);
@@ -98,6 +100,7 @@ module csmixer_model #(
     load_decay = $exp(-Step * 1e-12 / (load_ohm * load_farad));
     ota_decay  = $exp(-Step * 1e-12 * 2.0 * 3.141592653589793 * ota_bandwidth);
     wake_decay = $exp(-Step * 1e-12 / wake_tau);
+    turning    = gm3 < 0.0 ? $sqrt(gm / (-3.0 * gm3)) : 1.0e9;
 
     collector   = 0.0;
     amplified   = 0.0;
@@ -108,12 +111,16 @@ module csmixer_model #(
       #(Step);
 
       // TRANSCONDUCTOR
-      rf_current = gm * rf + gm3 * rf * rf * rf;
+      // The drive is held at the cubic's turning point so the current never falls as the RF rises.
+      drive      = clip(rf, turning);
+      rf_current = gm * drive + gm3 * drive ** 3;
 
       // QUAD
-      // Neither side of the quad can carry less than zero, so the differential
-      // signal current stops at twice the quad current.
-      quad_signal = clip(rf_current, 2.0 * quad_current);
+      // Rapp limit of smoothness 4. The bleed cascode gives up current as the quad-emitter
+      // node rises, so the limit lies above twice the standing quad current and is fitted to
+      // the transistors' gain at -10 dBm. Its first term is of ninth order, so gm3 alone
+      // still sets the IM3 at -30 dBm.
+      quad_signal = rf_current / (1.0 + (rf_current / limit_current) ** 8) ** 0.125;
       if_current  = enabled * efficiency * (lo >= 0.0 ? quad_signal : -quad_signal);
 
       // LOAD AND IF FILTER

@@ -69,6 +69,11 @@ check("deck body keeps the elements only", body == ["VLOP LOPS 0 pulse(0 1)", "R
 check("element replaced", modelfit.replace_element(body, "vlop", "VLOP LOPS 0 0")[0] == "VLOP LOPS 0 0")
 check("missing element refused", raises(modelfit.replace_element, body, "VLON", "VLON LONS 0 0"))
 check("deck without control block refused", raises(modelfit.deck_body, "title\nR1 a 0 1\n.end"))
+tone = ["* rf_emf is the peak EMF", ".param rf_emf = 28.3m", "VRFP RFPS 0 dc 0 sin(0 {rf_emf/2} 2.4e9)"]
+check("parameter set", modelfit.set_parameter(tone, "RF_EMF", "0.283")[1] == ".param RF_EMF = 0.283"
+      and modelfit.set_parameter(tone, "rf_emf", "0.283")[2] == tone[2])
+check("missing parameter refused", raises(modelfit.set_parameter, tone[2:], "rf_emf", "0.283"))
+check("parameter given twice refused", raises(modelfit.set_parameter, tone + [".param rf_emf = 1"], "rf_emf", "0.283"))
 
 
 # TRANSCONDUCTOR FITS
@@ -193,6 +198,67 @@ check("compression point with a faster fall", abs(sweeps.compression_point(
 check("no compression reached", sweeps.compression_point([(power, 18.0) for power, gain in flat_then_falling]) is None)
 check("pin amplitude of -30 dBm", abs(sweeps.amplitude(-30.0) - 0.0282843) < 1e-6)
 
+# LARGE-SIGNAL LIMIT
+check("soft limit at the limit current", abs(modelfit.soft_limit(2e-3, 2e-3) - 2e-3 / 2 ** 0.125) < 1e-12)
+check("soft limit odd", modelfit.soft_limit(-1.5e-3, 2e-3) == -modelfit.soft_limit(1.5e-3, 2e-3))
+check("soft limit leaves small currents", abs(modelfit.soft_limit(0.3e-3, 2e-3) / 0.3e-3 - 1) < 1e-6)
+check("soft limit tends to the limit", abs(modelfit.soft_limit(1.0, 2e-3) - 2e-3) < 1e-9)
+# gm 10 mS and gm3 -0.03 S/V^2 turn at sqrt(0.01 / 0.09) = 1/3 V, where the current is 20/9 mA
+check("cubic below its turning point", abs(modelfit.transconductor_current(0.2, 0.01, -0.03) - 1.76e-3) < 1e-12)
+check("cubic held beyond its turning point", abs(modelfit.transconductor_current(0.5, 0.01, -0.03) - 0.02 / 9) < 1e-12
+      and abs(modelfit.transconductor_current(-0.5, 0.01, -0.03) + 0.02 / 9) < 1e-12)
+check("expanding cubic not held", abs(modelfit.transconductor_current(0.5, 0.01, 0.03) - 8.75e-3) < 1e-12)
+
+# the cubic alone has a fundamental of gm A + (3/4) gm3 A^3, 1.304 dB apart at 25 and 250 mV
+cubic_alone = 20 * math.log10((0.01 - 0.0225 * 0.025 ** 2) / (0.01 - 0.0225 * 0.25 ** 2))
+check("compression of the cubic alone known", abs(modelfit.compression_db(0.025, 0.25, 0.01, -0.03, 1.0) - cubic_alone) < 1e-6
+      and abs(cubic_alone - 1.304) < 0.001)
+
+
+# an integration of its own over half a period, from the model's equations
+def compression(weak, strong, gm, gm3, limit):
+    def gain(amplitude):
+        steps, total, turning = 3000, 0.0, math.sqrt(gm / (-3 * gm3))
+        for step in range(steps):
+            phase = math.pi * (step + 0.5) / steps
+            drive = max(-turning, min(turning, amplitude * math.cos(phase)))
+            current = gm * drive + gm3 * drive ** 3
+            total += current / (1 + (current / limit) ** 8) ** 0.125 * math.cos(phase)
+        return 2 * total / steps / amplitude
+    return 20 * math.log10(gain(weak) / gain(strong))
+
+
+weak, strong = 0.0276, 0.276
+target = compression(weak, strong, 0.0115, -0.033, 2.2e-3)
+check("limit current fitted", abs(modelfit.fit_limit_current(0.0115, -0.033, weak, strong, target) / 2.2e-3 - 1) < 0.002)
+check("limit current halves with the limit",
+      abs(modelfit.fit_limit_current(0.0115, -0.033, weak, strong, compression(weak, strong, 0.0115, -0.033, 1.1e-3))
+          / 1.1e-3 - 1) < 0.002)
+check("less compression than the cubic alone gives no limit",
+      modelfit.fit_limit_current(0.0115, -0.033, weak, strong, 1.0) == modelfit.LIMIT_RANGE_A[1])
+check("expansion gives no limit", modelfit.fit_limit_current(0.0115, -0.033, weak, strong, -target) == modelfit.LIMIT_RANGE_A[1])
+check("amplitudes in the wrong order refused", raises(modelfit.fit_limit_current, 0.0115, -0.033, strong, weak, target))
+check("no weak amplitude refused", raises(modelfit.fit_limit_current, 0.0115, -0.033, 0.0, strong, target))
+check("compression not a number refused", raises(modelfit.fit_limit_current, 0.0115, -0.033, weak, strong, float("nan")))
+check("compression beyond every limit refused", raises(modelfit.fit_limit_current, 0.0115, -0.033, weak, strong, 40.0))
+
+
+# IM3 at 2 f1 - f2 of two equal tones at -30 dBm, from 4096 samples of one common period
+def third_order_ratio(limit):
+    samples, amplitude = 4096, 0.0276
+    current = [modelfit.soft_limit(modelfit.transconductor_current(
+        amplitude * (math.cos(2 * math.pi * 40 * index / samples) + math.cos(2 * math.pi * 41 * index / samples)),
+        0.0115, -0.033), limit) for index in range(samples)]
+    bins = [abs(sum(value * complex(math.cos(2 * math.pi * cycles * index / samples),
+                                    -math.sin(2 * math.pi * cycles * index / samples))
+                    for index, value in enumerate(current))) for cycles in (39, 40)]
+    return bins[1] / bins[0]
+
+
+moved = 20 * math.log10(third_order_ratio(1.0) / third_order_ratio(2.2e-3)) / 2
+check("soft limit leaves the IIP3 at -30 dBm", abs(moved) < 0.02)
+check("a limit at the two-tone peak would not", abs(20 * math.log10(third_order_ratio(1.0) / third_order_ratio(0.6e-3)) / 2) > 1)
+
 # PARAMETER FILE
 values = {name: index + 1.5 for index, name in enumerate(modelfit.PARAMETERS)}
 text = modelfit.parameter_text(values, ["Generated by a test"])
@@ -222,6 +288,21 @@ with tempfile.TemporaryDirectory() as folder:
     check("model builds from its source list", os.path.exists(os.path.join(folder, "model.vvp")))
     check("model build with its sources missing refused",
           raises(model.build_model, folder, os.path.join(folder, "no_such_root")))
+
+    # the model in Icarus against the fit's own compression
+    values = {"gm_s": 0.0115, "gm3_s_per_v2": -0.033, "limit_current_a": 2.2e-3, "switching_efficiency": 1.0,
+              "load_ohm": 530.0, "load_farad": 2.95e-12, "ota_gain": 2.0, "ota_bandwidth_hz": 1.7e8,
+              "output_cm_v": 1.83, "wake_tau_s": 1.1e-7, "short_ratio": 0.012}
+    params = os.path.join(folder, "params.txt")
+    with open(params, "w") as file:
+        file.write(modelfit.parameter_text(values, ["Written by tests/test_model.py"]))
+    gains = [model.model_gain(model.model_run(folder, params, f"tone_{index}", [(amplitude, model.TONES_HZ[0])]))
+             for index, amplitude in enumerate((weak, strong))]
+    check("model compression as the fit has it", abs(gains[0] - gains[1] - target) < 0.01)
+    with open(params, "w") as file:
+        file.write(modelfit.parameter_text(values, []).replace("limit_current_a", "quad_current_a"))
+    check("model refuses a parameter file without its limit",
+          raises(model.model_run, folder, params, "old_file", [(weak, model.TONES_HZ[0])]))
 
 # EXIT STATUS OF THE BENCH
 # signoff judges the command by its exit status, so every failure must exit non-zero
