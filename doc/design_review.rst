@@ -67,10 +67,12 @@ it. "Open" means the covering run exists and still fails, and the row stands in
      - Two tones above -25 dBm each clip the quad before the pair, which a pair-only model
        misses.
      - major
-     - The model carries the quad current as its clip level, IIP3 quoted at -30 dBm a
-       tone. Its clip is harder than the transistors', whose bleed cascode gives up current,
-       so its compression point is a lower bound (design notes, linearity of the RF path).
-     - model bench, row iip3; make sweeps; gain bench at -15 and -10 dBm
+     - The model limits its signal current softly, with a limit current fitted at each
+       corner to the model bench's own transistor run at -10 dBm, because the transistors'
+       bleed cascode gives up current and the quad carries more than its standing current.
+       IIP3 is quoted at -30 dBm a tone, where the limit adds no IM3 (design notes,
+       linearity of the RF path).
+     - model bench, rows iip3 and model_agreement_strong; make sweeps
    * - R8
      - Supply tone, worst of 20 samples: partial common-mode tracking across mismatched
        Rin and Rf gives 0.8 to 1.0 mV.
@@ -192,7 +194,7 @@ covers it is named beside the fix.
        put the IF tones 12 kHz off their bins, and the wanted tones leaked into the IM3
        bins. With an exact period the landed circuit gives -2.98 dBm at typical. Scratch
        runs with current senses show that the quad-emitter node sets most of the IM3 and
-       the pair alone gives +5.7 dBm, so the model takes its gm and clip level from the
+       the pair alone gives +5.7 dBm, so the model takes its gm from the
        current into the quad emitters and its third-order term from the collectors' IM3
        referred back through the quad, which holds the quad's own distortion (design
        notes, linearity of the RF path).

@@ -94,7 +94,7 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Times ar
 | mixer | 2.7 us with the carrier throughout | 35 to 50 min |
 | supply | 1.95 us, carrier for the last 0.5 us | 8 to 10 min a sample, 20 samples |
 | headroom | 2.55 us, carrier for the last 0.4 us | 14 to 18 min |
-| model | core run of 355 ns with two tones, gain run of 250 ns, wake-up transient and .ac, then the model in Icarus Verilog | 6 to 8 min a corner |
+| model | core run of 355 ns with two tones, gain runs of 250 ns at -30 dBm and 100 ns at -10 dBm, wake-up transient and .ac, then the model in Icarus Verilog | 6 to 8 min a corner |
 | twotone | 355 ns, static enables, two RF tones from the operating point | 5 to 6 min |
 | pdcur | 0.2 us in power-down with the carrier and the routed sequencer cells | 4.5 min |
 | gain | 250 ns, static enables, carrier from the operating point | 1.5 to 2 min at -30 dBm, 4 to 5 min at -10 dBm |
@@ -105,3 +105,5 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. Times ar
 | headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
 
 That CI run took 79 minutes in all, against 30 minutes aimed for: the core configuration took about 9 minutes, the mixer configuration's benches 61 minutes and its two planted faults 7 minutes. The three mixer runs take the first 35 to 50 minutes, and every other bench fits beside them on the remaining cores.
+
+The model bench's 100 ns run at -10 dBm came after that CI run. It runs beside the core run and adds about 1.2 to 1.7 CPU-minutes a corner.

@@ -58,8 +58,12 @@ Against temperature at the typical process and 3.3 V, the gain bench gives 17.95
 | IIP3 | the same | at least -8 dBm (project row) | -2.40 dBm | -2.45 dBm | -2.96 dBm | extracted layout, twotone bench |
 | Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -15.3 dBm | -16.0 dBm | -14.8 dBm | model, `make sweeps` at commit 777d716 |
 | Gain at -15 and -10 dBm | single tone, typical process, 125 C | | 16.57 and 14.61 dB (17.06 dB at -30 dBm) | | | extracted layout, gain bench (`signoff sim` at commit d0e4d80) |
+| Gain at -10 dBm | single tone, static enables | | 15.18 dB | 15.32 dB | 14.46 dB | extracted layout, model bench's own transistor run (`signoff sim` at commit 3c6e37e) |
+| the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.14 dB | 15.28 dB | 14.42 dB | model, model bench (the same runs) |
 
-The model takes the transconductor's gm, its third-order term and the quad current as its clip level from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.2 to 0.6 dB above the transistors', within the 1 dB that the model may be optimistic. Its compression is a lower bound. The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so at -10 dBm the transistors compress by 2.5 dB (125 C) and the model by 5.2 dB (27 C). The differential IF at the model's 1 dB compression point is about 1.0 V peak at typical.
+The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.2 to 0.6 dB above the transistors', within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
+
+The compression point in the table and the plot below still come from the earlier model, which clipped the signal current hard at twice the quad current and compressed 5.2 dB at -10 dBm (typical), so they are a lower bound until `make sweeps` runs again on parameter files that hold the limit current. A scratch `make sweeps` on the parameter files of the commit 3c6e37e runs gave an input 1 dB compression point of -13.5, -13.7 and -13.6 dBm at typical, slow and fast, and 14.97 dB at -10 dBm at typical, on the sweep's input scale.
 
 ![Model conversion gain against RF power](model_compression.png)
 

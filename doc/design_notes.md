@@ -99,11 +99,31 @@ The IM3 grows faster than third order at this level. With the new clamps at typi
 
 For the real-number model this means:
 - The transconductor's gm and third-order term come from the current into the quad emitters in a large-signal run of mixer_core with its quad, bleed and clamps in place and the LO running, at each corner. A DC sweep or a held-node run of the pair reads about 8 dB high.
-- The clip level is the mean quad-emitter current of the same run (0.72 to 0.73 mA a side at typical).
+- The large-signal limit of the signal current is fitted to a separate single-tone run at -10 dBm, because the quad carries more than its standing current at large signal (see the compression entry below).
 - The loss of commutation and the IF amplifier is not negligible, so the model's IIP3 is checked against the two-tone bench's figure at the same corner.
 
-- **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm and the clip level still come from the emitter current.
-- **The model compresses earlier than the transistors.** The model clips the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so the quad can carry more than its standing current. The gain bench at the typical corner and 125 C gives 17.06, 16.57 and 14.61 dB at -30, -15 and -10 dBm (`signoff sim --at rf_emf=0.159,0.283` at commit d0e4d80, extracted core), 2.45 dB of compression at -10 dBm. The model at typical and 27 C gives 5.2 dB there (doc/model_sweeps.md). The model's compression point is therefore a lower bound, and its IIP3 at -30 dBm a tone is unaffected.
+- **Model IIP3 1.5 dB above the transistors with g3 from the quad emitters.** On the drawn core the model bench's core run (two-tone deck with 0 V senses at the quad emitters and collectors, typical) gives IIP3 of -1.15 dBm from the emitter current, -2.13 dBm from the IF current at the collectors and -2.40 dBm at the IF output. With g3 fitted at the emitters (-0.0265 S/V2) the model gave -0.92 dBm against -2.40 dBm, because its quad commutes ideally and the 1 dB that the quad adds was lost. The model bench now refers the collectors' IM3 back through the wanted tones' conversion and the cubic law, which gives g3 = -0.0332 S/V2 and a model IIP3 of -1.94 dBm. Of the remaining 0.5 dB, 0.25 dB is the IF amplifier's own IM3 (collectors against output in the same run), and the rest was not broken down. gm still comes from the emitter current.
+- **The model compressed 2 to 3 dB more than the transistors at -10 dBm.** The model clipped the signal current hard at twice the quad current, while in the transistors the bleed cascode gives up current as the quad-emitter node rises, so the quad can carry more than its standing current. The gain bench at typical and 125 C gave 17.06, 16.57 and 14.61 dB at -30, -15 and -10 dBm (`signoff sim --at rf_emf=0.159,0.283` at commit d0e4d80, extracted core), 2.45 dB of compression, against 5.2 dB for the model at typical and 27 C (Model sweeps, at commit 777d716). A chip simulation of blocking with that model would have been 2 to 3 dB pessimistic at -10 dBm.
+
+  The model bench now takes its own transistor point at each corner: the gain bench's deck with static enables and rf_emf = 0.283 V (-10 dBm available), run from the operating point for 100 ns, with the gain read over 50 to 100 ns. In the model the clip became a Rapp limit of smoothness 4, i / (1 + (i / IL)^8)^(1/8). The limit current IL is fitted so that the model's gain falls from the -30 dBm pin amplitude to the -10 dBm one by as much as the transistors' gain does, so the model's gain at -10 dBm sits as far from the transistors' as it does at -30 dBm. IL comes out at 2.8 to 3.1 times the standing quad current. The limit's first term is of ninth order, so the IM3 at -30 dBm a tone still comes from gm3 alone. In the model's own equations at the typical parameters, a smoothness of 2 (fourth power) would have lowered IIP3 by about 0.4 dB and a smoothness of 3 by about 0.03 dB, at the same compression at -10 dBm.
+
+  Without the hard clip, the cubic gm v + gm3 v^3 folds back beyond its turning point sqrt(gm / (-3 gm3)), which lies at 0.34 V at the pins at typical (about -8 dBm), and the clip had hidden this. The model now holds the drive at the turning point, so its current never falls as the RF rises. Where the transconductor alone compresses more than the transistors, no limit can help and the fit returns 1 A, in effect no limit. This happens with the planted fault bleed_replica_degeneration (typical, gm3 = -0.38 S/V2, -10 dBm gain 6.54 dB against 12.39 dB for the transistors), where the bench still completes and the IIP3 row fails at -13.32 dBm (scratch copy with the fault's patch, `signoff sim signoff/mixer.toml model --corner typical`).
+
+  | Figure | typical | slow | fast |
+  |---|---|---|---|
+  | Model gain at -30 dBm, hard clip (dB) | 17.677 | 17.911 | 16.957 |
+  | Model gain at -30 dBm, soft limit (dB) | 17.677 | 17.911 | 16.957 |
+  | Transistor gain at -10 dBm (dB) | 15.181 | 15.323 | 14.461 |
+  | Model gain at -10 dBm, hard clip (dB) | 12.68 | 12.40 | 12.40 |
+  | Model gain at -10 dBm, soft limit (dB) | 15.138 | 15.276 | 14.422 |
+  | Model IIP3, hard clip (dBm) | -1.943 | -2.269 | -2.348 |
+  | Model IIP3, soft limit (dBm) | -1.946 | -2.272 | -2.351 |
+  | Limit current IL (mA) | 2.154 | 2.005 | 2.254 |
+  | Standing quad current a side (mA) | 0.728 | 0.642 | 0.794 |
+
+  The soft-limit figures are from `signoff sim signoff/mixer.toml model --corner CORNER` at commit 3c6e37e (24 Dec 2026), and the hard-clip figures from the same command on a copy of commit e32f219, in both cases with the extracted core. The hard-clip model has no -10 dBm run of its own, so its gain there comes from the model of e32f219 in Icarus with that commit's parameter files, driven with the pin amplitude of the 3c6e37e transistor run.
+
+  The 100 ns length of the -10 dBm run comes from runs of the same deck to 450 ns at typical and 200 ns at slow and fast. The gain over 50 to 100 ns lies within 0.001, 0.006 and 0.000 dB of the gain over the last window of those runs, and it wanders by about 0.004 dB from window to window at slow. A window from 30 ns would read up to 0.009 dB high at slow, and one from 10 ns up to 0.014 dB high. The longer runs took 368 s of CPU for 450 ns at typical, and 199 and 142 s for 200 ns at slow and fast, so the 100 ns run costs about 1.2 to 1.7 CPU-minutes a corner. It runs beside the core run after the -30 dBm gain run, and with it that chain of runs is about as long as the core run.
 - **The model bench could not build the model in CI.** Its compile list named the sequencer's source but not the clock-gate module that the sequencer had since taken on, so the model rows had no value in the CI run of commit c4170eb, and the planted fault on the model row failed without its patch too. The model and the sweeps now build from one list in the model bench's script (model/model.py), and tests/test_model.py builds the model from it.
 
 ## Crossed corners
