@@ -124,6 +124,8 @@ For the real-number model this means:
   The soft-limit figures are from `signoff sim signoff/mixer.toml model --corner CORNER` at commit 3c6e37e (24 Dec 2026), and the hard-clip figures from the same command on a copy of commit e32f219, in both cases with the extracted core. The hard-clip model has no -10 dBm run of its own, so its gain there comes from the model of e32f219 in Icarus with that commit's parameter files, driven with the pin amplitude of the 3c6e37e transistor run.
 
   The 100 ns length of the -10 dBm run comes from runs of the same deck to 450 ns at typical and 200 ns at slow and fast. The gain over 50 to 100 ns lies within 0.001, 0.006 and 0.000 dB of the gain over the last window of those runs, and it wanders by about 0.004 dB from window to window at slow. A window from 30 ns would read up to 0.009 dB high at slow, and one from 10 ns up to 0.014 dB high. The longer runs took 368 s of CPU for 450 ns at typical, and 199 and 142 s for 200 ns at slow and fast, so the 100 ns run costs about 1.2 to 1.7 CPU-minutes a corner. It runs beside the core run after the -30 dBm gain run, and with it that chain of runs is about as long as the core run.
+
+  The parameter files in model/params predate the limit current, so the model and the logic bench refuse them until `make model-params` writes them again. The logic bench passed with the typical parameter file of the 3c6e37e run (`sh benches/logic.sh +params=...`, failures 0, unknown outputs 0), and `make sweeps` ran through on the three files of those runs, copied in as `make model-params` copies them, in a scratch copy.
 - **The model bench could not build the model in CI.** Its compile list named the sequencer's source but not the clock-gate module that the sequencer had since taken on, so the model rows had no value in the CI run of commit c4170eb, and the planted fault on the model row failed without its patch too. The model and the sweeps now build from one list in the model bench's script (model/model.py), and tests/test_model.py builds the model from it.
 
 ## Crossed corners
