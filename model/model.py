@@ -4,13 +4,15 @@ import os
 import subprocess
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
+sys.path.insert(1, os.path.join(HERE, "..", "benches"))
 import ifmeasure  # noqa: E402
 import modelfit  # noqa: E402
 from ifmeasure import MeasureError, component, average  # noqa: E402
 
 # the model, its sequencer and the tone testbench, from the project root
-MODEL_SOURCES = ["rtl/wake_seq.sv", "rtl/clock_gate.sv", "rtl/csmixer_model.sv", "benches/model_tb.sv"]
+MODEL_SOURCES = ["rtl/wake_seq.sv", "rtl/clock_gate.sv", "rtl/csmixer_model.sv", "model/model_tb.sv"]
 
 
 def build_model(folder, root):
@@ -27,6 +29,8 @@ WANTED_HZ = ifmeasure.WANTED_HZ
 IM3_HZ = ifmeasure.IM3_HZ
 CORE_WINDOW = (150e-9, 350e-9)
 GAIN_WINDOW = (200e-9, 250e-9)
+STRONG_EMF = 0.283  # V peak, -10 dBm available, the gain bench's strong-RF case
+STRONG_WINDOW = (50e-9, 100e-9)
 MODEL_WINDOW = (1.8e-6, 2.0e-6)  # inside the testbench's record, whole periods of 5 MHz
 BEN_AT = 50e-9
 LEN_AT = BEN_AT + 4 * 25e-9
@@ -109,6 +113,13 @@ def gain_deck(run, bench):
     return run.deck("gain", "model gain: single tone at -30 dBm", bench, control)
 
 
+def strong_deck(run, bench):
+    body = modelfit.set_parameter(bench, "rf_emf", f"{STRONG_EMF:g}")
+    control = f"save v(ifp) v(ifn) v(rfp) v(rfn) {ENABLE_NODES}\n" + RAIL_CHECK
+    control += f"tran 5p {STRONG_WINDOW[1] * 1e9:g}n 0 10p\nwrdata strong_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
+    return run.deck("strong", "model strong: single tone at -10 dBm", body, control)
+
+
 def quiet(bench):
     """The gain bench with RF and LO held at zero."""
     for name, line in (("VRFP", "VRFP RFPS 0 0"), ("VRFN", "VRFN RFNS 0 0"),
@@ -164,7 +175,6 @@ def core_parameters(columns):
     parameters = {
         "gm_s": g1,
         "gm3_s_per_v2": g3,
-        "quad_current_a": min(sides),
         "switching_efficiency": modelfit.switching_efficiency(if_currents, currents),
         "load_ohm": resistance,
         "load_farad": capacitance,
@@ -175,14 +185,19 @@ def core_parameters(columns):
         "gm3_emitters_s_per_v2": g3_emitters,
         "tone_dbm": modelfit.tone_power_dbm([abs(value) for value in modelfit.phasors(time, emf, TONES_HZ, start, stop)]),
         "iip3_transistors_dbm": ifmeasure.twotone_figures(columns, start)["iip3_dbm"],
+        "quad_current_a": min(sides),
     }
     return parameters, record
 
 
-def gain_record(columns):
+def gain_record(columns, window):
+    """Conversion gain and the pin amplitude over one IF period."""
+    start, stop = window
+    if abs(stop - start - ifmeasure.WINDOW) > 1e-12:
+        raise MeasureError(f"a gain window must be one IF period long, not {stop - start:g} s")
     pins = modelfit.differential(columns, "v(rfp)", "v(rfn)")
-    amplitude = abs(component(columns["time"], pins, TONES_HZ[0], *GAIN_WINDOW))
-    return ifmeasure.gain_figures(columns, 150e-9, GAIN_WINDOW[0])["cg_db"], amplitude
+    amplitude = abs(component(columns["time"], pins, TONES_HZ[0], start, stop))
+    return ifmeasure.gain_db(columns, start), amplitude
 
 
 def at_frequency(columns, name, frequency):
@@ -224,13 +239,19 @@ def model_run(folder, params, name, tones):
     return ifmeasure.read_waves(waves)
 
 
-def model_figures(one_tone, two_tones, tone_dbm):
+def model_gain(one_tone):
     start, stop = MODEL_WINDOW
     output = modelfit.differential(one_tone, "ifp", "ifn")
-    rf = one_tone["rf"]
+    if "rf" not in one_tone:
+        raise MeasureError("the model waveforms have no column rf")
     time = one_tone["time"]
-    cg = modelfit.decibels(abs(component(time, output, WANTED_HZ[0], start, stop))
-                           / abs(component(time, rf, TONES_HZ[0], start, stop)))
+    return modelfit.decibels(abs(component(time, output, WANTED_HZ[0], start, stop))
+                             / abs(component(time, one_tone["rf"], TONES_HZ[0], start, stop)))
+
+
+def model_figures(one_tone, two_tones, tone_dbm):
+    start, stop = MODEL_WINDOW
+    cg = model_gain(one_tone)
     time = two_tones["time"]
     output = modelfit.differential(two_tones, "ifp", "ifn")
     wanted = [abs(value) for value in modelfit.phasors(time, output, WANTED_HZ, start, stop)]
@@ -257,7 +278,8 @@ def main():
         gain = modelfit.deck_body(file.read())
     run = Run(folder, header, sensed_path)
     run.startup()
-    decks = [core_deck(run, twotone), gain_deck(run, gain), ac_deck(run, gain, dvdd), wake_deck(run, gain)]
+    decks = [core_deck(run, twotone), gain_deck(run, gain), strong_deck(run, gain), ac_deck(run, gain, dvdd),
+             wake_deck(run, gain)]
 
     # SIMULATIONS
     # the core run takes longest, so the others run one after another beside it
@@ -276,9 +298,13 @@ def main():
     parameters.update(ac_parameters(run.waves("ac_sweep.txt"), run.waves("ac_released.txt"),
                                     run.waves("ac_asserted.txt")))
     parameters.update(wake_parameters(run.waves("wake_waves.txt")))
-    cg_transistors, gain_amplitude = gain_record(run.waves("gain_waves.txt"))
+    cg_transistors, gain_amplitude = gain_record(run.waves("gain_waves.txt"), GAIN_WINDOW)
+    cg_strong_transistors, strong_amplitude = gain_record(run.waves("strong_waves.txt"), STRONG_WINDOW)
+    parameters["limit_current_a"] = modelfit.fit_limit_current(
+        parameters["gm_s"], parameters["gm3_s_per_v2"], gain_amplitude, strong_amplitude,
+        cg_transistors - cg_strong_transistors)
     params = os.path.join(folder, "params.txt")
-    header_lines = [f"Generated by benches/model.py from the block simulations at corner {corner}; do not edit."]
+    header_lines = [f"Generated by model/model.py from the block simulations at corner {corner}; do not edit."]
     with open(params, "w") as file:
         file.write(modelfit.parameter_text(parameters, header_lines))
 
@@ -286,11 +312,15 @@ def main():
     build_model(folder, ".")
     one_tone = model_run(folder, params, "model_one_tone", [(gain_amplitude, TONES_HZ[0])])
     two_tones = model_run(folder, params, "model_two_tones", list(zip(record["pin_amplitudes"], TONES_HZ)))
+    strong = model_run(folder, params, "model_strong", [(strong_amplitude, TONES_HZ[0])])
     cg, iip3 = model_figures(one_tone, two_tones, record["tone_dbm"])
+    cg_strong = model_gain(strong)
 
     figures = {"cg_error_db": abs(cg - cg_transistors), "iip3_dbm": iip3, "cg_db": cg,
                "cg_transistors_db": cg_transistors, "iip3_transistors_dbm": record["iip3_transistors_dbm"],
-               "gm3_emitters_s_per_v2": record["gm3_emitters_s_per_v2"]}
+               "cg_strong_error_db": abs(cg_strong - cg_strong_transistors), "cg_strong_db": cg_strong,
+               "cg_strong_transistors_db": cg_strong_transistors,
+               "gm3_emitters_s_per_v2": record["gm3_emitters_s_per_v2"], "quad_current_a": record["quad_current_a"]}
     figures.update(parameters)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
