@@ -73,7 +73,7 @@ class Run:
             file.write("\n".join(lines) + "\n")
 
     def deck(self, name, title, body, control):
-        text = "\n".join([title] + self.includes + body + [CONTROL + control + f'echo "{DONE}"', ".endc", ".end"])
+        text = "\n".join([title] + self.includes + body + [CONTROL + control + "rusage all\n" + f'echo "{DONE}"', ".endc", ".end"])
         with open(os.path.join(self.folder, name + ".sp"), "w") as file:
             file.write(text + "\n")
         return name
