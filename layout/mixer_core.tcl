@@ -84,13 +84,15 @@ proc gen {name device x y args} {
 }
 
 # DEVICES
-# A MOS is strapped on metal2: drains at +w/4 and sources at -w/4 from its centre.
+# A MOS is strapped on metal2: drains at +w/4 and sources at -w/4 from its centre,
+# unless straps is 0 and the caller straps it.
 # mos(name) holds the first strip's x, the strip pitch and the centre.
-proc mos {name type x y w l nf} {
+proc mos {name type x y w l nf {straps 1}} {
     gen $name sg13_hv_$type $x $y w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
     set p [expr {$l + 0.38}]
     set x0 [expr {$x - $nf * $p / 2.0}]
     set ::mos($name) [list $x0 $p $x $y $w $l $nf]
+    if {!$straps} {return}
     if {$nf == 1} {
         stack $x0 $y 1 3
         stack [expr {$x0 + $p}] $y 1 3
@@ -170,6 +172,83 @@ proc ring_tap {name side} {
         set xs [expr {$xr + 0.85}]
         rect metal1 [expr {$xr - 0.1}] [expr {$yc - 0.2}] [expr {$xs + 0.2}] [expr {$yc + 0.2}]
     }
+    stack $xs $yc 1 3
+    return $xs
+}
+
+# Turned MOS: the generated device is placed a quarter turn round, so its fingers run
+# along x and its strips stack along y. rmos(name) holds the first strip's y, the strip
+# pitch and the centre. Strip i lies at y0 + i * p from xc - w/2 to xc + w/2, and the
+# two Metal2 gate bars stand at xc -/+ (w/2 + 0.22).
+proc rmos {name type x y w l nf} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def 90 child 0 0 parent $x $y
+    identify $name
+    set p [expr {$l + 0.38}]
+    set ::rmos($name) [list [expr {$y - $nf * $p / 2.0}] $p $x $y $w $l $nf]
+}
+
+proc rstrip {name i} {
+    lassign $::rmos($name) y0 p
+    return [expr {$y0 + $i * $p}]
+}
+
+# y of the finger above strip i
+proc rfinger {name i} {
+    lassign $::rmos($name) y0 p
+    return [expr {$y0 + ($i + 0.5) * $p}]
+}
+
+# Gate pin of a turned MOS on its gate bar at side -1 (left) or 1 (right), over finger
+# i's poly contact, with no landing (see gate_at). Returns its x.
+proc rgate_at {name side i} {
+    lassign $::rmos($name) y0 p xc yc w
+    set x [expr {$xc + $side * ($w / 2.0 + 0.22)}]
+    set y [rfinger $name $i]
+    square via2 $x $y 0.26
+    square metal3 $x $y 0.4
+    return $x
+}
+
+# Metal2 bars across a turned MOS: at each x, a via on every strip of the given parity
+# (0 even, 1 odd) and a bar from the first such strip to the last, or on to y_end.
+proc rbars {name parity xs {y_end ""}} {
+    lassign $::rmos($name) y0 p xc yc w l nf
+    set ys {}
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        lappend ys [rstrip $name $i]
+    }
+    set y1 [lindex $ys 0]
+    set y2 [lindex $ys end]
+    if {$y_end ne ""} {
+        set y1 [expr {min($y1, $y_end)}]
+        set y2 [expr {max($y2, $y_end)}]
+    }
+    foreach x $xs {
+        foreach y $ys {
+            stack $x $y 1 2
+        }
+        vbar metal2 $x $y1 $y2 0.4
+    }
+}
+
+# Outer edge of a turned MOS's guard ring along y, below (-1) or above (1) its strips.
+proc rring_y {name side} {
+    lassign $::rmos($name) y0 p xc yc w l nf
+    return [expr {$yc + $side * ($nf * $p / 2.0 + 0.59)}]
+}
+
+# Well tie of a turned MOS: a metal1 stub from the guard ring's end at its centre line
+# out to a via stack, as ring_tap does.
+proc rring_tap {name side} {
+    lassign $::rmos($name) y0 p xc yc w
+    set xr [expr {$xc + $side * ($w / 2.0 + 0.67)}]
+    set xs [expr {$xr + $side * 0.85}]
+    rect metal1 [expr {$xr - $side * 0.1}] [expr {$yc - 0.2}] [expr {$xs + $side * 0.2}] [expr {$yc + 0.2}]
     stack $xs $yc 1 3
     return $xs
 }
