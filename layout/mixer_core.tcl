@@ -290,7 +290,7 @@ proc cap {name x y w} {
 # ROWS AND CHANNELS
 # Devices sit in rows; each row's pins drop on metal3 to metal2 buses in the channels
 # between rows.
-set y_tail 0
+set y_tail 4.5
 set y_re 24.5
 set y_gm 31.5
 set y_qb 45.5
@@ -317,21 +317,32 @@ proc pin {net x y} {
     lappend ::span($net) $x
 }
 
-# TAIL AND KEEP-ALIVE SINKS
-mos XMT nmos 0 $y_tail 30 1 32
-pin VTN -0.69 [gate_at XMT -0.69]
-pin TAIL 0 [drain_at XMT 0]
-pin VSS 1.38 [source_at XMT 1.38]
-# source strap tied to the guard ring on both sides, so the substrate is VSS here
+# TAIL AND ITS KEEP-ALIVE SINK
+# The tail is drawn turned: twelve 80u fingers run across the cell under the gm row,
+# TAIL on the odd strips and VSS on the even ones, the outer two included. Each bar of
+# either net rises to its bus, and every VSS bar ties the guard ring above and below to
+# the outer strips, so the substrate is VSS here.
+set xs_tail {-30 -20 -10 0 10 20 30}
+set xs_vss {-36 -25 -15 -5 5 15 25 36}
+rmos XMT nmos 0 $y_tail 80 1 12
+rbars XMT 1 $xs_tail
+rbars XMT 0 $xs_vss
+foreach x $xs_tail {
+    stack $x [rstrip XMT 11] 2 3
+    pin TAIL $x [rstrip XMT 11]
+}
+foreach x $xs_vss {
+    stack $x [rstrip XMT 12] 2 3
+    pin VSS $x [rstrip XMT 12]
+    rect metal1 [expr {$x - 0.2}] [expr {[rring_y XMT -1] + 0.07}] [expr {$x + 0.2}] [rstrip XMT 0]
+    rect metal1 [expr {$x - 0.2}] [rstrip XMT 12] [expr {$x + 0.2}] [expr {[rring_y XMT 1] - 0.07}]
+}
 foreach side {-1 1} {
-    set xs [expr {$side * 23.45}]
-    hbar metal2 [expr {$side * 22.0}] [expr {$side * 23.7}] -7.5
-    rect metal1 [expr {$side * 22.6}] -7.7 [expr {$side * 23.7}] -7.3
-    stack $xs -7.5 1 2
+    pin VTN [rgate_at XMT $side 11] [rfinger XMT 11]
 }
 
-mos XMKT nmos -36 $y_tail 24 1 1
-pin VKN -36 [gate_at XMKT -36]
+mos XMKT nmos -44.5 0 24 1 1
+pin VKN -44.5 [gate_at XMKT -44.5]
 pin TAIL [strip XMKT 0] [drain_y XMKT]
 pin VSS [strip XMKT 1] [source_y XMKT]
 
