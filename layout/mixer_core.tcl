@@ -510,29 +510,42 @@ foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
 }
 
 # PMOS ROW
-# Bleed sources either side of the centre line, each n-well tied to VCC through its
-# guard ring. The tail pull-up takes its TAIL strap down the gap between the P side
-# cascode and clamp to the XMKT drain.
+# Bleed sources either side of the centre line, turned, six 40u fingers each: CP or CN
+# on the inner strips, strapped above, and SP or SN on the others, strapped below. Each
+# n-well ties to VCC at the outer end, on the IF capacitor's VCC strap. The tail pull-up
+# stands beyond the P side source, and its TAIL strap runs down over the P side
+# quad-emitter row to the TAIL bus.
 foreach side {P N} sign {-1 1} {
-    if {$side eq "P"} {set tap left} else {set tap right}
-    set gi [expr {$side eq "P" ? 0 : 23}]
-    set di [expr {$side eq "P" ? 2 : 22}]
-    set si [expr {$side eq "P" ? 3 : 21}]
+    set xc [expr {$sign * 22.86}]
+    set xs_sp {}
+    foreach a {5.0 14.0 24.6 33.5 42.0} {lappend xs_sp [expr {$sign * $a}]}
+    set xs_cp {}
+    foreach a {9.5 19.3 30.0 38.0} {lappend xs_cp [expr {$sign * $a}]}
 
-    mos XMB$side pmos [expr {$sign * 15.5}] $y_pmos 10 0.5 24
-    pin VBP [gate_x XMB$side $gi] [gate_at XMB$side [gate_x XMB$side $gi]]
-    pin C$side [strip XMB$side $di] [drain_at XMB$side [strip XMB$side $di]]
-    pin S$side [strip XMB$side $si] [source_at XMB$side [strip XMB$side $si]]
-    pin VCC [ring_tap XMB$side $tap] $y_pmos
+    rmos XMB$side pmos $xc $y_pmos 40 0.5 6
+    set y_sp [expr {[rring_y XMB$side -1] - 0.6}]
+    set y_cp [expr {[rring_y XMB$side 1] + 0.6}]
+    rbars XMB$side 0 $xs_sp $y_sp
+    rbars XMB$side 1 $xs_cp $y_cp
+    hbar metal2 [lindex $xs_sp 0] [lindex $xs_sp end] $y_sp
+    hbar metal2 [lindex $xs_cp 0] [lindex $xs_cp end] $y_cp
+    set x [expr {$sign * 24.6}]
+    stack $x $y_sp 2 3
+    pin S$side $x $y_sp
+    set x [expr {$sign * 30.0}]
+    stack $x $y_cp 2 3
+    pin C$side $x $y_cp
+    pin VBP [rgate_at XMB$side [expr {-$sign}] 5] [rfinger XMB$side 5]
+    pin VCC [rring_tap XMB$side $sign] $y_pmos
 }
 
-mos XMUT pmos -36.3 $y_pmos 2 0.4 1
-pin EN -36.3 [gate_at XMUT -36.3]
+mos XMUT pmos -49.11 $y_pmos 2 0.4 1
+pin EN -49.11 [gate_at XMUT -49.11]
 pin TAIL [strip XMUT 0] $y_pmos
 pin VCC [strip XMUT 1] $y_pmos
 pin VCC [ring_tap XMUT left] $y_pmos
-pin EN_B -40 $track(EN_B)
-pin EN -40 $track(EN_B)
+pin EN_B -46.5 $track(EN_B)
+pin EN -46.5 $track(EN_B)
 
 # IF FILTER CAPACITORS
 # Top plates on TopMetal1, bottom plates on Metal5; every plate joins its bus through
@@ -549,8 +562,8 @@ stack 17 $y_ifcap 3 6
 pin IFCN_D 17 $y_ifcap
 foreach sign {-1 1} {
     hbar metal5 [expr {$sign * 39.5}] [expr {$sign * 45.1}] $y_ifcap 1
-    stack [expr {$sign * 44.65}] $y_ifcap 3 5
-    pin VCC [expr {$sign * 44.65}] $y_ifcap
+    stack [expr {$sign * 44.38}] $y_ifcap 3 5
+    pin VCC [expr {$sign * 44.38}] $y_ifcap
 }
 
 # RF COUPLING CAPACITORS

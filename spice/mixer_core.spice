@@ -47,8 +47,8 @@ XMT TAIL VTN VSS VSS sg13_hv_nmos w=960u l=1u ng=12 as=384p ad=384p ps=1920.8u p
 * 1.3 mA a side, 24 times the bias_bank replica; 150 ohm degeneration drops 0.2 V and sets the match
 XRSP VCC SP VSS rppd w=4u l=2u
 XRSN VCC SN VSS rppd w=4u l=2u
-XMBP CP VBP SP VCC sg13_hv_pmos w=240u l=0.5u ng=24 as=96p ad=96p ps=480.8u pd=480.8u
-XMBN CN VBP SN VCC sg13_hv_pmos w=240u l=0.5u ng=24 as=96p ad=96p ps=480.8u pd=480.8u
+XMBP CP VBP SP VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
+XMBN CN VBP SN VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
 * cascode biased 1.2 overdrives above the source, so the bleed collapses once its drain rises
 XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
 XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
