@@ -1,6 +1,9 @@
-# QUAD-EMITTER CLAMP SIZE
-set clamp_w 10     ;# finger width, um, at most 10 to fit the quad-emitter row
-set clamp_nf 16    ;# fingers, even
+# QUAD-EMITTER ROW SIZES
+# The cascode and the clamp are drawn turned, one over the other, so both run the same
+# length: finger width times fingers is each device's W.
+set em_w 40        ;# finger width, um, of the cascode and the clamp
+set clamp_nf 4     ;# clamp fingers, even
+set cascode_nf 4   ;# cascode fingers, even
 
 # SETUP
 # The npn13G2 comes from the kit's fixed cell, because Magic's own npn generator draws
@@ -295,7 +298,6 @@ set y_re 24.5
 set y_gm 31.5
 set y_qb 45.5
 set y_qt 53.5
-set y_em 46.5
 set y_load 70
 set y_pmos 90
 set y_ifcap 117
@@ -417,63 +419,92 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
 }
 
 # QUAD-EMITTER ROW
-# Cascode, clamp, keep-alive sink and pull-up of each side stand beside the quad,
-# mirrored. Every EMP or EMN diffusion lands on one Metal2 line at y_em, which drops
-# to its bus once, at the cascode's inner end.
-# The clamp keeps 2 um from the cascode's n-well and the sink column 2 um from the
-# clamp's, so a new clamp size moves only what lies beyond the clamp.
-set half_cascode 7.52   ;# n-well half width
-set half_clamp [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
-set half_sink 3.69      ;# guard ring half width
-set x_cascode [expr {17.35 + 2.6 + $half_cascode}]   ;# 2.6 um clear of the quad dummies
-set x_clamp [expr {$x_cascode + $half_cascode + 2 + $half_clamp}]
-set x_sink [expr {$x_clamp + $half_clamp + 2 + $half_sink}]
-set y_sink [expr {$y_em - 1.5}]
-set y_pullup [expr {$y_em + 6.5}]
+# Each side's cascode stands over its clamp beside the quad, mirrored, both turned so
+# that their fingers run outwards along the row. EMP or EMN takes the two inner strips of
+# each; the cascode's other strips take CP or CN, strapped above it, and the clamp's take
+# VSS, each dropping to the VSS bus below. Metal2 bars join the EMP strips of both
+# devices, and one Metal2 line in the gap between them joins every bar, the keep-alive
+# sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or
+# EMN bus under the quad. The two guard rings join at the outer end and tie to VCC there.
+# The bar places below are for 40u fingers.
+set em_half [expr {$em_w / 2.0 + 1.36}]          ;# n-well half length
+set x_em [expr {17.35 + 2.6 + $em_half}]         ;# 2.6 um clear of the quad dummies
+set y_clamp 45.5
+set y_cascode [expr {$y_clamp + ($clamp_nf + $cascode_nf) * 0.39 + 2 * 1.28 + 1.0}]
+set y_emline [expr {($y_clamp + $clamp_nf * 0.39 + $y_cascode - $cascode_nf * 0.39) / 2.0}]
+set x_sink [expr {$x_em + $em_half + 2.5 + 2.31}]
+set y_sink 48.2
+set x_pullup [expr {$x_sink + 2.31 + 2 + 1.67}]
 
 foreach side {P N} sign {-1 1} {
     if {$side eq "P"} {set out left} else {set out right}
+    set xc [expr {$sign * $x_em}]
+    set xs_em {}
+    foreach d {-19.5 0 19.0} {lappend xs_em [expr {$sign * ($x_em + $d)}]}
+    set xs_other {}
+    foreach d {-14.7 -4.9 4.9 14.3} {lappend xs_other [expr {$sign * ($x_em + $d)}]}
+    set x_drop [lindex $xs_em 0]
 
-    # cascode: EMP on the inner strips at the bottom, CP on the outer ones at the top
-    set gi [expr {$side eq "P" ? 0 : 15}]
-    set di [expr {$side eq "P" ? 2 : 14}]
-    set si [expr {$side eq "P" ? 15 : 1}]
-    mos XMC$side pmos [expr {$sign * $x_cascode}] [expr {$y_em + 2.5}] 10 0.4 16
-    pin VBC [gate_x XMC$side $gi] [gate_at XMC$side [gate_x XMC$side $gi]]
-    pin C$side [strip XMC$side $di] [drain_at XMC$side [strip XMC$side $di]]
-    pin EM$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
-    pin VCC [ring_tap XMC$side $out] [expr {$y_em + 2.5}]
+    rmos XMC$side pmos $xc $y_cascode $em_w 0.4 $cascode_nf
+    rmos XMKL$side pmos $xc $y_clamp $em_w 0.4 $clamp_nf
+    rbars XMC$side 1 $xs_em $y_emline
+    rbars XMKL$side 1 $xs_em $y_emline
 
-    set gi [expr {$side eq "P" ? $clamp_nf - 1 : 0}]
-    set di [expr {$side eq "P" ? $clamp_nf - 2 : 2}]
-    set y [expr {$y_em + $clamp_w / 4.0}]
-    mos XMKL$side pmos [expr {$sign * $x_clamp}] $y $clamp_w 0.4 $clamp_nf
-    pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
-    pin VSS_Q [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
-    pin VCC [ring_tap XMKL$side $out] $y
+    # cascode: CP on a strap above, gate from the outer end
+    set y_cp [expr {[rring_y XMC$side 1] + 0.6}]
+    rbars XMC$side 0 $xs_other $y_cp
+    hbar metal2 [lindex $xs_other 0] [lindex $xs_other end] $y_cp
+    set x [expr {$sign * 30}]
+    stack $x $y_cp 2 3
+    pin C$side $x $y_cp
+    pin VBC [rgate_at XMC$side $sign [expr {$cascode_nf / 2}]] [rfinger XMC$side [expr {$cascode_nf / 2}]]
 
-    # keep-alive sink drawn as four 6u fingers, EMP on its top strap
-    set gi [expr {$side eq "P" ? 3 : 0}]
-    set si [expr {$side eq "P" ? 3 : 1}]
-    mos XMK$side nmos [expr {$sign * $x_sink}] $y_sink 6 1 4
-    pin VKN_B [gate_x XMK$side $gi] [gate_at XMK$side [gate_x XMK$side $gi]]
-    pin VSS_Q [strip XMK$side $si] [source_at XMK$side [strip XMK$side $si]]
+    # clamp: VSS bars down to the bus below, gate from the inner end
+    rbars XMKL$side 0 $xs_other
+    foreach x $xs_other {
+        stack $x [rstrip XMKL$side 0] 2 3
+        pin VSS_Q $x [rstrip XMKL$side 0]
+    }
+    pin VCL [rgate_at XMKL$side [expr {-$sign}] [expr {$clamp_nf - 1}]] [rfinger XMKL$side [expr {$clamp_nf - 1}]]
 
-    set x [expr {$sign * $x_sink}]
-    mos XMU$side pmos $x $y_pullup 1 0.4 1
+    # guard rings joined at the outer end, tied to VCC from the cascode's
+    set xr [expr {$xc + $sign * ($em_w / 2.0 + 0.59)}]
+    rect metal1 [expr {$xr - 0.08}] [expr {[rring_y XMKL$side 1] - 0.1}] \
+        [expr {$xr + 0.08}] [expr {[rring_y XMC$side -1] + 0.1}]
+    pin VCC [rring_tap XMC$side $sign] $y_cascode
+
+    # keep-alive sink, two 12u fingers: EMP on the centre strip, VSS on the outer ones
+    mos XMK$side nmos [expr {$sign * $x_sink}] $y_sink 12 1 2 0
+    set ys [expr {$y_sink - 3}]
+    foreach i {0 2} {stack [strip XMK$side $i] $ys 1 2}
+    hbar metal2 [strip XMK$side 0] [strip XMK$side 2] $ys
+    set x [strip XMK$side [expr {$side eq "P" ? 2 : 0}]]
+    stack $x $ys 2 3
+    pin VSS_Q $x $ys
+    stack [strip XMK$side 1] $y_emline 1 2
+    set x [gate_x XMK$side [expr {$side eq "P" ? 1 : 0}]]
+    pin VKN_B $x [gate_at XMK$side $x]
+
+    # pull-up beyond the sink, its VCC strip joined to its n-well tap on Metal2
+    set x [expr {$sign * $x_pullup}]
+    mos XMU$side pmos $x $y_emline 1 0.4 1
     pin EN_B $x [gate_at XMU$side $x]
     set e [expr {$side eq "P" ? 1 : 0}]
-    drop [strip XMU$side $e] $y_pullup $y_em
     set xt [ring_tap XMU$side $out]
-    hbar metal2 $xt [strip XMU$side [expr {1 - $e}]] $y_pullup
-    pin VCC $xt $y_pullup
+    hbar metal2 $xt [strip XMU$side [expr {1 - $e}]] $y_emline
+    pin VCC $xt $y_emline
 
-    hbar metal2 [expr {$sign * ($x_sink - 2.76)}] [expr {$sign * ($x_cascode - 6.24)}] $y_em
+    # the EMP line, and its one drop at the inner end; beyond the row it carries only the
+    # sink's 0.1 mA
+    hbar metal2 $x_drop [lindex $xs_em end] $y_emline
+    hbar metal2 [lindex $xs_em end] [strip XMU$side $e] $y_emline 0.3
+    stack $x_drop $y_emline 2 3
+    pin EM$side $x_drop $y_emline
 }
-# VKN reaches its bus through the N side gap between cascode and clamp, opposite the
-# TAIL strap on the P side.
-pin VKN_B 36.69 $track(VKN_B)
-pin VKN 36.69 $track(VKN_B)
+# VKN reaches its bus over the N side row, where the tail pull-up's TAIL strap crosses
+# the P side row.
+pin VKN_B 49.5 $track(VKN_B)
+pin VKN 49.5 $track(VKN_B)
 
 # LOADS
 # P1 N1 N2 P2 P3 N3 N4 P4, each string zig-zagging between the channels above and below.

@@ -1,5 +1,6 @@
 * Junction areas of every MOS: 0.4 um of contacted diffusion beyond the gate on each side, every strip
 * counted as an outer strip (as = ad = W x 0.4u, ps = pd = 2W + 0.8u), which overstates shared drains.
+* ng is the number of fingers drawn in layout/mixer_core.tcl; the junction rule above does not use it.
 
 .subckt mixer_core RFP RFN QBP QBN IFCP IFCN VGB VTN VKN VBP VBC VCL EN VCC VSS
 
@@ -50,8 +51,8 @@ XRSN VCC SN VSS rppd w=4u l=2u
 XMBP CP VBP SP VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
 XMBN CN VBP SN VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
 * cascode biased 1.2 overdrives above the source, so the bleed collapses once its drain rises
-XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
-XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
+XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
 
 * QUAD-EMITTER CLAMPS
 * Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
@@ -61,8 +62,8 @@ XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=
 * 1.49 V there with the extracted core, and mismatch spreads it by about 12 mV sigma.
 * The n-well sits on VCC, so its capacitance and the gate-body capacitance stay off the
 * node that carries the RF current into the quad.
-XMKLP VSS VCL EMP VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
-XMKLN VSS VCL EMN VCC sg13_hv_pmos w=160u l=0.4u ng=16 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLP VSS VCL EMP VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLN VSS VCL EMN VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
 
 * SWITCHING QUAD
 XQ1 IFCP QBP EMP VSS npn13G2
@@ -95,8 +96,8 @@ XMUT TAIL EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 * KEEP-ALIVE SINKS
 * 0.1 mA on each quad-emitter node and on the tail from bias_en on, so every emitter sits
 * at its bias and the quad carries current before load_en starts the tail and bleed
-XMKP EMP VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
-XMKN EMN VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XMKP EMP VKN VSS VSS sg13_hv_nmos w=24u l=1u ng=2 as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XMKN EMN VKN VSS VSS sg13_hv_nmos w=24u l=1u ng=2 as=9.6p ad=9.6p ps=48.8u pd=48.8u
 XMKT TAIL VKN VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
 
 .ends mixer_core
