@@ -293,7 +293,7 @@ proc cap {name x y w} {
 # ROWS AND CHANNELS
 # Devices sit in rows; each row's pins drop on metal3 to metal2 buses in the channels
 # between rows.
-set y_tail 4.5
+set y_tail -2.47
 set y_re 24.5
 set y_gm 31.5
 set y_qb 45.5
@@ -320,27 +320,33 @@ proc pin {net x y} {
 }
 
 # TAIL AND ITS KEEP-ALIVE SINK
-# The tail is drawn turned: twelve 80u fingers run across the cell under the gm row,
+# The tail is drawn turned: 24 fingers of 40u run across the cell under the gm row,
 # TAIL on the odd strips and VSS on the even ones, the outer two included. Each bar of
 # either net rises to its bus, and every VSS bar ties the guard ring above and below to
-# the outer strips, so the substrate is VSS here.
-set xs_tail {-30 -20 -10 0 10 20 30}
-set xs_vss {-36 -25 -15 -5 5 15 25 36}
-rmos XMT nmos 0 $y_tail 80 1 12
+# the outer strips, so the substrate is VSS here. The finger width sets the tail's
+# current against its 12u replica in bias_bank: at the tail's bias the model gives 1.4%
+# less current per um at 40u than at 30u, and 4.4% less at 80u, where IIP3 fell by
+# 1.3 dB (see the layout notes). The bar places are for 40u fingers.
+set tail_w 40
+set tail_nf 24
+set xs_tail {-14.1 -4.7 4.7 14.1}
+set xs_vss {-18.8 -9.4 0 9.4 18.8}
+rmos XMT nmos 0 $y_tail $tail_w 1 $tail_nf
 rbars XMT 1 $xs_tail
 rbars XMT 0 $xs_vss
+set top [expr {$tail_nf - 1}]
 foreach x $xs_tail {
-    stack $x [rstrip XMT 11] 2 3
-    pin TAIL $x [rstrip XMT 11]
+    stack $x [rstrip XMT $top] 2 3
+    pin TAIL $x [rstrip XMT $top]
 }
 foreach x $xs_vss {
-    stack $x [rstrip XMT 12] 2 3
-    pin VSS $x [rstrip XMT 12]
+    stack $x [rstrip XMT $tail_nf] 2 3
+    pin VSS $x [rstrip XMT $tail_nf]
     rect metal1 [expr {$x - 0.2}] [expr {[rring_y XMT -1] + 0.07}] [expr {$x + 0.2}] [rstrip XMT 0]
-    rect metal1 [expr {$x - 0.2}] [rstrip XMT 12] [expr {$x + 0.2}] [expr {[rring_y XMT 1] - 0.07}]
+    rect metal1 [expr {$x - 0.2}] [rstrip XMT $tail_nf] [expr {$x + 0.2}] [expr {[rring_y XMT 1] - 0.07}]
 }
 foreach side {-1 1} {
-    pin VTN [rgate_at XMT $side 11] [rfinger XMT 11]
+    pin VTN [rgate_at XMT $side $top] [rfinger XMT $top]
 }
 
 mos XMKT nmos -44.5 0 24 1 1

@@ -42,7 +42,7 @@ XREN4 EGN4 TAIL VSS rppd w=1u l=0.66u
 
 * TAIL
 * 4.0 mA, 80 times the 12u diode in bias_bank; 0.28 V overdrive leaves it saturated at 0.41 V (slow, 3.0 V)
-XMT TAIL VTN VSS VSS sg13_hv_nmos w=960u l=1u ng=12 as=384p ad=384p ps=1920.8u pd=1920.8u
+XMT TAIL VTN VSS VSS sg13_hv_nmos w=960u l=1u ng=24 as=384p ad=384p ps=1920.8u pd=1920.8u
 
 * BLEED SOURCES
 * 1.3 mA a side, 24 times the bias_bank replica; 150 ohm degeneration drops 0.2 V and sets the match
