@@ -52,7 +52,7 @@ The project needs the `signoff` command of this machine. Only a last line of SIG
 
 ## Layout
 
-`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad so the quad-emitter nodes stay short. The cell is 23,328 um2. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, and `doc/design_notes.md` describes the placement.
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad, one over the other, so the quad-emitter nodes stay short. The tail, bleed sources, cascodes and clamps are drawn a quarter turn round in few wide fingers, so the extracted core holds 60 MOS. The cell is 23,328 um2. `doc/layout.png` is drawn from the GDS by `doc/plot_layout.py`, and `doc/design_notes.md` describes the placement.
 
 ![mixer_core layout](doc/layout.png)
 

@@ -47,9 +47,75 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
 The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring. The RF coupling capacitors stand beside the gm row, two units a side, and each bottom plate drops beneath its own plate to the BP or BN bus. The IF filter capacitors sit above the PMOS row.
 
-Every device on a quad-emitter node stands in one row beside the quad, mirrored about the centre line. Going out from the quad on each side, the row holds the bleed cascode, the clamp, and a column with the keep-alive sink under the pull-up. The lower straps of the cascode and the clamp and the upper strap of the sink lie on one Metal2 line, which drops once, at the cascode's inner end, to the EMP or EMN bus under the quad. The cascode takes EMP or EMN on its eight inner strips and CP or CN on the outer ones, and the keep-alive sink is drawn as four 6u fingers. The clamp, cascode, pull-up and keep-alive gate buses run between this row and the collector channel. The base buses BP and BN run between the gm row and the emitter resistors, so no base strap crosses the emitter buses. The bleed sources and the tail pull-up stay in the PMOS row above the loads, and CP and CN climb about 30 um from the cascodes to them.
+The tail, the bleed sources, the bleed cascodes and the clamps are drawn a quarter turn round, so that their fingers run along the rows: few wide fingers then fit the heights that many narrow ones needed. Metal2 bars cross each of these devices and join the strips of one net, and a Metal2 strap beside the device, or the bus itself, joins the bars. The tail runs across the cell under the gm row as 24 fingers of 40u, TAIL on its inner strips and VSS on the outer ones, with every bar rising to its bus and every VSS bar tied to the guard ring above and below. Its keep-alive sink stands beyond its P end.
 
-The cell is 23,328 um2. The wiring capacitance below is the sum of the capacitors on each net in the extracted netlist (`signoff extract signoff/core.toml`). About 19 fF of what is left on each quad-emitter node lies inside the cascode and the clamp, between their drain and source strips (11 fF to CP or CN) and their gate connections.
+Every device on a quad-emitter node stands in one row beside the quad, mirrored about the centre line. On each side the cascode stands over the clamp, each four fingers of 40u running outwards from 2.6 um beyond the quad dummies, and beyond them stand the keep-alive sink, two fingers of 12u, and the pull-up. EMP or EMN takes the two inner strips of the cascode and of the clamp. Three Metal2 bars, at the inner end, the middle and the outer end, join them, and one Metal2 line in the 1 um gap between the two n-wells joins the bars, the sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or EMN bus under the quad. The cascode's other strips take CP or CN on a strap above it, and the clamp's take VSS and drop to the VSS bus below it. The cascode takes its gate at the outer end and the clamp at the inner end, and their two guard rings join at the outer end, where the cascode's ties to VCC. The clamp, cascode, pull-up and keep-alive gate buses run between this row and the collector channel. The base buses BP and BN run between the gm row and the emitter resistors, so no base strap crosses the emitter buses.
+
+The bleed sources stand either side of the centre line in the PMOS row above the loads, six fingers of 40u each, with CP or CN on their inner strips strapped above and SP or SN strapped below. CP and CN climb straight from the cascode's strap to the bleed source's, 30 um from the centre line, and SP and SN drop straight to the degeneration resistors at 24.6 um. Each bleed source's n-well ties to VCC at its outer end, on the IF capacitor's VCC strap. The tail pull-up stands beyond the P side bleed source, and its TAIL strap and the VKN strap cross the P and N side quad-emitter rows on Metal3, 49.5 um from the centre line.
+
+The cell is 23,328 um2 (155 by 150.5 um), the same as before the devices were turned: every turned device fits in the room its row had, and the RF coupling capacitors still set the outline.
+
+**Fewer, wider fingers.** Signoff's extraction keeps every finger as its own device, and device evaluation is most of every run with the extracted core, so the MOS were redrawn in fewer, wider fingers with the same total W and L, the same topology and the same netlist. `spice/mixer_core.spice` gives each MOS the drawn finger count as ng; its junction areas follow the rule in its header, which does not use the finger count, so they are unchanged. The extracted netlist (`signoff extract signoff/core.toml`) holds 60 MOS instead of 156:
+
+| Device | Before | After |
+|---|---|---|
+| Tail XMT, 960u | 32 x 30u | 24 x 40u |
+| Bleed sources XMBP, XMBN, 240u each | 24 x 10u | 6 x 40u |
+| Bleed cascodes XMCP, XMCN, 160u each | 16 x 10u | 4 x 40u |
+| Clamps XMKLP, XMKLN, 160u each | 16 x 10u | 4 x 40u |
+| Keep-alive sinks XMKP, XMKN, 24u each | 4 x 6u | 2 x 12u |
+| XMKT, XMUP, XMUN, XMUT | 1 each | 1 each |
+| MOS in the extracted core | 156 | 60 |
+
+The wiring capacitance below is the sum of the capacitors on each net in the extracted netlist, before (commit e32f219) and after the redraw. The quad-emitter nodes keep theirs, 0.2 fF less. The EMP strips of the turned cascode and clamp are as long in all as the narrow fingers' were; the nodes gain 1.5 fF to VCC, where the EMP line and bars pass the n-wells and guard rings, and lose about as much to VSS, VBC and VKN. CP and CN gain 7.4 fF each, mostly on their straps, which lie over the n-wells.
+
+| Net | Before (fF) | After (fF) |
+|---|---|---|
+| EMP | 48.9 | 48.7 |
+| EMN | 47.8 | 47.6 |
+| BP | 31.7 | 31.9 |
+| BN | 32.5 | 32.7 |
+| CP, CN | 46.3 | 53.7 |
+| Whole cell | 848 | 871 |
+
+The figures below come from the same benches on the previous and the new layout, each a single run: the core's gain bench (`signoff sim signoff/core.toml gain --corner typical`), the two-tone bench (`signoff sim signoff/mixer.toml twotone --corner typical`), and the gain bench at -10 dBm with four mismatch samples (`signoff sim signoff/mixer.toml gain --corner slow --at vdd=3.6 --at rf_emf=0.283 --samples 4`), which holds the row vce_pair_strong_rf_mismatch.
+
+| Figure | Bench | Before | After |
+|---|---|---|---|
+| Conversion gain (dB) | core gain, typical | 17.72 | 17.70 |
+| LO amplitude at the quad bases (V) | core gain, typical | 0.3811 | 0.3810 |
+| Largest gm pair VCE (V) | core gain, typical | 1.042 | 1.042 |
+| Tail node (V) | core gain, typical | 0.842 | 0.845 |
+| Load drop (V) | core gain, typical | 0.587 | 0.576 |
+| IIP3 (dBm) | twotone, typical | -2.40 | -2.70 |
+| Conversion gain (dB) | twotone, typical | 17.70 | 17.68 |
+| Largest gm pair VCE at -10 dBm, samples 1 to 4 (V) | gain, slow, 3.6 V | 1.418, 1.439, 1.418, 1.436 | 1.431, 1.454, 1.427, 1.445 |
+
+The before runs are of commit e32f219 and the after runs of commit 080ab86, all on 24 Dec 2026, in scratch copies of the worktree. The pair's VCE at -10 dBm rose by 8 to 15 mV a sample, and the worst of the four is 1.454 V against the row's 1.5 V; the four samples spread by 12.7 mV sigma, against 11.1 mV before. Two causes are likely, and were not run apart: the quad carries about 2% less current (load drop at typical), and the 40u clamp fingers conduct about 2.5% less than 10u ones at the same gate drive, against the same 4u replica, so the node rises further before the clamp takes the excess.
+
+`signoff run signoff/core.toml` on the new layout (commit 080ab86) ended SIGNOFF PASS with both planted faults caught; its gain row gave 17.70, 17.93 and 16.98 dB at typical, slow and fast. The whole run was not repeated on the previous layout.
+
+The CPU time was read from the gain bench's run folder at typical (`run.sp` of `signoff sim signoff/core.toml gain --corner typical`, with `rusage all` added), run with `nice -n 19 ngspice -b run.sp`, the before and the after deck side by side on a loaded machine, so only their ratio carries over to other runs:
+
+| Extracted core | MOS in the core | Circuit equations | Transient timepoints | Total analysis time (s) | Matrix load time (s) | Matrix factor time (s) |
+|---|---|---|---|---|---|---|
+| Before | 156 | 2700 | 32136 | 180.6 | 134.7 | 30.8 |
+| After | 60 | 2028 | 32136 | 144.1 | 96.9 | 34.0 |
+
+The run is 20% shorter. Device loading fell by 38 s, about 0.4 s for each MOS removed, and factoring rose by 3 s with more fill-in (6445 against 5185 non-zeroes). The extracted core also holds six dummy HBTs with every terminal on VSS and four dummy resistors with both ends on one net, which the schematic has not; they were not timed apart.
+
+The tail's finger width sets its current against its 12u replica in bias_bank. At the tail's bias (0.90 V from gate to source, 0.85 V from drain to source, typical) the model gives 2.1% less current per um at 30u than the replica, 3.4% less at 40u and 6.4% less at 80u. The quad carries what the tail leaves over the bleed, so each 1% of tail current is about 2.5% of quad current, and the quad current is the strongest lever on IIP3 (see the linearity section). The tail was first drawn as twelve fingers of 80u, which gave 48 MOS but lowered the load drop from 0.587 to 0.541 V and IIP3 from -2.40 to -3.67 dBm. Scratch copies with the rest of the redraw in place and only the tail changed gave, from the two-tone bench at typical:
+
+| Tail fingers | MOS in the core | IIP3 (dBm) | Gain (dB) |
+|---|---|---|---|
+| 32 x 30u, as before | 68 | -2.28 | 17.71 |
+| 24 x 40u, as drawn | 60 | -2.70 | 17.68 |
+| 20 x 48u | 56 | -2.96 | 17.67 |
+| 12 x 80u | 48 | -3.67 | 17.62 |
+
+The 40u fingers hold the core at 60 MOS for 0.3 dB of IIP3 against the drawing before (-2.40 dBm). A tail replica drawn with fingers of the tail's width would remove the error, at the cost of a replica larger than the 12u one. The wider bleed fingers carry about 1.5% less current per um than their 10u replica, which raises the quad current a little, and the wider clamp fingers about 2.5% less than 10u ones at the same gate drive.
+
+The redraw before this one moved every device on the quad-emitter nodes into the row beside the quad. Its wiring capacitance and figures, from the same kind of runs (23 Dec 2026), were:
 
 | Net | Before (fF) | After (fF) |
 |---|---|---|
@@ -59,7 +125,7 @@ The cell is 23,328 um2. The wiring capacitance below is the sum of the capacitor
 | BN | 40.9 | 32.5 |
 | Whole cell | 851 | 829 |
 
-Gain and IIP3 with the extracted core in the whole circuit moved as below, from `signoff sim signoff/mixer.toml twotone --corner CORNER` on the previous and the new layout (23 Dec 2026). The gain bench at typical (`signoff sim signoff/mixer.toml gain --corner typical`) went from 17.68 to 17.77 dB, and `signoff run signoff/core.toml` now gives 17.77, 18.07 and 17.03 dB at typical, slow and fast, against 17.66, 17.96 and 16.91 dB before.
+Its gain and IIP3 with the extracted core in the whole circuit moved as below, from `signoff sim signoff/mixer.toml twotone --corner CORNER` on the previous and the new layout (23 Dec 2026). The gain bench at typical (`signoff sim signoff/mixer.toml gain --corner typical`) went from 17.68 to 17.77 dB, and `signoff run signoff/core.toml` then gave 17.77, 18.07 and 17.03 dB at typical, slow and fast, against 17.66, 17.96 and 16.91 dB before.
 
 | Corner | Gain before (dB) | Gain after (dB) | IIP3 before (dBm) | IIP3 after (dBm) |
 |---|---|---|---|---|
@@ -69,11 +135,13 @@ Gain and IIP3 with the extracted core in the whole circuit moved as below, from 
 
 - **lvs and pex stopped at once** on the first drawing (`signoff run signoff/core.toml --only drc,lvs,pex`). The RFP and RFN labels lay over the capacitors' TopMetal1 plates, which belong to the generated cells, so the top cell had no shape under them. A TopMetal1 square is now drawn in the top cell under each label.
 - **28 Metal2 notches at the gate vias** in the same run. A 0.4 um landing on the 0.29 um gate bar left a notch at every gate pin, and even a bare 0.26 um via did so where the bar narrows to 0.2 um between fingers. The gate via now sits without a landing on the bar's widening over a finger's poly contact.
-- **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um.
-- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the devices beyond it follow, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed. This was checked again on the quad-emitter row at 8 and 24 fingers (scratch copies, `signoff run signoff/core.toml --only drc,lvs`).
+- **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um, and since the tail was turned, to 44.5 um.
+- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the devices beyond it follow, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed. This was checked again on the quad-emitter row at 8 and 24 fingers (scratch copies, `signoff run signoff/core.toml --only drc,lvs`). The turned row that replaced it takes its finger width and counts from em_w, clamp_nf and cascode_nf, but its bar places are set for 40u fingers, and other sizes have not been drawn.
 - **The gain bench stopped on the extracted core** with "no such vector as 'vce_pair'" (`signoff sim signoff/core.toml gain --corner typical`). LVS matches the four gm units of each side as symmetric, so it cannot give their emitter nodes the schematic's names, and the extraction kept the npn cell's own emitter label. The bench probes EGP1. The emitter straps are now labelled EGP1 to EGP4 and EGN1 to EGN4.
 - **Extraction ran for 13 minutes without an end** on the first drawing of the quad-emitter row (`signoff run signoff/core.toml --only drc,lvs,pex`), and the run was stopped. The kit's NMOS generator draws the Metal2 gate bar at the bottom of the device as well as at the top, and the keep-alive sink's lower bar lay on the VSS_Q bus, so VKN was shorted to VSS. The partial netlist showed every keep-alive gate on VSS. VSS_Q now runs at 41 um, below the bar.
 - **Metal3 spacing of 0.09 um** in the same run, at the pull-ups, where the VCC strap rose past the gate pin. The pull-up's VCC strip now joins its n-well tap on Metal2, and one VCC strap rises from the tap on the outer side.
+- **IIP3 1.3 dB down with the tail at twelve 80u fingers** (`signoff sim signoff/mixer.toml twotone --corner typical` on that drawing: -3.67 against -2.40 dBm, gain 17.62 against 17.70 dB). The wider fingers carry less current per um than the tail's 12u replica, so the tail ran about 4% low and the quad current about 8% low (load drop 0.541 against 0.587 V, gain bench at typical). The tail is now 24 fingers of 40u (see the table of tail fingers above).
+- **EMP and EMN 1.3 fF up with five EMP bars** on the first drawing of the turned quad-emitter row (50.2 and 49.1 fF against 48.9 and 47.8 fF, `signoff extract signoff/core.toml`). Each bar crosses the cascode's CP strips and both n-wells. Three bars took the nodes to 48.8 and 47.7 fF, and the EMP line beyond the row, which carries only the sink's 0.1 mA, was narrowed from 0.5 to 0.3 um, which gave 48.7 and 47.6 fF. Three bars leave each strip at most 10 um from a bar.
 
 ## Linearity of the RF path
 
