@@ -1,6 +1,9 @@
-# QUAD-EMITTER CLAMP SIZE
-set clamp_w 10     ;# finger width, um, at most 10 to fit the quad-emitter row
-set clamp_nf 16    ;# fingers, even
+# QUAD-EMITTER ROW SIZES
+# The cascode and the clamp are drawn turned, one over the other, so both run the same
+# length: finger width times fingers is each device's W.
+set em_w 40        ;# finger width, um, of the cascode and the clamp
+set clamp_nf 4     ;# clamp fingers, even
+set cascode_nf 4   ;# cascode fingers, even
 
 # SETUP
 # The npn13G2 comes from the kit's fixed cell, because Magic's own npn generator draws
@@ -84,13 +87,15 @@ proc gen {name device x y args} {
 }
 
 # DEVICES
-# A MOS is strapped on metal2: drains at +w/4 and sources at -w/4 from its centre.
+# A MOS is strapped on metal2: drains at +w/4 and sources at -w/4 from its centre,
+# unless straps is 0 and the caller straps it.
 # mos(name) holds the first strip's x, the strip pitch and the centre.
-proc mos {name type x y w l nf} {
+proc mos {name type x y w l nf {straps 1}} {
     gen $name sg13_hv_$type $x $y w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
     set p [expr {$l + 0.38}]
     set x0 [expr {$x - $nf * $p / 2.0}]
     set ::mos($name) [list $x0 $p $x $y $w $l $nf]
+    if {!$straps} {return}
     if {$nf == 1} {
         stack $x0 $y 1 3
         stack [expr {$x0 + $p}] $y 1 3
@@ -174,6 +179,83 @@ proc ring_tap {name side} {
     return $xs
 }
 
+# Turned MOS: the generated device is placed a quarter turn round, so its fingers run
+# along x and its strips stack along y. rmos(name) holds the first strip's y, the strip
+# pitch and the centre. Strip i lies at y0 + i * p from xc - w/2 to xc + w/2, and the
+# two Metal2 gate bars stand at xc -/+ (w/2 + 0.22).
+proc rmos {name type x y w l nf} {
+    box 0 0 0 0
+    magic::gencell sg13g2::sg13_hv_$type $name w $w l $l nf $nf guard 1 conn_gates 1 viasrc 0 viadrn 0
+    select cell $name
+    set def [instance list celldef]
+    delete
+    getcell $def 90 child 0 0 parent $x $y
+    identify $name
+    set p [expr {$l + 0.38}]
+    set ::rmos($name) [list [expr {$y - $nf * $p / 2.0}] $p $x $y $w $l $nf]
+}
+
+proc rstrip {name i} {
+    lassign $::rmos($name) y0 p
+    return [expr {$y0 + $i * $p}]
+}
+
+# y of the finger above strip i
+proc rfinger {name i} {
+    lassign $::rmos($name) y0 p
+    return [expr {$y0 + ($i + 0.5) * $p}]
+}
+
+# Gate pin of a turned MOS on its gate bar at side -1 (left) or 1 (right), over finger
+# i's poly contact, with no landing (see gate_at). Returns its x.
+proc rgate_at {name side i} {
+    lassign $::rmos($name) y0 p xc yc w
+    set x [expr {$xc + $side * ($w / 2.0 + 0.22)}]
+    set y [rfinger $name $i]
+    square via2 $x $y 0.26
+    square metal3 $x $y 0.4
+    return $x
+}
+
+# Metal2 bars across a turned MOS: at each x, a via on every strip of the given parity
+# (0 even, 1 odd) and a bar from the first such strip to the last, or on to y_end.
+proc rbars {name parity xs {y_end ""}} {
+    lassign $::rmos($name) y0 p xc yc w l nf
+    set ys {}
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        lappend ys [rstrip $name $i]
+    }
+    set y1 [lindex $ys 0]
+    set y2 [lindex $ys end]
+    if {$y_end ne ""} {
+        set y1 [expr {min($y1, $y_end)}]
+        set y2 [expr {max($y2, $y_end)}]
+    }
+    foreach x $xs {
+        foreach y $ys {
+            stack $x $y 1 2
+        }
+        vbar metal2 $x $y1 $y2 0.4
+    }
+}
+
+# Outer edge of a turned MOS's guard ring along y, below (-1) or above (1) its strips.
+proc rring_y {name side} {
+    lassign $::rmos($name) y0 p xc yc w l nf
+    return [expr {$yc + $side * ($nf * $p / 2.0 + 0.59)}]
+}
+
+# Well tie of a turned MOS: a metal1 stub from the guard ring's end at its centre line
+# out to a via stack, as ring_tap does.
+proc rring_tap {name side} {
+    lassign $::rmos($name) y0 p xc yc w
+    set xr [expr {$xc + $side * ($w / 2.0 + 0.67)}]
+    set xs [expr {$xr + $side * 0.85}]
+    rect metal1 [expr {$xr - $side * 0.1}] [expr {$yc - 0.2}] [expr {$xs + $side * 0.2}] [expr {$yc + 0.2}]
+    stack $xs $yc 1 3
+    return $xs
+}
+
 proc res {name x y w l} {
     gen $name rppd $x $y w $w l $l bar 0
     set ::res($name) [list $x [expr {$y + $l / 2.0 + 0.24}] [expr {$y - $l / 2.0 - 0.24}]]
@@ -211,12 +293,11 @@ proc cap {name x y w} {
 # ROWS AND CHANNELS
 # Devices sit in rows; each row's pins drop on metal3 to metal2 buses in the channels
 # between rows.
-set y_tail 0
+set y_tail -2.47
 set y_re 24.5
 set y_gm 31.5
 set y_qb 45.5
 set y_qt 53.5
-set y_em 46.5
 set y_load 70
 set y_pmos 90
 set y_ifcap 117
@@ -238,21 +319,38 @@ proc pin {net x y} {
     lappend ::span($net) $x
 }
 
-# TAIL AND KEEP-ALIVE SINKS
-mos XMT nmos 0 $y_tail 30 1 32
-pin VTN -0.69 [gate_at XMT -0.69]
-pin TAIL 0 [drain_at XMT 0]
-pin VSS 1.38 [source_at XMT 1.38]
-# source strap tied to the guard ring on both sides, so the substrate is VSS here
+# TAIL AND ITS KEEP-ALIVE SINK
+# The tail is drawn turned: 24 fingers of 40u run across the cell under the gm row,
+# TAIL on the odd strips and VSS on the even ones, the outer two included. Each bar of
+# either net rises to its bus, and every VSS bar ties the guard ring above and below to
+# the outer strips, so the substrate is VSS here. The finger width sets the tail's
+# current against its 12u replica in bias_bank: at the tail's bias the model gives 1.4%
+# less current per um at 40u than at 30u, and 4.4% less at 80u, where IIP3 fell by
+# 1.3 dB (see the layout notes). The bar places are for 40u fingers.
+set tail_w 40
+set tail_nf 24
+set xs_tail {-14.1 -4.7 4.7 14.1}
+set xs_vss {-18.8 -9.4 0 9.4 18.8}
+rmos XMT nmos 0 $y_tail $tail_w 1 $tail_nf
+rbars XMT 1 $xs_tail
+rbars XMT 0 $xs_vss
+set top [expr {$tail_nf - 1}]
+foreach x $xs_tail {
+    stack $x [rstrip XMT $top] 2 3
+    pin TAIL $x [rstrip XMT $top]
+}
+foreach x $xs_vss {
+    stack $x [rstrip XMT $tail_nf] 2 3
+    pin VSS $x [rstrip XMT $tail_nf]
+    rect metal1 [expr {$x - 0.2}] [expr {[rring_y XMT -1] + 0.07}] [expr {$x + 0.2}] [rstrip XMT 0]
+    rect metal1 [expr {$x - 0.2}] [rstrip XMT $tail_nf] [expr {$x + 0.2}] [expr {[rring_y XMT 1] - 0.07}]
+}
 foreach side {-1 1} {
-    set xs [expr {$side * 23.45}]
-    hbar metal2 [expr {$side * 22.0}] [expr {$side * 23.7}] -7.5
-    rect metal1 [expr {$side * 22.6}] -7.7 [expr {$side * 23.7}] -7.3
-    stack $xs -7.5 1 2
+    pin VTN [rgate_at XMT $side $top] [rfinger XMT $top]
 }
 
-mos XMKT nmos -36 $y_tail 24 1 1
-pin VKN -36 [gate_at XMKT -36]
+mos XMKT nmos -44.5 0 24 1 1
+pin VKN -44.5 [gate_at XMKT -44.5]
 pin TAIL [strip XMKT 0] [drain_y XMKT]
 pin VSS [strip XMKT 1] [source_y XMKT]
 
@@ -327,63 +425,92 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
 }
 
 # QUAD-EMITTER ROW
-# Cascode, clamp, keep-alive sink and pull-up of each side stand beside the quad,
-# mirrored. Every EMP or EMN diffusion lands on one Metal2 line at y_em, which drops
-# to its bus once, at the cascode's inner end.
-# The clamp keeps 2 um from the cascode's n-well and the sink column 2 um from the
-# clamp's, so a new clamp size moves only what lies beyond the clamp.
-set half_cascode 7.52   ;# n-well half width
-set half_clamp [expr {$clamp_nf * 0.78 / 2.0 + 1.28}]
-set half_sink 3.69      ;# guard ring half width
-set x_cascode [expr {17.35 + 2.6 + $half_cascode}]   ;# 2.6 um clear of the quad dummies
-set x_clamp [expr {$x_cascode + $half_cascode + 2 + $half_clamp}]
-set x_sink [expr {$x_clamp + $half_clamp + 2 + $half_sink}]
-set y_sink [expr {$y_em - 1.5}]
-set y_pullup [expr {$y_em + 6.5}]
+# Each side's cascode stands over its clamp beside the quad, mirrored, both turned so
+# that their fingers run outwards along the row. EMP or EMN takes the two inner strips of
+# each; the cascode's other strips take CP or CN, strapped above it, and the clamp's take
+# VSS, each dropping to the VSS bus below. Metal2 bars join the EMP strips of both
+# devices, and one Metal2 line in the gap between them joins every bar, the keep-alive
+# sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or
+# EMN bus under the quad. The two guard rings join at the outer end and tie to VCC there.
+# The bar places below are for 40u fingers.
+set em_half [expr {$em_w / 2.0 + 1.36}]          ;# n-well half length
+set x_em [expr {17.35 + 2.6 + $em_half}]         ;# 2.6 um clear of the quad dummies
+set y_clamp 45.5
+set y_cascode [expr {$y_clamp + ($clamp_nf + $cascode_nf) * 0.39 + 2 * 1.28 + 1.0}]
+set y_emline [expr {($y_clamp + $clamp_nf * 0.39 + $y_cascode - $cascode_nf * 0.39) / 2.0}]
+set x_sink [expr {$x_em + $em_half + 2.5 + 2.31}]
+set y_sink 48.2
+set x_pullup [expr {$x_sink + 2.31 + 2 + 1.67}]
 
 foreach side {P N} sign {-1 1} {
     if {$side eq "P"} {set out left} else {set out right}
+    set xc [expr {$sign * $x_em}]
+    set xs_em {}
+    foreach d {-19.5 0 19.0} {lappend xs_em [expr {$sign * ($x_em + $d)}]}
+    set xs_other {}
+    foreach d {-14.7 -4.9 4.9 14.3} {lappend xs_other [expr {$sign * ($x_em + $d)}]}
+    set x_drop [lindex $xs_em 0]
 
-    # cascode: EMP on the inner strips at the bottom, CP on the outer ones at the top
-    set gi [expr {$side eq "P" ? 0 : 15}]
-    set di [expr {$side eq "P" ? 2 : 14}]
-    set si [expr {$side eq "P" ? 15 : 1}]
-    mos XMC$side pmos [expr {$sign * $x_cascode}] [expr {$y_em + 2.5}] 10 0.4 16
-    pin VBC [gate_x XMC$side $gi] [gate_at XMC$side [gate_x XMC$side $gi]]
-    pin C$side [strip XMC$side $di] [drain_at XMC$side [strip XMC$side $di]]
-    pin EM$side [strip XMC$side $si] [source_at XMC$side [strip XMC$side $si]]
-    pin VCC [ring_tap XMC$side $out] [expr {$y_em + 2.5}]
+    rmos XMC$side pmos $xc $y_cascode $em_w 0.4 $cascode_nf
+    rmos XMKL$side pmos $xc $y_clamp $em_w 0.4 $clamp_nf
+    rbars XMC$side 1 $xs_em $y_emline
+    rbars XMKL$side 1 $xs_em $y_emline
 
-    set gi [expr {$side eq "P" ? $clamp_nf - 1 : 0}]
-    set di [expr {$side eq "P" ? $clamp_nf - 2 : 2}]
-    set y [expr {$y_em + $clamp_w / 4.0}]
-    mos XMKL$side pmos [expr {$sign * $x_clamp}] $y $clamp_w 0.4 $clamp_nf
-    pin VCL [gate_x XMKL$side $gi] [gate_at XMKL$side [gate_x XMKL$side $gi]]
-    pin VSS_Q [strip XMKL$side $di] [drain_at XMKL$side [strip XMKL$side $di]]
-    pin VCC [ring_tap XMKL$side $out] $y
+    # cascode: CP on a strap above, gate from the outer end
+    set y_cp [expr {[rring_y XMC$side 1] + 0.6}]
+    rbars XMC$side 0 $xs_other $y_cp
+    hbar metal2 [lindex $xs_other 0] [lindex $xs_other end] $y_cp
+    set x [expr {$sign * 30}]
+    stack $x $y_cp 2 3
+    pin C$side $x $y_cp
+    pin VBC [rgate_at XMC$side $sign [expr {$cascode_nf / 2}]] [rfinger XMC$side [expr {$cascode_nf / 2}]]
 
-    # keep-alive sink drawn as four 6u fingers, EMP on its top strap
-    set gi [expr {$side eq "P" ? 3 : 0}]
-    set si [expr {$side eq "P" ? 3 : 1}]
-    mos XMK$side nmos [expr {$sign * $x_sink}] $y_sink 6 1 4
-    pin VKN_B [gate_x XMK$side $gi] [gate_at XMK$side [gate_x XMK$side $gi]]
-    pin VSS_Q [strip XMK$side $si] [source_at XMK$side [strip XMK$side $si]]
+    # clamp: VSS bars down to the bus below, gate from the inner end
+    rbars XMKL$side 0 $xs_other
+    foreach x $xs_other {
+        stack $x [rstrip XMKL$side 0] 2 3
+        pin VSS_Q $x [rstrip XMKL$side 0]
+    }
+    pin VCL [rgate_at XMKL$side [expr {-$sign}] [expr {$clamp_nf - 1}]] [rfinger XMKL$side [expr {$clamp_nf - 1}]]
 
-    set x [expr {$sign * $x_sink}]
-    mos XMU$side pmos $x $y_pullup 1 0.4 1
+    # guard rings joined at the outer end, tied to VCC from the cascode's
+    set xr [expr {$xc + $sign * ($em_w / 2.0 + 0.59)}]
+    rect metal1 [expr {$xr - 0.08}] [expr {[rring_y XMKL$side 1] - 0.1}] \
+        [expr {$xr + 0.08}] [expr {[rring_y XMC$side -1] + 0.1}]
+    pin VCC [rring_tap XMC$side $sign] $y_cascode
+
+    # keep-alive sink, two 12u fingers: EMP on the centre strip, VSS on the outer ones
+    mos XMK$side nmos [expr {$sign * $x_sink}] $y_sink 12 1 2 0
+    set ys [expr {$y_sink - 3}]
+    foreach i {0 2} {stack [strip XMK$side $i] $ys 1 2}
+    hbar metal2 [strip XMK$side 0] [strip XMK$side 2] $ys
+    set x [strip XMK$side [expr {$side eq "P" ? 2 : 0}]]
+    stack $x $ys 2 3
+    pin VSS_Q $x $ys
+    stack [strip XMK$side 1] $y_emline 1 2
+    set x [gate_x XMK$side [expr {$side eq "P" ? 1 : 0}]]
+    pin VKN_B $x [gate_at XMK$side $x]
+
+    # pull-up beyond the sink, its VCC strip joined to its n-well tap on Metal2
+    set x [expr {$sign * $x_pullup}]
+    mos XMU$side pmos $x $y_emline 1 0.4 1
     pin EN_B $x [gate_at XMU$side $x]
     set e [expr {$side eq "P" ? 1 : 0}]
-    drop [strip XMU$side $e] $y_pullup $y_em
     set xt [ring_tap XMU$side $out]
-    hbar metal2 $xt [strip XMU$side [expr {1 - $e}]] $y_pullup
-    pin VCC $xt $y_pullup
+    hbar metal2 $xt [strip XMU$side [expr {1 - $e}]] $y_emline
+    pin VCC $xt $y_emline
 
-    hbar metal2 [expr {$sign * ($x_sink - 2.76)}] [expr {$sign * ($x_cascode - 6.24)}] $y_em
+    # the EMP line, and its one drop at the inner end; beyond the row it carries only the
+    # sink's 0.1 mA
+    hbar metal2 $x_drop [lindex $xs_em end] $y_emline
+    hbar metal2 [lindex $xs_em end] [strip XMU$side $e] $y_emline 0.3
+    stack $x_drop $y_emline 2 3
+    pin EM$side $x_drop $y_emline
 }
-# VKN reaches its bus through the N side gap between cascode and clamp, opposite the
-# TAIL strap on the P side.
-pin VKN_B 36.69 $track(VKN_B)
-pin VKN 36.69 $track(VKN_B)
+# VKN reaches its bus over the N side row, where the tail pull-up's TAIL strap crosses
+# the P side row.
+pin VKN_B 49.5 $track(VKN_B)
+pin VKN 49.5 $track(VKN_B)
 
 # LOADS
 # P1 N1 N2 P2 P3 N3 N4 P4, each string zig-zagging between the channels above and below.
@@ -420,29 +547,42 @@ foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
 }
 
 # PMOS ROW
-# Bleed sources either side of the centre line, each n-well tied to VCC through its
-# guard ring. The tail pull-up takes its TAIL strap down the gap between the P side
-# cascode and clamp to the XMKT drain.
+# Bleed sources either side of the centre line, turned, six 40u fingers each: CP or CN
+# on the inner strips, strapped above, and SP or SN on the others, strapped below. Each
+# n-well ties to VCC at the outer end, on the IF capacitor's VCC strap. The tail pull-up
+# stands beyond the P side source, and its TAIL strap runs down over the P side
+# quad-emitter row to the TAIL bus.
 foreach side {P N} sign {-1 1} {
-    if {$side eq "P"} {set tap left} else {set tap right}
-    set gi [expr {$side eq "P" ? 0 : 23}]
-    set di [expr {$side eq "P" ? 2 : 22}]
-    set si [expr {$side eq "P" ? 3 : 21}]
+    set xc [expr {$sign * 22.86}]
+    set xs_sp {}
+    foreach a {5.0 14.0 24.6 33.5 42.0} {lappend xs_sp [expr {$sign * $a}]}
+    set xs_cp {}
+    foreach a {9.5 19.3 30.0 38.0} {lappend xs_cp [expr {$sign * $a}]}
 
-    mos XMB$side pmos [expr {$sign * 15.5}] $y_pmos 10 0.5 24
-    pin VBP [gate_x XMB$side $gi] [gate_at XMB$side [gate_x XMB$side $gi]]
-    pin C$side [strip XMB$side $di] [drain_at XMB$side [strip XMB$side $di]]
-    pin S$side [strip XMB$side $si] [source_at XMB$side [strip XMB$side $si]]
-    pin VCC [ring_tap XMB$side $tap] $y_pmos
+    rmos XMB$side pmos $xc $y_pmos 40 0.5 6
+    set y_sp [expr {[rring_y XMB$side -1] - 0.6}]
+    set y_cp [expr {[rring_y XMB$side 1] + 0.6}]
+    rbars XMB$side 0 $xs_sp $y_sp
+    rbars XMB$side 1 $xs_cp $y_cp
+    hbar metal2 [lindex $xs_sp 0] [lindex $xs_sp end] $y_sp
+    hbar metal2 [lindex $xs_cp 0] [lindex $xs_cp end] $y_cp
+    set x [expr {$sign * 24.6}]
+    stack $x $y_sp 2 3
+    pin S$side $x $y_sp
+    set x [expr {$sign * 30.0}]
+    stack $x $y_cp 2 3
+    pin C$side $x $y_cp
+    pin VBP [rgate_at XMB$side [expr {-$sign}] 5] [rfinger XMB$side 5]
+    pin VCC [rring_tap XMB$side $sign] $y_pmos
 }
 
-mos XMUT pmos -36.3 $y_pmos 2 0.4 1
-pin EN -36.3 [gate_at XMUT -36.3]
+mos XMUT pmos -49.11 $y_pmos 2 0.4 1
+pin EN -49.11 [gate_at XMUT -49.11]
 pin TAIL [strip XMUT 0] $y_pmos
 pin VCC [strip XMUT 1] $y_pmos
 pin VCC [ring_tap XMUT left] $y_pmos
-pin EN_B -40 $track(EN_B)
-pin EN -40 $track(EN_B)
+pin EN_B -46.5 $track(EN_B)
+pin EN -46.5 $track(EN_B)
 
 # IF FILTER CAPACITORS
 # Top plates on TopMetal1, bottom plates on Metal5; every plate joins its bus through
@@ -459,8 +599,8 @@ stack 17 $y_ifcap 3 6
 pin IFCN_D 17 $y_ifcap
 foreach sign {-1 1} {
     hbar metal5 [expr {$sign * 39.5}] [expr {$sign * 45.1}] $y_ifcap 1
-    stack [expr {$sign * 44.65}] $y_ifcap 3 5
-    pin VCC [expr {$sign * 44.65}] $y_ifcap
+    stack [expr {$sign * 44.38}] $y_ifcap 3 5
+    pin VCC [expr {$sign * 44.38}] $y_ifcap
 }
 
 # RF COUPLING CAPACITORS
