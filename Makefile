@@ -86,11 +86,19 @@ cost:
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
 .PHONY: test signoff mixer gain logic
+# The two configurations run side by side. The mixer configuration's three wake-up runs set
+# the wall time, and the core's six gain runs fit on the cores beside them. The core's report
+# is printed after the mixer's, and either verdict failing fails the target.
 test: check cosim layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	signoff run signoff/core.toml
-	signoff run signoff/mixer.toml
+	@mkdir -p $(BUILD)
+	@signoff run signoff/core.toml -j 2 > $(BUILD)/core.signoff.log 2>&1 & core=$$!; \
+	signoff run signoff/mixer.toml; mixer=$$?; \
+	wait $$core; core_status=$$?; \
+	cat $(BUILD)/core.signoff.log; \
+	echo "signoff exit status: core $$core_status, mixer $$mixer"; \
+	test $$core_status -eq 0 -a $$mixer -eq 0
 
 signoff: cosim layout
 	signoff run signoff/core.toml
