@@ -39,6 +39,10 @@ XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
 
 .control
 set num_threads=1
+* The sequencer's XSPICE devices would cut trtol from 7 to 1 for the whole run. At 7 the
+* carrier takes the gain bench's step (7.8 ps on average) and the run 20% less CPU, with the
+* gain 0.04 dB higher and the wake-up errors unchanged.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb) v(xdut.short)
