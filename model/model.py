@@ -28,7 +28,7 @@ PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
 WANTED_HZ = ifmeasure.WANTED_HZ
 IM3_HZ = ifmeasure.IM3_HZ
 CORE_WINDOW = (150e-9, 350e-9)
-GAIN_WINDOW = (200e-9, 250e-9)
+GAIN_WINDOW = (50e-9, 100e-9)  # settled within 0.001 dB of the window from 200 ns
 STRONG_EMF = 0.283  # V peak, -10 dBm available, the gain bench's strong-RF case
 STRONG_WINDOW = (50e-9, 100e-9)
 MODEL_WINDOW = (1.8e-6, 2.0e-6)  # inside the testbench's record, whole periods of 5 MHz
@@ -107,25 +107,19 @@ def core_deck(run, bench):
     return run.deck("core", "model core: two tones with the quad currents sensed", bench, control)
 
 
-def gain_deck(run, bench):
+def tone_deck(run, bench, name, title, window):
     control = f"save v(ifp) v(ifn) v(rfp) v(rfn) {ENABLE_NODES}\n" + RAIL_CHECK
-    control += "tran 5p 250n 0 10p\nwrdata gain_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
-    return run.deck("gain", "model gain: single tone at -30 dBm", bench, control)
+    control += f"tran 5p {window[1] * 1e9:g}n 0 10p\nwrdata {name}_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
+    return run.deck(name, title, bench, control)
+
+
+def gain_deck(run, bench):
+    return tone_deck(run, bench, "gain", "model gain: single tone at -30 dBm", GAIN_WINDOW)
 
 
 def strong_deck(run, bench):
     body = modelfit.set_parameter(bench, "rf_emf", f"{STRONG_EMF:g}")
-    control = f"save v(ifp) v(ifn) v(rfp) v(rfn) {ENABLE_NODES}\n" + RAIL_CHECK
-    control += f"tran 5p {STRONG_WINDOW[1] * 1e9:g}n 0 10p\nwrdata strong_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
-    return run.deck("strong", "model strong: single tone at -10 dBm", body, control)
-
-
-def quiet(bench):
-    """The gain bench with RF and LO held at zero."""
-    for name, line in (("VRFP", "VRFP RFPS 0 0"), ("VRFN", "VRFN RFNS 0 0"),
-                       ("VLOP", "VLOP LOPS 0 0"), ("VLON", "VLON LONS 0 0")):
-        bench = modelfit.replace_element(bench, name, line)
-    return bench
+    return tone_deck(run, body, "strong", "model strong: single tone at -10 dBm", STRONG_WINDOW)
 
 
 def ac_deck(run, bench, dvdd):
