@@ -122,6 +122,14 @@ def strong_deck(run, bench):
     return tone_deck(run, body, "strong", "model strong: single tone at -10 dBm", STRONG_WINDOW)
 
 
+def quiet(bench):
+    """The gain bench with RF and LO held at zero."""
+    for name, line in (("VRFP", "VRFP RFPS 0 0"), ("VRFN", "VRFN RFNS 0 0"),
+                       ("VLOP", "VLOP LOPS 0 0"), ("VLON", "VLON LONS 0 0")):
+        bench = modelfit.replace_element(bench, name, line)
+    return bench
+
+
 def ac_deck(run, bench, dvdd):
     body = quiet(bench) + ["* IF CURRENT", "IACP 0 IFCP dc 0 ac 0.5", "IACN 0 IFCN dc 0 ac 0.5 180"]
     ratio = "mag((v(ifp) - v(ifn))/(v(ifcp) - v(ifcn)))"

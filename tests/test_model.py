@@ -304,6 +304,26 @@ with tempfile.TemporaryDirectory() as folder:
     check("model refuses a parameter file without its limit",
           raises(model.model_run, folder, params, "old_file", [(weak, model.TONES_HZ[0])]))
 
+# DECKS FROM THE COMMITTED BENCHES
+# every deck the bench writes, built from benches/gain.sp and benches/twotone.sp without simulating
+with tempfile.TemporaryDirectory() as folder:
+    with open(os.path.join(ROOT, "benches", "gain.sp")) as file:
+        gain_body = modelfit.deck_body(file.read())
+    with open(os.path.join(ROOT, "benches", "twotone.sp")) as file:
+        twotone_body = modelfit.deck_body(file.read())
+    run = model.Run(folder, "header.spice", "cells.spice")
+    names = [model.core_deck(run, twotone_body), model.gain_deck(run, gain_body), model.strong_deck(run, gain_body),
+             model.ac_deck(run, gain_body, "1.2"), model.wake_deck(run, gain_body)]
+    texts = {}
+    for name in names:
+        with open(os.path.join(folder, name + ".sp")) as file:
+            texts[name] = file.read()
+    check("five decks written", sorted(texts) == ["ac", "core", "gain", "strong", "wake"])
+    check("gain deck over its window", "tran 5p 100n 0 10p" in texts["gain"] and "rf_emf = 28.3m" in texts["gain"])
+    check("strong deck at -10 dBm", "tran 5p 100n 0 10p" in texts["strong"] and "rf_emf = 0.283" in texts["strong"])
+    check("quiet decks hold RF and LO at zero", all("VLOP LOPS 0 0" in texts[name] for name in ("ac", "wake")))
+    check("every deck ends with ngspice's accounting", all("rusage all" in text for text in texts.values()))
+
 # EXIT STATUS OF THE BENCH
 # signoff judges the command by its exit status, so every failure must exit non-zero
 with tempfile.TemporaryDirectory() as folder:
