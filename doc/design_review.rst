@@ -243,3 +243,91 @@ covers it is named beside the fix.
        about 15.8 dB at that crossing, which still meets 12 dB, so the tail was left as it
        is and the case is kept as a row.
      - make crossings; row conv_gain_slow_hot
+
+Review of the built specification
+---------------------------------
+
+The circuit with every part of the specification built was reviewed from its netlists,
+layout, model, benches and waveforms, from a clean-clone CI run, and from scratch runs on
+copies of it. It found W1 to W8, which were mostly about the cost of sign-off and the
+records around it. The runs named below are described in the README and the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - CI took 79 to 87 minutes on 8 cores and about 590 CPU-minutes of simulation, which
+       a 2-core machine could not finish inside CI's 120 minutes. The supply row ran 20
+       whole wake-ups, the extracted core carried every MOS finger as a device, and the
+       supply and headroom decks held a 20 ps step through a wake-up with no carrier.
+     - major
+     - The supply row runs from the operating point with static enables and the LO
+       running. The headroom deck has no step limit below the LO's own breakpoints. The
+       drawn core has fewer, wider fingers, each sized against its replica. Every
+       transient deck uses KLU. The mixer bench wakes at 50 ns, settles over 0.15 us
+       windows and keeps trtol at 7 beside the sequencer. The model bench's -30 dBm gain
+       run is 100 ns long. The two configurations run side by side. Each change has its
+       convergence check in the design notes, and no row, corner, sample or fault was
+       removed.
+     - README CPU tables (the CI run before and after); design notes, cost of sign-off
+   * - W2
+     - The headroom bench runs the wake-up with the LO stopped, and no run gave the quad
+       and gm pair VCE through a wake-up with the LO running at slow and 3.6 V.
+     - minor
+     - The mixer bench prints the largest quad and gm pair VCE through its wake-up, with
+       LO and RF running from the start (wake_vce_quad_v, wake_vce_pair_v). Its run at
+       slow and 3.6 V is recorded in the design notes.
+     - mixer bench, every corner; the recorded run at slow and 3.6 V
+   * - W3
+     - The LO drive was characterised at -10 dBm alone.
+     - minor
+     - make lo-range runs the gain bench from -16 to -4 dBm at the three corners, for the
+       gain at each corner's supply and the largest VCE of every HBT at 3.6 V with RF at
+       -10 dBm. doc/lo_range.md records the run with its plot, and the datasheet states the
+       LO range.
+     - make lo-range; doc/lo_range.md
+   * - W4
+     - The model's generator sat among the bench decks, the loop bench repeated its
+       injection block for SHORT asserted, and headroom_short.sp repeated headroom.sp.
+     - minor
+     - The generator, its fits and its tone testbench live in model/ beside the model's
+       parameter files. The loop bench breaks both loops in one block run for each SHORT
+       state. headroom_short.sp is gone, and the crossings run the headroom bench, which
+       now costs less than the short copy did.
+     - make check; loop bench; make crossings
+   * - W5
+     - The model clipped the signal current hard, so it compressed 5.2 dB at -10 dBm where
+       the transistors compress about 2.5 dB.
+     - major
+     - The model bench takes its own transistor gain at -10 dBm and fits a soft limit to
+       it. The model's IIP3 at -30 dBm a tone moved by at most 0.003 dB.
+     - model bench, project row model_agreement_strong
+   * - W6
+     - make crossings stopped at its record step, because the pdcur runs simulate the
+       routed sequencer's cells and the other benches do not.
+     - minor
+     - The record states each bench's simulated views instead of refusing them.
+       doc/crossings.md is the record of the circuit in the README.
+     - make crossings; tests/test_crossings.py
+   * - W7
+     - The compression plot had no axes or text, and the wake-up plot needed matplotlib,
+       which no setup step installed.
+     - minor
+     - make setup installs matplotlib and KLayout's module from requirements.txt, and CI
+       calls it. Every plot is drawn by doc/plots.py from a small table under doc/data with
+       its run, and make plots redraws them all without simulating.
+     - make plots; make check draws every plot from its table
+   * - W8
+     - make gain ran the gain bench twelve times for every row that reads it and never
+       printed the typical gain.
+     - minor
+     - make gain runs the gain bench through the core's configuration, whose one row
+       reads it, so it is one run at typical, 27 C and -30 dBm that prints the gain and
+       the operating point.
+     - make gain on a fresh clone
