@@ -1,7 +1,7 @@
 # QUAD-EMITTER ROW SIZES
 # The cascode and the clamp are drawn turned, one over the other, so both run the same
 # length: finger width times fingers is each device's W.
-set em_w 40        ;# finger width, um, of the cascode and the clamp
+set em_w 40.6      ;# finger width, um, of the cascode and the clamp
 set clamp_nf 4     ;# clamp fingers, even
 set cascode_nf 4   ;# cascode fingers, even
 
@@ -323,11 +323,11 @@ proc pin {net x y} {
 # The tail is drawn turned: 24 fingers of 40u run across the cell under the gm row,
 # TAIL on the odd strips and VSS on the even ones, the outer two included. Each bar of
 # either net rises to its bus, and every VSS bar ties the guard ring above and below to
-# the outer strips, so the substrate is VSS here. The finger width sets the tail's
-# current against its 12u replica in bias_bank: at the tail's bias the model gives 1.4%
-# less current per um at 40u than at 30u, and 4.4% less at 80u, where IIP3 fell by
-# 1.3 dB (see the layout notes). The bar places are for 40u fingers.
-set tail_w 40
+# the outer strips, so the substrate is VSS here. A wide finger carries less current per
+# um than the tail's 12u replica in bias_bank (3.4% less at 40u, typical), so the fingers
+# are 41.5u to give back 80 times the replica (see the layout notes). The bar places are
+# for fingers of 40 to 42u.
+set tail_w 41.5
 set tail_nf 24
 set xs_tail {-14.1 -4.7 4.7 14.1}
 set xs_vss {-18.8 -9.4 0 9.4 18.8}
@@ -432,7 +432,8 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
 # devices, and one Metal2 line in the gap between them joins every bar, the keep-alive
 # sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or
 # EMN bus under the quad. The two guard rings join at the outer end and tie to VCC there.
-# The bar places below are for 40u fingers.
+# The bar places below are for fingers of 40 to 42u. The clamp's third VSS drop stands
+# 4.6 um beyond the centre, so that it keeps clear of the base string's VGB drop at 47 um.
 set em_half [expr {$em_w / 2.0 + 1.36}]          ;# n-well half length
 set x_em [expr {17.35 + 2.6 + $em_half}]         ;# 2.6 um clear of the quad dummies
 set y_clamp 45.5
@@ -448,7 +449,7 @@ foreach side {P N} sign {-1 1} {
     set xs_em {}
     foreach d {-19.5 0 19.0} {lappend xs_em [expr {$sign * ($x_em + $d)}]}
     set xs_other {}
-    foreach d {-14.7 -4.9 4.9 14.3} {lappend xs_other [expr {$sign * ($x_em + $d)}]}
+    foreach d {-14.7 -4.9 4.6 14.3} {lappend xs_other [expr {$sign * ($x_em + $d)}]}
     set x_drop [lindex $xs_em 0]
 
     rmos XMC$side pmos $xc $y_cascode $em_w 0.4 $cascode_nf
@@ -547,19 +548,21 @@ foreach {name side sign} {XRSP SP -1 XRSN SN 1} {
 }
 
 # PMOS ROW
-# Bleed sources either side of the centre line, turned, six 40u fingers each: CP or CN
+# Bleed sources either side of the centre line, turned, six 40.6u fingers each: CP or CN
 # on the inner strips, strapped above, and SP or SN on the others, strapped below. Each
 # n-well ties to VCC at the outer end, on the IF capacitor's VCC strap. The tail pull-up
 # stands beyond the P side source, and its TAIL strap runs down over the P side
 # quad-emitter row to the TAIL bus.
+set bleed_w 40.6
 foreach side {P N} sign {-1 1} {
-    set xc [expr {$sign * 22.86}]
+    # the outer end stays at 42.86, so the well tie keeps its place under the VCC strap
+    set xc [expr {$sign * (42.86 - $bleed_w / 2.0)}]
     set xs_sp {}
     foreach a {5.0 14.0 24.6 33.5 42.0} {lappend xs_sp [expr {$sign * $a}]}
     set xs_cp {}
     foreach a {9.5 19.3 30.0 38.0} {lappend xs_cp [expr {$sign * $a}]}
 
-    rmos XMB$side pmos $xc $y_pmos 40 0.5 6
+    rmos XMB$side pmos $xc $y_pmos $bleed_w 0.5 6
     set y_sp [expr {[rring_y XMB$side -1] - 0.6}]
     set y_cp [expr {[rring_y XMB$side 1] + 0.6}]
     rbars XMB$side 0 $xs_sp $y_sp

@@ -42,28 +42,28 @@ XREN4 EGN4 TAIL VSS rppd w=1u l=0.66u
 
 * TAIL
 * 4.0 mA, 80 times the 12u diode in bias_bank; 0.28 V overdrive leaves it saturated at 0.41 V (slow, 3.0 V)
-XMT TAIL VTN VSS VSS sg13_hv_nmos w=960u l=1u ng=24 as=384p ad=384p ps=1920.8u pd=1920.8u
+XMT TAIL VTN VSS VSS sg13_hv_nmos w=996u l=1u ng=24 as=398.4p ad=398.4p ps=1992.8u pd=1992.8u  ; 41.5u fingers match the 12u replica's current per um, 40u ran 3.4% short
 
 * BLEED SOURCES
 * 1.3 mA a side, 24 times the bias_bank replica; 150 ohm degeneration drops 0.2 V and sets the match
 XRSP VCC SP VSS rppd w=4u l=2u
 XRSN VCC SN VSS rppd w=4u l=2u
-XMBP CP VBP SP VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
-XMBN CN VBP SN VCC sg13_hv_pmos w=240u l=0.5u ng=6 as=96p ad=96p ps=480.8u pd=480.8u
+XMBP CP VBP SP VCC sg13_hv_pmos w=243.6u l=0.5u ng=6 as=97.44p ad=97.44p ps=488u pd=488u  ; 40.6u fingers match the 10u replica, 40u ran 0.6% short
+XMBN CN VBP SN VCC sg13_hv_pmos w=243.6u l=0.5u ng=6 as=97.44p ad=97.44p ps=488u pd=488u
 * cascode biased 1.2 overdrives above the source, so the bleed collapses once its drain rises
-XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
-XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
+XMCP EMP VBC CP VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u  ; as long as the clamp below it
+XMCN EMN VBC CN VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u
 
 * QUAD-EMITTER CLAMPS
 * Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
-* quad-emitter node. These PMOS, 40 times the bias_bank replica, sink that excess once the
+* quad-emitter node. These PMOS, about 40 times the bias_bank replica, sink that excess once the
 * gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it. They sink
 * about 0.3 mA peak at -10 dBm (slow, 3.6 V) whatever their size. At 120u the pair reached
 * 1.49 V there with the extracted core, and mismatch spreads it by about 12 mV sigma.
 * The n-well sits on VCC, so its capacitance and the gate-body capacitance stay off the
 * node that carries the RF current into the quad.
-XMKLP VSS VCL EMP VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
-XMKLN VSS VCL EMN VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
+XMKLP VSS VCL EMP VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u  ; 40.6u fingers sink what 160u of 10u fingers did, 40u sank 1.5% less
+XMKLN VSS VCL EMN VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u
 
 * SWITCHING QUAD
 XQ1 IFCP QBP EMP VSS npn13G2
