@@ -1,7 +1,8 @@
 # QUAD-EMITTER ROW SIZES
-# The cascode and the clamp are drawn turned, one over the other, so both run the same
-# length: finger width times fingers is each device's W.
-set em_w 40.6      ;# finger width, um, of the cascode and the clamp
+# The cascode and the clamp are drawn turned, one over the other, on one centre: finger
+# width times fingers is each device's W.
+set em_w 44        ;# clamp finger width, um
+set cascode_w 40   ;# cascode finger width, um, no more than em_w
 set clamp_nf 4     ;# clamp fingers, even
 set cascode_nf 4   ;# cascode fingers, even
 
@@ -431,17 +432,20 @@ foreach {x y} {-14 53.5 10 53.5 -10 45.5 14 45.5} {
 # VSS, each dropping to the VSS bus below. Metal2 bars join the EMP strips of both
 # devices, and one Metal2 line in the gap between them joins every bar, the keep-alive
 # sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or
-# EMN bus under the quad. The two guard rings join at the outer end and tie to VCC there.
-# The bar places below are for fingers of 40 to 42u. The clamp's third VSS drop stands
-# 4.6 um beyond the centre, so that it keeps clear of the base string's VGB drop at 47 um.
+# EMN bus under the quad. The two guard rings join at the cascode's outer end and tie to
+# VCC there. The bar places below are for fingers of 40 to 44u. The clamp's third VSS drop
+# stands 4.6 um beyond the centre, so that it keeps clear of the base string's VGB drop at
+# 47 um.
 set em_half [expr {$em_w / 2.0 + 1.36}]          ;# n-well half length
 set x_em [expr {17.35 + 2.6 + $em_half}]         ;# 2.6 um clear of the quad dummies
 set y_clamp 45.5
 set y_cascode [expr {$y_clamp + ($clamp_nf + $cascode_nf) * 0.39 + 2 * 1.28 + 1.0}]
 set y_emline [expr {($y_clamp + $clamp_nf * 0.39 + $y_cascode - $cascode_nf * 0.39) / 2.0}]
-set x_sink [expr {$x_em + $em_half + 2.5 + 2.31}]
+# the sink and pull-up stand close to the row, so that with 44u clamp fingers the row still
+# ends inside the outline that the RF capacitors set
+set x_sink [expr {$x_em + $em_half + 1.3 + 2.31}]
 set y_sink 48.2
-set x_pullup [expr {$x_sink + 2.31 + 2 + 1.67}]
+set x_pullup [expr {$x_sink + 2.31 + 0.9 + 1.67}]
 
 foreach side {P N} sign {-1 1} {
     if {$side eq "P"} {set out left} else {set out right}
@@ -452,7 +456,7 @@ foreach side {P N} sign {-1 1} {
     foreach d {-14.7 -4.9 4.6 14.3} {lappend xs_other [expr {$sign * ($x_em + $d)}]}
     set x_drop [lindex $xs_em 0]
 
-    rmos XMC$side pmos $xc $y_cascode $em_w 0.4 $cascode_nf
+    rmos XMC$side pmos $xc $y_cascode $cascode_w 0.4 $cascode_nf
     rmos XMKL$side pmos $xc $y_clamp $em_w 0.4 $clamp_nf
     rbars XMC$side 1 $xs_em $y_emline
     rbars XMKL$side 1 $xs_em $y_emline
@@ -474,8 +478,8 @@ foreach side {P N} sign {-1 1} {
     }
     pin VCL [rgate_at XMKL$side [expr {-$sign}] [expr {$clamp_nf - 1}]] [rfinger XMKL$side [expr {$clamp_nf - 1}]]
 
-    # guard rings joined at the outer end, tied to VCC from the cascode's
-    set xr [expr {$xc + $sign * ($em_w / 2.0 + 0.59)}]
+    # guard rings joined at the cascode's outer end, tied to VCC from the cascode's
+    set xr [expr {$xc + $sign * ($cascode_w / 2.0 + 0.59)}]
     rect metal1 [expr {$xr - 0.08}] [expr {[rring_y XMKL$side 1] - 0.1}] \
         [expr {$xr + 0.08}] [expr {[rring_y XMC$side -1] + 0.1}]
     pin VCC [rring_tap XMC$side $sign] $y_cascode

@@ -51,19 +51,22 @@ XRSN VCC SN VSS rppd w=4u l=2u
 XMBP CP VBP SP VCC sg13_hv_pmos w=243.6u l=0.5u ng=6 as=97.44p ad=97.44p ps=488u pd=488u  ; 40.6u fingers match the 10u replica, 40u ran 0.6% short
 XMBN CN VBP SN VCC sg13_hv_pmos w=243.6u l=0.5u ng=6 as=97.44p ad=97.44p ps=488u pd=488u
 * cascode biased 1.2 overdrives above the source, so the bleed collapses once its drain rises
-XMCP EMP VBC CP VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u  ; as long as the clamp below it
-XMCN EMN VBC CN VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u
+XMCP EMP VBC CP VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u  ; 24 times XMKR, the bleed sets its current
+XMCN EMN VBC CN VCC sg13_hv_pmos w=160u l=0.4u ng=4 as=64p ad=64p ps=320.8u pd=320.8u
 
 * QUAD-EMITTER CLAMPS
 * Above -14 dBm the signal current outruns the quad current and the excess bleed lifts the
-* quad-emitter node. These PMOS, about 40 times the bias_bank replica, sink that excess once the
-* gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it. They sink
+* quad-emitter node. These PMOS, gated from the 4u replica in bias_bank, sink that excess once
+* the gm pair passes about 1.3 V of VCE, and stay off through the LO swing below it. They sink
 * about 0.3 mA peak at -10 dBm (slow, 3.6 V) whatever their size. At 120u the pair reached
 * 1.49 V there with the extracted core, and mismatch spreads it by about 12 mV sigma.
 * The n-well sits on VCC, so its capacitance and the gate-body capacitance stay off the
 * node that carries the RF current into the quad.
-XMKLP VSS VCL EMP VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u  ; 40.6u fingers sink what 160u of 10u fingers did, 40u sank 1.5% less
-XMKLN VSS VCL EMN VCC sg13_hv_pmos w=162.4u l=0.4u ng=4 as=64.96p ad=64.96p ps=325.6u pd=325.6u
+* The replica's tap was set on 160u drawn in 10u fingers. The gate of a 40u finger has about
+* ten times the RC of a 10u one (14 against 1.4 ps), so it follows the node at the LO peaks and
+* the clamp sinks less there: 4 x 40.6u gave the pair 8 mV more VCE than 16 x 10.15u.
+XMKLP VSS VCL EMP VCC sg13_hv_pmos w=176u l=0.4u ng=4 as=70.4p ad=70.4p ps=352.8u pd=352.8u  ; 44u fingers sink what 160u of 10u fingers did
+XMKLN VSS VCL EMN VCC sg13_hv_pmos w=176u l=0.4u ng=4 as=70.4p ad=70.4p ps=352.8u pd=352.8u
 
 * SWITCHING QUAD
 XQ1 IFCP QBP EMP VSS npn13G2
