@@ -4,7 +4,10 @@ supply: differential IF tone from a 50 mV peak 20 MHz tone on VCC, static enable
 .include ../spice/if_amp.spice
 
 * SOLVER
-.option klu
+* Sparse, not KLU as in the decks that start in power-down. KLU has no absolute pivot
+* tolerance, and its operating point with the enables on failed for 13 of 50 slightly
+* resized cores at slow and for one supply mismatch sample at typical, where Sparse
+* converged every time.
 
 * SUPPLIES AND REFERENCE
 * the tone starts at the operating point with zero phase, so nothing steps at t = 0
