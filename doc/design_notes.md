@@ -47,11 +47,11 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
 The core is drawn by `layout/mixer_core.tcl` from the kit's Magic generators and the fixed npn13G2 cell, and judged by `signoff/core.toml`. Devices sit in rows, each pin rises on Metal3 to a Metal2 bus in the channel beside its row, and the MIM plates join their buses through via stacks clear of the MIM. The switching quad is a two-by-two cross with its lower row shifted half a pitch, so that both pairs share one centroid and every strap passes between devices. The gm units with their emitter resistors and the load units are interleaved P N N P P N N P, and dummy HBTs and resistors close both quad rows and the gm, emitter-resistor and load rows. Every PMOS has its own n-well guard ring on VCC, and every NMOS and resistor its own substrate ring. The RF coupling capacitors stand beside the gm row, two units a side, and each bottom plate drops beneath its own plate to the BP or BN bus. The IF filter capacitors sit above the PMOS row.
 
-The tail, the bleed sources, the bleed cascodes and the clamps are drawn a quarter turn round, so that their fingers run along the rows: few wide fingers then fit the heights that many narrow ones needed. Metal2 bars cross each of these devices and join the strips of one net, and a Metal2 strap beside the device, or the bus itself, joins the bars. The tail runs across the cell under the gm row as 24 fingers of 40u, TAIL on its inner strips and VSS on the outer ones, with every bar rising to its bus and every VSS bar tied to the guard ring above and below. Its keep-alive sink stands beyond its P end.
+The tail, the bleed sources, the bleed cascodes and the clamps are drawn a quarter turn round, so that their fingers run along the rows: few wide fingers then fit the heights that many narrow ones needed. Metal2 bars cross each of these devices and join the strips of one net, and a Metal2 strap beside the device, or the bus itself, joins the bars. The tail runs across the cell under the gm row as 24 fingers of 41.5u, TAIL on its inner strips and VSS on the outer ones, with every bar rising to its bus and every VSS bar tied to the guard ring above and below. Its keep-alive sink stands beyond its P end.
 
-Every device on a quad-emitter node stands in one row beside the quad, mirrored about the centre line. On each side the cascode stands over the clamp, each four fingers of 40u running outwards from 2.6 um beyond the quad dummies, and beyond them stand the keep-alive sink, two fingers of 12u, and the pull-up. EMP or EMN takes the two inner strips of the cascode and of the clamp. Three Metal2 bars, at the inner end, the middle and the outer end, join them, and one Metal2 line in the 1 um gap between the two n-wells joins the bars, the sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or EMN bus under the quad. The cascode's other strips take CP or CN on a strap above it, and the clamp's take VSS and drop to the VSS bus below it. The cascode takes its gate at the outer end and the clamp at the inner end, and their two guard rings join at the outer end, where the cascode's ties to VCC. The clamp, cascode, pull-up and keep-alive gate buses run between this row and the collector channel. The base buses BP and BN run between the gm row and the emitter resistors, so no base strap crosses the emitter buses.
+Every device on a quad-emitter node stands in one row beside the quad, mirrored about the centre line. On each side the cascode, four fingers of 40u, stands over the clamp, four fingers of 44u, both on one centre and running outwards from 2.6 um beyond the quad dummies, and beyond them stand the keep-alive sink, two fingers of 12u, and the pull-up. EMP or EMN takes the two inner strips of the cascode and of the clamp. Three Metal2 bars, at the inner end, the middle and the outer end, join them, and one Metal2 line in the 1 um gap between the two n-wells joins the bars, the sink's centre strip and the pull-up, and drops once, at the inner end, to the EMP or EMN bus under the quad. The cascode's other strips take CP or CN on a strap above it, and the clamp's take VSS and drop to the VSS bus below it. The cascode takes its gate at the outer end and the clamp at the inner end, and their two guard rings join at the cascode's outer end, where the cascode's ties to VCC. The clamp, cascode, pull-up and keep-alive gate buses run between this row and the collector channel. The base buses BP and BN run between the gm row and the emitter resistors, so no base strap crosses the emitter buses.
 
-The bleed sources stand either side of the centre line in the PMOS row above the loads, six fingers of 40u each, with CP or CN on their inner strips strapped above and SP or SN strapped below. CP and CN climb straight from the cascode's strap to the bleed source's, 30 um from the centre line, and SP and SN drop straight to the degeneration resistors at 24.6 um. Each bleed source's n-well ties to VCC at its outer end, on the IF capacitor's VCC strap. The tail pull-up stands beyond the P side bleed source, and its TAIL strap and the VKN strap cross the P and N side quad-emitter rows on Metal3, 49.5 um from the centre line.
+The bleed sources stand either side of the centre line in the PMOS row above the loads, six fingers of 40.6u each, with CP or CN on their inner strips strapped above and SP or SN strapped below. CP and CN climb straight from the cascode's strap to the bleed source's, 30 um from the centre line, and SP and SN drop straight to the degeneration resistors at 24.6 um. Each bleed source's n-well ties to VCC at its outer end, on the IF capacitor's VCC strap. The tail pull-up stands beyond the P side bleed source, and its TAIL strap and the VKN strap cross the P and N side quad-emitter rows on Metal3, 49.5 um from the centre line.
 
 The cell is 23,328 um2 (155 by 150.5 um), the same as before the devices were turned: every turned device fits in the room its row had, and the RF coupling capacitors still set the outline.
 
@@ -91,7 +91,7 @@ The figures below come from the same benches on the previous and the new layout,
 | Conversion gain (dB) | twotone, typical | 17.70 | 17.68 |
 | Largest gm pair VCE at -10 dBm, samples 1 to 4 (V) | gain, slow, 3.6 V | 1.418, 1.439, 1.418, 1.436 | 1.431, 1.454, 1.427, 1.445 |
 
-The before runs are of commit e32f219 and the after runs of commit 080ab86, all on 24 Dec 2026, in scratch copies of the worktree. The pair's VCE at -10 dBm rose by 8 to 15 mV a sample, and the worst of the four is 1.454 V against the row's 1.5 V; the four samples spread by 12.7 mV sigma, against 11.1 mV before. Two causes are likely, and were not run apart: the quad carries about 2% less current (load drop at typical), and the 40u clamp fingers conduct about 2.5% less than 10u ones at the same gate drive, against the same 4u replica, so the node rises further before the clamp takes the excess.
+The before runs are of commit e32f219 and the after runs of commit 080ab86, all on 24 Dec 2026, in scratch copies of the worktree. The pair's VCE at -10 dBm rose by 8 to 15 mV a sample, and the worst of the four is 1.454 V against the row's 1.5 V; the four samples spread by 12.7 mV sigma, against 11.1 mV before. Two causes were likely: the quad carries about 2% less current (load drop at typical), and the 40u clamp fingers conduct about 2.5% less than 10u ones at the same gate drive, against the same 4u replica, so the node rises further before the clamp takes the excess. Run apart later, the clamps' share came mostly from the gate resistance of their wide fingers (see **Sizes against the replicas** below).
 
 `signoff run signoff/core.toml` on the new layout (commit 080ab86) ended SIGNOFF PASS with both planted faults caught; its gain row gave 17.70, 17.93 and 16.98 dB at typical, slow and fast. The whole run was not repeated on the previous layout.
 
@@ -113,7 +113,53 @@ The tail's finger width sets its current against its 12u replica in bias_bank. A
 | 20 x 48u | 56 | -2.96 | 17.67 |
 | 12 x 80u | 48 | -3.67 | 17.62 |
 
-The 40u fingers hold the core at 60 MOS for 0.3 dB of IIP3 against the drawing before (-2.40 dBm). A tail replica drawn with fingers of the tail's width would remove the error, at the cost of a replica larger than the 12u one. The wider bleed fingers carry about 1.5% less current per um than their 10u replica, which raises the quad current a little, and the wider clamp fingers about 2.5% less than 10u ones at the same gate drive.
+The 40u fingers held the core at 60 MOS for 0.3 dB of IIP3 against the drawing before (-2.40 dBm), until each device was sized against its replica.
+
+**Sizes against the replicas.** Every core current is copied from a narrow replica in bias_bank, so each wide-finger device is sized against its replica as drawn rather than given the schematic's old total width. `spice/mixer_core.spice` gives the reason for each size beside the device. The finger counts are unchanged, and so are the 60 MOS and the 23,328 um2.
+
+| Device | Replica in bias_bank | Wide fingers as landed | Now |
+|---|---|---|---|
+| Tail XMT | XMREF, 12u | 24 x 40u (960u) | 24 x 41.5u (996u) |
+| Bleed sources XMBP, XMBN | XMCR, 10u | 6 x 40u (240u) | 6 x 40.6u (243.6u) |
+| Clamps XMKLP, XMKLN | XMCL, 4u | 4 x 40u (160u) | 4 x 44u (176u) |
+| Bleed cascodes XMCP, XMCN | XMKR, 6.67u | 4 x 40u (160u) | 4 x 40u (160u) |
+
+- The tail's 41.5u fingers carry the replica's current per um at typical, 3.98 mA in all, the same as 80 fingers of 12u, against 3.85 mA with 40u fingers (scratch .op of the schematic core and bias bank at typical). The error left over the corners comes mostly from temperature. Against the 12u replica at 50 uA (0.85 V drain, scratch .op of single devices), the 41.5u fingers run 1.3% low at slow and -40 C and 1.5% high at fast and 125 C, where the 30u fingers of the narrow-finger drawing ran 3.0% and 1.1% low. Trimmed the same way, 48u fingers would spread from 1.5% low to 1.6% high and 80u fingers from 1.9% low to 2.2% high, so we kept 24 fingers rather than save four or twelve MOS on a tail that tracks its replica less well.
+- The bleed sources' 40u fingers gave 0.6% less than 24 fingers of 10u through the 150 ohm degeneration, and 40.6u fingers give the same 1.372 mA a side (scratch .op at typical).
+- The clamps were first given 4 x 40.6u (commit 7914ff7), for the 1.5% or so less that a 40u finger carries than a 10u one at the clamp's bias. The pair's VCE at -10 dBm then stayed 4 to 5 mV above the narrow-finger core in every sample. Runs without mismatch put the rest on the clamps' finger width (table below). The gate of a 40u finger has about ten times the RC of a 10u one (14 against 1.4 ps, from the gate impedance at 4.8 GHz in a scratch .ac run at typical), so at the LO's second harmonic, which the quad-emitter node carries, the gate follows the node and the clamp sinks less at the peaks. Four fingers of 44u sink what 160u in 10u fingers did and keep the row at four fingers a side. Eight fingers of 20.3u would have done as well at 68 MOS.
+- The cascodes' finger width moved the pair's VCE by 0.4 mV, so they stay at 160u. They keep 40u fingers under the longer clamps, so that only the clamps' strips grow on the quad-emitter nodes.
+
+The runs without mismatch used the gain bench's deck at slow, 3.6 V and -10 dBm from a run folder of commit 7914ff7, with the plain corner libraries in place of the mismatch ones, and the extracted core as listed. A split finger is the extracted device at a quarter or half its width with m set to 4 or 2, and 6 x 27.07u has two of the four fingers a side doubled.
+
+| Extracted core | Largest gm pair VCE (V) |
+|---|---|
+| Narrow fingers, commit e32f219 | 1.4367 |
+| Wide fingers as landed, commit ef9fb94 | 1.4483 |
+| Tail 41.5u, bleed sources, cascodes and clamps 40.6u, commit 7914ff7 | 1.4405 |
+| The same, each clamp finger split into four of 10.15u | 1.4327 |
+| The same, each cascode finger split into four of 10.15u | 1.4409 |
+| The same, clamps 8 x 20.3u | 1.4345 |
+| The same, clamps 6 x 27.07u | 1.4359 |
+| The same, clamps 4 x 44u | 1.4338 |
+| The same, clamps 4 x 48u | 1.4269 |
+
+The two-tone deck at typical on the same edited cores gave -1.91 dBm with clamps of 4 x 44u and -1.84 dBm with 8 x 20.3u, against -1.83 dBm at commit 7914ff7.
+
+The quad-emitter nodes now carry 49.5 and 48.5 fF of wiring (EMP, EMN), 0.8 and 0.9 fF more than the wide-finger drawing, nearly all of it between the clamp's EMP and VSS strips, which are 10% longer. The keep-alive sink and the pull-up stand closer to the row, so that the longer clamps still end inside the outline that the RF capacitors set.
+
+The figures below are single runs of the same three benches as for the redraw, the last two columns on 24 Dec 2026 (the four mismatch samples with `-j 2`).
+
+| Figure | Bench | Narrow fingers (e32f219) | Wide fingers as landed (080ab86) | Clamps at 40.6u (7914ff7) | Now (0bdc8a8) |
+|---|---|---|---|---|---|
+| IIP3 (dBm) | twotone, typical | -2.40 | -2.70 | -1.83 | -1.90 |
+| Conversion gain (dB) | twotone, typical | 17.70 | 17.68 | 17.75 | 17.74 |
+| Conversion gain (dB) | core gain, typical | 17.72 | 17.70 | 17.76 | 17.76 |
+| Load drop (V) | core gain, typical | 0.587 | 0.576 | 0.611 | 0.612 |
+| Largest gm pair VCE at -10 dBm, samples 1 to 4 (V) | gain, slow, 3.6 V | 1.418, 1.439, 1.418, 1.436 | 1.431, 1.454, 1.427, 1.445 | 1.422, 1.443, 1.423, 1.441 | 1.418, 1.437, 1.419, 1.431 |
+| MOS in the extracted core | | 156 | 60 | 60 | 60 |
+| EMP, EMN wiring (fF) | extraction | 48.9, 47.8 | 48.7, 47.6 | 48.7, 47.6 | 49.5, 48.5 |
+
+The last column was run again at commit c2830d2, whose gain and two-tone decks run on Sparse (see the simulation notes), and gave the same digits. `signoff run signoff/core.toml -j 2` at commit c2830d2 ended SIGNOFF PASS with both planted faults caught, and its gain row gave 17.76, 17.98 and 17.05 dB at typical, slow and fast, against 17.70, 17.93 and 16.98 dB on the wide-finger drawing. The tail now draws about 0.13 mA more at typical; the power row and the rest of `signoff/mixer.toml` were not run on the resized core.
 
 The redraw before this one moved every device on the quad-emitter nodes into the row beside the quad. Its wiring capacitance and figures, from the same kind of runs (23 Dec 2026), were:
 
@@ -136,12 +182,15 @@ Its gain and IIP3 with the extracted core in the whole circuit moved as below, f
 - **lvs and pex stopped at once** on the first drawing (`signoff run signoff/core.toml --only drc,lvs,pex`). The RFP and RFN labels lay over the capacitors' TopMetal1 plates, which belong to the generated cells, so the top cell had no shape under them. A TopMetal1 square is now drawn in the top cell under each label.
 - **28 Metal2 notches at the gate vias** in the same run. A 0.4 um landing on the 0.29 um gate bar left a notch at every gate pin, and even a bare 0.26 um via did so where the bar narrows to 0.2 um between fingers. The gate via now sits without a landing on the bar's widening over a finger's poly contact.
 - **Metal3 spacing of 0.18 um** between the bleed resistor's strap and the bleed source's strap where both land on the SP and SN buses, and later between a dummy HBT's base strap and the XMKT source strap on VSS. The bleed resistors moved out to 24.6 um from the centre line and XMKT to 36 um, and since the tail was turned, to 44.5 um.
-- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the devices beyond it follow, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed. This was checked again on the quad-emitter row at 8 and 24 fingers (scratch copies, `signoff run signoff/core.toml --only drc,lvs`). The turned row that replaced it takes its finger width and counts from em_w, clamp_nf and cascode_nf, but its bar places are set for 40u fingers, and other sizes have not been drawn.
+- **NWell spacing of 0.40 um** when the clamps were tried at 20 fingers in a scratch copy, because the clamp stood at a fixed centre and grew into the cascode's n-well. The clamp is now placed 2 um from the cascode's n-well with its pins on the side facing it, and the devices beyond it follow, so 8 to 24 fingers pass drc and lvs with only the two size variables and the schematic changed. This was checked again on the quad-emitter row at 8 and 24 fingers (scratch copies, `signoff run signoff/core.toml --only drc,lvs`). The turned row that replaced it takes its finger widths and counts from em_w, cascode_w, clamp_nf and cascode_nf, but its bar places are set for fingers of 40 to 44u, and only 40u, 40.6u and 44u have been drawn.
 - **The gain bench stopped on the extracted core** with "no such vector as 'vce_pair'" (`signoff sim signoff/core.toml gain --corner typical`). LVS matches the four gm units of each side as symmetric, so it cannot give their emitter nodes the schematic's names, and the extraction kept the npn cell's own emitter label. The bench probes EGP1. The emitter straps are now labelled EGP1 to EGP4 and EGN1 to EGN4.
 - **Extraction ran for 13 minutes without an end** on the first drawing of the quad-emitter row (`signoff run signoff/core.toml --only drc,lvs,pex`), and the run was stopped. The kit's NMOS generator draws the Metal2 gate bar at the bottom of the device as well as at the top, and the keep-alive sink's lower bar lay on the VSS_Q bus, so VKN was shorted to VSS. The partial netlist showed every keep-alive gate on VSS. VSS_Q now runs at 41 um, below the bar.
 - **Metal3 spacing of 0.09 um** in the same run, at the pull-ups, where the VCC strap rose past the gate pin. The pull-up's VCC strip now joins its n-well tap on Metal2, and one VCC strap rises from the tap on the outer side.
-- **IIP3 1.3 dB down with the tail at twelve 80u fingers** (`signoff sim signoff/mixer.toml twotone --corner typical` on that drawing: -3.67 against -2.40 dBm, gain 17.62 against 17.70 dB). The wider fingers carry less current per um than the tail's 12u replica, so the tail ran about 4% low and the quad current about 8% low (load drop 0.541 against 0.587 V, gain bench at typical). The tail is now 24 fingers of 40u (see the table of tail fingers above).
+- **IIP3 1.3 dB down with the tail at twelve 80u fingers** (`signoff sim signoff/mixer.toml twotone --corner typical` on that drawing: -3.67 against -2.40 dBm, gain 17.62 against 17.70 dB). The wider fingers carry less current per um than the tail's 12u replica, so the tail ran about 4% low and the quad current about 8% low (load drop 0.541 against 0.587 V, gain bench at typical). The tail went to 24 fingers of 40u (see the table of tail fingers above), and later to 24 of 41.5u.
 - **EMP and EMN 1.3 fF up with five EMP bars** on the first drawing of the turned quad-emitter row (50.2 and 49.1 fF against 48.9 and 47.8 fF, `signoff extract signoff/core.toml`). Each bar crosses the cascode's CP strips and both n-wells. Three bars took the nodes to 48.8 and 47.7 fF, and the EMP line beyond the row, which carries only the sink's 0.1 mA, was narrowed from 0.5 to 0.3 um, which gave 48.7 and 47.6 fF. Three bars leave each strip at most 10 um from a bar.
+- **gm pair VCE 4 to 5 mV above the narrow-finger core with the clamps at 40.6u** (commit 7914ff7, gain bench at -10 dBm with four mismatch samples: 1.422, 1.443, 1.423 and 1.441 V against 1.418, 1.439, 1.418 and 1.436 V). Sizing the clamps for their DC current left out the gate resistance of their 40u fingers, whose gates follow the quad-emitter node at the LO peaks. The clamps are now four fingers of 44u (see **Sizes against the replicas** above).
+- **Metal3 spacing under 0.21 um** (six M3.b markers) when the quad-emitter row first grew to 40.6u fingers. The clamp's third VSS drop moved out with the row onto the base string's VGB drop at 47 um. That drop now stands 4.6 um beyond the row's centre instead of 4.9 um.
+- **Cell 4.5 um wider** (23,979 um2) with the clamps at 44u, because the keep-alive sink and the pull-up moved out with the row past the RF capacitors. The gap from the row to the sink went from 2.5 to 1.3 um and from the sink to the pull-up from 2 to 0.9 um, which DRC passes, and the cell is back to 23,328 um2.
 
 ## Linearity of the RF path
 
