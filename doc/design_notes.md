@@ -258,6 +258,7 @@ For the real-number model this means:
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
 
 - **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
+- **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run.
 
 ## Plots and records
 
