@@ -321,7 +321,7 @@ proc pin {net x y} {
 }
 
 # TAIL AND ITS KEEP-ALIVE SINK
-# The tail is drawn turned: 24 fingers of 40u run across the cell under the gm row,
+# The tail is drawn turned: 24 fingers of 41.5u run across the cell under the gm row,
 # TAIL on the odd strips and VSS on the even ones, the outer two included. Each bar of
 # either net rises to its bus, and every VSS bar ties the guard ring above and below to
 # the outer strips, so the substrate is VSS here. A wide finger carries less current per
