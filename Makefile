@@ -132,13 +132,19 @@ flow-netlist:
 MODEL_CORNERS := typical slow fast
 .PHONY: model-params
 model-params: cosim layout
-	mkdir -p model/params
-	for corner in $(MODEL_CORNERS); do \
-		signoff sim signoff/mixer.toml model --corner $$corner || exit 1; \
-		{ head -n 1 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; \
-		  echo "# Commit $$(git describe --always --dirty)"; \
-		  tail -n +2 $(BUILD)/signoff/mixer.sim.model/spec/model/$$corner/params.txt; } > model/params/$$corner.txt; \
-	done
+	rm -rf $(BUILD)/model-params
+	$(MAKE) -j3 $(foreach corner,$(MODEL_CORNERS),model/params/$(corner).txt)
+
+# one corner a job; a corner that fails leaves its committed file as it was
+model/params/%.txt: FORCE
+	signoff sim signoff/mixer.toml model --corner $* --out $(BUILD)/model-params/$* > $(BUILD)/model-params.$*.log 2>&1 \
+		|| { tail -n 3 $(BUILD)/model-params.$*.log; exit 1; }
+	{ head -n 1 $(BUILD)/model-params/$*/spec/model/$*/params.txt; \
+	  echo "# Commit $$(git describe --always --dirty)"; \
+	  tail -n +2 $(BUILD)/model-params/$*/spec/model/$*/params.txt; } > $@
+
+.PHONY: FORCE
+FORCE:
 
 # MODEL SWEEPS
 # Gain against RF power and IIP3 from the model at every corner, outside CI.
