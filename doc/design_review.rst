@@ -269,8 +269,10 @@ records around it. The runs named below are described in the README and the desi
      - major
      - The supply row runs from the operating point with static enables and the LO
        running. The headroom deck has no step limit below the LO's own breakpoints. The
-       drawn core has fewer, wider fingers, each sized against its replica. Every
-       transient deck uses KLU. The mixer bench wakes at 50 ns, settles over 0.15 us
+       drawn core has fewer, wider fingers, each sized against its replica. The mixer,
+       headroom and pdcur decks, which start in power-down, use KLU; the gain, two-tone
+       and supply decks stay on Sparse, where KLU failed to converge in some runs. The
+       mixer bench wakes at 50 ns, settles over 0.15 us
        windows and keeps trtol at 7 beside the sequencer. The model bench's -30 dBm gain
        run is 100 ns long. The two configurations run side by side. Each change has its
        convergence check in the design notes, and no row, corner, sample or fault was
