@@ -107,7 +107,7 @@ The DVDD current is the routed sequencer's, simulated from the kit's transistor 
 | Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench |
 | Logic bench failures, unknown outputs after reset | model and RTL in Icarus Verilog | 0, 0 | 0, 0 | | | logic bench |
 
-doc/crossings.md records the shortest bench of each block at eight crossed corners, from an earlier commit (de6781b) with the schematic core, and was not run again for this circuit.
+doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit 35a040b, whose circuit later commits leave as it is). Every figure there meets its row. The lowest gain is 16.91 dB (fast MOS, resistors and HBT, 3.0 V, 125 C), the largest power-down current 1.43 uA at the same crossing, the largest HBT VCE 1.436 V (slow, 3.6 V, -40 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.67 dB (slow, 3.0 V, 125 C).
 
 ## Layout
 
