@@ -65,8 +65,8 @@ Run from a fresh clone with the kit under `$PDK_ROOT`, after `make setup`, which
 - `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
 - `make flow` runs the sequencer through the OpenROAD flow on ihp-sg13g2 (flow bench, about a minute) and prints its worst slacks of the slow and fast Liberty corners, its routing violations and its power-down DVDD current at the fast Liberty. The bench fails when `flow/wake_seq_routed.spice` differs from the run's own netlist of the routed cells, and `make flow-netlist` writes that file again.
 - `make logic` runs the logic bench through signoff (under a minute): the self-checking testbench of the wake-up sequence through the real-number model, and the reset test of the sequencer from unknown inputs, both in Icarus Verilog with the model's typical parameter file.
-- `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 20 minutes). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md`, `doc/data/model_sweeps.csv` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
-- `make crossings` runs the shortest bench of each block (loop, noise, gain, pdcur and a short headroom deck) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
+- `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 15 minutes, the three corners side by side). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md`, `doc/data/model_sweeps.csv` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
+- `make crossings` runs the shortest bench of each block (loop, noise, gain and pdcur, and the headroom bench at the two crossings at 3.6 V) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 - `make wakeup` runs the mixer bench at typical and reduces its waveforms to `doc/data/wakeup.csv`, the differential IF amplitude and output common mode of each 50 ns window stepped by 5 ns, then draws `doc/wakeup.png`. Given `WAKEUP_RUN` (a signoff folder of that bench), `WAKEUP_COMMIT` and `WAKEUP_DATE`, it reads that run instead of simulating.
 - `make lo-range` runs the gain bench of `signoff/core.toml` at LO powers from -16 to -4 dBm in 3 dB steps at the three corners: the gain at each corner's own supply with RF at -30 dBm, and the largest HBT collector-emitter voltage at 3.6 V with RF at -10 dBm (30 runs, three at a time, outside CI). `lo_range/lo_range.py` writes `doc/lo_range.md` and `doc/data/lo_range.csv`, and `doc/lo_range.png` is drawn from the table. `LO_POWERS` and `LO_CORNERS` narrow the sweep for a trial.
 - `make plots` redraws every plot of `doc/` from its committed table, and the layout from the GDS of `make layout`, in seconds and without simulating.

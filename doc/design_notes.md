@@ -244,12 +244,13 @@ For the real-number model this means:
 
   The parameter files in model/params predate the limit current, so the model and the logic bench refuse them until `make model-params` writes them again. The logic bench passed with the typical parameter file of the 3c6e37e run (`sh benches/logic.sh +params=...`, failures 0, unknown outputs 0), and `make sweeps` ran through on the three files of those runs, copied in as `make model-params` copies them, in a scratch copy.
 - **The model bench could not build the model in CI.** Its compile list named the sequencer's source but not the clock-gate module that the sequencer had since taken on, so the model rows had no value in the CI run of commit c4170eb, and the planted fault on the model row failed without its patch too. The model and the sweeps now build from one list in the model bench's script (model/model.py), and tests/test_model.py builds the model from it.
+- **VCE through a wake-up with the LO running.** The headroom bench wakes the circuit with the LO stopped, so it cannot show a quad or gm pair pushed by the carrier while its biases settle. The mixer bench runs LO and RF at -30 dBm from its start, through power-down, PD's fall at 50 ns and the whole wake-up, and prints the largest quad and gm pair VCE over that run. At slow and 3.6 V they are 0.969 V and 1.139 V, 0.53 and 0.36 V inside 1.5 V (`signoff sim signoff/mixer.toml mixer --corner slow --at vdd=3.6` at commit 35a040b, 23.9 minutes). The pair's peak equals that of the gain bench with static enables at the same corner and supply (1.139 V, slow_cold_high in doc/crossings.md), so the wake-up adds nothing to it. With a margin above 0.1 V the run is a record and not a row; the 1.5 V rows stay on the headroom bench, which adds RF at -10 dBm.
 
 ## Crossed corners
 
-`make crossings` runs the loop, noise, gain, pdcur and short headroom benches at eight crossings of the specification's ranges, and doc/crossings.md records every figure of the last run.
+`make crossings` runs the loop, noise, gain and pdcur benches at eight crossings of the specification's ranges and the headroom bench at the two crossings at 3.6 V, and doc/crossings.md records every figure of the last run (commit 35a040b, with the resized extracted core).
 
-- **Tail out of saturation at slow process, 125 C and 3.0 V.** The tail node sits at 0.31 V and the conversion gain falls to 15.84 dB, against 17.12 dB at typical (gain bench, slow_hot_low, make crossings of de6781b). It still meets the 12 dB row, so the tail was left as it is.
+- **Tail out of saturation at slow process, 125 C and 3.0 V.** The tail node sits at 0.31 V and the conversion gain falls to 15.84 dB, against 17.12 dB at typical (gain bench, slow_hot_low, make crossings of de6781b, schematic core). It still meets the 12 dB row, so the tail was left as it is. With the resized extracted core the tail node sits at 0.30 V and the gain is 16.94 dB there (make crossings of 35a040b).
 - **IF short held by slow MOS with fast rppd only.** The weak NMOS output switch (see the IF amplifier notes) showed only where res is bcs and the MOS are ss. Scratch corners of the NMOS-only version gave -22.1 dB with res bcs alone, -26.3 dB with cap bcs or hbt bcs alone, and -27.2 to -31.3 dB for the slow corner at -40, 27 and 125 C and 3.0 or 3.6 V (loop bench, short_gain_db). No `at` condition on the locked corners reaches that case, so it is held by the crossings record rather than by a row.
 - **The record step refused the crossings run of the landed circuit.** crossings/write_doc.py required every run to name the same cells as schematics and stopped otherwise. Once pdcur took in the routed sequencer's standard cells, its runs named those cells too, so all 34 simulations ran and no record was written. The record now quotes signoff's statement of the simulated views in each bench's section, with the corners where runs differ, and says so where mixer_core ran as a schematic. tests/test_crossings.py runs it on hand-made logs in which gain and pdcur name different cells.
 
