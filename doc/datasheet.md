@@ -50,7 +50,9 @@ The plot shows the differential IF amplitude at 20 MHz and the output common mod
 
 Against temperature at the typical process and 3.3 V, the gain bench gives 17.95 dB at -40 C, 17.72 dB at 27 C and 17.06 dB at 125 C (extracted layout, `signoff sim --at temp=-40,125` at commit 3bfee97, and the CI run for 27 C).
 
-Against LO power, a trial of `make lo-range` at typical only (commit 802f979, extracted layout) gives 17.70, 17.72 and 17.72 dB at -16, -10 and -4 dBm. The limiter holds the LO at the quad bases at 0.384, 0.381 and 0.376 V differential peak over that span. With 3.6 V and RF at -10 dBm the largest HBT collector-emitter voltage is 1.388 V at all three powers, in the gm pair. The sweep at the three corners has not been run on this circuit, so no LO range is stated yet.
+Against LO power, `make lo-range` (commit 35a040b, extracted layout, static enables) swept the LO from -16 to -4 dBm in 3 dB steps at the three corners; doc/lo_range.md holds every point. The gain moves by at most 0.03 dB over the sweep at any corner, and the limiter holds the LO at the quad bases between 0.354 and 0.403 V differential peak. With 3.6 V and RF at -10 dBm the largest HBT collector-emitter voltage is 1.383 V at typical, 1.433 V at slow and 1.306 V at fast, in the gm pair, and does not move with the LO power.
+
+**LO range: -16 to -7 dBm at every corner**, over which the gain stays within 1 dB of its -10 dBm value and every HBT VCE stays under 1.5 V at 3.6 V. At typical and slow the range reaches -4 dBm. At fast, the run at -4 dBm with 3.6 V and RF at -10 dBm stopped at 3.6 ns with ngspice's "timestep too small" at the clamp replica's HBT in bias_bank, so that point has no figure and the range stated for fast ends at -7 dBm. Scratch runs of the same bench at fast and 3.6 V gave 1.306 V at -4.2 dBm with RF at -10 dBm and 17.06 dB with 0.969 V at -4 dBm with RF at -30 dBm, and stopped the same way at -3 dBm with RF at -10 dBm (`signoff sim signoff/core.toml gain --corner fast` at 708ac37, the same circuit).
 
 ### Linearity
 

@@ -261,6 +261,8 @@ For the real-number model this means:
 - **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
 - **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run.
 
+- **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm.
+
 ### Cost of sign-off
 
 The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, CPU time), with the mixer bench's three wake-ups, the supply row's 20 whole wake-ups and the headroom decks taking three quarters of it. Device evaluation is about 80% of every run, so the levers below cut either the simulated time, the number of time points, or the devices evaluated at each one. Every row, corner, mismatch sample and fault stayed. Each lever was checked against the setting before it on the same circuit, and the figures it moved are given beside it.
@@ -270,7 +272,7 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, 
 | Supply row from the operating point with static enables, the LO running, 200 ns | supply, one sample | 10.8 min (1.95 us, 133,000 points) | 2.2 min at 250 ns (23,000 points) | tone of samples 1, 2 and 3: 0.187, 0.232 and 0.534 mV became 0.174, 0.243 and 0.530 mV |
 | No step limit below the LO's breakpoints in the headroom deck | headroom, typical, 3.6 V | 13.2 min (158,196 points) | 6.8 min (63,157 points) | every VCE within 0.2 mV (largest 1.39015 and 1.39021 V) |
 | Drawn core in wide fingers, 156 MOS to 60 | gain, typical | 180.6 s | 144.1 s | see the layout notes |
-| KLU in place of Sparse | gain, typical | 210.9 s | 173.8 s | none, to the last digit printed |
+| KLU in place of Sparse, kept in the mixer, headroom and pdcur decks only (see below) | gain, typical, measured before the gain deck went back to Sparse | 210.9 s | 173.8 s | none, to the last digit printed |
 | PD falling at 50 ns and the settled windows 0.15 us apart (2.35 us in place of 2.7 us) | mixer, typical | about 50 min (the review's CI run) | 37.6 min | gain 17.68 against 17.68 dB, power 36.63 against 36.6 mW, wake-up errors under 0.0002 dB and mV in both |
 | trtol kept at 7 beside the sequencer's XSPICE devices | mixer, typical | 22.7 min (398,237 points) | 18.5 min (303,322 points) | gain 17.665 to 17.704 dB, LO amplitude 0.3795 to 0.3811 V, power 36.457 to 36.445 mW, wake-up errors 6e-5 to 1e-4 dB and 0.00019 to 0.00018 mV |
 | The model bench's -30 dBm gain over 50 to 100 ns in place of 200 to 250 ns | model, typical | | 4.5 min for the whole bench | its transistor gain 17.704 dB against the gain bench's 17.7038 dB on the same core |
