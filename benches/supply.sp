@@ -69,9 +69,9 @@ if rail = 0
 end
 
 * TONE RUN
-* The LO coupling and the supply decoupling settle within 100 ns of the operating point.
-* The tone is taken over the IF period from 150 ns and compared with the one before it.
-tran 5p 200n 0 20p
+* The tone settles within 50 ns of the operating point. It is taken over the IF period
+* from 100 ns and compared with the one before it.
+tran 5p 150n 0 20p
 rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py

@@ -77,10 +77,10 @@ if rail = 0
 end
 
 * CARRIER RUN
-* 150 ns settles the coupling networks and the IF loop as in the gain bench. The window from
-* 150 to 350 ns holds whole periods of 5 MHz, so of every IF tone and IM3 product, and of
-* both RF tones (480 and 481 periods).
-tran 5p 355n 0 10p
+* The IM3 products are steady for any window from 70 ns on. The window from 100 to 300 ns
+* holds whole periods of 5 MHz, so of every IF tone and IM3 product, and of both RF tones
+* (480 and 481 periods).
+tran 5p 305n 0 10p
 rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py

@@ -27,7 +27,7 @@ TONES_HZ = ifmeasure.TONES_HZ
 PRODUCTS_HZ = (2 * TONES_HZ[0] - TONES_HZ[1], 2 * TONES_HZ[1] - TONES_HZ[0])
 WANTED_HZ = ifmeasure.WANTED_HZ
 IM3_HZ = ifmeasure.IM3_HZ
-CORE_WINDOW = (150e-9, 350e-9)
+CORE_WINDOW = (100e-9, 300e-9)
 GAIN_WINDOW = (50e-9, 100e-9)  # settled within 0.001 dB of the window from 200 ns
 STRONG_EMF = 0.283  # V peak, -10 dBm available, the gain bench's strong-RF case
 STRONG_WINDOW = (50e-9, 100e-9)
@@ -102,7 +102,7 @@ class Run:
 # DECKS
 def core_deck(run, bench):
     control = f"save v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES} {ENABLE_NODES}\n"
-    control += RAIL_CHECK + ("tran 5p 355n 0 10p\n"
+    control += RAIL_CHECK + ("tran 5p 305n 0 10p\n"
                 f"wrdata core_waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES}\n")
     return run.deck("core", "model core: two tones with the quad currents sensed", bench, control)
 

@@ -80,14 +80,14 @@ check("parameter given twice refused", raises(modelfit.set_parameter, tone + [".
 # v is two tones at the pins; the current is g1 v + g3 v^3, delayed by 20 ps as the quad-emitter
 # current lags the pins. IM3 at 2 f1 - f2 then holds (3/4) g3 V1^2 V2*.
 def two_tone_current(g1, g3, amplitudes=(0.009, 0.0085), delay=20e-12):
-    time = uneven_time(140e-9, 360e-9, 8e-12)
+    start, stop = model.CORE_WINDOW
+    time = uneven_time(start - 10e-9, stop + 10e-9, 8e-12)
 
     def pins(t):
         return sum(amplitude * math.cos(2 * math.pi * frequency * t + 0.3 * index)
                    for index, (amplitude, frequency) in enumerate(zip(amplitudes, model.TONES_HZ)))
     voltage = [pins(t) for t in time]
     current = [g1 * pins(t - delay) + g3 * pins(t - delay) ** 3 for t in time]
-    start, stop = model.CORE_WINDOW
     voltages = modelfit.phasors(time, voltage, model.TONES_HZ, start, stop)
     currents = modelfit.phasors(time, current, model.TONES_HZ, start, stop)
     products = modelfit.phasors(time, current, model.PRODUCTS_HZ, start, stop)
