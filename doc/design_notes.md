@@ -276,10 +276,17 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, 
 | PD falling at 50 ns and the settled windows 0.15 us apart (2.35 us in place of 2.7 us) | mixer, typical | about 50 min (the review's CI run) | 37.6 min | gain 17.68 against 17.68 dB, power 36.63 against 36.6 mW, wake-up errors under 0.0002 dB and mV in both |
 | trtol kept at 7 beside the sequencer's XSPICE devices | mixer, typical | 22.7 min (398,237 points) | 18.5 min (303,322 points) | gain 17.665 to 17.704 dB, LO amplitude 0.3795 to 0.3811 V, power 36.457 to 36.445 mW, wake-up errors 6e-5 to 1e-4 dB and 0.00019 to 0.00018 mV |
 | The model bench's -30 dBm gain over 50 to 100 ns in place of 200 to 250 ns | model, typical | | 4.5 min for the whole bench | its transistor gain 17.704 dB against the gain bench's 17.7038 dB on the same core |
+| A 20 ps step limit in the mixer bench in place of 10 ps | mixer, typical | 20.8 min (303,321 points, CI run of 9cad8d5) | 11.6 min (214,619 points) | gain 17.756 to 17.658 dB, LO amplitude 0.3810 to 0.3847 V, power 36.851 to 36.831 mW, wake-up errors 1.3e-4 to 2.4e-7 dB and 0.00026 to 0.00029 mV, quad and pair VCE 0.9637 and 1.0401 to 0.9644 and 1.0429 V, IF short ratio 0.01199 in both |
+| The supply tone over 50 to 150 ns in place of 100 to 200 ns | supply, 20 samples | 32.7 min (CI run of 9cad8d5) | about 25 min | worst sample 0.5265 to 0.5326 mV, every sample within 6.2 uV |
+| The two-tone window from 100 ns, a 305 ns run | twotone, typical, slow, fast | 10.9 min for the three (CI run of 9cad8d5) | about 9.4 min | IIP3 -1.901, -2.007 and -2.438 dBm to -1.881, -1.993 and -2.420 dBm, gain unchanged to 0.001 dB |
+| The model's core run with the same window | model, typical | 4.61 CPU-minutes for the whole bench, unloaded (`signoff sim` at 330804f) | | model IIP3 -1.346 to -1.321 dBm, its transistor IIP3 as the two-tone bench's, gm unchanged, gm3 0.5% smaller |
 
 - **The supply tone from the operating point** differs by up to 7% a sample from the tone measured after a whole wake-up, with the same mismatch draws (the IF offset of sample 2 reads 5.29 mV against 5.26 mV). The tone from the operating point is settled to within 6 uV from 50 ns on, so the difference lies in the state after the wake-up and not in the new run's settling. The worst of the three samples run both ways moved by 0.004 mV.
 - **The headroom deck took 20 ps steps through 2.15 us of wake-up with no carrier.** With no step limit, the LO pulse's own breakpoints and the truncation error set the step from 2.15 us on. trtol at 7 in this deck as well halved its time points again but moved the VCE peaks by up to 4.6 mV (the pair's at -30 dBm), because a coarser step misses the top of each peak, so the deck keeps trtol at 1.
 - **KLU failed where Sparse converged.** KLU's operating point with the enables on failed for 13 of 50 slightly resized cores at slow, and its transient failed on one supply mismatch sample (see the entry above), so the gain, two-tone and supply decks stay on Sparse. The mixer, headroom and pdcur decks start in power-down, where every run so far converged on KLU.
+- **A 20 ps step limit in the mixer bench.** The kit's 20 ps reading of the gain bench (0.1 dB low at typical) holds in the mixer bench too, and the mixer's gain row has 5.7 dB of margin. The wake-up rows compare the gain and common mode at 2 us with windows of the same run, so they see the step only as noise between windows, and that noise fell. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB, from window-to-window noise, so the mixer bench keeps 20 ps (scratch runs of the deck at typical, commit 9cad8d5). The gain bench and the model bench keep 10 ps, and so the gain of the datasheet stays that of 10 ps.
+- **The supply tone from 50 ns.** The first 150 ns of a 200 ns run are the whole of a 150 ns run, because the step limit, not the stop time, sets the steps. The tone read from 50 to 100 ns of the CI run's 20 waveforms, against the one from 100 to 150 ns, moved by at most 6.2 uV a sample. Two samples run to 150 ns gave the same figures to the last digit printed (0.14153 and 0.37322 mV, `signoff sim --samples 2` at 330804f).
+- **The two-tone windows from 100 ns.** Read from the CI run's 355 ns waveforms, a window from 100 ns gives IIP3 0.014 to 0.020 dB higher than one from 150 ns at the three corners, because the IM3 products keep settling by about 0.5% over that time. A 305 ns run at typical gave the same figures as the reading of the longer waveform (`signoff sim` at 330804f). The model's core run uses the same window, and its IIP3 rose by 0.025 dB at typical.
 - **The gain bench stays at 250 ns.** The gain settles to 0.0005 dB within 50 ns of the operating point, but at -10 dBm the pair's VCE peak still creeps up by about 0.4 mV every 50 ns (1.4469, 1.4475, 1.4480 and 1.4483 V over the four IF periods from 50 ns, slow, 3.6 V), and the mismatch row reads that peak.
 - **The configurations run side by side.** The core's six gain runs take about 12 minutes and fit beside the mixer configuration's three wake-ups, which set the wall time with the model fault's reruns after them.
 
