@@ -284,7 +284,7 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, 
 - **The supply tone from the operating point** differs by up to 7% a sample from the tone measured after a whole wake-up, with the same mismatch draws (the IF offset of sample 2 reads 5.29 mV against 5.26 mV). The tone from the operating point is settled to within 6 uV from 50 ns on, so the difference lies in the state after the wake-up and not in the new run's settling. The worst of the three samples run both ways moved by 0.004 mV.
 - **The headroom deck took 20 ps steps through 2.15 us of wake-up with no carrier.** With no step limit, the LO pulse's own breakpoints and the truncation error set the step from 2.15 us on. trtol at 7 in this deck as well halved its time points again but moved the VCE peaks by up to 4.6 mV (the pair's at -30 dBm), because a coarser step misses the top of each peak, so the deck keeps trtol at 1.
 - **KLU failed where Sparse converged.** KLU's operating point with the enables on failed for 13 of 50 slightly resized cores at slow, and its transient failed on one supply mismatch sample (see the entry above), so the gain, two-tone and supply decks stay on Sparse. The mixer, headroom and pdcur decks start in power-down, where every run so far converged on KLU.
-- **A 20 ps step limit in the mixer bench.** The kit's 20 ps reading of the gain bench (0.1 dB low at typical) holds in the mixer bench too, and the mixer's gain row has 5.7 dB of margin. The wake-up rows compare the gain and common mode at 2 us with windows of the same run, so they see the step only as noise between windows, and that noise fell. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB, from window-to-window noise, so the mixer bench keeps 20 ps (scratch runs of the deck at typical, commit 9cad8d5). The gain bench and the model bench keep 10 ps, and so the gain of the datasheet stays that of 10 ps.
+- **A 20 ps step limit in the mixer bench.** The kit's 20 ps reading of the gain bench (0.1 dB low at typical) holds in the mixer bench too, and the mixer's gain row has 5.7 dB of margin. The wake-up rows compare the gain and common mode at 2 us with windows of the same run, so they see the step only as noise between windows, and that noise fell. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB, from window-to-window noise, so the mixer bench keeps 20 ps (scratch copies of the deck at typical, commit eb4c6c7). The gain bench and the model bench keep 10 ps, and so the gain of the datasheet stays that of 10 ps.
 - **The supply tone from 50 ns.** The first 150 ns of a 200 ns run are the whole of a 150 ns run, because the step limit, not the stop time, sets the steps. The tone read from 50 to 100 ns of the CI run's 20 waveforms, against the one from 100 to 150 ns, moved by at most 6.2 uV a sample. Two samples run to 150 ns gave the same figures to the last digit printed (0.14153 and 0.37322 mV, `signoff sim --samples 2` at 330804f).
 - **The two-tone windows from 100 ns.** Read from the CI run's 355 ns waveforms, a window from 100 ns gives IIP3 0.014 to 0.020 dB higher than one from 150 ns at the three corners, because the IM3 products keep settling by about 0.5% over that time. A 305 ns run at typical gave the same figures as the reading of the longer waveform (`signoff sim` at 330804f). The model's core run uses the same window, and its IIP3 rose by 0.025 dB at typical.
 - **The gain bench stays at 250 ns.** The gain settles to 0.0005 dB within 50 ns of the operating point, but at -10 dBm the pair's VCE peak still creeps up by about 0.4 mV every 50 ns (1.4469, 1.4475, 1.4480 and 1.4483 V over the four IF periods from 50 ns, slow, 3.6 V), and the mismatch row reads that peak.
