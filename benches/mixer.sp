@@ -50,9 +50,7 @@ save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
-* A 20 ps step limit, against the gain bench's 10 ps, reads the gain 0.1 dB low and halves
-* the run. The wake-up errors compare windows of the same run and stay under 1e-4.
-tran 5p 2.35u 0 20p
+tran 5p 2.35u 0 10p
 rusage all
 
 * ENABLES AT A RAIL AT THE FIRST TIME POINT

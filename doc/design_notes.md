@@ -262,6 +262,7 @@ For the real-number model this means:
 - **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run.
 
 - **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm.
+- **The device that ngspice names is not the cause.** The LO-range case that stopped at fast (LO at -3 dBm in a scratch run, stopping 30 ns in) was run again with a 0.15 pF MIM from the clamp replica's base to VCC, and again with one from its emitter to VCC. Both stopped at the same time, now naming the limiter's input HBT. The replica's base, emitter and gate nodes were saved up to the stop and moved by under 20 mV, with nothing growing. The stop comes at an LO edge with both the LO and RF strong, in the fast HBT models at 125 C, and its cause is open. Neither capacitor was kept.
 
 ### Cost of sign-off
 
@@ -276,7 +277,7 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, 
 | PD falling at 50 ns and the settled windows 0.15 us apart (2.35 us in place of 2.7 us) | mixer, typical | about 50 min (the review's CI run) | 37.6 min | gain 17.68 against 17.68 dB, power 36.63 against 36.6 mW, wake-up errors under 0.0002 dB and mV in both |
 | trtol kept at 7 beside the sequencer's XSPICE devices | mixer, typical | 22.7 min (398,237 points) | 18.5 min (303,322 points) | gain 17.665 to 17.704 dB, LO amplitude 0.3795 to 0.3811 V, power 36.457 to 36.445 mW, wake-up errors 6e-5 to 1e-4 dB and 0.00019 to 0.00018 mV |
 | The model bench's -30 dBm gain over 50 to 100 ns in place of 200 to 250 ns | model, typical | | 4.5 min for the whole bench | its transistor gain 17.704 dB against the gain bench's 17.7038 dB on the same core |
-| A 20 ps step limit in the mixer bench in place of 10 ps | mixer, typical | 20.8 min (303,321 points, CI run of 9cad8d5) | 11.6 min (214,619 points) | gain 17.756 to 17.658 dB, LO amplitude 0.3810 to 0.3847 V, power 36.851 to 36.831 mW, wake-up errors 1.3e-4 to 2.4e-7 dB and 0.00026 to 0.00029 mV, quad and pair VCE 0.9637 and 1.0401 to 0.9644 and 1.0429 V, IF short ratio 0.01199 in both |
+| A 20 ps step limit in the mixer bench in place of 10 ps, withdrawn (see below) | mixer, typical | 20.8 min (303,321 points, CI run of 9cad8d5) | 11.6 min (214,619 points) | gain 17.756 to 17.658 dB, LO amplitude 0.3810 to 0.3847 V, power 36.851 to 36.831 mW, wake-up errors 1.3e-4 to 2.4e-7 dB and 0.00026 to 0.00029 mV, quad and pair VCE 0.9637 and 1.0401 to 0.9644 and 1.0429 V, IF short ratio 0.01199 in both |
 | The supply tone over 50 to 150 ns in place of 100 to 200 ns | supply, 20 samples | 32.7 min (CI run of 9cad8d5) | about 25 min | worst sample 0.5265 to 0.5326 mV, every sample within 6.2 uV |
 | The two-tone window from 100 ns, a 305 ns run | twotone, typical, slow, fast | 10.9 min for the three (CI run of 9cad8d5) | about 9.4 min | IIP3 -1.901, -2.007 and -2.438 dBm to -1.881, -1.993 and -2.420 dBm, gain unchanged to 0.001 dB |
 | The model's core run with the same window | model, typical | 4.61 CPU-minutes for the whole bench, unloaded (`signoff sim` at 330804f) | | model IIP3 -1.346 to -1.321 dBm, its transistor IIP3 as the two-tone bench's, gm unchanged, gm3 0.5% smaller |
@@ -284,7 +285,7 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, 
 - **The supply tone from the operating point** differs by up to 7% a sample from the tone measured after a whole wake-up, with the same mismatch draws (the IF offset of sample 2 reads 5.29 mV against 5.26 mV). The tone from the operating point is settled to within 6 uV from 50 ns on, so the difference lies in the state after the wake-up and not in the new run's settling. The worst of the three samples run both ways moved by 0.004 mV.
 - **The headroom deck took 20 ps steps through 2.15 us of wake-up with no carrier.** With no step limit, the LO pulse's own breakpoints and the truncation error set the step from 2.15 us on. trtol at 7 in this deck as well halved its time points again but moved the VCE peaks by up to 4.6 mV (the pair's at -30 dBm), because a coarser step misses the top of each peak, so the deck keeps trtol at 1.
 - **KLU failed where Sparse converged.** KLU's operating point with the enables on failed for 13 of 50 slightly resized cores at slow, and its transient failed on one supply mismatch sample (see the entry above), so the gain, two-tone and supply decks stay on Sparse. The mixer, headroom and pdcur decks start in power-down, where every run so far converged on KLU.
-- **A 20 ps step limit in the mixer bench.** The kit's 20 ps reading of the gain bench (0.1 dB low at typical) holds in the mixer bench too, and the mixer's gain row has 5.7 dB of margin. The wake-up rows compare the gain and common mode at 2 us with windows of the same run, so they see the step only as noise between windows, and that noise fell. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB, from window-to-window noise, so the mixer bench keeps 20 ps (scratch copies of the deck at typical, commit eb4c6c7). The gain bench and the model bench keep 10 ps, and so the gain of the datasheet stays that of 10 ps.
+- **A 20 ps step limit in the mixer bench, withdrawn.** At typical the 20 ps step read the gain 0.1 dB low, as the kit's note gives for the gain bench, and left the wake-up errors under 1e-4 dB, because they compare windows of the same run. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB from window-to-window noise (scratch copies of the deck at typical, commit eb4c6c7). In the CI run of 330804f the 20 ps deck stopped at fast, 310 ns into the run, with ngspice's "timestep too small", naming the clamp replica's HBT in bias_bank, so three mixer rows had no figure there. The mixer bench went back to 10 ps, on which every corner has run in every CI run so far. That CI run took 22.9 minutes and 170 CPU-minutes of simulation with the fast mixer run stopped early, so the 20 ps step would have met both targets of the cost of sign-off.
 - **The supply tone from 50 ns.** The first 150 ns of a 200 ns run are the whole of a 150 ns run, because the step limit, not the stop time, sets the steps. The tone read from 50 to 100 ns of the CI run's 20 waveforms, against the one from 100 to 150 ns, moved by at most 6.2 uV a sample. Two samples run to 150 ns gave the same figures to the last digit printed (0.14153 and 0.37322 mV, `signoff sim --samples 2` at 330804f).
 - **The two-tone windows from 100 ns.** Read from the CI run's 355 ns waveforms, a window from 100 ns gives IIP3 0.014 to 0.020 dB higher than one from 150 ns at the three corners, because the IM3 products keep settling by about 0.5% over that time. A 305 ns run at typical gave the same figures as the reading of the longer waveform (`signoff sim` at 330804f). The model's core run uses the same window, and its IIP3 rose by 0.025 dB at typical.
 - **The gain bench stays at 250 ns.** The gain settles to 0.0005 dB within 50 ns of the operating point, but at -10 dBm the pair's VCE peak still creeps up by about 0.4 mV every 50 ns (1.4469, 1.4475, 1.4480 and 1.4483 V over the four IF periods from 50 ns, slow, 3.6 V), and the mismatch row reads that peak.
