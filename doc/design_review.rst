@@ -276,7 +276,9 @@ records around it. The runs named below are described in the README and the desi
        windows and keeps trtol at 7 beside the sequencer. The model bench's -30 dBm gain
        run is 100 ns long. The two configurations run side by side. Each change has its
        convergence check in the design notes, and no row, corner, sample or fault was
-       removed.
+       removed. The CI run of d100f50 took 27.9 minutes and 214 CPU-minutes of
+       simulation, against the 25 minutes and 200 CPU-minutes aimed for, so both targets
+       stay missed after the three CI runs that the README tables.
      - README CPU tables (the CI run before and after); design notes, cost of sign-off
    * - W2
      - The headroom bench runs the wake-up with the LO stopped, and no run gave the quad

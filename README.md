@@ -17,29 +17,30 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-The transistor figures below are from the CI sign-off run of commit c4170eb (`make test` through `.ci/run` on a fresh clone, 23 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. In that run every row was met except the two rows of the real-number model, whose bench could not build the model because its source list lacked the sequencer's clock-gate module, and so the planted fault on the model row could not be told apart either. Commit 16ea37b mends the source list and adds a test that the model builds. The model figures come from `signoff sim` of the model bench at 16ea37b (typical) and from `make model-params` at c3fb865 (slow and fast), on the same circuit.
+The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. Later commits change only the records and documents.
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, mixer bench (dB) | at least 12 | 17.68 | 17.92 | 16.97 |
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, through the wake-up, mixer bench (dB) | at least 12 | 17.76 | 17.98 | 17.05 |
 | Conversion gain of the real-number model against the model bench's transistor run (dB) | at most 1 | 0.04 | 0.05 | 0.04 |
-| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.94 | -2.27 | -2.35 |
-| IIP3 of the transistors, twotone bench (dBm) | at least -8 (project row) | -2.40 | -2.45 | -2.96 |
-| Active power at 3.3 V (mW) | at most 45 | 36.6 | | |
-| Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0002 | 0.00001 |
-| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0002 | 0.001 | 0.000002 |
+| The same at -10 dBm, static enables (dB) | at most 1 (project row) | 0.04 | 0.05 | 0.04 |
+| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.32 | -1.66 | -1.69 |
+| IIP3 of the transistors, twotone bench (dBm) | at least -8 (project row) | -1.88 | -1.99 | -2.42 |
+| Active power at 3.3 V (mW) | at most 45 | 36.9 | | |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | 0.0002 | 0.0001 |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0013 | 0.00004 |
 | Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.53 | | |
 | Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.69 |
-| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.39 | 1.44 | 1.31 |
+| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.38 | 1.44 | 1.30 |
 | gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.46 | |
-| Differential loop phase margin (deg) | at least 55 | 74.6 | 74.9 | 76.0 |
-| CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.1 / 59.6 | 60.1 / 59.8 |
-| DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.36 | 11.21 | 11.79 |
+| Differential loop phase margin (deg) | at least 55 | 74.7 | 74.9 | 76.0 |
+| CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.2 / 59.6 | 60.1 / 59.8 |
+| DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.49 | 11.33 | 11.93 |
 | Sequencer logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 18.90 / 0.123 | | |
 | Sequencer detailed-routing violations | 0 | 0 | | |
 
-The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.89 dB (row conv_gain_slow_hot). The core's own configuration ended SIGNOFF PASS with both of its planted faults caught. In the mixer configuration the planted logic fault was caught, and the planted circuit fault on the model's IIP3 row was refused by signoff only because the row failed without it too. On a patched copy the model bench gives -13.3, -17.2 and -11.8 dBm at typical, slow and fast against the -8 dBm limit (scratch runs at c707880).
+The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.94 dB (row conv_gain_slow_hot). The core's own configuration gives 17.76, 17.98 and 17.05 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
 
 `signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
@@ -62,7 +63,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`, after `make setup`, which
 
 - `make gain` is the main job. It builds the sequencer's co-simulation library and the core layout, and runs the short conversion-gain bench at the typical corner (static enables, 250 ns of carrier, a few minutes), printing the gain and the core's operating point.
 - `make test` is the test command. It runs the sequencer's self-checking bench in Icarus Verilog, the tests of the bench measurement code, of the record scripts and of the logic bench's wake-up measurement (against a stand-in model in `tests/cases/`), draws every plot from its committed table into `build/plots-check/`, draws the core, prints `signoff/pending`, and runs `signoff run` whole on `signoff/core.toml` and `signoff/mixer.toml`.
-- `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 35 minutes).
+- `make mixer` runs the whole-circuit mixer bench with the wake-up at the typical corner (about 20 minutes).
 - `make flow` runs the sequencer through the OpenROAD flow on ihp-sg13g2 (flow bench, about a minute) and prints its worst slacks of the slow and fast Liberty corners, its routing violations and its power-down DVDD current at the fast Liberty. The bench fails when `flow/wake_seq_routed.spice` differs from the run's own netlist of the routed cells, and `make flow-netlist` writes that file again.
 - `make logic` runs the logic bench through signoff (under a minute): the self-checking testbench of the wake-up sequence through the real-number model, and the reset test of the sequencer from unknown inputs, both in Icarus Verilog with the model's typical parameter file.
 - `make model-params` runs the model bench at the three corners and copies each parameter file it writes into `model/params/`, the files that chip simulations load with `rtl/csmixer_model.sv` (about 15 minutes, the three corners side by side). `make sweeps` runs the model for gain against RF power and IIP3 at every corner and writes `doc/model_sweeps.md`, `doc/data/model_sweeps.csv` and `doc/model_compression.png` (about 10 minutes). Both run outside CI.
@@ -92,23 +93,55 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. Times are from the CI run of commit c4170eb on 8 cores with every core busy, with the extracted core, read from the run folders' file times.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 25 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met yet. The best run that passed took 27.9 minutes and 214 CPU-minutes of simulation by ngspice's own accounting.
 
-| Bench | Simulated time | Wall time of one run |
-|---|---|---|
-| mixer | 2.7 us with the carrier throughout | 35 to 50 min |
-| supply | 1.95 us, carrier for the last 0.5 us | 8 to 10 min a sample, 20 samples |
-| headroom | 2.55 us, carrier for the last 0.4 us | 14 to 18 min |
-| model | core run of 355 ns with two tones, gain runs of 250 ns at -30 dBm and 100 ns at -10 dBm, wake-up transient and .ac, then the model in Icarus Verilog | 6 to 8 min a corner |
-| twotone | 355 ns, static enables, two RF tones from the operating point | 5 to 6 min |
-| pdcur | 0.2 us in power-down with the carrier and the routed sequencer cells | 4.5 min |
-| gain | 250 ns, static enables, carrier from the operating point | 1.5 to 2 min at -30 dBm, 4 to 5 min at -10 dBm |
-| flow | OpenROAD flow of the sequencer, two cores | about 1.3 min |
-| logic | the sequencer benches around the model and the RTL in Icarus Verilog | about 1 min |
-| loop | .op and .ac sweeps with SHORT released and asserted | under 20 s |
-| noise | .op, .ac and .noise | under 10 s |
-| headroom_short (make crossings only) | 1.75 us, carrier for the last 0.2 us | about 4 min at fast |
+| CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
+|---|---|---|---|---|---|
+| before the levers | e32f219 | 103 min | about 560 min, read from /proc | not recorded | SIGNOFF FAIL, the three mixer runs stopped at 60 minutes |
+| first | 9cad8d5 | 31.9 min | 239 min | 216 min | SIGNOFF PASS |
+| second, mixer bench on a 20 ps step | 330804f | 22.9 min | 170 min, with the fast mixer run stopped 310 ns in | 152 min | SIGNOFF FAIL, that run stopped with timestep too small |
+| third, mixer bench back on 10 ps | d100f50 | 27.9 min | 214 min | 192 min | SIGNOFF PASS |
 
-That CI run took 79 minutes in all, against 30 minutes aimed for: the core configuration took about 9 minutes, the mixer configuration's benches 61 minutes and its two planted faults 7 minutes. The three mixer runs take the first 35 to 50 minutes, and every other bench fits beside them on the remaining cores.
+`times` counts only the processes that .ci/run waited for, and in every run it gave less than the sum of ngspice's own figures, so the table holds both and the larger is taken against the target. doc/design_notes.md gives each lever with what it saved and what it moved.
 
-The model bench's 100 ns run at -10 dBm came after that CI run. It runs beside the core run and adds about 1.2 to 1.7 CPU-minutes a corner.
+### The run after the change
+
+CI run of commit d100f50, with the extracted core of 60 MOS. doc/ci_cost.md holds every run of it, one line each, as `make cost` prints them after `.ci/run`.
+
+| Bench | Runs | Simulated time of one run | Time points, all runs | CPU (min) | Longest run, wall (min) |
+|---|---|---|---|---|---|
+| mixer | 3 | 2.35 us, carrier throughout | 910,053 | 60.6 | 21.7 |
+| gain, mixer configuration | 11 (10 mismatch samples, one at 125 C) | 250 ns | 353,778 | 38.4 | 4.1 |
+| supply | 20 mismatch samples | 150 ns from the operating point | 271,562 | 23.8 | 1.4 |
+| model | 3 | 2.0 us over its decks (two-tone core run of 305 ns, gain runs of 100 ns, wake-up), then the model in Icarus Verilog | 199,772 | 22.4 | 5.5 |
+| model, planted fault | 3 | the same | 199,748 | 15.8 | 4.1 |
+| headroom | 3 | 2.55 us, carrier for the last 0.4 us | 196,018 | 15.3 | 6.0 |
+| gain, core configuration | 3 | 250 ns | 96,408 | 8.9 | 3.5 |
+| gain, core configuration, planted fault | 3 | 250 ns | 96,408 | 10.0 | 7.2 |
+| twotone | 3 | 305 ns | 117,618 | 8.8 | 3.4 |
+| pdcur | 1 | 200 ns | 19,085 | 4.9 | 5.0 |
+| loop and noise | 6 | .op, .ac and .noise | | 1.5 | 0.4 |
+| flow and logic, with the logic fault | 3 | OpenROAD flow; Icarus Verilog | | 3.3 (wall) | 1.5 |
+| all | 62 | | | 213.8 | |
+
+The build and tests take the first 68 s. The three mixer runs start then and end after 19.2 to 21.7 minutes, the other benches fill the remaining cores, and the last of them ends at 23.8 minutes. Only then does signoff run the mixer configuration's planted faults, which take 4.1 minutes, so the run ends at 27.9 minutes. The core configuration runs beside the mixer configuration from the start.
+
+### The run before the change
+
+CI run of commit e32f219 (24 Dec 2026, `.ci/run` on a fresh clone, 8 cores), with the extracted core of 156 MOS. Its decks had no `rusage`, so the CPU of each ngspice process was read from /proc while the run went on, and only the sum for each bench was kept; the time points of that run were not recorded, and the two given come from single runs of the same decks beside it (design notes, cost of sign-off). Other work shared the machine for the first 45 minutes.
+
+| Bench | Runs | Simulated time of one run | CPU (min) |
+|---|---|---|---|
+| mixer | 3 | 2.7 us, carrier throughout | 152, and all three stopped at signoff's 60-minute limit |
+| supply | 20 mismatch samples | 1.95 us of wake-up (about 133,000 time points at typical) | 216 |
+| gain, mixer configuration | 11 | 250 ns | 55 |
+| gain, core configuration, with its planted fault | 6 | 250 ns | 19 |
+| headroom | 3 | 2.55 us (158,196 time points at typical) | 44 |
+| model, with its planted fault | 6 | 355 ns two-tone core run, gain runs of 250 and 100 ns, wake-up and .ac, then the model in Icarus Verilog | 51 |
+| twotone | 3 | 355 ns | 14.5 |
+| pdcur | 1 | 0.2 us | 5 |
+| loop and noise | 6 | .op, .ac and .noise | 1.2 |
+| flow and logic | 2 | OpenROAD flow; Icarus Verilog | 3.1 |
+| all | | | about 560 |
+
+That run took 103 minutes (6,190 s) and ended SIGNOFF FAIL, because the three mixer runs did not finish.

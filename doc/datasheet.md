@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit c4170eb (23 Dec 2026, `make test` through `.ci/run` on a fresh clone).
+Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit d100f50 (24 Dec 2026, `make test` through `.ci/run` on a fresh clone), whose circuit later commits leave as it is.
 
 ## Ports
 
@@ -33,7 +33,7 @@ READY rises about 1.34 us after PD falls. PD high takes every enable, SHORT and 
 
 ![IF output through wake-up](wakeup.png)
 
-The plot shows the differential IF amplitude at 20 MHz and the output common mode of each 50 ns window, stepped by 5 ns, in the mixer bench at typical with the extracted core (`signoff sim` at commit e32f219, reduced by `make wakeup` to doc/data/wakeup.csv).
+The plot shows the differential IF amplitude at 20 MHz and the output common mode of each 50 ns window, stepped by 5 ns, in the mixer bench at typical with the extracted core (the CI run of d100f50, reduced by `make wakeup` to doc/data/wakeup.csv).
 
 ## Performance
 
@@ -41,12 +41,12 @@ The plot shows the differential IF amplitude at 20 MHz and the output common mod
 
 | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.68 dB | 17.92 dB | 16.97 dB | extracted layout, mixer bench |
-| the same, static enables | at least 12 dB | 17.72 dB | 17.96 dB | 17.00 dB | extracted layout, gain bench (core configuration) |
-| the same, model bench's own transistor run | | 17.72 dB | 17.96 dB | 17.00 dB | extracted layout, model bench (`signoff sim` at 16ea37b for typical, `make model-params` at c3fb865 for slow and fast) |
-| the same, real-number model | within 1 dB of the transistors | 17.68 dB | 17.91 dB | 16.96 dB | model, model bench (the same runs) |
-| slow process, 3.0 V, 125 C | at least 12 dB | | 16.89 dB | | extracted layout, gain bench |
-| gain error 2 us after PD falls | at most 1 dB | 0.0002 dB | 0.0002 dB | 0.00001 dB | extracted layout, mixer bench |
+| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, mixer bench |
+| the same, static enables | at least 12 dB | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, gain bench (core configuration) |
+| the same, model bench's own transistor run | | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, model bench |
+| the same, real-number model | within 1 dB of the transistors | 17.71 dB | 17.93 dB | 17.01 dB | model, model bench |
+| slow process, 3.0 V, 125 C | at least 12 dB | | 16.94 dB | | extracted layout, gain bench |
+| gain error 2 us after PD falls | at most 1 dB | 0.0001 dB | 0.0002 dB | 0.0001 dB | extracted layout, mixer bench |
 
 Against temperature at the typical process and 3.3 V, the gain bench gives 17.95 dB at -40 C, 17.72 dB at 27 C and 17.06 dB at 125 C (extracted layout, `signoff sim --at temp=-40,125` at commit 3bfee97, and the CI run for 27 C).
 
@@ -58,30 +58,30 @@ Against LO power, `make lo-range` (commit 35a040b, extracted layout, static enab
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.94 dBm | -2.27 dBm | -2.35 dBm | model, model bench (`signoff sim` at 16ea37b for typical, `make model-params` at c3fb865 for slow and fast) |
-| IIP3 | the same | at least -8 dBm (project row) | -2.40 dBm | -2.45 dBm | -2.96 dBm | extracted layout, twotone bench |
-| Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -15.3 dBm | -16.0 dBm | -14.8 dBm | model, `make sweeps` at commit 777d716 |
+| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.32 dBm | -1.66 dBm | -1.69 dBm | model, model bench |
+| IIP3 | the same | at least -8 dBm (project row) | -1.88 dBm | -1.99 dBm | -2.42 dBm | extracted layout, twotone bench |
+| Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -13.1 dBm | -13.4 dBm | -13.2 dBm | model, `make sweeps` at commit 54b3c62 |
 | Gain at -15 and -10 dBm | single tone, typical process, 125 C | | 16.57 and 14.61 dB (17.06 dB at -30 dBm) | | | extracted layout, gain bench (`signoff sim` at commit d0e4d80) |
-| Gain at -10 dBm | single tone, static enables | | 15.18 dB | 15.32 dB | 14.46 dB | extracted layout, model bench's own transistor run (`signoff sim` at commit 3c6e37e) |
-| the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.14 dB | 15.28 dB | 14.42 dB | model, model bench (the same runs) |
+| Gain at -10 dBm | single tone, static enables | | 15.39 dB | 15.48 dB | 14.72 dB | extracted layout, model bench's own transistor run |
+| the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.34 dB | 15.43 dB | 14.68 dB | model, model bench |
 
-The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.2 to 0.6 dB above the transistors', within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
+The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.3 to 0.7 dB above the transistors', within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
 
-The compression point in the table and the plot below still come from the earlier model, which clipped the signal current hard at twice the quad current and compressed 5.2 dB at -10 dBm (typical), so they are a lower bound until `make sweeps` runs again on parameter files that hold the limit current. A scratch `make sweeps` on the parameter files of the commit 3c6e37e runs gave an input 1 dB compression point of -13.5, -13.7 and -13.6 dBm at typical, slow and fast, and 14.97 dB at -10 dBm at typical, on the sweep's input scale.
+The compression point in the table and the plot below come from `make sweeps` on the parameter files of `make model-params` at 54b3c62, which hold the fitted limit current. The model gives 15.18 dB at -10 dBm at typical on the sweep's input scale.
 
 ![Model conversion gain against RF power](model_compression.png)
 
-The plot is drawn from doc/data/model_sweeps.csv of `make sweeps` at commit f85d252, whose figures equal those of the run at 777d716.
+The plot is drawn from doc/data/model_sweeps.csv of `make sweeps` at commit 54b3c62.
 
 ### Input, IF and noise
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| RF input impedance, differential | 2.40 GHz, quad steered, small signal | | 1117 - j1760 ohm | 1069 - j1821 ohm | 1152 - j1682 ohm | extracted layout, noise bench |
+| RF input impedance, differential | 2.40 GHz, quad steered, small signal | | 1116 - j1760 ohm | 1066 - j1820 ohm | 1153 - j1684 ohm | extracted layout, noise bench |
 | IF bandwidth, collectors to IF pins | -3 dB, SHORT released, 2 pF and 10 kohm loads | | 173 MHz | 171 MHz | 162 MHz | extracted layout, loop bench |
-| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.36 dB | 11.21 dB | 11.79 dB | extracted layout, noise bench |
-| Output common-mode error 2 us after PD falls | against the settled value | at most 20 mV | 0.0002 mV | 0.001 mV | 0.000002 mV | extracted layout, mixer bench |
-| IF inside the SHORT window | over the settled IF | at most 0.1 (project row) | 0.012 | 0.010 | 0.014 | extracted layout, mixer bench |
+| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.49 dB | 11.33 dB | 11.93 dB | extracted layout, noise bench |
+| Output common-mode error 2 us after PD falls | against the settled value | at most 20 mV | 0.0003 mV | 0.0013 mV | 0.00004 mV | extracted layout, mixer bench |
+| IF inside the SHORT window | over the settled IF | at most 0.1 (project row) | 0.012 | 0.011 | 0.015 | extracted layout, mixer bench |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, referred to the source through the conversion gain of both sidebands. The second is the whole noise at the collectors at 2.40 GHz with the quad steered, counted as the RF stage's and referred to the source EMF. The second part also holds the little that the loads, quad and IF amplifier put on the collectors at the carrier, so the estimate is about 0.25 dB high (schematic, typical). Noise folded from the LO harmonics is left out.
 
@@ -89,11 +89,11 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Active power | 3.3 V | at most 45 mW | 36.6 mW | | | extracted layout, mixer bench |
+| Active power | 3.3 V | at most 45 mW | 36.9 mW | | | extracted layout, mixer bench |
 | Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.69 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
-| of which VCC / DVDD | the same | | | | 0.18 / 1.50 uA | the same |
-| Supply rejection | 50 mV peak at 20 MHz on VCC, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted layout, supply bench |
-| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.39 V | 1.44 V | 1.31 V | extracted layout, headroom bench |
+| of which VCC / DVDD | the same | | | | 0.19 / 1.50 uA | the same |
+| Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted layout, supply bench |
+| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.38 V | 1.44 V | 1.30 V | extracted layout, headroom bench |
 | gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted layout, gain bench |
 
 The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.
@@ -102,9 +102,9 @@ The DVDD current is the routed sequencer's, simulated from the kit's transistor 
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| Differential loop phase margin | SHORT released | at least 55 deg | 74.6 deg | 74.9 deg | 76.0 deg | extracted layout, loop bench |
-| Differential loop gain | SHORT asserted, largest at any frequency | at most -6 dB | -36.3 dB | -35.6 dB | -37.0 dB | extracted layout, loop bench |
-| CMFB loop phase margin | SHORT released / asserted | at least 45 deg | 62.0 / 62.1 deg | 59.1 / 59.6 deg | 60.1 / 59.8 deg | extracted layout, loop bench |
+| Differential loop phase margin | SHORT released | at least 55 deg | 74.7 deg | 74.9 deg | 76.0 deg | extracted layout, loop bench |
+| Differential loop gain | SHORT asserted, largest at any frequency | at most -6 dB | -36.2 dB | -35.6 dB | -36.9 dB | extracted layout, loop bench |
+| CMFB loop phase margin | SHORT released / asserted | at least 45 deg | 62.0 / 62.1 deg | 59.2 / 59.6 deg | 60.1 / 59.8 deg | extracted layout, loop bench |
 | Sequencer setup and hold slack | 40 MHz, slow and fast Liberty, 5% derate | at least 0 ns | 18.90 / 0.123 ns | | | flow bench |
 | Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench |
 | Logic bench failures, unknown outputs after reset | model and RTL in Icarus Verilog | 0, 0 | 0, 0 | | | logic bench |

@@ -266,7 +266,7 @@ For the real-number model this means:
 
 ### Cost of sign-off
 
-The CI run of commit e32f219 spent about 560 CPU-minutes in simulation (README, CPU time), with the mixer bench's three wake-ups, the supply row's 20 whole wake-ups and the headroom decks taking three quarters of it. Device evaluation is about 80% of every run, so the levers below cut either the simulated time, the number of time points, or the devices evaluated at each one. Every row, corner, mismatch sample and fault stayed. Each lever was checked against the setting before it on the same circuit, and the figures it moved are given beside it.
+The CI run of commit e32f219 spent about 560 CPU-minutes in simulation, with the mixer bench's three wake-ups, the supply row's 20 whole wake-ups and the headroom decks taking three quarters of it. After the levers below, the CI run of d100f50 spent 214 CPU-minutes and took 27.9 minutes (README, CPU time). Device evaluation is about 80% of every run, so the levers below cut either the simulated time, the number of time points, or the devices evaluated at each one. Every row, corner, mismatch sample and fault stayed. Each lever was checked against the setting before it on the same circuit, and the figures it moved are given beside it.
 
 | Lever | Bench | Before | After | Figures moved |
 |---|---|---|---|---|
