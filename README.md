@@ -83,7 +83,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 | `rtl/` | the wake-up sequencer, its clock-gate model, its d_cosim wrapper, and the real-number model of the macro |
 | `model/` | the model bench with its fits and tone testbench, the model's parameter files for each corner that it generates, and the sweep script |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, run script, report readers and the netlist of the routed cells |
-| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, and the script of the logic bench |
+| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, the I/Q measurement for the I/Q version's benches, and the script of the logic bench |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
 | `lo_range/` | the script that runs each point of the LO-power sweep and writes its record |
