@@ -4,7 +4,8 @@ divider_wake: largest divider and quad VCE through power-down, wake-up and PD ra
 .include ../spice/lo_divider.spice
 
 * SOLVER
-.option klu
+* Sparse, not KLU: with KLU the run stopped on a quad HBT with "timestep too small" at 161 ns
+* (typical) and 395 ns (slow), both at 3.6 V.
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -312,6 +312,28 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation, with the
 - **Output peak 10% above the plateau** with 5 kohm from the quad bases to VQB, because 1 pF and 5 kohm tilt each half period. 10 kohm brings the ratio to 1.08.
 - **Tail nodes 0.25 V above VCC for about 10 ns on enable**, before the tail current builds up. The tail-gate ramp couples onto them and the LO peaks are rectified at the base-emitter junctions. It is harmless for every limit and was left.
 
+## LO divider
+
+The first cut of `spice/lo_divider.spice` is an input buffer pair (1.6 mA, 250 ohm loads) AC coupled to the clock pairs of two CML latches, each with 1.6 mA tails and 225 ohm loads, four 0.5 mA emitter followers and the limiter's output coupling. Every tail comes from the IBD mirror, so the currents below are those of the 59 uA that the bank's IBL output delivers into it at 3.3 V. The figures come from `signoff sim` of benches/divider.sp and benches/divider_wake.sp on the schematic at commit 532a4dc, through a scratch configuration with the corners of signoff/mixer.toml.
+
+- **Clock pairs at 1.46 V of VCE at 3.3 V.** The clock bias string was sized for 100 uA and 1.1 V, but IBD carries about 59 uA, so VCK sat 1.30 V below VCC and the off side of each clock pair saw 1.457 V at -4 dBm (scratch run before commit 532a4dc, typical). The string now drops 1.0 V at 118 uA, which puts the clock bases near the upper pairs' emitters. The largest divider VCE is 1.30 V at typical, 1.39 V at slow and 1.17 V at fast (divider bench). Every divider HBT but the tails' is referred to VCC, so these figures hardly move with the supply.
+- **LO amplitude 0.42 V at typical with 250 ohm latch loads**, against 0.38 V (scratch run before commit 532a4dc). The tails run at 1.6 mA from the 59 uA of IBD, and the 1 pF and 10 kohm coupling tilts each half period as in the limiter. The loads went to 225 ohm.
+- **Self-oscillation at 16 to 20 GHz, not near 2.38 GHz.** With no LO the divider runs as a ring of two latches at 18.2 GHz at typical, 16.3 GHz at slow and 20.0 GHz at fast, with 0.15 to 0.19 V at the quad bases. The plan asks for an 18 ps latch time constant and a self-oscillation near the output frequency, and one latch delay of a quarter output period (105 ps) would need a latch several times slower. The divider divides by exactly two at 4.28, 4.76 and 5.24 GHz and -10 dBm at every corner, and at 4.76 GHz from -16 to -4 dBm, because the input buffer limits the clock from -16 dBm up. The self-oscillation was left where the latch speed puts it. Its sensitivity curve at other frequencies and input levels was not run.
+- **The balanced state persists in simulation.** The circuit is fully differential, so the state with no differential voltage in either latch is a solution of the transient with a differential clock as well as without one. Both benches pull one master output for 0.2 ns after each enable to start the divider. Mismatch and noise do this in silicon.
+- **Wake-up run stopped with "timestep too small"** at 161 ns (typical) and 395 ns (slow), both at 3.6 V, on a quad HBT with KLU and on an input buffer HBT with Sparse. With reltol=1e-4 instead of 1e-3 the run completed. The deck uses Sparse, and the scratch configuration that gave the figures below sets reltol=1e-4.
+- **Quad bases kicked by the follower emitters on enable.** The follower emitters fall about 1 V from VCC when their sinks start, and the 1 pF carries the step to the quad bases. The follower sinks take their gate through a 20 kohm and 2 pF ramp of about 50 ns, and the follower pull-ups are weak (0.5u by 4u), so the emitters move slowly against the output coupling's 10 ns. Through power-down, wake-up and PD raised twice mid-wake with the LO at -4 dBm and 3.6 V, the largest quad VCE is 1.29 V at typical and 1.43 V at slow, and the largest divider VCE 1.20 and 1.25 V (divider_wake bench as committed with this note, one quad load, reltol=1e-4 in the scratch configuration).
+
+| Figure | typical | slow | fast |
+|---|---|---|---|
+| LO at the I quad bases, 4.76 GHz, -16 / -10 / -4 dBm (V peak) | 0.396 / 0.388 / 0.385 | 0.407 / 0.408 / 0.402 | 0.377 / 0.371 / 0.361 |
+| LO at the Q quad bases, 4.76 GHz, -16 / -10 / -4 dBm (V peak) | 0.396 / 0.388 / 0.385 | 0.407 / 0.408 / 0.402 | 0.377 / 0.371 / 0.361 |
+| Divides by two at 4.28 and 5.24 GHz, -10 dBm | yes | yes | yes |
+| Self-oscillation with no LO (GHz) | 18.2 | 16.3 | 20.0 |
+| Largest divider VCE, LO running (V) | 1.30 | 1.39 | 1.17 |
+| Divider supply current with IBD (mA) | 7.59 | 7.30 | 7.80 |
+
+The supply current is above the plan's 7 mA at every corner. The input buffer can run at a lower current with larger loads, which was not tried. At fast the wake-up deck stopped with "timestep too small" at 197 ns on the bank's clamp replica XQCR, with reltol=1e-4 as well, so it has no figure there. The divider bench at 3.6 V at typical and slow, mismatch and the quadrature phase were not run.
+
 ## Sequencer
 
 - **vlnggen named its output after a .v file** and wrote a hidden library for .sv sources. The Makefile runs the same Verilator steps itself and names build/wake_seq_cosim.so.
