@@ -17,7 +17,7 @@ The gm pair is fed by PMOS bleed sources that inject about 65% of its current at
 
 ## Results
 
-The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. Later commits change only the records and documents.
+The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. Later commits leave csmixer, its benches and its configurations as they are. They add records, the I/Q measurement with its tests, and the first cut of the I/Q divider, which CI does not run.
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
@@ -41,6 +41,8 @@ The figures below are from the CI sign-off run of commit d100f50 (`make test` th
 | Sequencer detailed-routing violations | 0 | 0 | | |
 
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.94 dB (row conv_gain_slow_hot). The core's own configuration gives 17.76, 17.98 and 17.05 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
+
+The I/Q version (a quadrature LO divider and two mixers in a second top cell) is under way. `spice/lo_divider.spice` with `benches/divider.sp` and `benches/divider_wake.sp` is the divider's first cut and `benches/iqmeasure.py` the I/Q measurement. The divider's benches run outside CI, and doc/design_notes.md gives their figures and what they still miss.
 
 `signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
@@ -101,6 +103,7 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | first | 9cad8d5 | 31.9 min | 239 min | 216 min | SIGNOFF PASS |
 | second, mixer bench on a 20 ps step | 330804f | 22.9 min | 170 min, with the fast mixer run stopped 310 ns in | 152 min | SIGNOFF FAIL, that run stopped with timestep too small |
 | third, mixer bench back on 10 ps | d100f50 | 27.9 min | 214 min | 192 min | SIGNOFF PASS |
+| last code commit, beside other simulations on the same machine | 6d4ff3d | 34.7 min | 272 min | 227 min | SIGNOFF PASS |
 
 `times` counts only the processes that .ci/run waited for, and in every run it gave less than the sum of ngspice's own figures, so the table holds both and the larger is taken against the target. doc/design_notes.md gives each lever with what it saved and what it moved.
 
