@@ -226,14 +226,19 @@ def main(arguments):
         print(f"{name} = {value:.6g}")
 
 
-if __name__ == "__main__":
+def run_post(measure_main, tool):
+    """Runs a measurement as signoff's post step: a relative waveform path is taken in
+    $SIGNOFF_DIR, and any failure, expected or not, exits non-zero to fail the run."""
     try:
         folder = os.environ.get("SIGNOFF_DIR", ".")
         arguments = sys.argv[1:]
         if len(arguments) > 1 and not os.path.isabs(arguments[1]):
             arguments[1] = os.path.join(folder, arguments[1])
-        main(arguments)
-    # any failure, expected or not, must fail the run that called this
+        measure_main(arguments)
     except Exception as error:
-        print(f"Error: ifmeasure: {type(error).__name__}: {error}", file=sys.stderr)
+        print(f"Error: {tool}: {type(error).__name__}: {error}", file=sys.stderr)
         sys.exit(1)
+
+
+if __name__ == "__main__":
+    run_post(main, "ifmeasure")

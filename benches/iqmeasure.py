@@ -2,8 +2,6 @@
 """Figures of the I/Q bench from the waveforms that its deck writes."""
 import cmath
 import math
-import os
-import sys
 
 import ifmeasure
 from ifmeasure import MeasureError
@@ -92,13 +90,4 @@ def main(arguments):
 
 
 if __name__ == "__main__":
-    try:
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        arguments = sys.argv[1:]
-        if len(arguments) > 1 and not os.path.isabs(arguments[1]):
-            arguments[1] = os.path.join(folder, arguments[1])
-        main(arguments)
-    # any failure, expected or not, must fail the run that called this
-    except Exception as error:
-        print(f"Error: iqmeasure: {type(error).__name__}: {error}", file=sys.stderr)
-        sys.exit(1)
+    ifmeasure.run_post(main, "iqmeasure")

@@ -1,3 +1,4 @@
+import math
 import sys
 
 results = {"passed": 0, "failed": 0}
@@ -21,3 +22,13 @@ def raises(error, function, *arguments, **keywords):
 def finish():
     print(f"{results['passed']} passed, {results['failed']} failed")
     sys.exit(1 if results["failed"] else 0)
+
+
+def uneven_time(stop, step, start=0.0):
+    """Time points with steps of 0.5 to 1.5 times the nominal, as a simulator takes them."""
+    time, moment, index = [], start, 0
+    while moment <= stop:
+        time.append(moment)
+        moment += step * (1 + 0.5 * math.sin(index * 0.7))
+        index += 1
+    return time

@@ -10,7 +10,7 @@ import iqmeasure  # noqa: E402
 from ifmeasure import MeasureError  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tally import check, finish, raises as tally_raises  # noqa: E402
+from tally import check, finish, raises as tally_raises, uneven_time  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches", "iqmeasure.py")
@@ -18,16 +18,6 @@ SCRIPT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches
 
 def raises(function, *arguments, **keywords):
     return tally_raises(MeasureError, function, *arguments, **keywords)
-
-
-def uneven_time(stop, step):
-    # steps of 0.5 to 1.5 times the nominal, as a simulator takes them
-    time, moment, index = [], 0.0, 0
-    while moment <= stop:
-        time.append(moment)
-        moment += step * (1 + 0.5 * math.sin(index * 0.7))
-        index += 1
-    return time
 
 
 def waves(i_amplitude, q_amplitude, q_phase_deg, rf_amplitude=0.02, stop=120e-9):

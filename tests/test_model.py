@@ -14,23 +14,13 @@ import model  # noqa: E402
 import sweeps  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from tally import check, finish, raises as tally_raises  # noqa: E402
+from tally import check, finish, raises as tally_raises, uneven_time  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 
 
 def raises(function, *arguments, **keywords):
     return tally_raises(ifmeasure.MeasureError, function, *arguments, **keywords)
-
-
-def uneven_time(start, stop, step):
-    # steps of 0.5 to 1.5 times the nominal, as a simulator takes them
-    time, moment, index = [], start, 0
-    while moment <= stop:
-        time.append(moment)
-        moment += step * (1 + 0.5 * math.sin(index * 0.7))
-        index += 1
-    return time
 
 
 # NETLIST REWRITE
@@ -81,7 +71,7 @@ check("parameter given twice refused", raises(modelfit.set_parameter, tone + [".
 # current lags the pins. IM3 at 2 f1 - f2 then holds (3/4) g3 V1^2 V2*.
 def two_tone_current(g1, g3, amplitudes=(0.009, 0.0085), delay=20e-12):
     start, stop = model.CORE_WINDOW
-    time = uneven_time(start - 10e-9, stop + 10e-9, 8e-12)
+    time = uneven_time(stop + 10e-9, 8e-12, start=start - 10e-9)
 
     def pins(t):
         return sum(amplitude * math.cos(2 * math.pi * frequency * t + 0.3 * index)
@@ -170,7 +160,7 @@ check("not settled inside the run refused", raises(modelfit.settling_tau, time, 
 # MODEL FIGURES
 # 200 mV wanted against 2 mV IM3 is 40 dB, so IIP3 is -30 + 20 = -10 dBm
 def model_waves(wanted, products, rf=(0.014, 0.014)):
-    time = uneven_time(1.79e-6, 2.01e-6, 10e-12)
+    time = uneven_time(2.01e-6, 10e-12, start=1.79e-6)
     output = [sum(amplitude * math.cos(2 * math.pi * frequency * t + 0.2 * index)
                   for index, (frequency, amplitude) in enumerate(zip((20e6, 25e6, 15e6, 30e6), (*wanted, *products))))
               for t in time]
