@@ -246,3 +246,23 @@ $(BUILD)/crossings/%.log:
 	signoff sim crossings/crossings.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 		--out $(BUILD)/crossings/runs/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
 	mv $@.part $@
+
+# I/Q WAKE-UP
+# The I/Q top through PD's fall and the wake-up with the sequencer acting, LO and RF running,
+# at the three corners side by side, outside CI. A failed run is recorded with its exit status.
+IQ_WAKE_CORNERS := typical slow fast
+
+.PHONY: iq-wake iq-wake-runs
+iq-wake: cosim layout
+	rm -rf $(BUILD)/iq_wake
+	mkdir -p $(BUILD)/iq_wake
+	date -u '+%Y-%m-%d %H:%M UTC' > $(BUILD)/iq_wake/date.txt
+	git describe --always --dirty > $(BUILD)/iq_wake/commit.txt
+	$(MAKE) -j3 iq-wake-runs
+	python3 doc/iq_wake_record.py $(BUILD)/iq_wake doc/iq_wake.md
+
+iq-wake-runs: $(foreach corner,$(IQ_WAKE_CORNERS),$(BUILD)/iq_wake/$(corner).log)
+
+$(BUILD)/iq_wake/%.log:
+	signoff sim signoff/mixer.toml iq_wake --corner $* --out $(BUILD)/iq_wake/runs/$* > $@.part 2>&1; echo "exit status $$?" >> $@.part
+	mv $@.part $@

@@ -46,7 +46,7 @@ RIFP IFP 0 10k
 RIFN IFN 0 10k
 
 * ANALOG BLOCKS
-XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC 0 DVDD bias_bank
+XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO VPB EN ENB SHORT VCC 0 DVDD bias_bank
 XLO LOP LON QBP QBN VQB IBL EN ENB VCC 0 lo_limiter
 XCORE RFP RFN QBP QBN IFCP IFCN VGB VTN VNB VBP VBC VCL EN VCC 0 mixer_core
 XIF IFCP IFCN IFP IFN IFP IFN CMC CMC VOCM IBO SHORT EN ENB VCC 0 if_amp
@@ -67,7 +67,7 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(en) v(enb) v(x
 + v(ifcp) v(ifcn) v(qbp) v(qbn) v(xcore.emp) v(xcore.egp1) v(xcore.emn) v(xcore.egn1)
 + v(xcore.tail) v(vqb) v(xif.sump)
 + v(xcore.egp2) v(xcore.egp3) v(xcore.egp4) v(xcore.egn2) v(xcore.egn3) v(xcore.egn4)
-+ v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c2n) v(xlo.e1) v(xlo.e2) v(xbias.ecr)
++ v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c2n) v(xlo.e1) v(xlo.e2) v(xbias.xcb.ecr)
 
 * ENABLES AT A RAIL
 op
@@ -129,7 +129,7 @@ let l1p = vecmax(v(xlo.c1n) - v(xlo.e1) - early)
 let l1n = vecmax(v(xlo.c1p) - v(xlo.e1) - early)
 let l2p = vecmax(v(xlo.c2n) - v(xlo.e2) - early)
 let l2n = vecmax(v(xlo.c2p) - v(xlo.e2) - early)
-let cr = vecmax(v(vcc) - v(xbias.ecr) - early)
+let cr = vecmax(v(vcc) - v(xbias.xcb.ecr) - early)
 * the larger of a and b is (a + b + abs(a - b))/2
 let q12 = (q1 + q2 + abs(q1 - q2))/2
 let q34 = (q3 + q4 + abs(q3 - q4))/2

@@ -44,7 +44,7 @@ save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
 + v(xdut.ifcp) v(xdut.ifcn) v(xdut.xcore.emp) v(xdut.xcore.emn)
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
-+ v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.ecr)
++ v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.xcb.ecr)
 * No step limit below the LO edges: the wake-up has no carrier, and from 2.15 us the LO
 * pulse's own breakpoints and the truncation error set the step (within 0.2 mV of a 20 ps
 * limit on every VCE).
@@ -84,7 +84,7 @@ let vce_l1p = v(xdut.xlo.c1n) - v(xdut.xlo.e1)
 let vce_l1n = v(xdut.xlo.c1p) - v(xdut.xlo.e1)
 let vce_l2p = v(xdut.xlo.c2n) - v(xdut.xlo.e2)
 let vce_l2n = v(xdut.xlo.c2p) - v(xdut.xlo.e2)
-let vce_cr = v(vcc) - v(xdut.xbias.ecr)
+let vce_cr = v(vcc) - v(xdut.xbias.xcb.ecr)
 meas tran q1 max vce_q1
 meas tran q2 max vce_q2
 meas tran q3 max vce_q3

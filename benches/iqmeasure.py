@@ -77,15 +77,57 @@ def iq_figures(columns, earlier, last):
     }
 
 
+def path_name(name, path):
+    """A figure's name for one path, with the path before the unit: cg_db becomes cg_i_db."""
+    stem, _, unit = name.rpartition("_")
+    if stem and unit in ("db", "mv", "v"):
+        return f"{stem}_{path}_{unit}"
+    return f"{name}_{path}"
+
+
+def wake_figures(columns, short, check, later, last):
+    """The mixer bench's wake-up figures for each path and the worse of the two, the active
+    power, and the imbalance and quadrature of the settled IF."""
+    for name in WAKE_SHARED:
+        if name not in columns:
+            raise MeasureError(f"the waveforms have no column {name}")
+    figures = {}
+    for path in ("i", "q"):
+        single = {name: columns[name] for name in WAKE_SHARED}
+        for side in ("p", "n"):
+            if f"v(if{path}{side})" not in columns:
+                raise MeasureError(f"the waveforms have no column v(if{path}{side})")
+            single[f"v(if{side})"] = columns[f"v(if{path}{side})"]
+        for name, value in ifmeasure.mixer_figures(single, short, check, later, last).items():
+            if name == "power_mw":
+                figures[name] = value
+            else:
+                figures[path_name(name, path)] = value
+    figures["wake_gain_err_db"] = max(figures["wake_gain_err_i_db"], figures["wake_gain_err_q_db"])
+    figures["wake_cm_err_mv"] = max(figures["wake_cm_err_i_mv"], figures["wake_cm_err_q_mv"])
+    settled = iq_figures(columns, later, last)
+    for name in ("gain_imbalance_db", "phase_deviation_deg", "phase_error_deg"):
+        figures[name] = settled[name]
+    return figures
+
+
+WAKE_SHARED = ("time", "v(rfp)", "v(rfn)", "v(vcc)", "i(vcc)", "v(dvdd)", "i(vdvdd)")
+MODES = {"iq": (iq_figures, 2), "wake": (wake_figures, 4)}
+
+
 def main(arguments):
-    if len(arguments) != 4 or arguments[0] != "iq":
-        raise MeasureError("usage: iqmeasure.py iq WAVES EARLIER LAST (window start times in s)")
+    if len(arguments) < 2 or arguments[0] not in MODES:
+        raise MeasureError("usage: iqmeasure.py iq WAVES EARLIER LAST | wake WAVES SHORT CHECK LATER LAST"
+                           " (window start times in s)")
+    measure, count = MODES[arguments[0]]
+    if len(arguments) != 2 + count:
+        raise MeasureError(f"{arguments[0]} takes {count} window start times")
     columns = ifmeasure.read_waves(arguments[1])
     try:
-        earlier, last = float(arguments[2]), float(arguments[3])
+        times = [float(word) for word in arguments[2:]]
     except ValueError:
         raise MeasureError(f"window start times must be numbers: {' '.join(arguments[2:])}") from None
-    for name, value in iq_figures(columns, earlier, last).items():
+    for name, value in measure(columns, *times).items():
         print(f"{name} = {value:.6g}")
 
 

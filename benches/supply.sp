@@ -40,7 +40,7 @@ RIFP IFP 0 10k
 RIFN IFN 0 10k
 
 * ANALOG BLOCKS
-XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC 0 DVDD bias_bank
+XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO VPB EN ENB SHORT VCC 0 DVDD bias_bank
 XLO LOP LON QBP QBN VQB IBL EN ENB VCC 0 lo_limiter
 XCORE RFP RFN QBP QBN IFCP IFCN VGB VTN VNB VBP VBC VCL EN VCC 0 mixer_core
 XIF IFCP IFCN IFP IFN IFP IFN CMC CMC VOCM IBO SHORT EN ENB VCC 0 if_amp

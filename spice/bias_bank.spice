@@ -20,7 +20,39 @@ XMBP4 OUT BUFB VCC VCC sg13_hv_pmos w=8u l=0.4u as=3.2p ad=3.2p ps=16.8u pd=16.8
 XMBN4 OUT BUFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 .ends bias_level_shift
 
-.subckt bias_bank IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC VSS DVDD
+* BASE BIAS AND CLAMP GATE OF ONE CORE
+.subckt bias_core_bias VNB EN VQB VGB VCL VCC VSS
+
+* BASE BIAS STRING
+* 100 uA from VCC: 0.62 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
+* In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
+* The clamp tap Q1 splits the VQB drop 0.36 to 0.26 V.
+XRQ1 VCC Q1 VSS rppd w=1u l=12.43u
+XRQ2 Q1 VQB VSS rppd w=1u l=8.97u
+XRG1 VQB G1 VSS rppd w=1u l=14.9u
+XRG2 G1 VGB VSS rppd w=1u l=14.9u
+XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XCQ VQB VCC cap_cmim w=36.5u l=36.5u
+XCG VGB VCC cap_cmim w=36.5u l=36.5u
+XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
+
+* CLAMP GATE
+* 0.26 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
+* and the gm pair over temperature. With the tap at 0.3 V the pair reached 1.48 V at
+* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for 13 mV sigma of mismatch.
+* Decoupled to VCC: referred to VSS, a supply tone modulated the clamps near the LO peaks
+* and doubled the differential IF tone.
+* The replica's well is on VCC like the clamps', so both carry the same body effect where
+* the clamps turn on (quad-emitter node at ECR).
+XQCR VCC Q1 ECR VSS npn13G2
+XMCL VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
+XCCL VCL VCC cap_cmim w=26u l=26u
+.ends bias_core_bias
+
+.subckt bias_bank IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO VPB EN ENB SHORT VCC VSS DVDD
 
 * ENABLES
 XLSB BEN EN ENB VCC DVDD VSS bias_level_shift
@@ -73,33 +105,8 @@ XMPL IBL VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
 XMPO IBO VPB VCC VCC sg13_hv_pmos w=20u l=1u as=8p ad=8p ps=40.8u pd=40.8u
 XMUP3 VPB EN VCC VCC sg13_hv_pmos w=2u l=0.4u as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
-* BASE BIAS STRING
-* 100 uA from VCC: 0.62 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
-* In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
-* The clamp tap Q1 splits the VQB drop 0.36 to 0.26 V.
-XRQ1 VCC Q1 VSS rppd w=1u l=12.43u
-XRQ2 Q1 VQB VSS rppd w=1u l=8.97u
-XRG1 VQB G1 VSS rppd w=1u l=14.9u
-XRG2 G1 VGB VSS rppd w=1u l=14.9u
-XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
-XCQ VQB VCC cap_cmim w=36.5u l=36.5u
-XCG VGB VCC cap_cmim w=36.5u l=36.5u
-XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
-
-* CLAMP GATE
-* 0.26 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
-* and the gm pair over temperature. With the tap at 0.3 V the pair reached 1.48 V at
-* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for 13 mV sigma of mismatch.
-* Decoupled to VCC: referred to VSS, a supply tone modulated the clamps near the LO peaks
-* and doubled the differential IF tone.
-* The replica's well is on VCC like the clamps', so both carry the same body effect where
-* the clamps turn on (quad-emitter node at ECR).
-XQCR VCC Q1 ECR VSS npn13G2
-XMCL VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
-XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XCCL VCL VCC cap_cmim w=26u l=26u
+* BASE BIAS STRING AND CLAMP GATE
+XCB VNB EN VQB VGB VCL VCC VSS bias_core_bias
 
 * OUTPUT COMMON-MODE REFERENCE
 * 1.4 V below VCC at 50 uA, decoupled to VCC so a supply tone moves it with the collectors

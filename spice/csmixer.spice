@@ -1,7 +1,7 @@
 .subckt csmixer VCC VSS DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY
 
 * ANALOG BLOCKS
-XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC VSS DVDD bias_bank
+XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO VPB EN ENB SHORT VCC VSS DVDD bias_bank
 XLO LOP LON QBP QBN VQB IBL EN ENB VCC VSS lo_limiter
 XCORE RFP RFN QBP QBN IFCP IFCN VGB VTN VNB VBP VBC VCL EN VCC VSS mixer_core
 * the loop-break ports of the IF amplifier are joined here

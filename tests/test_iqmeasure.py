@@ -95,6 +95,57 @@ del missing["v(ifqn)"]
 check("missing Q column refused", raises(iqmeasure.iq_figures, missing, 10e-9, 60e-9))
 check("window past the waveform refused", raises(iqmeasure.iq_figures, waves(0.2, 0.2, 90.0), 10e-9, 100e-9))
 
+# WAKE-UP OF BOTH PATHS
+def wake_waves(i_step=(1.0, 0.0), q_step=(1.0, 0.0)):
+    """Settled I and Q from 110 ns, each with its own amplitude factor and common-mode offset
+    before then, and the supplies at 3.3 V and 1.2 V drawing 20 mA and 1 uA."""
+    columns = waves(0.2, 0.2, 90.0, stop=220e-9)
+    for path, (factor, offset) in (("i", i_step), ("q", q_step)):
+        for side, sign in (("p", 1), ("n", -1)):
+            name = f"v(if{path}{side})"
+            columns[name] = [1.9 + (value - 1.9) * factor + offset if t < 110e-9 else value
+                             for t, value in zip(columns["time"], columns[name])]
+    count = len(columns["time"])
+    columns.update({"v(vcc)": [3.3] * count, "i(vcc)": [-20e-3] * count,
+                    "v(dvdd)": [1.2] * count, "i(vdvdd)": [-1e-6] * count})
+    return columns
+
+
+def wake(*arguments, **keywords):
+    return iqmeasure.wake_figures(wake_waves(*arguments, **keywords), 0.0, 55e-9, 110e-9, 165e-9)
+
+
+steady = wake()
+check("settled paths read no wake-up error", steady["wake_gain_err_db"] < 1e-3 and steady["wake_cm_err_mv"] < 1e-3)
+check("gain of each path through the wake-up", abs(steady["cg_i_db"] - 20.0) < 0.01 and abs(steady["cg_q_db"] - 20.0) < 0.01)
+check("active power from both supplies", abs(steady["power_mw"] - 66.0012) < 1e-3)
+check("quadrature of the settled IF", steady["phase_error_deg"] < 0.01 and steady["gain_imbalance_db"] < 0.01)
+
+# Q at half its gain 2 us after PD falls is 6.02 dB off, and the worst is Q's; then I's
+q_late = wake(q_step=(0.5, 0.0))
+check("Q gain error of a factor 2", abs(q_late["wake_gain_err_q_db"] - 20 * math.log10(2)) < 0.01)
+check("worst wake-up gain error is Q's", q_late["wake_gain_err_db"] == q_late["wake_gain_err_q_db"]
+      and q_late["wake_gain_err_i_db"] < 1e-3)
+i_late = wake(i_step=(0.5, 0.0))
+check("worst wake-up gain error is I's", i_late["wake_gain_err_db"] == i_late["wake_gain_err_i_db"]
+      and i_late["wake_gain_err_q_db"] < 1e-3)
+
+# 30 mV of common mode left on one path, in both orders
+q_mode = wake(q_step=(1.0, 0.03))
+check("Q common-mode error of 30 mV", abs(q_mode["wake_cm_err_q_mv"] - 30.0) < 0.01
+      and q_mode["wake_cm_err_mv"] == q_mode["wake_cm_err_q_mv"])
+i_mode = wake(i_step=(1.0, -0.03))
+check("I common-mode error of 30 mV", abs(i_mode["wake_cm_err_i_mv"] - 30.0) < 0.01
+      and i_mode["wake_cm_err_mv"] == i_mode["wake_cm_err_i_mv"])
+check("figure names carry the path before the unit", iqmeasure.path_name("cg_db", "q") == "cg_q_db"
+      and iqmeasure.path_name("short_ratio", "i") == "short_ratio_i")
+no_supply = wake_waves()
+del no_supply["i(vcc)"]
+check("missing supply current refused", raises(iqmeasure.wake_figures, no_supply, 0.0, 55e-9, 110e-9, 165e-9))
+no_q_column = wake_waves()
+del no_q_column["v(ifqp)"]
+check("missing Q output refused in the wake-up", raises(iqmeasure.wake_figures, no_q_column, 0.0, 55e-9, 110e-9, 165e-9))
+
 # EXIT STATUS OF THE POST STEP
 with tempfile.TemporaryDirectory() as folder:
     good = os.path.join(folder, "good.txt")
@@ -113,6 +164,8 @@ with tempfile.TemporaryDirectory() as folder:
                             ("single-path waveform", ["iq", os.path.join(CASES, "waves_short_line.txt"), "10e-9", "60e-9"]),
                             ("garbled window time", ["iq", good, "10e-9", "soon"]),
                             ("one window time", ["iq", good, "10e-9"]),
+                            ("wake-up with two window times", ["wake", good, "10e-9", "60e-9"]),
+                            ("unknown mode", ["mixer", good, "10e-9", "60e-9"]),
                             ("no arguments", [])):
         run = subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True,
                              env={**os.environ, "SIGNOFF_DIR": folder})
