@@ -58,6 +58,7 @@ check: check-rtl check-measure check-logic check-plots
 check-measure:
 	python3 tests/test_ifmeasure.py
 	python3 tests/test_iqmeasure.py
+	python3 tests/test_iq_wake_record.py
 	python3 tests/test_flow.py
 	python3 tests/test_model.py
 	python3 tests/test_run_cost.py

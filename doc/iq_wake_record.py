@@ -36,6 +36,7 @@ def read_log(path, corner):
             lines = file.read().splitlines()
     except OSError:
         return None, "no log: the run did not finish"
+    status = [line for line in lines if line.startswith("exit status ")][-1:]
     for line in lines:
         match = SUMMARY.match(line)
         if not match or match.group(1) != corner:
@@ -43,18 +44,15 @@ def read_log(path, corner):
         figures = {}
         for part in match.group(2).split(", "):
             found = FIGURE.match(part)
-            if not found:
-                return None, match.group(2)
             try:
                 figures[found.group(1)] = float(found.group(2))
-            except ValueError:
-                return None, match.group(2)
+            except (AttributeError, ValueError):
+                return None, "; ".join([match.group(2), *status])
         missing = [name for name, _, _, _ in COLUMNS if name not in figures]
         if missing:
             return None, f"no {', '.join(missing)} in: {match.group(2)}"
         return figures, None
-    status = [line for line in lines if line.startswith("exit status ")]
-    return None, "; ".join(lines[:2] + status[-1:]) or "empty log"
+    return None, "; ".join(lines[:2] + status) or "empty log"
 
 
 def misses(figures):
