@@ -82,10 +82,11 @@ if rail = 0
 end
 
 * CARRIER RUN
-* 150 ns settles the 10 ns LO coupling and the IF loops; the figures come from the IF period
-* from 200 ns and are compared with the one before it. The divider's edges need a 5 ps step
+* 100 ns settles the 10 ns LO coupling and the IF loops; the figures come from the IF period
+* from 100 ns and are compared with the one before it. Both gains and the Q phase read within
+* 0.0003 dB and 0.0003 degrees of the period from 200 ns of a 250 ns run (typical). The divider's edges need a 5 ps step
 * limit: at 10 ps the run stopped within 1 ns with "timestep too small" (typical).
-tran 5p 250n 0 5p
+tran 5p 150n 0 5p
 rusage all
 
 * WAVEFORMS FOR benches/iqmeasure.py
@@ -94,10 +95,10 @@ wrdata waves.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn)
 * LO AT THE QUAD BASES
 let lo_i = v(xdut.qip) - v(xdut.qin)
 let lo_q = v(xdut.qqp) - v(xdut.qqn)
-meas tran lo_i_max max lo_i from=200n to=250n
-meas tran lo_i_min min lo_i from=200n to=250n
-meas tran lo_q_max max lo_q from=200n to=250n
-meas tran lo_q_min min lo_q from=200n to=250n
+meas tran lo_i_max max lo_i from=100n to=150n
+meas tran lo_i_min min lo_i from=100n to=150n
+meas tran lo_q_max max lo_q from=100n to=150n
+meas tran lo_q_min min lo_q from=100n to=150n
 let lo_amp_i_v = (lo_i_max - lo_i_min)/2
 let lo_amp_q_v = (lo_q_max - lo_q_min)/2
 let lo_amp_max_v = (lo_amp_i_v + lo_amp_q_v + abs(lo_amp_i_v - lo_amp_q_v))/2
@@ -106,22 +107,22 @@ print lo_amp_i_v lo_amp_q_v lo_amp_max_v lo_amp_min_v
 
 * POWER
 * VCC and DVDD; the bench reference comes from its own source
-meas tran ivcc_avg avg i(vcc) from=200n to=250n
-meas tran idvdd_avg avg i(vdvdd) from=200n to=250n
-let power_mw = -1000*(vsup*ivcc_avg + v(dvdd)[0]*idvdd_avg)
+meas tran ivcc_avg avg i(vcc) from=100n to=150n
+meas tran idvdd_avg avg i(vdvdd) from=100n to=150n
+let power_mw = -1000*(v(vcc)[0]*ivcc_avg + v(dvdd)[0]*idvdd_avg)
 print power_mw
 
 * OPERATING POINT OF EACH CORE
-meas tran vgb_i_v avg v(xdut.vgbi) from=200n to=250n
-meas tran vgb_q_v avg v(xdut.vgbq) from=200n to=250n
-meas tran vqb_i_v avg v(xdut.vqbi) from=200n to=250n
-meas tran vqb_q_v avg v(xdut.vqbq) from=200n to=250n
-meas tran tail_i_v avg v(xdut.xcorei.tail) from=200n to=250n
-meas tran tail_q_v avg v(xdut.xcoreq.tail) from=200n to=250n
+meas tran vgb_i_v avg v(xdut.vgbi) from=100n to=150n
+meas tran vgb_q_v avg v(xdut.vgbq) from=100n to=150n
+meas tran vqb_i_v avg v(xdut.vqbi) from=100n to=150n
+meas tran vqb_q_v avg v(xdut.vqbq) from=100n to=150n
+meas tran tail_i_v avg v(xdut.xcorei.tail) from=100n to=150n
+meas tran tail_q_v avg v(xdut.xcoreq.tail) from=100n to=150n
 
 * LARGEST VCE OF EVERY HBT
-* over the carrier from 150 ns, with vecmax on an offset wave so that one figure covers all
-let early = 100 * (time lt 150e-9)
+* over the carrier from 50 ns, with vecmax on an offset wave so that one figure covers all
+let early = 100 * (time lt 50e-9)
 * I core: quad, then gm pair
 let vce_1 = vecmax(v(xdut.ifcip) - v(xdut.xcorei.emp) - early)
 let vce_2 = vecmax(v(xdut.ifcin) - v(xdut.xcorei.emp) - early)
