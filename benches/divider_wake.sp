@@ -1,11 +1,15 @@
 divider_wake: largest divider and quad VCE through power-down, wake-up and PD raised mid-wake
 .include ../spice/bias_bank.spice
+.include ../spice/bias_bank_iq.spice
 .include ../spice/mixer_core.spice
 .include ../spice/lo_divider.spice
 
-* SOLVER
+* SOLVER AND STEP
 * Sparse, not KLU: with KLU the run stopped on a quad HBT with "timestep too small" at 161 ns
 * (typical) and 395 ns (slow), both at 3.6 V.
+* Step limit 5 ps. At 10 ps the fast run stopped with "timestep too small" 67 ns after bias_en,
+* with VLB still 0.14 V under VCC and the input buffer driven into saturation by the -4 dBm
+* peaks (design notes, LO divider).
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
@@ -26,8 +30,9 @@ VSHN SHNS 0 0
 RSHN SHNS SHN 1k
 
 * LO AT -4 DBM
-* 0.4 V peak EMF differential from 2 x 50 ohm, running throughout
-.param lo_emf = 0.4
+* 0.564 V peak EMF differential from 2 x 50 ohm, whose available power EMF^2/(8 x 100 ohm)
+* is -4 dBm, running throughout
+.param lo_emf = 0.564
 VLOP LOPS 0 dc 0 sin(0 {lo_emf/2} 4.76e9)
 VLON LONS 0 dc 0 sin(0 {-lo_emf/2} 4.76e9)
 RLOP LOPS LOP 50
@@ -37,18 +42,21 @@ RLON LONS LON 50
 RRFP RFP 0 50
 RRFN RFN 0 50
 
-* START KICKS
-* The divider wakes in its balanced state, which the symmetric circuit keeps. A 0.2 ns pull
-* on one master output 10 ns after each bias_en starts it.
+* START PULLS
+* The divider wakes in its balanced state, which the symmetric circuit keeps in simulation
+* with or without a clock. A 0.2 ns pull of 200 uA on one master output 10 ns after each
+* bias_en stands in for the noise and mismatch that start it in silicon.
 IKICK xdiv.mp 0 pwl(0 0 30n 0 30.05n 200u 30.25n 200u 30.3n 0 120n 0 120.05n 200u 120.25n 200u 120.3n 0
 + 320n 0 320.05n 200u 320.25n 200u 320.3n 0)
 
 * ANALOG BLOCKS
 * The divider alone drives one quad load, the I core; the Q outputs carry a 60 fF stand-in
 * for the other quad's bases.
-XBIAS IREF BEN LEN SHN VGB VQB VTN VNB VBP VBC VCL VOCM IBL IBO EN ENB SHORT VCC 0 DVDD bias_bank
-XDIV LOP LON QIP QIN QQP QQN VQB VQB IBL EN ENB VCC 0 lo_divider
-XCORE RFP RFN QIP QIN IFCP IFCN VGB VTN VNB VBP VBC VCL EN VCC 0 mixer_core
+* The bank is bias_bank_iq, wired as in csmixer_iq: the I core on VGBI and VCLI, the divider's
+* outputs returned to VQBI and VQBQ, IBD into the divider. IBOI and IBOQ go to VCC.
+XBIAS IREF BEN LEN SHN VGBI VQBI VCLI VGBQ VQBQ VCLQ VTN VNB VBP VBC VOCM IBD VCC VCC EN ENB SHORT VCC 0 DVDD bias_bank_iq
+XDIV LOP LON QIP QIN QQP QQN VQBI VQBQ IBD EN ENB VCC 0 lo_divider
+XCORE RFP RFN QIP QIN IFCP IFCN VGBI VTN VNB VBP VBC VCLI EN VCC 0 mixer_core
 CQQP QQP 0 60f
 CQQN QQN 0 60f
 
@@ -58,17 +66,17 @@ XWQIN QIN 0 cparasitic c=20f
 
 .control
 set num_threads=1
-save v(vcc) v(en) v(enb) v(xbias.ldenb) v(ifcp) v(ifcn) v(xcore.emp) v(xcore.emn)
+save v(vcc) v(en) v(enb) v(xbias.xbank.ldenb) v(ifcp) v(ifcn) v(xcore.emp) v(xcore.emn)
 + v(xdiv.ckbp) v(xdiv.ckbn) v(xdiv.e0) v(xdiv.etm) v(xdiv.ets)
 + v(xdiv.emt) v(xdiv.emh) v(xdiv.est) v(xdiv.esh)
 + v(xdiv.mp) v(xdiv.mn) v(xdiv.sp) v(xdiv.sn)
 + v(xdiv.fip) v(xdiv.fin) v(xdiv.fqp) v(xdiv.fqn)
-tran 5p 500n 0 10p
+tran 5p 500n 0 5p
 rusage all
 
 * ENABLES AT A RAIL AT THE FIRST TIME POINT
 let vsup = v(vcc)[0]
-let rail = abs(v(en)[0]) lt 0.05 and abs(v(enb)[0] - vsup) lt 0.05 and abs(v(xbias.ldenb)[0] - vsup) lt 0.05
+let rail = abs(v(en)[0]) lt 0.05 and abs(v(enb)[0] - vsup) lt 0.05 and abs(v(xbias.xbank.ldenb)[0] - vsup) lt 0.05
 if rail = 0
   echo "enables not at a rail at the first time point, no figure printed"
   quit
@@ -107,6 +115,7 @@ let divider_vce_max_v = vce_0
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17
   let divider_vce_max_v = (divider_vce_max_v + vce_$k + abs(divider_vce_max_v - vce_$k))/2
 end
-print quad_vce_max_v divider_vce_max_v
+let vce_max_v = (quad_vce_max_v + divider_vce_max_v + abs(quad_vce_max_v - divider_vce_max_v))/2
+print quad_vce_max_v divider_vce_max_v vce_max_v
 .endc
 .end
