@@ -180,7 +180,7 @@ else
 	test -n "$(WAKEUP_COMMIT)" -a -n "$(WAKEUP_DATE)" || { echo "WAKEUP_RUN needs WAKEUP_COMMIT and WAKEUP_DATE" >&2; exit 1; }
 	mkdir -p doc/data
 	$(PYTHON_EXE) doc/wakeup_table.py $(WAKEUP_RUN)/spec/mixer/typical/waves.txt doc/data/wakeup.csv \
-		"mixer bench at typical, signoff folder $(WAKEUP_RUN), commit $(WAKEUP_COMMIT), $(WAKEUP_DATE)"
+		"mixer bench at typical ($(WAKEUP_COMMAND)) read from a finished run, commit $(WAKEUP_COMMIT), $(WAKEUP_DATE)"
 endif
 	$(PYTHON_EXE) doc/plots.py wakeup doc/data/wakeup.csv doc/wakeup.png
 

@@ -334,6 +334,16 @@ The first cut of `spice/lo_divider.spice` is an input buffer pair (1.6 mA, 250 o
 
 The supply current is above the plan's 7 mA at every corner. The input buffer can run at a lower current with larger loads, which was not tried. At fast the wake-up deck stopped with "timestep too small" at 197 ns on the bank's clamp replica XQCR, with reltol=1e-4 as well, so it has no figure there. The divider bench at 3.6 V at typical and slow, mismatch and the quadrature phase were not run.
 
+- **The first cut's LO powers were 3 dB low.** The divider bench took 0.2 V of sine EMF as -10 dBm, but a sine from 2 x 50 ohm delivers EMF^2/(8 x 100 ohm), so its -16, -10 and -4 dBm were -19, -13 and -7 dBm. Every I/Q deck now drives 0.142, 0.283 and 0.564 V. The divider bench also moved to bias_bank_iq, wired as in the top. At the true powers the divider divides by exactly two at 4.28 and 5.24 GHz (-10 dBm) and at 4.76 GHz from -16 to -4 dBm at every corner, at the corner's own supply and at 3.6 V. The LO at the quad bases spans 0.354 V (fast, -4 dBm) to 0.429 V (slow, 3.6 V, -16 dBm), I and Q within 0.1 mV of each other. The largest divider VCE is 1.450 V at slow and 3.6 V, taken over all six runs of the bench including the one with no LO, against 1.241 V through the wake-up deck at the same corner. Which run and device give the 1.450 V was not found. The divider draws 7.28 to 7.79 mA, still above the plan's 7 mA (`signoff sim signoff/mixer.toml divider` at each corner, benches of commit 7c6d6a0).
+- **Wake-up deck stopped at fast.** On a 10 ps step limit the fast run at 3.6 V stopped with "timestep too small" 177 ns in, 67 ns after bias_en, naming the input buffer's XQ0P. Every step before it was at the 10 ps limit, and the next one failed Newton at every size, so it was no error-control stop. At that moment IBD, VLB and the tails are still ramping and VLB sits only 0.14 V under VCC, so the -4 dBm peaks drive the buffer's bases above VCC and the conducting HBT saturates (base-collector forward by 0.4 to 0.5 V at 125 C). The deck now holds a 5 ps step limit, and the fast run gives 1.063 V, typical 1.269 V and slow 1.407 V, the quad's VCE in each case (`signoff sim signoff/mixer.toml divider_wake --at vdd=3.6`, 100,086 points a corner). Settling VLB ahead of the tails, which would keep the buffer out of saturation during the wake-up, was not tried, and the 5 ps figures were not checked against 2.5 ps or reltol=1e-4.
+
+## I/Q top
+
+- **Base bias strings for two cores.** One VGB and VQB string loaded by both cores' base current would sit about 85 and 42 mV low. The string and the clamp gate of bias_bank became the sub-block bias_core_bias, which bias_bank places once as before and bias_bank_iq a second time for the Q core. bias_bank_iq also takes a second 50 uA output from the bank's PMOS mirror gate, now a port of bias_bank, for the Q path's IF amplifier. In the iq bench both cores then sit at the same VGB, VQB and tail voltage within 7 uV (1.808, 2.667 and 0.836 V at typical). The restructure renames the replica's node in the single-path benches (xbias.xcb.ecr) and leaves its devices as they were.
+- **The I/Q benches need a 5 ps step limit.** With a 10 ps limit the iq bench stopped within 1 ns of its start with "timestep too small", naming the bank's clamp replica XQCR, the input buffer or a clock pair depending on the settings (reltol=1e-4, no start pull and a 7 ps limit all stopped as well, scratch copies of the typical deck). The same deck stopped at 2.6 ns with neither LO nor start pull, because the divider leaves its balanced state on numerical noise alone and self-oscillates at about 18 GHz. A 1 ps run to 3 ns showed every latch output swinging 0.26 V by then. The run goes through at 5 ps, as the divider benches do, so the divider's own edges and its 55 ps self-oscillation period set the step. The replica that ngspice names moved by under 1.6 mV at its emitter in that run, so it is where Newton failed, not what moved.
+- **The iq bench printed no power.** Its power line read the supply voltage from the operating point's plot after the transient had replaced it, and ngspice refused the line, which voided every figure of the run. It now reads the transient's own supply vector.
+- **150 ns of carrier.** The first iq runs took 250 ns, 50,020 time points at the 5 ps limit. From the same waveforms, the gains and the Q phase over the IF period from 100 ns read within 0.0003 dB and 0.0003 degrees of those from 200 ns (typical, -10 dBm LO, and typical at 3.6 V with -4 dBm LO and -10 dBm RF), so the bench now runs 150 ns and reads its figures from 100 ns.
+
 ## Sequencer
 
 - **vlnggen named its output after a .v file** and wrote a hidden library for .sv sources. The Makefile runs the same Verilator steps itself and names build/wake_seq_cosim.so.
