@@ -3,7 +3,9 @@ iq: gain, imbalance, quadrature, LO amplitude and operating point of the I/Q top
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* Sparse, as in the other decks that start with the enables on
+* KLU, although the single-path decks that start with the enables on keep Sparse. On this
+* deck KLU took 25 s against 43 s of CPU for the same 2,020 time points (typical, 10 ns).
+.option klu
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

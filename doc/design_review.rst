@@ -335,3 +335,154 @@ records around it. The runs named below are described in the README and the desi
        reads it, so it is one run at typical, 27 C and -30 dBm that prints the gain and
        the operating point.
      - make gain on a fresh clone
+
+Review of the I/Q plan
+----------------------
+
+The plan of the I/Q version was reviewed before its design by one independent pass that
+had the specification, both plans and the built circuit's netlists, and worked by hand
+calculation. It found Q1 to Q5, and the plan was changed as each fix says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - Q1
+     - Slow corner, 3.6 V, RF at -10 dBm: one VGB and VQB string loaded by both cores'
+       base current drops VGB by about 85 mV and VQB by about 42 mV, which lifts the gm
+       pair's peak VCE toward 1.52 V.
+     - blocker
+     - Each core has its own base string and clamp gate. bias_bank places the sub-block
+       bias_core_bias once as before, and bias_bank_iq a second time for the Q core. The
+       single-path top keeps its one string.
+     - iq bench printout of each core's VGB, VQB and tail voltage; row iq_vce_max at
+       3.6 V at every corner
+   * - Q2
+     - A power-down and wake-up row of the whole I/Q top in CI would be a carrier run of
+       the whole circuit through the wake-up at every corner, because the divider switches
+       the quads from bias_en whether or not the LO runs.
+     - major
+     - CI holds iq_vce_max with static enables, LO at -4 dBm and RF at -10 dBm, and runs
+       the divider alone into one quad load through power-down, wake-up and PD raised
+       mid-wake. The whole I/Q wake-up is the make target iq-wake, recorded.
+     - rows iq_vce_max and divider_wake_vce; make iq-wake and doc/iq_wake.md
+   * - Q3
+     - The plan had Q lagging I for RF above the LO. With the slave latch a quarter LO
+       period behind the master, the Q IF leads, so a row of phase less 90 degrees would
+       read 180 degrees on a correct circuit, and a row of magnitude alone passes a
+       swapped Q pair.
+     - major
+     - The master's true output drives QIP and the slave's QQP, and the row holds the
+       signed deviation from Q leading by 90 degrees. The measurement's tests include a
+       swapped Q pair and the image sideband, which read 180 degrees off.
+     - row iq_phase_error; tests/test_iqmeasure.py
+   * - Q4
+     - A worst-of-ten gain imbalance row near 0.2 dB would pass or fail by the seed,
+       because the ratio of the two paths' gains has about 1.2% sigma.
+     - minor
+     - The rows without mismatch hold 0.1 dB and 1 degree at every corner, and mismatch
+       is judged through image rejection alone, worst of ten samples at typical.
+     - rows iq_gain_imbalance, iq_phase_error and iq_image_rejection
+   * - Q5
+     - A 1.5 mA latch with 300 ohm loads gives about 0.47 V at the quad bases at typical
+       and 0.53 V at slow, which lifts the quad-emitter node toward the clamps.
+     - minor
+     - The latch loads are 225 ohm at 1.6 mA, for the limiter's 0.38 V at typical, and
+       rows hold the LO amplitude at both quads between 0.30 and 0.45 V.
+     - rows iq_lo_amplitude_low and iq_lo_amplitude_high on the I/Q top, and
+       divider_lo_amplitude_low and divider_lo_amplitude_high over -16 to -4 dBm at 3.6 V
+
+Review of the divider's first cut and of the sign-off cost
+------------------------------------------------------------
+
+The landed circuit after the cost step, with the divider's first cut and the I/Q
+measurement, was reviewed from its files and from runs on copies of it, among them a
+clean-clone CI run, a CPU profile of the gain bench and sine-LO runs at several step
+limits. It found D1 to D4 and C1 to C6. The C rows are the levers for the cost of sign-off
+with the I/Q rows, and "open" there means the lever is not taken yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - The plan asked for a divider that self-oscillates near 2.38 GHz. The first cut
+       self-oscillates at 16 to 20 GHz and divides over the whole input range, because
+       its buffer limits the clock.
+     - major
+     - The divider is a static divider behind a limiting buffer, judged by division at
+       4.28 and 5.24 GHz at -10 dBm and at 4.76 GHz from -16 to -4 dBm. The
+       self-oscillation frequency is printed with no target.
+     - row divider_range at every corner; divider bench printout self_osc_ghz
+   * - D2
+     - The divider bench took a 0.2 V sine EMF as -10 dBm, which is -13 dBm, so its
+       -16, -10 and -4 dBm were 3 dB low.
+     - major
+     - Every I/Q bench drives a sine at EMF = sqrt(8 x 100 ohm x P): 0.142, 0.283 and
+       0.564 V. Open for the single-path benches, whose LO is still a 0.2 V trapezoid,
+       and for the LO-range record and the datasheet's LO range, which quote it.
+     - divider, divider_wake, iq, iq_pdcur and iq_wake decks; single-path decks open
+   * - D3
+     - The divider's VCE and LO amplitude were quoted at 3.0 V, but both are largest at
+       3.6 V (1.446 V and 0.429 V at slow).
+     - minor
+     - divider_wake_vce, iq_vce_max and the high LO-amplitude rows run at 3.6 V at every
+       corner, and divider_wake_vce has a figure at fast on a 5 ps step limit.
+     - rows divider_wake_vce, iq_vce_max, divider_lo_amplitude_high, iq_lo_amplitude_high
+   * - D4
+     - doc/wakeup.png and its table named the machine folder of the run that made them.
+     - minor
+     - The table and the plot name the bench, corner, commit and date, and make wakeup
+       writes them so when it reads a finished run.
+     - doc/data/wakeup.csv; make plots
+   * - C1
+     - The I/Q rows as planned add about 100 CPU-minutes to the 241 of the single mixer's
+       rows, past 200 CPU-minutes and past 30 minutes on 8 cores.
+     - major
+     - Open. The I/Q rows are in CI and their cost is tabled in the README; the levers
+       C2 to C5 are not taken yet.
+     - README CPU table from the CI run
+   * - C2
+     - The trapezoid LO's breakpoints hold the step below its limit; a sine at 20 ps
+       halved the gain bench's run and moved its gain by 0.016 dB.
+     - major
+     - Open for the single-path benches. The I/Q benches drive a sine, but the divider
+       holds them at a 5 ps step limit (design notes, I/Q top).
+     - convergence table in the design notes, not written yet
+   * - C3
+     - The mixer bench on a 20 ps step stopped at fast with "timestep too small" at an
+       ordinary LO zero crossing, naming the clamp replica or the limiter's input HBT.
+     - major
+     - Open. The divider's wake-up deck stopped the same way at fast on a 10 ps step; the
+       cause found there (the input buffer saturating while its base bias still ramps)
+       is in the design notes, and that deck runs on 5 ps. The mixer bench's own stop was
+       not run again.
+     - divider_wake bench at three corners; mixer bench open
+   * - C4
+     - The extracted core carries each finger group as its own device, 60 MOS where the
+       schematic has 13, and half of every run is the PSP model.
+     - minor
+     - Open. A merged project extraction has not been made.
+     - gain bench CPU before and after, not run yet
+   * - C5
+     - The twotone bench repeats the model bench's own two-tone core run.
+     - minor
+     - Open. iip3_transistors still reads the twotone bench.
+     - CI CPU table
+   * - C6
+     - reltol=1e-4 moved the transistor IIP3 by 0.27 dB and the fast mixer gain by 0.14 dB,
+       more than any step did, and no convergence check had tightened the tolerance.
+     - minor
+     - Open. The 5 ps figures of the I/Q benches were checked against the run length but
+       not against reltol=1e-4 or half the step.
+     - convergence table in the design notes, not written yet

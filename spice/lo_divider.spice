@@ -16,8 +16,17 @@ XCLB VLB VCC cap_cmim w=26u l=26u
 XMLB VLB IBD VSS VSS sg13_hv_nmos w=4u l=1u ng=2 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * INPUT BUFFER
-XQ0P CKBN B0P E0 VSS npn13G2
-XQ0N CKBP B0N E0 VSS npn13G2
+* Four units a side: the pair's offset moves the crossings of the input sine and so the duty
+* cycle of the clock, and every 1% of duty error is 1.8 degrees of I/Q phase error. With one
+* unit a side a mismatch sample gave 74 mV of output offset and 51.4% duty at the clock pairs.
+XQ0P1 CKBN B0P E0 VSS npn13G2
+XQ0P2 CKBN B0P E0 VSS npn13G2
+XQ0P3 CKBN B0P E0 VSS npn13G2
+XQ0P4 CKBN B0P E0 VSS npn13G2
+XQ0N1 CKBP B0N E0 VSS npn13G2
+XQ0N2 CKBP B0N E0 VSS npn13G2
+XQ0N3 CKBP B0N E0 VSS npn13G2
+XQ0N4 CKBP B0N E0 VSS npn13G2
 XRL0P VCC CKBP VSS rppd w=4u l=3.6u      ; 250 ohm, 0.38 V swing at 1.5 mA, limits from -16 dBm up
 XRL0N VCC CKBN VSS rppd w=4u l=3.6u
 
