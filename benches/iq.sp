@@ -3,9 +3,8 @@ iq: gain, imbalance, quadrature, LO amplitude and operating point of the I/Q top
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* KLU, although the single-path decks that start with the enables on keep Sparse. On this
-* deck KLU took 25 s against 43 s of CPU for the same 2,020 time points (typical, 10 ns).
-.option klu
+* Sparse, as in the other decks that start with the enables on. KLU took 25 s against 43 s
+* for the same 2,020 time points (typical, 10 ns), but its operating point failed at slow.
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
