@@ -5,6 +5,9 @@ import re
 import sys
 import tomllib
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc"))
+from datatable import run_stamp  # noqa: E402
+
 CONFIGURATION = "crossings/crossings.toml"
 
 # limits of the rows that bound the same figure in signoff/mixer.toml, shown beside the figures
@@ -117,10 +120,7 @@ def main(arguments):
     corners = configuration["corner"]
     benches = [bench["name"] for bench in configuration["bench"]]
     try:
-        with open(os.path.join(folder, "date.txt")) as file:
-            date = file.read().strip()
-        with open(os.path.join(folder, "commit.txt")) as file:
-            commit = file.read().strip()
+        date, commit = run_stamp(folder)
     except OSError as error:
         raise RecordError(f"the run left no date or commit: {error}") from None
 

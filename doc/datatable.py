@@ -2,6 +2,7 @@
 import csv
 import io
 import math
+import os
 
 
 class TableError(Exception):
@@ -57,3 +58,12 @@ def read_table(path, numbers, words=(), blanks=()):
     if not rows:
         raise TableError(f"{path} holds no rows")
     return run, rows
+
+
+def run_stamp(folder):
+    """Date and commit that a make target wrote beside its runs, as date.txt and commit.txt."""
+    stamp = []
+    for name in ("date.txt", "commit.txt"):
+        with open(os.path.join(folder, name)) as file:
+            stamp.append(file.read().strip())
+    return tuple(stamp)

@@ -4,6 +4,8 @@ import os
 import re
 import sys
 
+from datatable import run_stamp
+
 CORNERS = ("typical", "slow", "fast")
 COMMAND = "signoff sim signoff/mixer.toml iq_wake --corner CORNER"
 SUMMARY = re.compile(r"^iq_wake (\w+): (.*)$")
@@ -66,10 +68,7 @@ def misses(figures):
 
 def write_record(folder, document):
     try:
-        with open(os.path.join(folder, "date.txt")) as file:
-            date = file.read().strip()
-        with open(os.path.join(folder, "commit.txt")) as file:
-            commit = file.read().strip()
+        date, commit = run_stamp(folder)
     except OSError as error:
         raise RecordError(f"the run left no date or commit: {error}") from None
     runs = {corner: read_log(os.path.join(folder, f"{corner}.log"), corner) for corner in CORNERS

@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(ROOT, "doc"))
-from datatable import write_table  # noqa: E402
+from datatable import run_stamp, write_table  # noqa: E402
 
 CONFIGURATION = "signoff/core.toml"
 CORNERS = ("typical", "slow", "fast")
@@ -141,10 +141,7 @@ def cell(points, corner, power, kind, name, digits):
 
 def write_record(folder, document, table):
     try:
-        with open(os.path.join(folder, "date.txt")) as file:
-            date = file.read().strip()
-        with open(os.path.join(folder, "commit.txt")) as file:
-            commit = file.read().strip()
+        date, commit = run_stamp(folder)
     except OSError as error:
         raise RangeError(f"the run left no date or commit: {error}") from None
     points = read_runs(folder)

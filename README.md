@@ -4,6 +4,8 @@ currentsteer-mixer is a 2.4 GHz Gilbert-cell downconversion mixer for the receiv
 
 The gm pair is fed by PMOS bleed sources that inject about 65% of its current at its collectors, so the switching quad and its loads carry only the rest. The load drop stays small while the load resistance, and with it the gain, grows.
 
+The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer_iq` is an I/Q pair of the same core for receivers that need quadrature IF outputs (see "I/Q version").
+
 ```
  LOP/LON ──► lo_limiter ──┐ (MIM coupling, quad bases at VQB)
                           ▼
@@ -72,6 +74,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`, after `make setup`, which
 - `make crossings` runs the shortest bench of each block (loop, noise, gain and pdcur, and the headroom bench at the two crossings at 3.6 V) at the crossed corners of `crossings/crossings.toml`, three simulations at a time, outside CI, and writes `doc/crossings.md` through `crossings/write_doc.py`.
 - `make wakeup` runs the mixer bench at typical and reduces its waveforms to `doc/data/wakeup.csv`, the differential IF amplitude and output common mode of each 50 ns window stepped by 5 ns, then draws `doc/wakeup.png`. Given `WAKEUP_RUN` (a signoff folder of that bench), `WAKEUP_COMMIT` and `WAKEUP_DATE`, it reads that run instead of simulating.
 - `make lo-range` runs the gain bench of `signoff/core.toml` at LO powers from -16 to -4 dBm in 3 dB steps at the three corners: the gain at each corner's own supply with RF at -30 dBm, and the largest HBT collector-emitter voltage at 3.6 V with RF at -10 dBm (30 runs, three at a time, outside CI). `lo_range/lo_range.py` writes `doc/lo_range.md` and `doc/data/lo_range.csv`, and `doc/lo_range.png` is drawn from the table. `LO_POWERS` and `LO_CORNERS` narrow the sweep for a trial.
+- `make iq-wake` runs the I/Q top through PD's fall and the wake-up with the sequencer acting, LO and RF running, at the three corners side by side, outside CI (benches/iq_wake.sp). `doc/iq_wake_record.py` writes `doc/iq_wake.md` from the three logs, failures too.
 - `make plots` redraws every plot of `doc/` from its committed table, and the layout from the GDS of `make layout`, in seconds and without simulating.
 
 CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make test`.
@@ -80,17 +83,17 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 | Path | Contents |
 |---|---|
-| `spice/` | one hand-written subcircuit per block, and the top cell `csmixer` |
+| `spice/` | one hand-written subcircuit per block, the top cell `csmixer`, and the I/Q top `csmixer_iq` with its bias bank `bias_bank_iq` |
 | `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
 | `rtl/` | the wake-up sequencer, its clock-gate model, its d_cosim wrapper, and the real-number model of the macro |
 | `model/` | the model bench with its fits and tone testbench, the model's parameter files for each corner that it generates, and the sweep script |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, run script, report readers and the netlist of the routed cells |
-| `benches/` | ngspice decks of the sign-off benches, the waveform measurement they share, the I/Q measurement for the I/Q version's benches, and the script of the logic bench |
+| `benches/` | ngspice decks of the sign-off benches of both tops, the waveform measurement they share, the I/Q measurement, and the script of the logic bench |
 | `signoff/` | the sign-off configuration, the project's copy of the locked limits, and the pending list |
 | `crossings/` | the configuration of the crossed corners, kept out of `signoff/` so that CI does not run it, and the script that writes their record |
 | `lo_range/` | the script that runs each point of the LO-power sweep and writes its record |
 | `tests/` | the sequencer benches (around the RTL, around the real-number model, and the reset test), the tests of the measurement code, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, crossed-corner record, plots with their script, and the plots' tables in `doc/data/` |
+| `doc/` | datasheet, design review table, design notes, crossed-corner, LO-range and I/Q wake-up records with their scripts, plots with their script, and the plots' tables in `doc/data/` |
 | `requirements.txt` | the Python packages that `make setup` installs |
 
 ## CPU time
