@@ -342,9 +342,12 @@ The supply current is above the plan's 7 mA at every corner. The input buffer ca
 - **Base bias strings for two cores.** One VGB and VQB string loaded by both cores' base current would sit about 85 and 42 mV low. The string and the clamp gate of bias_bank became the sub-block bias_core_bias, which bias_bank places once as before and bias_bank_iq a second time for the Q core. bias_bank_iq also takes a second 50 uA output from the bank's PMOS mirror gate, now a port of bias_bank, for the Q path's IF amplifier. In the iq bench both cores then sit at the same VGB, VQB and tail voltage within 7 uV (1.808, 2.667 and 0.836 V at typical). The restructure renames the replica's node in the single-path benches (xbias.xcb.ecr) and leaves its devices as they were.
 - **The I/Q benches need a 5 ps step limit.** With a 10 ps limit the iq bench stopped within 1 ns of its start with "timestep too small", naming the bank's clamp replica XQCR, the input buffer or a clock pair depending on the settings (reltol=1e-4, no start pull and a 7 ps limit all stopped as well, scratch copies of the typical deck). The same deck stopped at 2.6 ns with neither LO nor start pull, because the divider leaves its balanced state on numerical noise alone and self-oscillates at about 18 GHz. A 1 ps run to 3 ns showed every latch output swinging 0.26 V by then. The run goes through at 5 ps, as the divider benches do, so the divider's own edges and its 55 ps self-oscillation period set the step. The replica that ngspice names moved by under 1.6 mV at its emitter in that run, so it is where Newton failed, not what moved.
 - **The iq bench printed no power.** Its power line read the supply voltage from the operating point's plot after the transient had replaced it, and ngspice refused the line, which voided every figure of the run. It now reads the transient's own supply vector.
-- **I/Q phase error of 2.9 degrees in a mismatch sample.** The first three of the ten image-rejection samples read 31.2, 34.8 and 40.5 dB, the first with a gain ratio of 0.196 dB and a phase error of +2.89 degrees (iq bench at typical, mismatch seed 1, commit f7c517c). A 40 ns copy of that sample saved the divider's nodes: the Q LO lagged the I LO by 93.17 degrees at the quads and the slave's output the master's by 92.90 degrees, while the clock at the latches' clock pairs had a duty cycle of 51.44% and at the buffer's collectors 52.55%, against 50.03% at the LO pins. A duty error d gives 180 d degrees between the latches, 2.6 degrees here. At the operating point the buffer's outputs sat 74 mV apart, about 9.6 mV referred to its input, and that offset moves the crossings of the input sine. The buffer pair now has four units a side, which halves its offset for the same current.
+- **I/Q phase error of 2.9 degrees in a mismatch sample.** The first three of the ten image-rejection samples read 31.2, 34.8 and 40.5 dB, the first with a gain ratio of 0.196 dB and a phase error of +2.89 degrees (iq bench at typical, mismatch seed 1, commit f7c517c). A 40 ns copy of that sample saved the divider's nodes: the Q LO lagged the I LO by 93.17 degrees at the quads and the slave's output the master's by 92.90 degrees, while the clock at the latches' clock pairs had a duty cycle of 51.44% and at the buffer's collectors 52.55%, against 50.03% at the LO pins. A duty error d gives 180 d degrees between the latches, 2.6 degrees here. At the operating point the buffer's outputs sat 74 mV apart, about 9.6 mV referred to its input, and that offset moves the crossings of the input sine. The buffer pair now has four units a side, which halves its offset for the same current. The ten samples of the new draw then read 37.7 to 59.9 dB, with phase errors of at most 1.02 degrees and gain ratios of at most 0.17 dB (`signoff sim signoff/mixer.toml iq` at commit 83c0450, on KLU, which gives the same figures where its operating point converges). Without mismatch the divider bench with the new buffer gives the LO at the quads from 0.353 V (fast, -4 dBm) to 0.429 V (slow, 3.6 V, -16 dBm), divides at every point, and draws 7.29 to 7.79 mA, and the wake-up deck gives 1.269, 1.407 and 1.060 V at typical, slow and fast (`signoff sim signoff/mixer.toml divider` and `divider_wake` at commit e014d0f).
 - **KLU's operating point failed at slow.** On the iq deck KLU took 25 s of CPU against 43 s for Sparse over the same 2,020 time points (typical, 10 ns, scratch copies), but in the first run on KLU the slow corner stopped at its operating point: gmin stepping, source stepping and the transient operating point all failed, naming the clamp replica (`signoff sim signoff/mixer.toml iq` at commit 83c0450). The deck is back on Sparse, as the single-path decks that start with the enables on.
 - **150 ns of carrier.** The first iq runs took 250 ns, 50,020 time points at the 5 ps limit. From the same waveforms, the gains and the Q phase over the IF period from 100 ns read within 0.0003 dB and 0.0003 degrees of those from 200 ns (typical, -10 dBm LO, and typical at 3.6 V with -4 dBm LO and -10 dBm RF), so the bench now runs 150 ns and reads its figures from 100 ns.
+
+- **The I/Q wake-up stopped at SHORT's release.** `make iq-wake` at commit 83c0450 stopped at 1.38545 us at all three corners with "timestep too small" on one of the divider's latch HBTs (the slave's XQSTN at typical, the master's XQMHN at slow and fast), after 277,786 time points and 106 minutes of analysis at typical. That instant is the sequencer's release of SHORT, the same at every corner because the clock sets it, and the divider had run through bias_en, load_en and the SHORT window before it. The single-path mixer bench passes the same edge on a 10 ps limit with the limiter. The cause is open, so doc/iq_wake.md holds no figure, and the wake-up of the I/Q top stands in signoff/pending.
+- **Cost of the I/Q rows in CI.** The CI run of commit e014d0f spent 139.6 CPU-minutes on the sixteen iq runs (7.2 to 12.2 minutes each, 30,020 time points at the 5 ps limit), 26.5 on the three divider wake-up runs and about 41 minutes of wall time on the five divider runs, whose decks print ngspice's accounting for their last analysis alone. The whole run took 68 minutes on 8 cores beside the niced `make iq-wake` runs (README, CPU time).
 
 ## Sequencer
 
