@@ -449,8 +449,9 @@ with the I/Q rows, and "open" there means the lever is not taken yet.
      - The I/Q rows as planned add about 100 CPU-minutes to the 241 of the single mixer's
        rows, past 200 CPU-minutes and past 30 minutes on 8 cores.
      - major
-     - Open. The I/Q rows are in CI and their cost is tabled in the README; the levers
-       C2 to C5 are not taken yet.
+     - Open. The I/Q rows are in CI and their cost is tabled in the README: the CI run of
+       e014d0f took 68 minutes on 8 cores and about 500 CPU-minutes. The levers C2 to C5
+       are not taken yet.
      - README CPU table from the CI run
    * - C2
      - The trapezoid LO's breakpoints hold the step below its limit; a sine at 20 ps

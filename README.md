@@ -19,7 +19,7 @@ The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer
 
 ## Results
 
-The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. Later commits leave csmixer, its benches and its configurations as they are. They add records, the I/Q measurement with its tests, and the first cut of the I/Q divider, which CI does not run.
+The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. The CI run of commit e014d0f, which adds the I/Q version and moves the base string and clamp gate of bias_bank into a sub-block, gave the same csmixer figures to the digits shown below, with every row and fault of both configurations as before.
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
@@ -44,9 +44,48 @@ The figures below are from the CI sign-off run of commit d100f50 (`make test` th
 
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.94 dB (row conv_gain_slow_hot). The core's own configuration gives 17.76, 17.98 and 17.05 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
 
-The I/Q version (a quadrature LO divider and two mixers in a second top cell) is under way. `spice/lo_divider.spice` with `benches/divider.sp` and `benches/divider_wake.sp` is the divider's first cut and `benches/iqmeasure.py` the I/Q measurement. The divider's benches run outside CI, and doc/design_notes.md gives their figures and what they still miss.
+`signoff/pending` lists what is not met, and CI prints it. It holds one row, iq_lo_range of the I/Q version, which is not built yet. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
-`signoff/pending` lists what is not met, and CI prints it. It holds no row or part now. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
+## I/Q version
+
+`csmixer_iq` in `spice/csmixer_iq.spice` is an I/Q pair of the same mixer. A quadrature LO divider (`spice/lo_divider.spice`, a master-slave CML divide-by-two of npn13G2 behind a limiting input buffer, with emitter followers and MIM coupling to the quads) takes an LO at twice the mixing frequency, and its master and slave latches drive the I and Q quads 90 degrees apart. The two drawn cores share the RF pins, each path has its own IF amplifier, and `bias_bank_iq` gives each core its own base bias string and clamp gate.
+
+```
+ LOP/LON (4.76 GHz) ──► lo_divider ──┬── master: QIP/QIN ──► mixer_core (I) ──► if_amp ──► IFIP/IFIN
+                                     └── slave:  QQP/QQN ──► mixer_core (Q) ──► if_amp ──► IFQP/IFQN
+ RFP/RFN ──────────────────────────────────────► both gm pairs
+ IREF ──► bias_bank_iq ──► a base string and clamp gate per core, tail, bleed, VOCM, IF and divider currents
+ PD, CLK ──► wake_seq (the same sequencer, d_cosim) ──► READY; bias_en also starts the divider
+```
+
+| Pin | Direction | Function |
+|---|---|---|
+| VCC, VSS, DVDD | supply | as csmixer |
+| RFP, RFN | input | RF from a 100 ohm differential source, into both gm pairs |
+| LOP, LON | input | LO at twice the mixing frequency, 4.76 GHz for a 2.38 GHz LO, -10 dBm nominal from a 100 ohm differential source |
+| IFIP, IFIN | output | in-phase IF, each pin loaded by 2 pF and 10 kohm |
+| IFQP, IFQN | output | quadrature IF; for an RF above the LO it leads the in-phase IF by 90 degrees |
+| IREF, PD, CLK, READY | | as csmixer |
+
+The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit e014d0f (24 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
+
+| Figure | Row limit | typical | slow | fast | Bench |
+|---|---|---|---|---|---|
+| Conversion gain of I / Q, -30 dBm RF, LO -10 dBm (dB) | at least 12 | 17.77 / 17.77 | 18.04 / 18.04 | 17.06 / 17.06 | iq |
+| Gain imbalance, no mismatch (dB) | at most 0.1 | 0.0001 | 0.0000 | 0.0001 | iq |
+| Q phase less +90 degrees, no mismatch (deg) | at most 1 | 0.0002 | 0.0003 | 0.0000 | iq |
+| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 37.7 | | | iq |
+| LO at the quad bases, LO -10 dBm, smaller of I and Q (V peak) | at least 0.30 | 0.379 | 0.396 | 0.356 | iq |
+| LO at the quad bases, LO -4 dBm, RF -10 dBm, 3.6 V, larger of I and Q (V peak) | at most 0.45 | 0.385 | 0.417 | 0.352 | iq |
+| Largest HBT VCE, LO -4 dBm, RF -10 dBm, 3.6 V (V) | at most 1.5 | 1.365 | 1.416 | 1.288 | iq |
+| Active power at 3.3 V (mW) | at most 80 | 76.4 | | | iq |
+| Divides by two at 4.28 and 5.24 GHz (-10 dBm) and at 4.76 GHz (-16 to -4 dBm) | divides | yes | yes | yes | divider |
+| LO at the quad bases over -16 to -4 dBm, divider alone, own supply (V peak) | at least 0.30 | 0.376 to 0.384 | 0.392 to 0.403 | 0.353 to 0.364 | divider |
+| The same at 3.6 V (V peak) | at most 0.45 | 0.387 to 0.395 | 0.419 to 0.429 | 0.353 to 0.364 | divider |
+| Largest divider and quad VCE through power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V (V) | at most 1.5 | 1.269 | 1.407 | 1.060 | divider_wake |
+| Power-down current, VCC and DVDD, 3.6 V, 125 C (uA) | at most 2 | | | 1.85 | iq_pdcur |
+
+The divider self-oscillates at 18.1, 16.3 and 19.9 GHz with no LO and draws 7.29 to 7.79 mA, above the plan's 7 mA. The whole I/Q wake-up through the sequencer runs outside CI as `make iq-wake`. Its record, doc/iq_wake.md, holds no figure yet: at every corner the run stopped with "timestep too small" in the divider at 1.385 us, the release of SHORT, and that case stands in `signoff/pending`. The datasheet's I/Q section gives the phase convention and every figure with its source.
 
 ## Sign-off
 
@@ -98,7 +137,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 25 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met yet. The best run that passed took 27.9 minutes and 214 CPU-minutes of simulation by ngspice's own accounting.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met. With the I/Q rows the CI run of e014d0f took 68 minutes and about 500 CPU-minutes, and the best run of the single-path rows alone took 27.9 minutes and 214 CPU-minutes.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
@@ -107,10 +146,24 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | second, mixer bench on a 20 ps step | 330804f | 22.9 min | 170 min, with the fast mixer run stopped 310 ns in | 152 min | SIGNOFF FAIL, that run stopped with timestep too small |
 | third, mixer bench back on 10 ps | d100f50 | 27.9 min | 214 min | 192 min | SIGNOFF PASS |
 | last code commit, beside other simulations on the same machine | 6d4ff3d | 34.7 min | 272 min | 227 min | SIGNOFF PASS |
+| with the I/Q rows, beside three niced `make iq-wake` runs | e014d0f | 67.9 min | 468 min, about 500 with the divider's wall time | 457 min | SIGNOFF PASS |
+
+### The run with the I/Q rows
+
+CI run of commit e014d0f. doc/ci_cost.md holds every run of it. The I/Q benches add about 210 CPU-minutes, most of it the sixteen iq runs on the 5 ps step limit that the divider needs. The single-path benches took 290 CPU-minutes against 214 in the run of d100f50, with the same time points. The three mixer runs alone rose from 60.6 to 82.9 minutes, on a machine that the niced `make iq-wake` runs shared.
+
+| Bench | Runs | Simulated time of one run | CPU (min) |
+|---|---|---|---|
+| iq | 16 (3 corners, 3 at 3.6 V with LO -4 dBm and RF -10 dBm, 10 mismatch samples) | 150 ns | 139.6 |
+| divider | 5 | six runs of 30 ns | about 41 (wall) |
+| divider_wake | 3 | 500 ns | 26.5 |
+| iq_pdcur | 1 | 200 ns | 3.7 |
+| single-path benches and faults | 62 | as below | 289.9 |
+| all | 87 | | about 500 |
 
 `times` counts only the processes that .ci/run waited for, and in every run it gave less than the sum of ngspice's own figures, so the table holds both and the larger is taken against the target. doc/design_notes.md gives each lever with what it saved and what it moved.
 
-### The run after the change
+### The run of the single-path rows
 
 CI run of commit d100f50, with the extracted core of 60 MOS. doc/ci_cost.md holds every run of it, one line each, as `make cost` prints them after `.ci/run`.
 

@@ -111,6 +111,50 @@ The DVDD current is the routed sequencer's, simulated from the kit's transistor 
 
 doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit 35a040b, whose circuit later commits leave as it is). Every figure there meets its row. The lowest gain is 16.91 dB (fast MOS, resistors and HBT, 3.0 V, 125 C), the largest power-down current 1.43 uA at the same crossing, the largest HBT VCE 1.436 V (slow, 3.6 V, -40 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.67 dB (slow, 3.0 V, 125 C).
 
+## I/Q version
+
+csmixer_iq is the second top cell of the IP. Two copies of the drawn mixer core share the RF pins, and a quadrature LO divider takes an LO at twice the mixing frequency and drives the two quads 90 degrees apart. Each path has its own IF amplifier, and bias_bank_iq gives each core its own base bias string and clamp gate. The sequencer, the wake-up steps and the power-down behaviour are those of csmixer, and bias_en also starts the divider.
+
+### Ports
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VCC, VSS, DVDD | supply | as csmixer | |
+| RFP, RFN | input | AC coupled | RF from a 100 ohm differential source, into both gm pairs |
+| LOP, LON | input | AC coupled | LO at twice the mixing frequency (4.76 GHz for 2.38 GHz), -16 to -4 dBm from a 100 ohm differential source, -10 dBm nominal |
+| IFIP, IFIN | output | as IFP, IFN | in-phase IF, each pin loaded by up to 2 pF and 10 kohm to VSS |
+| IFQP, IFQN | output | as IFP, IFN | quadrature IF, each pin loaded by up to 2 pF and 10 kohm to VSS |
+| IREF, PD, CLK, READY | | as csmixer | |
+
+### Phase convention
+
+The divider's master latch drives the I quad and its slave latch the Q quad, so the Q LO lags the I LO by 90 degrees. For an RF above the LO (2.40 GHz against 2.38 GHz) the Q IF then leads the I IF by 90 degrees, and for the image below the LO it lags by 90 degrees. A receiver tells the wanted signal from its image by this sign. The state in which the divider starts sets the sign of both outputs at once, a 180 degree rotation of the received signal that the demodulator absorbs. With no LO the divider oscillates by itself at 16 to 20 GHz, so the quads switch from bias_en on whether or not the LO runs.
+
+### Figures
+
+Unless a line says otherwise, the figures come from the CI run of commit e014d0f (24 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
+
+| Figure | Condition | Limit (project row) | typical | slow | fast | Source |
+|---|---|---|---|---|---|---|
+| Conversion gain, I and Q | -30 dBm RF at 2.40 GHz to 20 MHz, LO -10 dBm at 4.76 GHz | at least 12 dB | 17.77 / 17.77 dB | 18.04 / 18.04 dB | 17.06 / 17.06 dB | extracted cores, iq bench |
+| Gain imbalance | no mismatch | at most 0.1 dB | 0.0001 dB | 0.0000 dB | 0.0001 dB | extracted cores, iq bench |
+| Q phase less +90 degrees | no mismatch, signed | at most 1 deg | +0.0002 deg | +0.0003 deg | +0.0000 deg | extracted cores, iq bench |
+| Image rejection | worst of 10 mismatch samples | at least 30 dB | 37.7 dB | | | extracted cores, iq bench |
+| LO at the quad bases, smaller of I and Q | LO -10 dBm | at least 0.30 V peak | 0.379 V | 0.396 V | 0.356 V | extracted cores, iq bench |
+| LO at the quad bases, larger of I and Q | LO -4 dBm, RF -10 dBm, 3.6 V | at most 0.45 V peak | 0.385 V | 0.417 V | 0.352 V | extracted cores, iq bench |
+| LO at the quad bases, divider alone | 4.76 GHz, -16 to -4 dBm, 3.6 V | 0.30 to 0.45 V peak | 0.387 to 0.395 V | 0.419 to 0.429 V | 0.353 to 0.364 V | extracted cores as loads, divider bench |
+| Division by two | 4.28 and 5.24 GHz at -10 dBm, 4.76 GHz from -16 to -4 dBm | divides | yes | yes | yes | divider bench |
+| Self-oscillation | no LO | printed | 18.1 GHz | 16.3 GHz | 19.9 GHz | divider bench |
+| Divider current | -10 dBm, with its 50 uA bias input | | 7.58 mA | 7.29 mA | 7.79 mA | divider bench |
+| Largest HBT VCE | LO -4 dBm, RF -10 dBm, 3.6 V, static enables | at most 1.5 V | 1.365 V | 1.416 V | 1.288 V | extracted cores, iq bench |
+| Largest divider and quad VCE | power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V, divider into one quad | at most 1.5 V | 1.269 V | 1.407 V | 1.060 V | extracted core, divider_wake bench |
+| Active power | 3.3 V | at most 80 mW | 76.4 mW | | | extracted cores, iq bench |
+| Power-down current, VCC and DVDD | 3.6 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.85 uA (0.35 VCC, 1.50 DVDD) | extracted cores and the routed sequencer's cells, iq_pdcur bench |
+
+The mismatch samples of the image rejection read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
+
+The whole I/Q wake-up through the sequencer is a record outside CI, `make iq-wake`, in doc/iq_wake.md. It has no figure yet, because the run stopped in the divider at the release of SHORT at every corner (design notes). The I and Q gain against LO power (a plan row, iq_lo_range) is not built yet and stands in signoff/pending.
+
 ## Layout
 
 mixer_core is 23,328 um2. The sequencer's routed block is 130 um square and holds 51 standard cells (flow/wake_seq_routed.spice).
