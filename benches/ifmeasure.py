@@ -204,26 +204,31 @@ def supply_figures(columns, earlier, last):
     return {"if_tone_mv": tones[1], "if_tone_drift_mv": abs(tones[1] - tones[0])}
 
 
-def main(arguments):
-    modes = {"mixer": (mixer_figures, 4), "gain": (gain_figures, 2), "supply": (supply_figures, 2),
-             "twotone": (twotone_figures, 1)}
-    if len(arguments) < 3 or arguments[0] not in modes:
-        raise MeasureError("usage: ifmeasure.py mixer WAVES SHORT CHECK LATER LAST | gain WAVES EARLIER LAST"
-                           " | supply WAVES EARLIER LAST | twotone WAVES START (times in s)")
+def run_mode(arguments, modes, usage, needed=()):
+    """Runs the mode that names the first argument on the waveform file that follows it and
+    the window start times after that, and prints its figures."""
+    if len(arguments) < 2 or arguments[0] not in modes:
+        raise MeasureError(usage)
     measure, count = modes[arguments[0]]
     if len(arguments) != 2 + count:
         raise MeasureError(f"{arguments[0]} takes {count} window start times")
     columns = read_waves(arguments[1])
-    for name in ("time", "v(ifp)", "v(ifn)"):
+    for name in needed:
         if name not in columns:
             raise MeasureError(f"{arguments[1]} has no column {name}")
     try:
         times = [float(word) for word in arguments[2:]]
     except ValueError:
         raise MeasureError(f"window start times must be numbers: {' '.join(arguments[2:])}") from None
-    figures = measure(columns, *times)
-    for name, value in figures.items():
+    for name, value in measure(columns, *times).items():
         print(f"{name} = {value:.6g}")
+
+
+def main(arguments):
+    modes = {"mixer": (mixer_figures, 4), "gain": (gain_figures, 2), "supply": (supply_figures, 2),
+             "twotone": (twotone_figures, 1)}
+    run_mode(arguments, modes, "usage: ifmeasure.py mixer WAVES SHORT CHECK LATER LAST | gain WAVES EARLIER LAST"
+             " | supply WAVES EARLIER LAST | twotone WAVES START (times in s)", ("time", "v(ifp)", "v(ifn)"))
 
 
 def run_post(measure_main, tool):

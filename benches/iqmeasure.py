@@ -116,19 +116,8 @@ MODES = {"iq": (iq_figures, 2), "wake": (wake_figures, 4)}
 
 
 def main(arguments):
-    if len(arguments) < 2 or arguments[0] not in MODES:
-        raise MeasureError("usage: iqmeasure.py iq WAVES EARLIER LAST | wake WAVES SHORT CHECK LATER LAST"
-                           " (window start times in s)")
-    measure, count = MODES[arguments[0]]
-    if len(arguments) != 2 + count:
-        raise MeasureError(f"{arguments[0]} takes {count} window start times")
-    columns = ifmeasure.read_waves(arguments[1])
-    try:
-        times = [float(word) for word in arguments[2:]]
-    except ValueError:
-        raise MeasureError(f"window start times must be numbers: {' '.join(arguments[2:])}") from None
-    for name, value in measure(columns, *times).items():
-        print(f"{name} = {value:.6g}")
+    ifmeasure.run_mode(arguments, MODES, "usage: iqmeasure.py iq WAVES EARLIER LAST | wake WAVES SHORT CHECK LATER LAST"
+                       " (window start times in s)")
 
 
 if __name__ == "__main__":

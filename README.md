@@ -44,7 +44,7 @@ The figures below are from the CI sign-off run of commit d100f50 (`make test` th
 
 The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.94 dB (row conv_gain_slow_hot). The core's own configuration gives 17.76, 17.98 and 17.05 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
 
-`signoff/pending` lists what is not met, and CI prints it. It holds one row, iq_lo_range of the I/Q version, which is not built yet. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
+`signoff/pending` lists what is not met, and CI prints it. It holds two rows of the I/Q version: iq_lo_range, which is not built yet, and the wake-up of the I/Q top, whose record run stopped before it gave a figure. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
 ## I/Q version
 
