@@ -69,6 +69,7 @@ save v(ready) v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd
 + v(xdut.xana.xdiv.etm) v(xdut.xana.xdiv.ets) v(xdut.xana.xdiv.fin) v(xdut.xana.xdiv.fip)
 + v(xdut.xana.xdiv.fqn) v(xdut.xana.xdiv.fqp) v(xdut.xana.xdiv.mn) v(xdut.xana.xdiv.mp)
 + v(xdut.xana.xdiv.sn) v(xdut.xana.xdiv.sp)
+* 5 ps step limit for the divider, as in the iq bench (design notes, I/Q top)
 tran 5p 2.35u 0 5p
 rusage all
 

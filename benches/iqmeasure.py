@@ -77,6 +77,10 @@ def iq_figures(columns, earlier, last):
     }
 
 
+# columns that both paths of the wake-up read
+WAKE_SHARED = ("time", "v(rfp)", "v(rfn)", "v(vcc)", "i(vcc)", "v(dvdd)", "i(vdvdd)")
+
+
 def path_name(name, path):
     """A figure's name for one path, with the path before the unit: cg_db becomes cg_i_db."""
     stem, _, unit = name.rpartition("_")
@@ -111,7 +115,6 @@ def wake_figures(columns, short, check, later, last):
     return figures
 
 
-WAKE_SHARED = ("time", "v(rfp)", "v(rfn)", "v(vcc)", "i(vcc)", "v(dvdd)", "i(vdvdd)")
 MODES = {"iq": (iq_figures, 2), "wake": (wake_figures, 4)}
 
 
