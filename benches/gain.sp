@@ -27,15 +27,15 @@ RSHN SHNS SHN 1k
 * RF AND LO
 * rf_emf and lo_emf are differential peak EMFs from 2 x 50 ohm. 28.3 mV of RF is -30 dBm
 * available, and 0.283 V (-10 dBm) is the strong-RF case of the headroom rows. The LO is a
-* trapezoid of lo_emf/2 a side, and its 0.2 V is taken as -10 dBm, as for a square wave.
+* sine, whose available power is EMF^2/(8 x 100 ohm), so 0.283 V is -10 dBm.
 .param rf_emf = 28.3m
-.param lo_emf = 0.2
+.param lo_emf = 0.283
 VRFP RFPS 0 dc 0 sin(0 {rf_emf/2} 2.4e9)
 VRFN RFNS 0 dc 0 sin(0 {-rf_emf/2} 2.4e9)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 pulse({-lo_emf/2} {lo_emf/2} 0 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse({lo_emf/2} {-lo_emf/2} 0 60p 60p 150.08p 420.17p)
+VLOP LOPS 0 dc 0 sin(0 {lo_emf/2} 2.38e9)
+VLON LONS 0 dc 0 sin(0 {-lo_emf/2} 2.38e9)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

@@ -25,8 +25,9 @@ VRFP2 RFP2 0 dc 0 sin(0 127.3m 2.4e9 2.35u)
 VRFN2 RFN2 0 dc 0 sin(0 -127.3m 2.4e9 2.35u)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 pulse(-0.1 0.1 2.15u 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse(0.1 -0.1 2.15u 60p 60p 150.08p 420.17p)
+* LO at -10 dBm, a sine of 0.283 V peak EMF
+VLOP LOPS 0 dc 0 sin(0 0.1415 2.38e9 2.15u)
+VLON LONS 0 dc 0 sin(0 -0.1415 2.38e9 2.15u)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

@@ -23,8 +23,8 @@ VRFP RFPS 0 dc 0 sin(0 14.15m 2.4e9)
 VRFN RFNS 0 dc 0 sin(0 -14.15m 2.4e9)
 RRFP RFPS RFP 50
 RRFN RFNS RFN 50
-VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
+VLOP LOPS 0 dc 0 sin(0 0.1415 2.38e9)
+VLON LONS 0 dc 0 sin(0 -0.1415 2.38e9)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

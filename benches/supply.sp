@@ -28,8 +28,8 @@ RSHN SHNS SHN 1k
 * NO RF, LO AT -10 dBm
 RRFP RFP 0 50
 RRFN RFN 0 50
-VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08p 420.17p)
-VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08p 420.17p)
+VLOP LOPS 0 dc 0 sin(0 0.1415 2.38e9)
+VLON LONS 0 dc 0 sin(0 -0.1415 2.38e9)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

@@ -34,10 +34,11 @@ RRFP RFPS RFP 50
 RRFN RFNS RFN 50
 
 * LO
-* -10 dBm square at 2.38 GHz from 2 x 50 ohm. The period is exact to 1e-8: with 420.17 ps the
-* wanted tones sit 12 kHz off their bins and leak about 0.5 mV into the IM3 bins.
-VLOP LOPS 0 pulse(-0.1 0.1 0 60p 60p 150.08403p 420.16807p)
-VLON LONS 0 pulse(0.1 -0.1 0 60p 60p 150.08403p 420.16807p)
+* -10 dBm sine at 2.38 GHz from 2 x 50 ohm (0.283 V peak EMF). The frequency must be exact:
+* a period of 420.17 ps puts the wanted tones 12 kHz off their bins, which leaks about 0.5 mV
+* into the IM3 bins.
+VLOP LOPS 0 dc 0 sin(0 0.1415 2.38e9)
+VLON LONS 0 dc 0 sin(0 -0.1415 2.38e9)
 RLOP LOPS LOP 50
 RLON LONS LON 50
 

@@ -22,9 +22,9 @@ def raises(function, *arguments):
 
 
 # LO DRIVE
-check("0.2 V at -10 dBm", abs(lo_range.lo_emf(-10) - 0.2) < 1e-12)
+check("0.283 V at -10 dBm", abs(lo_range.lo_emf(-10) - 0.28284) < 1e-5)
 check("6 dB more doubles the EMF", abs(lo_range.lo_emf(-4) / lo_range.lo_emf(-10) - 1.9953) < 1e-4)
-check("-16 dBm", abs(lo_range.lo_emf(-16) - 0.10024) < 1e-5)
+check("-16 dBm", abs(lo_range.lo_emf(-16) - 0.14176) < 1e-5)
 
 # POINTS AND COMMANDS
 check("point name read", lo_range.parse_point("vce.slow.-13") == ("vce", "slow", -13.0))
@@ -32,9 +32,9 @@ for name in ("gain.slow", "noise.slow.-13", "gain.nominal.-13", "gain.slow.low",
     check(f"point {name} refused", raises(lo_range.parse_point, name))
 gain = lo_range.command("gain.fast.-16", "out")
 check("gain point at the corner's own supply",
-      gain == ["signoff", "sim", "signoff/core.toml", "gain", "--corner", "fast", "--at", "lo_emf=0.1002", "--out", "out"])
+      gain == ["signoff", "sim", "signoff/core.toml", "gain", "--corner", "fast", "--at", "lo_emf=0.1418", "--out", "out"])
 vce = lo_range.command("vce.slow.-4", "out")
-check("VCE point at 3.6 V with RF at -10 dBm", vce[5:] == ["slow", "--at", "lo_emf=0.3991", "--at", "vdd=3.6",
+check("VCE point at 3.6 V with RF at -10 dBm", vce[5:] == ["slow", "--at", "lo_emf=0.5643", "--at", "vdd=3.6",
                                                           "--at", "rf_emf=0.283", "--out", "out"])
 
 # LOGS
@@ -46,7 +46,7 @@ check("VCE log read although the gain row failed", reason is None and figures["v
 figures, views, reason = lo_range.read_log(os.path.join(CASES, "vce.typical.-16.log"), "vce", "typical", -16)
 check("failed run gives its message", figures is None and reason.startswith("ngspice failed: timestep too small"))
 figures, views, reason = lo_range.read_log(os.path.join(CASES, "gain.slow.-10.log"), "gain", "slow", -10)
-check("log of another LO power refused", figures is None and "lo_emf=0.1416" in reason)
+check("log of another LO power refused", figures is None and "lo_emf=0.2002" in reason)
 figures, views, reason = lo_range.read_log(os.path.join(CASES, "gain.typical.-10.log"), "gain", "slow", -10)
 check("log of another corner gives no figure", figures is None)
 figures, views, reason = lo_range.read_log(os.path.join(CASES, "no_such.log"), "gain", "typical", -10)
@@ -89,8 +89,8 @@ with tempfile.TemporaryDirectory() as folder:
     with open(document) as file:
         text = file.read()
     check("record names the run", "on 2026-01-01 00:00 UTC, commit abc1234" in text)
-    check("typical row with the gain change and VCE", "| -13 | 0.1416 | 18.30 | -0.50 | 0.410 | 1.380 |" in text)
-    check("failed VCE shown as failed", "| -16 | 0.1002 | 17.70 | -1.10 | 0.384 | failed |" in text)
+    check("typical row with the gain change and VCE", "| -13 | 0.2002 | 18.30 | -0.50 | 0.410 | 1.380 |" in text)
+    check("failed VCE shown as failed", "| -16 | 0.1418 | 17.70 | -1.10 | 0.384 | failed |" in text)
     check("typical range", "| typical | -13 to -10 |" in text)
     check("slow without a range", "| slow | none: no gain at -10 dBm |" in text)
     check("no common range", "No range common to the three corners" in text)
@@ -99,7 +99,7 @@ with tempfile.TemporaryDirectory() as folder:
     run, rows = datatable.read_table(table, ("lo_dbm", "lo_emf_v", "cg_db", "vce_max_v"), ("corner",),
                                      blanks=("cg_db", "vce_max_v"))
     check("table run line", run.startswith("make lo-range") and "commit abc1234" in run)
-    check("table rows", len(rows) == 5 and rows[0] == {"corner": "typical", "lo_dbm": -16.0, "lo_emf_v": 0.1002,
+    check("table rows", len(rows) == 5 and rows[0] == {"corner": "typical", "lo_dbm": -16.0, "lo_emf_v": 0.1418,
                                                        "cg_db": 17.699, "vce_max_v": None})
     check("slow row without figures", rows[4]["corner"] == "slow" and rows[4]["cg_db"] is None)
 
