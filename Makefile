@@ -36,7 +36,7 @@ $(BUILD)/wake_seq_cosim.so: $(COSIM_TOP) $(RTL)
 # LAYOUT
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/layout/mixer_core.gds
+layout: $(BUILD)/layout/mixer_core.gds $(BUILD)/layout/mixer_core.pex.spice
 
 # Magic leaves the EXTBlock marker off its rppd resistors, so it is added to the GDS after.
 $(BUILD)/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_extblock.py
@@ -46,6 +46,18 @@ $(BUILD)/layout/mixer_core.gds: layout/mixer_core.tcl layout/add_extblock.py
 		|| { tail -n 20 $(BUILD)/layout.log; exit 1; }
 	test -s $@
 	$(PYTHON_EXE) layout/add_extblock.py $@
+
+# The PSP model costs the same for each instance, and Magic keeps every finger as its own
+# MOS, so sign-off simulates this extraction with each finger group merged into one device.
+$(BUILD)/layout/mixer_core.pex.spice: $(BUILD)/layout/mixer_core.gds layout/extract_core.tcl \
+		layout/merge_fingers.py spice/mixer_core.spice
+	rm -rf $(BUILD)/layout/extract $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract_core.tcl > $(BUILD)/extract.log 2>&1 \
+		|| { tail -n 20 $(BUILD)/extract.log; exit 1; }
+	test -s $(BUILD)/layout/extract/emitters.txt
+	$(PYTHON_EXE) layout/merge_fingers.py $(BUILD)/layout/extract/mixer_core_flat.spice \
+		$(BUILD)/layout/extract/mixer_core_flat.ext $(BUILD)/layout/extract/emitters.txt \
+		spice/mixer_core.spice $@
 
 # CHECKS
 lint:
