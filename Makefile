@@ -99,7 +99,7 @@ cost:
 
 # SIGN-OFF
 # signoff prints its verdict last and exits non-zero on SIGNOFF FAIL.
-.PHONY: test signoff mixer gain logic
+.PHONY: test signoff mixer gain logic twotone
 # The two configurations run side by side. The mixer configuration's three wake-up runs set
 # the wall time, and the core's six gain runs fit on the cores beside them. The core's report
 # is printed after the mixer's, and either verdict failing fails the target.
@@ -128,6 +128,11 @@ gain: cosim layout
 
 logic:
 	signoff sim signoff/mixer.toml logic --corner typical
+
+# The model bench builds its core run from this deck and reads the transistor IIP3 there,
+# so no row reads the deck alone and it runs here only.
+twotone: cosim layout
+	signoff sim signoff/mixer.toml twotone --corner typical
 
 # SEQUENCER FLOW
 # The flow bench fails when flow/wake_seq_routed.spice differs from the run's
