@@ -4,6 +4,11 @@ divider: division, LO amplitude at both quads, self-oscillation and VCE of the L
 .include ../spice/mixer_core.spice
 .include ../spice/lo_divider.spice
 
+* SOLVER
+* KLU with 1 pS from every node to ground, as in the iq deck: same time points and figures as
+* Sparse in about 40% less time (typical).
+.option klu rshunt=1e12
+
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
 VDVDD DVDD 0 {dvdd}
@@ -112,6 +117,7 @@ foreach run 1 2 3 4 5 6
   * 5 ps step limit for the latch and buffer edges, as the divider_wake and I/Q static
   * benches need: at 10 ps both stopped with "timestep too small" on a divider HBT
   tran 5p 30n 0 5p
+  rusage all
 
   * LO AT THE QUAD BASES
   let lo_i = v(qip) - v(qin)
@@ -209,6 +215,5 @@ let v56 = (tran5.vce_run + tran6.vce_run + abs(tran5.vce_run - tran6.vce_run))/2
 let v1234 = (v12 + v34 + abs(v12 - v34))/2
 let divider_vce_max_v = (v1234 + v56 + abs(v1234 - v56))/2
 print divider_vce_max_v
-rusage all
 .endc
 .end

@@ -28,6 +28,8 @@ RRFN RFNS RFN 50
 * LO at -10 dBm, a sine of 0.283 V peak EMF
 VLOP LOPS 0 dc 0 sin(0 0.1415 2.38e9 2.15u)
 VLON LONS 0 dc 0 sin(0 -0.1415 2.38e9 2.15u)
+VSTART START 0 pulse(0 1 2.15u 10p 10p 1u 2u)
+RSTART START 0 1meg
 RLOP LOPS LOP 50
 RLON LONS LON 50
 
@@ -46,9 +48,10 @@ save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.xcb.ecr)
-* No step limit below the LO edges: the wake-up has no carrier, and from 2.15 us the LO
-* pulse's own breakpoints and the truncation error set the step (within 0.2 mV of a 20 ps
-* limit on every VCE).
+* No step limit below the LO: the wake-up has no carrier, and from 2.15 us the truncation
+* error sets the step. A sine sets no breakpoint where it starts, so VSTART puts one at
+* 2.15 us. Without it a 1 ns step ran into the first LO swing at fast and slow, failed
+* Newton and stopped the run with "timestep too small".
 tran 5p 2.55u 0 1n
 rusage all
 

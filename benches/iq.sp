@@ -3,8 +3,11 @@ iq: gain, imbalance, quadrature, LO amplitude and operating point of the I/Q top
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* Sparse, as in the other decks that start with the enables on. KLU took 25 s against 43 s
-* for the same 2,020 time points (typical, 10 ns), but its operating point failed at slow.
+* KLU, which takes the same time points and iterations as Sparse in half the time. Alone, its
+* operating point at slow failed after singular-matrix warnings at the bank's VT1, so every
+* node also carries 1 pS to ground, 3.3 pA at VCC. At typical the figures match Sparse's to
+* their printed digits.
+.option klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
@@ -85,8 +88,12 @@ end
 * CARRIER RUN
 * 100 ns settles the 10 ns LO coupling and the IF loops; the figures come from the IF period
 * from 100 ns and are compared with the one before it. Both gains and the Q phase read within
-* 0.0003 dB and 0.0003 degrees of the period from 200 ns of a 250 ns run (typical). The divider's edges need a 5 ps step
-* limit: at 10 ps the run stopped within 1 ns with "timestep too small" (typical).
+* 0.0003 dB and 0.0003 degrees of the period from 200 ns of a 250 ns run (typical).
+* The step limit stays at 5 ps. At 7, 10 and 20 ps, Newton failed to converge in 100 iterations
+* on a latch or input buffer edge within 2 ns, and every retry down to a 1e-23 s step failed as
+* well, so ngspice stopped with "timestep too small". Trap, KLU, looser tolerances and twice the
+* divider's wire loads stopped the same way. A trtol of 1 at 10 ps ran through 5 ns, but on more
+* time points than the 5 ps limit takes.
 tran 5p 150n 0 5p
 rusage all
 

@@ -7,7 +7,8 @@ supply: differential IF tone from a 50 mV peak 20 MHz tone on VCC, static enable
 * Sparse, not KLU as in the decks that start in power-down. KLU has no absolute pivot
 * tolerance, and its operating point with the enables on failed for 13 of 50 slightly
 * resized cores at slow and for one supply mismatch sample at typical, where Sparse
-* converged every time.
+* converged every time. With 1 pS from every node to ground it still failed on 2 of the
+* 20 samples.
 
 * SUPPLIES AND REFERENCE
 * the tone starts at the operating point with zero phase, so nothing steps at t = 0
@@ -70,8 +71,10 @@ end
 
 * TONE RUN
 * The tone settles within 50 ns of the operating point. It is taken over the IF period
-* from 100 ns and compared with the one before it.
-tran 5p 150n 0 20p
+* from 100 ns and compared with the one before it. The tone is a few tenths of a mV, and
+* with the sine LO a 20 ps limit left it wandering by 0.7 mV from one IF period to the next,
+* where 10 ps holds it to 1 uV.
+tran 5p 150n 0 10p
 rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py

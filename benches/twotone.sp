@@ -80,8 +80,9 @@ end
 * CARRIER RUN
 * The IM3 products are steady for any window from 70 ns on. The window from 100 to 300 ns
 * holds whole periods of 5 MHz, so of every IF tone and IM3 product, and of both RF tones
-* (480 and 481 periods).
-tran 5p 305n 0 10p
+* (480 and 481 periods). The IM3 products need a 5 ps step limit, as in the model
+* bench's core run.
+tran 5p 305n 0 5p
 rusage all
 
 * WAVEFORMS FOR benches/ifmeasure.py

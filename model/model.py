@@ -31,6 +31,10 @@ CORE_WINDOW = (100e-9, 300e-9)
 GAIN_WINDOW = (50e-9, 100e-9)  # settled within 0.001 dB of the window from 200 ns
 STRONG_EMF = 0.283  # V peak, -10 dBm available, the gain bench's strong-RF case
 STRONG_WINDOW = (50e-9, 100e-9)
+STEP_LIMIT = "10p"  # as the gain bench
+# The IM3 products are 0.3 mV, and a 10 ps limit read them 25% high (design notes,
+# "Convergence of the step limits"), so the two-tone run holds a 5 ps step.
+CORE_STEP_LIMIT = "5p"
 MODEL_WINDOW = (1.8e-6, 2.0e-6)  # inside the testbench's record, whole periods of 5 MHz
 BEN_AT = 50e-9
 LEN_AT = BEN_AT + 4 * 25e-9
@@ -102,14 +106,14 @@ class Run:
 # DECKS
 def core_deck(run, bench):
     control = f"save v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES} {ENABLE_NODES}\n"
-    control += RAIL_CHECK + ("tran 5p 305n 0 10p\n"
+    control += RAIL_CHECK + (f"tran 5p 305n 0 {CORE_STEP_LIMIT}\n"
                 f"wrdata core_waves.txt v(ifp) v(ifn) v(rfp) v(rfn) v(rfps) v(rfns) v(ifcp) v(ifcn) {SENSES}\n")
     return run.deck("core", "model core: two tones with the quad currents sensed", bench, control)
 
 
 def tone_deck(run, bench, name, title, window):
     control = f"save v(ifp) v(ifn) v(rfp) v(rfn) {ENABLE_NODES}\n" + RAIL_CHECK
-    control += f"tran 5p {window[1] * 1e9:g}n 0 10p\nwrdata {name}_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
+    control += f"tran 5p {window[1] * 1e9:g}n 0 {STEP_LIMIT}\nwrdata {name}_waves.txt v(ifp) v(ifn) v(rfp) v(rfn)\n"
     return run.deck(name, title, bench, control)
 
 
