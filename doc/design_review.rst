@@ -404,7 +404,8 @@ The landed circuit after the cost step, with the divider's first cut and the I/Q
 measurement, was reviewed from its files and from runs on copies of it, among them a
 clean-clone CI run, a CPU profile of the gain bench and sine-LO runs at several step
 limits. It found D1 to D4 and C1 to C6. The C rows are the levers for the cost of sign-off
-with the I/Q rows, and "open" there means the lever is not taken yet.
+with the I/Q rows. The design notes give what each lever saved and moved, under "Sine LO
+and the cost of the I/Q rows" and "Convergence of the step limits".
 
 .. list-table::
    :header-rows: 1
@@ -428,10 +429,10 @@ with the I/Q rows, and "open" there means the lever is not taken yet.
      - The divider bench took a 0.2 V sine EMF as -10 dBm, which is -13 dBm, so its
        -16, -10 and -4 dBm were 3 dB low.
      - major
-     - Every I/Q bench drives a sine at EMF = sqrt(8 x 100 ohm x P): 0.142, 0.283 and
-       0.564 V. Open for the single-path benches, whose LO is still a 0.2 V trapezoid,
-       and for the LO-range record and the datasheet's LO range, which quote it.
-     - divider, divider_wake, iq, iq_pdcur and iq_wake decks; single-path decks open
+     - Every bench drives a sine at EMF = sqrt(8 x 100 ohm x P): 0.142, 0.283 and
+       0.564 V. make lo-range takes the EMF from the power the same way, and the LO-range
+       record and the datasheet quote true powers.
+     - every deck under benches/; make lo-range
    * - D3
      - The divider's VCE and LO amplitude were quoted at 3.0 V, but both are largest at
        3.6 V (1.446 V and 0.429 V at slow).
@@ -449,41 +450,50 @@ with the I/Q rows, and "open" there means the lever is not taken yet.
      - The I/Q rows as planned add about 100 CPU-minutes to the 241 of the single mixer's
        rows, past 200 CPU-minutes and past 30 minutes on 8 cores.
      - major
-     - Open. The I/Q rows are in CI and their cost is tabled in the README: the CI run of
-       e014d0f took 68 minutes on 8 cores and about 500 CPU-minutes. The levers C2 to C5
-       are not taken yet.
+     - The levers C2 to C5 are taken, with KLU and a 1 pS shunt on the iq and divider
+       decks. The README tables the CPU of the CI run before (e014d0f) and after.
      - README CPU table from the CI run
    * - C2
      - The trapezoid LO's breakpoints hold the step below its limit; a sine at 20 ps
        halved the gain bench's run and moved its gain by 0.016 dB.
      - major
-     - Open for the single-path benches. The I/Q benches drive a sine, but the divider
-       holds them at a 5 ps step limit (design notes, I/Q top).
-     - convergence table in the design notes, not written yet
+     - Every LO is a sine. The step limits are the widest that ran at every corner and
+       held the figures: 10 ps for the gain, model and supply decks, 5 ps for the model's
+       two-tone run and the I/Q decks, 15 ps for the mixer bench, none in the headroom
+       deck's wake-up.
+     - convergence table in the design notes
    * - C3
      - The mixer bench on a 20 ps step stopped at fast with "timestep too small" at an
        ordinary LO zero crossing, naming the clamp replica or the limiter's input HBT.
      - major
-     - Open. The divider's wake-up deck stopped the same way at fast on a 10 ps step; the
-       cause found there (the input buffer saturating while its base bias still ramps)
-       is in the design notes, and that deck runs on 5 ps. The mixer bench's own stop was
-       not run again.
-     - divider_wake bench at three corners; mixer bench open
+     - The stop is a Newton failure on a step across a limiter edge, from which no
+       shorter retry converges. The named replica moved by under 1 mV, and self-heating,
+       the model's options and the solver made no difference. The mixer bench holds a 15 ps
+       limit and ran at every corner. The headroom deck gained a breakpoint where its
+       sine starts.
+     - mixer bench at three corners; headroom deck at fast and slow
    * - C4
      - The extracted core carries each finger group as its own device, 60 MOS where the
        schematic has 13, and half of every run is the PSP model.
      - minor
-     - Open. A merged project extraction has not been made.
-     - gain bench CPU before and after, not run yet
+     - make layout writes a project extraction with each finger group as one device
+       (layout/merge_fingers.py), which signoff simulates through ``extracted``. On the
+       same LO it reads the finger-by-finger gain, 17.7344 dB, with VCE equal to 1e-9 V.
+       The review's 17.756 dB is the trapezoid LO's CI figure, so its 0.02 dB most likely
+       compared two LO waveforms. A merge that writes ng in place of m reads 0.003 dB
+       lower, because PSP gives a multi-finger device more gate resistance.
+     - gain bench CPU before and after; core lvs and pex
    * - C5
      - The twotone bench repeats the model bench's own two-tone core run.
      - minor
-     - Open. iip3_transistors still reads the twotone bench.
+     - iip3_transistors reads the model bench's transistor IIP3, and make twotone runs
+       the deck alone.
      - CI CPU table
    * - C6
      - reltol=1e-4 moved the transistor IIP3 by 0.27 dB and the fast mixer gain by 0.14 dB,
        more than any step did, and no convergence check had tightened the tolerance.
      - minor
-     - Open. The 5 ps figures of the I/Q benches were checked against the run length but
-       not against reltol=1e-4 or half the step.
-     - convergence table in the design notes, not written yet
+     - Each step limit was checked at half the step and at reltol=1e-4. At a step that
+       binds unevenly, 1e-4 moved figures away from the half-step run, so the half step
+       is the reference. The gain carries 0.03 dB of spread from the step and tolerance.
+     - convergence table in the design notes

@@ -291,6 +291,51 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation, with the
 - **The gain bench stays at 250 ns.** The gain settles to 0.0005 dB within 50 ns of the operating point, but at -10 dBm the pair's VCE peak still creeps up by about 0.4 mV every 50 ns (1.4469, 1.4475, 1.4480 and 1.4483 V over the four IF periods from 50 ns, slow, 3.6 V), and the mismatch row reads that peak.
 - **The configurations run side by side.** The core's six gain runs take about 12 minutes and fit beside the mixer configuration's three wake-ups, which set the wall time with the model fault's reruns after them.
 
+### Sine LO and the cost of the I/Q rows
+
+The CI run of commit e014d0f, the first with the I/Q rows, spent about 500 CPU-minutes in simulation and took 68 minutes on 8 cores (README, CPU time). Every bench now drives its LO with a sine at its true available power, which puts no breakpoints into the run, and the levers below were taken on top of that. Each was measured on `signoff sim` runs or hand reruns of their decks at commit 7b232ee, on this machine and under similar load, so CPU times of different runs agree to about 10%.
+
+| Lever | Bench | Before | After | Figures moved |
+|---|---|---|---|---|
+| Sine LO in place of the 0.2 V trapezoid | gain, typical | 32,136 points (CI run of e014d0f) | 25,009 points, 137 s | the LO is now the true -10 dBm, so every figure moved (see below) |
+| Each finger group of the drawn core as one device (60 MOS to 13) | gain, typical | 137.0 s | 103.3 s (same machine, side by side) | none to 1e-9 V; gain 17.7344 dB in both |
+| KLU with a 1 pS shunt on every node in place of Sparse | iq, typical | 453 s | 223 s, the same 30,020 points and 113,008 iterations | none to the printed digits |
+| The same | divider, typical | 373 s user time | 232 s | none |
+| Both cores merged as above, on KLU | iq, typical | 223 s | 180 s | none to the printed digits |
+| A 15 ps step limit in the mixer bench in place of 10 ps | mixer, fast | 991 s (236,150 points) | 683 s (157,985 points) | gain 17.021 to 17.013 dB, LO amplitude 0.3673 to 0.3720 V, pair VCE through the wake-up 0.9693 to 0.9709 V, power 41.520 mW in both, wake-up errors 2.8e-7 to 2.7e-7 dB and 5.5e-5 mV in both |
+| The transistor IIP3 row from the model bench's own two-tone run | twotone | 11.7 CPU-minutes in CI | 0 (make twotone) | none, the model's core run is the same deck |
+| A 10 ps step limit in the supply deck in place of 20 ps | supply, sample 2 | 7,512 points, 41 s | 15,009 points, 77 s | the tone stopped wandering (below) |
+| A 5 ps step limit in the model's two-tone core run in place of 10 ps | model, typical | 145 s for the core run | 355 s | transistor IIP3 -2.97 to -2.17 dBm (below) |
+
+- **Why the step limit binds at a sine LO's edges.** A 20 ps step across one of the limiter's edges at fast failed Newton, and ngspice then cut the step by eight each time down to 1e-21 s without converging, so the run stopped with "timestep too small" (mixer bench at 755 ns, naming the limiter's input HBT; gain bench at -4 dBm in 0.43 ns). A breakpoint that forced a fresh 4.3 ps step from the same accepted point went through that edge and stopped at the next one. The bank's replica, which ngspice named in other runs, moved by under 1 mV up to the stop. A Gummel-Poon replica, self-heating off in all 23 HBTs (which also removes the NaN and singular-matrix warnings of the fast operating point), no core dummies, gmin and abstol changed, KLU, trtol of 2 or 4 and smaller limiter loads all stopped the same way. Only trtol=1 went through at 20 ps, on as many points as 10 ps takes. Our reading of ngspice's source is that a retry after a failed step evaluates the compiled PSP and rppd models from the failed iterate, which would explain why no shorter retry converges, but no run isolated it. The divider's latches stop the same way at 7 ps and above, so the I/Q decks keep 5 ps, and the gain bench keeps 10 ps because it stopped at fast on 20 ps (at 154 ns) and at -4 dBm on 15 ps.
+- **The headroom deck stopped at fast and slow with the sine.** Its LO and RF start at 2.15 us after a wake-up taken on 1 ns steps. A sine has no breakpoint where it starts, so the first step into the carrier could be 1 ns long, and at fast and slow it failed there as above (2.1497 us). A pulse source now puts a breakpoint at 2.15 us. Both corners then ran through (69,592 and 59,735 points, largest pair VCE 1.304 and 1.434 V at 3.6 V).
+- **The model's gain tracked the netlist at 20 ps.** The model bench's -30 dBm gain run read 17.720 dB with the finger-by-finger core and 17.677 dB with the merged one at a 20 ps limit, though the two netlists give identical waveforms at 5 ps. The model's gain and strong-RF runs stay at 10 ps.
+- **Mismatch of the merged core.** The kit scales each MOS's mismatch by 1/sqrt(m l w), so a merged device of m fingers draws one value with the spread of the m fingers together. The statistics are those of the finger-by-finger netlist, but the draws differ, so each mismatch sample reads another figure than before (supply sample 2: 0.378 mV finger by finger, 0.291 mV merged).
+- **KLU needs the shunt, and is not enough everywhere.** KLU alone failed the iq deck's operating point at slow. With 1 pS from every node to ground (3.3 pA at VCC) it converged at every corner and on the ten mismatch samples, and the figures match Sparse's. With the same shunt the divider wake-up deck's operating point failed at fast, and the supply deck's on samples 7 and 8 of its 20 (that sample 2 ran, 63 s against 77 s on Sparse, with the same tone), so both stay on Sparse, as do the gain and model decks, whose rows were not run on KLU.
+
+### Convergence of the step limits
+
+Each step limit was checked against a run at half the step and one at reltol=1e-4, at typical unless stated (`signoff sim` and hand reruns of its deck at commit 7b232ee). The sine LO makes the integration error show up in the small figures, because the steps no longer fall at the same phase of every LO period.
+
+| Bench and figure | Chosen setting | Half step | reltol=1e-4 | Reference |
+|---|---|---|---|---|
+| gain: conversion gain (dB) | 17.734 (10 ps) | 17.744 (5 ps) | 17.711 | 17.744 (5 ps at 1e-4) |
+| gain: LO amplitude at the quads (V) | 0.3909 | 0.3838 | 0.3871 | 0.3838 |
+| gain: largest pair VCE (V) | 1.0403 | 1.0385 | 1.0398 | 1.0385 |
+| transistor IIP3, two-tone core run (dBm) | -2.17 (5 ps) | -2.02 (2.5 ps) | not run | -1.97 (trap, 2.5 ps) |
+| supply: IF tone, sample 2 (mV) | 0.3777 (10 ps) | 0.3777 (5 ps) | 0.3977 | |
+| headroom, 3.6 V: largest quad / pair / limiter VCE (V) | 1.2831 / 1.3823 / 1.0152 (no limit) | 1.2835 / 1.3821 / 1.0143 (20 ps) | 1.2919 / 1.3830 / 1.0194 | |
+| mixer, fast: gain (dB) | 17.013 (15 ps) | 17.021 (10 ps) | not run | |
+| iq: worse gain (dB) | 17.7702 (5 ps) | 17.7736 (2.5 ps) | 17.7656 | |
+| iq: LO amplitude (V) | 0.3793 | 0.3768 | 0.3789 | |
+| iq: largest VCE (V) | 1.2661 | 1.2637 | 1.2659 | |
+| iq: phase error (degrees) | 0.00017 | 0.00022 | 0.0026 | |
+| iq: image rejection without mismatch (dB) | 106.9 | 106.6 | 92.7 | |
+
+- **The tolerance is not the tighter setting.** At 5 ps the gain bench reads 17.744 dB at both tolerances, but at 10 and 20 ps reltol=1e-4 read lower than 1e-3 (17.711 and 17.601 dB against 17.734 and 17.720 dB). At 1e-4 the truncation error cuts the step unevenly below its limit (33,810 points at 10 ps against 25,009), and the gear integration loses accuracy where the step changes, so a tighter tolerance at a wide limit is further from the 5 ps figure, not nearer. The 5 ps run is the reference here. The gain figures carry a spread of 0.03 dB from the step and tolerance, and the LO amplitude at the quads reads 7 mV high at 10 ps.
+- **Two tones need 5 ps.** The IM3 products are about 0.33 mV against 210 mV tones. With gear they read 0.42 mV at 10 ps and 0.35 mV at 5 ps, so the transistor IIP3 read -4.61, -2.97, -2.17 and -2.02 dBm at 20, 10, 5 and 2.5 ps, and with trap -2.59, -2.01 and -1.97 dBm at 10, 5 and 2.5 ps. The model bench's core run holds 5 ps, and its transistor IIP3 reads 0.2 dB below the 2.5 ps figure. The twotone deck's CI figure of -1.88 dBm at 10 ps came with the trapezoid's breakpoints, which put points at every LO edge.
+- **The supply tone wandered at 20 ps.** With the sine LO and the 20 ps limit, the second mismatch sample's tone read 0.80, 0.74, 0.46 and 0.11 mV over the IF periods from 25 to 100 ns, and a 300 ns run kept wandering between 0.11 and 0.89 mV, with a -40 mV IF offset under it. At 10 ps the same sample reads 0.3777 mV within 1 uV from 50 ns on, with the LO starting at either phase, and 0.3777 mV at 5 ps.
+
 ## Plots and records
 
 - **The compression plot had no axes or text.** model/plot_compression.py wrote the PNG pixels itself and could draw lines only, so doc/model_compression.png had no tick labels, units, legend or title. The wake-up plot's script imported matplotlib, which no install step provided, and read a raw waveform file that is never committed. Every plot is now drawn by doc/plots.py with matplotlib, which `make setup` installs from requirements.txt, from a small table under doc/data whose first lines name its generator and run. `make wakeup` reduces the mixer bench's waveforms to one line for each 50 ns window, and `make check` draws every plot from its committed table.
@@ -343,7 +388,7 @@ The supply current is above the plan's 7 mA at every corner. The input buffer ca
 - **The I/Q benches need a 5 ps step limit.** With a 10 ps limit the iq bench stopped within 1 ns of its start with "timestep too small", naming the bank's clamp replica XQCR, the input buffer or a clock pair depending on the settings (reltol=1e-4, no start pull and a 7 ps limit all stopped as well, scratch copies of the typical deck). The same deck stopped at 2.6 ns with neither LO nor start pull, because the divider leaves its balanced state on numerical noise alone and self-oscillates at about 18 GHz. A 1 ps run to 3 ns showed every latch output swinging 0.26 V by then. The run goes through at 5 ps, as the divider benches do, so the divider's own edges and its 55 ps self-oscillation period set the step. The replica that ngspice names moved by under 1.6 mV at its emitter in that run, so it is where Newton failed, not what moved.
 - **The iq bench printed no power.** Its power line read the supply voltage from the operating point's plot after the transient had replaced it, and ngspice refused the line, which voided every figure of the run. It now reads the transient's own supply vector.
 - **I/Q phase error of 2.9 degrees in a mismatch sample.** The first three of the ten image-rejection samples read 31.2, 34.8 and 40.5 dB, the first with a gain ratio of 0.196 dB and a phase error of +2.89 degrees (iq bench at typical, mismatch seed 1, commit f7c517c). A 40 ns copy of that sample saved the divider's nodes: the Q LO lagged the I LO by 93.17 degrees at the quads and the slave's output the master's by 92.90 degrees, while the clock at the latches' clock pairs had a duty cycle of 51.44% and at the buffer's collectors 52.55%, against 50.03% at the LO pins. A duty error d gives 180 d degrees between the latches, 2.6 degrees here. At the operating point the buffer's outputs sat 74 mV apart, about 9.6 mV referred to its input, and that offset moves the crossings of the input sine. The buffer pair now has four units a side, which halves its offset for the same current. The ten samples of the new draw then read 37.7 to 59.9 dB, with phase errors of at most 1.02 degrees and gain ratios of at most 0.17 dB (`signoff sim signoff/mixer.toml iq` at commit 83c0450, on KLU, which gives the same figures where its operating point converges). Without mismatch the divider bench with the new buffer gives the LO at the quads from 0.353 V (fast, -4 dBm) to 0.429 V (slow, 3.6 V, -16 dBm), divides at every point, and draws 7.29 to 7.79 mA, and the wake-up deck gives 1.269, 1.407 and 1.060 V at typical, slow and fast (`signoff sim signoff/mixer.toml divider` and `divider_wake` at commit e014d0f).
-- **KLU's operating point failed at slow.** On the iq deck KLU took 25 s of CPU against 43 s for Sparse over the same 2,020 time points (typical, 10 ns, scratch copies), but in the first run on KLU the slow corner stopped at its operating point: gmin stepping, source stepping and the transient operating point all failed, naming the clamp replica (`signoff sim signoff/mixer.toml iq` at commit 83c0450). The deck is back on Sparse, as the single-path decks that start with the enables on.
+- **KLU's operating point failed at slow.** On the iq deck KLU took 25 s of CPU against 43 s for Sparse over the same 2,020 time points (typical, 10 ns, scratch copies), but in the first run on KLU the slow corner stopped at its operating point: gmin stepping, source stepping and the transient operating point all failed, naming the clamp replica (`signoff sim signoff/mixer.toml iq` at commit 83c0450). The deck is back on Sparse, as the single-path decks that start with the enables on. With 1 pS from every node to ground the operating point converged at every corner and on every mismatch sample, and the iq and divider decks now run on KLU (see "Sine LO and the cost of the I/Q rows").
 - **150 ns of carrier.** The first iq runs took 250 ns, 50,020 time points at the 5 ps limit. From the same waveforms, the gains and the Q phase over the IF period from 100 ns read within 0.0003 dB and 0.0003 degrees of those from 200 ns (typical, -10 dBm LO, and typical at 3.6 V with -4 dBm LO and -10 dBm RF), so the bench now runs 150 ns and reads its figures from 100 ns.
 
 - **The I/Q wake-up stopped at SHORT's release.** `make iq-wake` at commit 83c0450 stopped at 1.38545 us at all three corners with "timestep too small" on one of the divider's latch HBTs (the slave's XQSTN at typical, the master's XQMHN at slow and fast), after 277,786 time points and 106 minutes of analysis at typical. That instant is the sequencer's release of SHORT, the same at every corner because the clock sets it, and the divider had run through bias_en, load_en and the SHORT window before it. The single-path mixer bench passes the same edge on a 10 ps limit with the limiter. The cause is open, so doc/iq_wake.md holds no figure, and the wake-up of the I/Q top stands in signoff/pending.
