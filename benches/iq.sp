@@ -3,11 +3,10 @@ iq: gain, imbalance, quadrature, LO amplitude and operating point of the I/Q top
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* KLU, which takes the same time points and iterations as Sparse in half the time. Alone, its
-* operating point at slow failed after singular-matrix warnings at the bank's VT1, so every
-* node also carries 1 pS to ground, 3.3 pA at VCC. At typical the figures match Sparse's to
-* their printed digits.
-.option klu rshunt=1e12
+* Sparse, as in the other decks that start with the enables on. KLU with 1 pS from every node
+* to ground took half the time for the same time points and figures, but its operating point
+* failed on 5 of the 16 runs of a CI run, though the same runs had converged on a netlist of
+* the core extracted in another order.
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
