@@ -19,22 +19,22 @@ The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer
 
 ## Results
 
-The figures below are from the CI sign-off run of commit d100f50 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. The CI run of commit e014d0f, which adds the I/Q version and moves the base string and clamp gate of bias_bank into a sub-block, gave the same csmixer figures to the digits shown below, with every row and fault of both configurations as before.
+The figures below are from the CI sign-off run of commit 8c294bc (`make test` through `.ci/run` on a fresh clone with an empty HOME, 24 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS, every row met and all four planted faults caught. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, through the wake-up, mixer bench (dB) | at least 12 | 17.76 | 17.98 | 17.05 |
-| Conversion gain of the real-number model against the model bench's transistor run (dB) | at most 1 | 0.04 | 0.05 | 0.04 |
-| The same at -10 dBm, static enables (dB) | at most 1 (project row) | 0.04 | 0.05 | 0.04 |
-| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.32 | -1.66 | -1.69 |
-| IIP3 of the transistors, twotone bench (dBm) | at least -8 (project row) | -1.88 | -1.99 | -2.42 |
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, through the wake-up, mixer bench (dB) | at least 12 | 17.71 | 17.98 | 17.02 |
+| Conversion gain of the real-number model against the model bench's transistor run (dB) | at most 1 | 0.03 | 0.02 | 0.03 |
+| The same at -10 dBm, static enables (dB) | at most 1 (project row) | 0.03 | 0.02 | 0.03 |
+| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.59 | -2.22 | -2.20 |
+| IIP3 of the transistors, the model bench's two-tone core run (dBm) | at least -8 (project row) | -2.17 | -2.70 | -2.78 |
 | Active power at 3.3 V (mW) | at most 45 | 36.9 | | |
-| Gain error 2 us after PD falls (dB) | at most 1 | 0.0001 | 0.0002 | 0.0001 |
-| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0013 | 0.00004 |
-| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.53 | | |
-| Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.69 |
-| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.38 | 1.44 | 1.30 |
-| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.46 | |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.000001 | 0.000003 | 0.000001 |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0013 | 0.00006 |
+| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.66 | | |
+| Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.68 |
+| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.38 | 1.43 | 1.30 |
+| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.45 | |
 | Differential loop phase margin (deg) | at least 55 | 74.7 | 74.9 | 76.0 |
 | CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.2 / 59.6 | 60.1 / 59.8 |
 | DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.49 | 11.33 | 11.93 |
@@ -42,7 +42,7 @@ The figures below are from the CI sign-off run of commit d100f50 (`make test` th
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 18.90 / 0.123 | | |
 | Sequencer detailed-routing violations | 0 | 0 | | |
 
-The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.94 dB (row conv_gain_slow_hot). The core's own configuration gives 17.76, 17.98 and 17.05 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
+The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.91 dB (row conv_gain_slow_hot). The core's own configuration gives 17.73, 17.95 and 17.02 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
 
 `signoff/pending` lists what is not met, and CI prints it. It holds two rows of the I/Q version: iq_lo_range, which is not built yet, and the wake-up of the I/Q top, whose record run stopped before it gave a figure. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
@@ -67,14 +67,14 @@ The conversion gain at slow process, 125 C and 3.0 V, where the tail has least h
 | IFQP, IFQN | output | quadrature IF; for an RF above the LO it leads the in-phase IF by 90 degrees |
 | IREF, PD, CLK, READY | | as csmixer |
 
-The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit e014d0f (24 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
+The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit 8c294bc (24 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
 
 | Figure | Row limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Conversion gain of I / Q, -30 dBm RF, LO -10 dBm (dB) | at least 12 | 17.77 / 17.77 | 18.04 / 18.04 | 17.06 / 17.06 | iq |
 | Gain imbalance, no mismatch (dB) | at most 0.1 | 0.0001 | 0.0000 | 0.0001 | iq |
 | Q phase less +90 degrees, no mismatch (deg) | at most 1 | 0.0002 | 0.0003 | 0.0000 | iq |
-| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 37.7 | | | iq |
+| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 39.1 | | | iq |
 | LO at the quad bases, LO -10 dBm, smaller of I and Q (V peak) | at least 0.30 | 0.379 | 0.396 | 0.356 | iq |
 | LO at the quad bases, LO -4 dBm, RF -10 dBm, 3.6 V, larger of I and Q (V peak) | at most 0.45 | 0.385 | 0.417 | 0.352 | iq |
 | Largest HBT VCE, LO -4 dBm, RF -10 dBm, 3.6 V (V) | at most 1.5 | 1.365 | 1.416 | 1.288 | iq |
@@ -85,7 +85,7 @@ The rows of the I/Q version are the project's own, in `signoff/mixer.toml` besid
 | Largest divider and quad VCE through power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V (V) | at most 1.5 | 1.269 | 1.407 | 1.060 | divider_wake |
 | Power-down current, VCC and DVDD, 3.6 V, 125 C (uA) | at most 2 | | | 1.85 | iq_pdcur |
 
-The divider self-oscillates at 18.1, 16.3 and 19.9 GHz with no LO and draws 7.29 to 7.79 mA, above the plan's 7 mA. The whole I/Q wake-up through the sequencer runs outside CI as `make iq-wake`. Its record, doc/iq_wake.md, holds no figure yet: at every corner the run stopped with "timestep too small" in the divider at 1.385 us, the release of SHORT, and that case stands in `signoff/pending`. The datasheet's I/Q section gives the phase convention and every figure with its source.
+The divider self-oscillates at 18.1, 16.3 and 19.9 GHz with no LO and draws 7.2 to 7.8 mA, above the plan's 7 mA. The whole I/Q wake-up through the sequencer runs outside CI as `make iq-wake`. Its record, doc/iq_wake.md, holds no figure yet: at every corner the run stopped with "timestep too small" in the divider at 1.385 us, the release of SHORT, and that case stands in `signoff/pending`. The datasheet's I/Q section gives the phase convention and every figure with its source.
 
 ## Sign-off
 
@@ -96,7 +96,7 @@ The project needs the `signoff` command of this machine. Only a last line of SIG
 
 ## Layout
 
-`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad, one over the other, so the quad-emitter nodes stay short. The tail, bleed sources, cascodes and clamps are drawn a quarter turn round in few wide fingers, so the extracted core holds 60 MOS. The cell is 23,328 um2. `doc/layout.png` is KLayout's rendering of the GDS on axes in um, drawn by `make plots`, and `doc/design_notes.md` describes the placement.
+`make layout` runs `layout/mixer_core.tcl` in Magic and writes `build/layout/mixer_core.gds`. The quad is a common-centroid cross, the gm units with their emitter resistors and the load units are interleaved, and the cascodes and clamps sit beside the quad, one over the other, so the quad-emitter nodes stay short. The tail, bleed sources, cascodes and clamps are drawn a quarter turn round in few wide fingers, so Magic's extraction holds 60 MOS. `make layout` also writes the extraction that sign-off simulates, `build/layout/mixer_core.pex.spice`, with each finger group as one device of m fingers (13 MOS) and the same 885 fF of wiring capacitance (`layout/extract_core.tcl` and `layout/merge_fingers.py`). The cell is 23,328 um2. `doc/layout.png` is KLayout's rendering of the GDS on axes in um, drawn by `make plots`, and `doc/design_notes.md` describes the placement.
 
 ![mixer_core layout](doc/layout.png)
 
@@ -114,6 +114,7 @@ Run from a fresh clone with the kit under `$PDK_ROOT`, after `make setup`, which
 - `make wakeup` runs the mixer bench at typical and reduces its waveforms to `doc/data/wakeup.csv`, the differential IF amplitude and output common mode of each 50 ns window stepped by 5 ns, then draws `doc/wakeup.png`. Given `WAKEUP_RUN` (a signoff folder of that bench), `WAKEUP_COMMIT` and `WAKEUP_DATE`, it reads that run instead of simulating.
 - `make lo-range` runs the gain bench of `signoff/core.toml` at LO powers from -16 to -4 dBm in 3 dB steps at the three corners: the gain at each corner's own supply with RF at -30 dBm, and the largest HBT collector-emitter voltage at 3.6 V with RF at -10 dBm (30 runs, three at a time, outside CI). `lo_range/lo_range.py` writes `doc/lo_range.md` and `doc/data/lo_range.csv`, and `doc/lo_range.png` is drawn from the table. `LO_POWERS` and `LO_CORNERS` narrow the sweep for a trial.
 - `make iq-wake` runs the I/Q top through PD's fall and the wake-up with the sequencer acting, LO and RF running, at the three corners side by side, outside CI (benches/iq_wake.sp). `doc/iq_wake_record.py` writes `doc/iq_wake.md` from the three logs, failures too.
+- `make twotone` runs the two-tone deck alone at typical (about 6 minutes) and prints the transistors' IIP3 with the wanted and IM3 tones. CI reads the same figure from the model bench's core run, which is built from this deck.
 - `make plots` redraws every plot of `doc/` from its committed table, and the layout from the GDS of `make layout`, in seconds and without simulating.
 
 CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make test`.
@@ -123,7 +124,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block, the top cell `csmixer`, and the I/Q top `csmixer_iq` with its bias bank `bias_bank_iq` |
-| `layout/` | the Magic script that draws mixer_core, and the GDS step that adds the resistor marker |
+| `layout/` | the Magic script that draws mixer_core, the GDS step that adds the resistor marker, and the extraction that merges each finger group into one device |
 | `rtl/` | the wake-up sequencer, its clock-gate model, its d_cosim wrapper, and the real-number model of the macro |
 | `model/` | the model bench with its fits and tone testbench, the model's parameter files for each corner that it generates, and the sweep script |
 | `flow/` | the OpenROAD flow of the sequencer: configuration, constraints, run script, report readers and the netlist of the routed cells |
@@ -137,70 +138,33 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met. With the I/Q rows the CI run of e014d0f took 68 minutes and about 500 CPU-minutes, and the best run of the single-path rows alone took 27.9 minutes and 214 CPU-minutes.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after three recorded CI runs with the I/Q rows, and the best figures are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. doc/ci_cost.md holds every run of it.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
-| before the levers | e32f219 | 103 min | about 560 min, read from /proc | not recorded | SIGNOFF FAIL, the three mixer runs stopped at 60 minutes |
-| first | 9cad8d5 | 31.9 min | 239 min | 216 min | SIGNOFF PASS |
-| second, mixer bench on a 20 ps step | 330804f | 22.9 min | 170 min, with the fast mixer run stopped 310 ns in | 152 min | SIGNOFF FAIL, that run stopped with timestep too small |
-| third, mixer bench back on 10 ps | d100f50 | 27.9 min | 214 min | 192 min | SIGNOFF PASS |
-| last code commit, beside other simulations on the same machine | 6d4ff3d | 34.7 min | 272 min | 227 min | SIGNOFF PASS |
+| single-path rows, before the first levers | e32f219 | 103 min | about 560 min, read from /proc | not recorded | SIGNOFF FAIL, the three mixer runs stopped at 60 minutes |
+| single-path rows, best | d100f50 | 27.9 min | 214 min | 192 min | SIGNOFF PASS |
 | with the I/Q rows, beside three niced `make iq-wake` runs | e014d0f | 67.9 min | 468 min, about 500 with the divider's wall time | 457 min | SIGNOFF PASS |
+| sine LO, merged core, KLU on the iq and divider decks | 43b9b03 | 45.6 min | 312 min, with 5 of 16 iq runs stopped at their operating point | 292 min | SIGNOFF FAIL, KLU's operating point failed on those 5 runs |
+| the same with the iq deck back on Sparse | 8c294bc | 36.8 min | 268 min | 255 min | SIGNOFF PASS |
 
-### The run with the I/Q rows
+The two runs that the targets were measured on, before and after the levers of the design notes ("Sine LO and the cost of the I/Q rows"):
 
-CI run of commit e014d0f. doc/ci_cost.md holds every run of it. The I/Q benches add about 210 CPU-minutes, most of it the sixteen iq runs on the 5 ps step limit that the divider needs. The single-path benches took 290 CPU-minutes against 214 in the run of d100f50, with the same time points. The three mixer runs alone rose from 60.6 to 82.9 minutes, on a machine that the niced `make iq-wake` runs shared.
-
-| Bench | Runs | Simulated time of one run | CPU (min) |
+| Bench | Runs | CPU, e014d0f (min) | CPU, 8c294bc (min) |
 |---|---|---|---|
-| iq | 16 (3 corners, 3 at 3.6 V with LO -4 dBm and RF -10 dBm, 10 mismatch samples) | 150 ns | 139.6 |
-| divider | 5 | six runs of 30 ns | about 41 (wall) |
-| divider_wake | 3 | 500 ns | 26.5 |
-| iq_pdcur | 1 | 200 ns | 3.7 |
-| single-path benches and faults | 62 | as below | 289.9 |
-| all | 87 | | about 500 |
+| iq | 16 (3 corners, 3 at 3.6 V with LO -4 dBm and RF -10 dBm, 10 mismatch samples) | 139.6 | 82.4 |
+| divider | 5 | about 41 (wall; its deck printed one analysis) | 13.5 |
+| divider_wake | 3 | 26.5 | 16.3 |
+| iq_pdcur | 1 | 3.7 | 2.4 |
+| mixer | 3 | 82.9 | 33.2 |
+| gain, mixer configuration | 11 | 48.4 | 25.6 |
+| gain, core configuration, with its planted fault | 6 | 26.9 | 14.5 |
+| model, with its planted fault | 6 | 50.0 | 35.4 |
+| supply | 20 | 35.9 | 24.2 |
+| headroom | 3 | 21.2 | 13.8 |
+| twotone | 3 | 11.7 | not run, the model bench gives its row |
+| pdcur | 1 | 6.7 | 2.6 |
+| loop, noise, flow, logic and the logic fault | 9 | 6.3 | 4.6 |
+| all | | about 500 | 268.4 |
 
-`times` counts only the processes that .ci/run waited for, and in every run it gave less than the sum of ngspice's own figures, so the table holds both and the larger is taken against the target. doc/design_notes.md gives each lever with what it saved and what it moved.
-
-### The run of the single-path rows
-
-CI run of commit d100f50, with the extracted core of 60 MOS. doc/ci_cost.md holds every run of it, one line each, as `make cost` prints them after `.ci/run`.
-
-| Bench | Runs | Simulated time of one run | Time points, all runs | CPU (min) | Longest run, wall (min) |
-|---|---|---|---|---|---|
-| mixer | 3 | 2.35 us, carrier throughout | 910,053 | 60.6 | 21.7 |
-| gain, mixer configuration | 11 (10 mismatch samples, one at 125 C) | 250 ns | 353,778 | 38.4 | 4.1 |
-| supply | 20 mismatch samples | 150 ns from the operating point | 271,562 | 23.8 | 1.4 |
-| model | 3 | 2.0 us over its decks (two-tone core run of 305 ns, gain runs of 100 ns, wake-up), then the model in Icarus Verilog | 199,772 | 22.4 | 5.5 |
-| model, planted fault | 3 | the same | 199,748 | 15.8 | 4.1 |
-| headroom | 3 | 2.55 us, carrier for the last 0.4 us | 196,018 | 15.3 | 6.0 |
-| gain, core configuration | 3 | 250 ns | 96,408 | 8.9 | 3.5 |
-| gain, core configuration, planted fault | 3 | 250 ns | 96,408 | 10.0 | 7.2 |
-| twotone | 3 | 305 ns | 117,618 | 8.8 | 3.4 |
-| pdcur | 1 | 200 ns | 19,085 | 4.9 | 5.0 |
-| loop and noise | 6 | .op, .ac and .noise | | 1.5 | 0.4 |
-| flow and logic, with the logic fault | 3 | OpenROAD flow; Icarus Verilog | | 3.3 (wall) | 1.5 |
-| all | 62 | | | 213.8 | |
-
-The build and tests take the first 68 s. The three mixer runs start then and end after 19.2 to 21.7 minutes, the other benches fill the remaining cores, and the last of them ends at 23.8 minutes. Only then does signoff run the mixer configuration's planted faults, which take 4.1 minutes, so the run ends at 27.9 minutes. The core configuration runs beside the mixer configuration from the start.
-
-### The run before the change
-
-CI run of commit e32f219 (24 Dec 2026, `.ci/run` on a fresh clone, 8 cores), with the extracted core of 156 MOS. Its decks had no `rusage`, so the CPU of each ngspice process was read from /proc while the run went on, and only the sum for each bench was kept; the time points of that run were not recorded, and the two given come from single runs of the same decks beside it (design notes, cost of sign-off). Other work shared the machine for the first 45 minutes.
-
-| Bench | Runs | Simulated time of one run | CPU (min) |
-|---|---|---|---|
-| mixer | 3 | 2.7 us, carrier throughout | 152, and all three stopped at signoff's 60-minute limit |
-| supply | 20 mismatch samples | 1.95 us of wake-up (about 133,000 time points at typical) | 216 |
-| gain, mixer configuration | 11 | 250 ns | 55 |
-| gain, core configuration, with its planted fault | 6 | 250 ns | 19 |
-| headroom | 3 | 2.55 us (158,196 time points at typical) | 44 |
-| model, with its planted fault | 6 | 355 ns two-tone core run, gain runs of 250 and 100 ns, wake-up and .ac, then the model in Icarus Verilog | 51 |
-| twotone | 3 | 355 ns | 14.5 |
-| pdcur | 1 | 0.2 us | 5 |
-| loop and noise | 6 | .op, .ac and .noise | 1.2 |
-| flow and logic | 2 | OpenROAD flow; Icarus Verilog | 3.1 |
-| all | | | about 560 |
-
-That run took 103 minutes (6,190 s) and ended SIGNOFF FAIL, because the three mixer runs did not finish.
+The first CI run after the levers (43b9b03) ran the iq deck on KLU with a 1 pS shunt on every node, which had converged at every corner and mismatch sample in runs on this machine. In CI the operating point failed on 5 of the 16 iq runs, on a core netlist whose nets the fresh extraction had named in another order, so the deck went back to Sparse, which costs about 17 CPU-minutes more. The I/Q rows now start first in the configuration, and the run took 36.8 minutes against 45.6. In 8c294bc the I/Q benches take 115 CPU-minutes, 82 of them the iq runs on the 5 ps step limit that the divider's latches need, and the model bench's two-tone run needs 5 ps for its IM3 products. The levers not yet tried are KLU with a start from Sparse's operating point, and shorter I/Q carrier runs for the mismatch samples. `times` counts only the processes that .ci/run waited for, and it reads less than the sum of ngspice's own figures, so the larger is taken against the target.

@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit d100f50 (24 Dec 2026, `make test` through `.ci/run` on a fresh clone), whose csmixer circuit later commits leave as it is.
+Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit 8c294bc (24 Dec 2026, `make test` through `.ci/run` on a fresh clone), in which every LO is a sine at its available power (0.283 V peak EMF differential at -10 dBm). Figures that name an earlier run were made with a 0.2 V trapezoid LO labelled -10 dBm, about 0.9 dB weaker with sharper edges, and were not run again: the crossed-corner record, the temperature points, the model's parameter files with `make sweeps`, and the wake-up plot. The gain moved by under 0.05 dB and the IIP3 by up to 0.8 dB with the change of LO (README, results).
 
 ## Ports
 
@@ -41,31 +41,31 @@ The plot shows the differential IF amplitude at 20 MHz and the output common mod
 
 | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, mixer bench |
-| the same, static enables | at least 12 dB | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, gain bench (core configuration) |
-| the same, model bench's own transistor run | | 17.76 dB | 17.98 dB | 17.05 dB | extracted layout, model bench |
-| the same, real-number model | within 1 dB of the transistors | 17.71 dB | 17.93 dB | 17.01 dB | model, model bench |
-| slow process, 3.0 V, 125 C | at least 12 dB | | 16.94 dB | | extracted layout, gain bench |
-| gain error 2 us after PD falls | at most 1 dB | 0.0001 dB | 0.0002 dB | 0.0001 dB | extracted layout, mixer bench |
+| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.71 dB | 17.98 dB | 17.02 dB | extracted layout, mixer bench |
+| the same, static enables | at least 12 dB | 17.73 dB | 17.95 dB | 17.02 dB | extracted layout, gain bench (core configuration) |
+| the same, model bench's own transistor run | | 17.73 dB | 17.95 dB | 17.02 dB | extracted layout, model bench |
+| the same, real-number model | within 1 dB of the transistors | 17.71 dB | 17.93 dB | 16.99 dB | model, model bench |
+| slow process, 3.0 V, 125 C | at least 12 dB | | 16.91 dB | | extracted layout, gain bench |
+| gain error 2 us after PD falls | at most 1 dB | 0.000001 dB | 0.000003 dB | 0.000001 dB | extracted layout, mixer bench |
 
 Against temperature at the typical process and 3.3 V, the gain bench gives 17.95 dB at -40 C, 17.72 dB at 27 C and 17.06 dB at 125 C (extracted layout, `signoff sim --at temp=-40,125` at commit 3bfee97, and the CI run for 27 C).
 
-Against LO power, `make lo-range` (commit 35a040b, extracted layout, static enables) swept the LO from -16 to -4 dBm in 3 dB steps at the three corners; doc/lo_range.md holds every point. The gain moves by at most 0.03 dB over the sweep at any corner, and the limiter holds the LO at the quad bases between 0.354 and 0.403 V differential peak. With 3.6 V and RF at -10 dBm the largest HBT collector-emitter voltage is 1.383 V at typical, 1.433 V at slow and 1.306 V at fast, in the gm pair, and does not move with the LO power.
+Against LO power, `make lo-range` (commit 43d74cc, extracted layout, static enables, a sine LO at its available power) swept the LO from -16 to -4 dBm in 3 dB steps at the three corners; doc/lo_range.md holds every point. The gain moves by at most 0.06 dB over the sweep at any corner, and the limiter holds the LO at the quad bases between 0.359 and 0.411 V differential peak. With 3.6 V and RF at -10 dBm the largest HBT collector-emitter voltage is 1.383 V at typical, 1.433 V at slow and 1.306 V at fast, in the gm pair, and does not move with the LO power.
 
-**LO range: -16 to -7 dBm at every corner**, over which the gain stays within 1 dB of its -10 dBm value and every HBT VCE stays under 1.5 V at 3.6 V. At typical and slow the range reaches -4 dBm. At fast, the run at -4 dBm with 3.6 V and RF at -10 dBm stopped at 3.6 ns with ngspice's "timestep too small" at the clamp replica's HBT in bias_bank, so that point has no figure and the range stated for fast ends at -7 dBm. Scratch runs of the same bench at fast and 3.6 V gave 1.306 V at -4.2 dBm with RF at -10 dBm and 17.06 dB with 0.969 V at -4 dBm with RF at -30 dBm, and stopped the same way at -3 dBm with RF at -10 dBm (`signoff sim signoff/core.toml gain --corner fast` at 708ac37, the same circuit).
+**LO range: -16 to -4 dBm at every corner**, over which the gain stays within 1 dB of its -10 dBm value (it moves by at most 0.06 dB) and every HBT VCE stays under 1.5 V at 3.6 V (1.433 V at slow). The LO is a sine from a 100 ohm differential source, and its power is the available power EMF^2/(8 x 100 ohm), 0.283 V peak EMF at -10 dBm (`make lo-range` at commit 43d74cc, doc/lo_range.md). The earlier record drove a 0.2 V trapezoid labelled -10 dBm, which is about 0.9 dB less, and its fast point at -4 dBm had stopped with "timestep too small". On the sine that point runs.
 
 ### Linearity
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.32 dBm | -1.66 dBm | -1.69 dBm | model, model bench |
-| IIP3 | the same | at least -8 dBm (project row) | -1.88 dBm | -1.99 dBm | -2.42 dBm | extracted layout, twotone bench |
+| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.59 dBm | -2.22 dBm | -2.20 dBm | model, model bench |
+| IIP3 | the same | at least -8 dBm (project row) | -2.17 dBm | -2.70 dBm | -2.78 dBm | extracted layout, model bench's two-tone core run |
 | Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -13.1 dBm | -13.4 dBm | -13.2 dBm | model, `make sweeps` at commit 54b3c62 |
 | Gain at -15 and -10 dBm | single tone, typical process, 125 C | | 16.57 and 14.61 dB (17.06 dB at -30 dBm) | | | extracted layout, gain bench (`signoff sim` at commit d0e4d80) |
 | Gain at -10 dBm | single tone, static enables | | 15.39 dB | 15.48 dB | 14.72 dB | extracted layout, model bench's own transistor run |
 | the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.34 dB | 15.43 dB | 14.68 dB | model, model bench |
 
-The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.3 to 0.7 dB above the transistors', within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
+The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.5 to 0.6 dB above the transistors' (whose two-tone run holds a 5 ps step, design notes), within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
 
 The compression point in the table and the plot below come from `make sweeps` on the parameter files of `make model-params` at 54b3c62, which hold the fitted limit current. The model gives 15.18 dB at -10 dBm at typical on the sweep's input scale.
 
@@ -90,11 +90,11 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | Active power | 3.3 V | at most 45 mW | 36.9 mW | | | extracted layout, mixer bench |
-| Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.69 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
+| Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.68 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
 | of which VCC / DVDD | the same | | | | 0.19 / 1.50 uA | the same |
-| Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.53 mV | | | extracted layout, supply bench |
+| Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.66 mV | | | extracted layout, supply bench |
 | Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.38 V | 1.44 V | 1.30 V | extracted layout, headroom bench |
-| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted layout, gain bench |
+| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.45 V | | extracted layout, gain bench |
 
 The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.
 
@@ -132,14 +132,14 @@ The divider's master latch drives the I quad and its slave latch the Q quad, so 
 
 ### Figures
 
-Unless a line says otherwise, the figures come from the CI run of commit e014d0f (24 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
+Unless a line says otherwise, the figures come from the CI run of commit 8c294bc (24 Dec 2026), whose I/Q figures equal those of the earlier run of e014d0f to the digits shown except the image rejection, with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
 
 | Figure | Condition | Limit (project row) | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | Conversion gain, I and Q | -30 dBm RF at 2.40 GHz to 20 MHz, LO -10 dBm at 4.76 GHz | at least 12 dB | 17.77 / 17.77 dB | 18.04 / 18.04 dB | 17.06 / 17.06 dB | extracted cores, iq bench |
 | Gain imbalance | no mismatch | at most 0.1 dB | 0.0001 dB | 0.0000 dB | 0.0001 dB | extracted cores, iq bench |
 | Q phase less +90 degrees | no mismatch, signed | at most 1 deg | +0.0002 deg | +0.0003 deg | +0.0000 deg | extracted cores, iq bench |
-| Image rejection | worst of 10 mismatch samples | at least 30 dB | 37.7 dB | | | extracted cores, iq bench |
+| Image rejection | worst of 10 mismatch samples | at least 30 dB | 39.1 dB | | | extracted cores, iq bench |
 | LO at the quad bases, smaller of I and Q | LO -10 dBm | at least 0.30 V peak | 0.379 V | 0.396 V | 0.356 V | extracted cores, iq bench |
 | LO at the quad bases, larger of I and Q | LO -4 dBm, RF -10 dBm, 3.6 V | at most 0.45 V peak | 0.385 V | 0.417 V | 0.352 V | extracted cores, iq bench |
 | LO at the quad bases, divider alone | 4.76 GHz, -16 to -4 dBm, 3.6 V | 0.30 to 0.45 V peak | 0.387 to 0.395 V | 0.419 to 0.429 V | 0.353 to 0.364 V | extracted cores as loads, divider bench |
@@ -151,7 +151,7 @@ Unless a line says otherwise, the figures come from the CI run of commit e014d0f
 | Active power | 3.3 V | at most 80 mW | 76.4 mW | | | extracted cores, iq bench |
 | Power-down current, VCC and DVDD | 3.6 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.85 uA (0.35 VCC, 1.50 DVDD) | extracted cores and the routed sequencer's cells, iq_pdcur bench |
 
-The mismatch samples of the image rejection read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
+The mismatch samples of the image rejection read from 39.1 to 54.4 dB in the CI run of 8c294bc. With the core merged into one device for each finger group, each sample draws other values than before, with the same statistics (design notes). In the draw of commit 83c0450 they read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
 
 The whole I/Q wake-up through the sequencer is a record outside CI, `make iq-wake`, in doc/iq_wake.md. It has no figure yet, because the run stopped in the divider at the release of SHORT at every corner (design notes). The I and Q gain against LO power (a plan row, iq_lo_range) is not built yet and stands in signoff/pending.
 

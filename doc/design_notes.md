@@ -261,7 +261,7 @@ For the real-number model this means:
 - **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
 - **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run.
 
-- **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm.
+- **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm. With the sine LO at its true power the same point ran through on the gain bench's 10 ps limit, and the range is -16 to -4 dBm at every corner (`make lo-range` at 43d74cc). The stop belongs with the Newton failures of a wide step across a limiter edge (see "Sine LO and the cost of the I/Q rows").
 - **The device that ngspice names is not the cause.** The LO-range case that stopped at fast (LO at -3 dBm in a scratch run, stopping 30 ns in) was run again with a 0.15 pF MIM from the clamp replica's base to VCC, and again with one from its emitter to VCC. Both stopped at the same time, now naming the limiter's input HBT. The replica's base, emitter and gate nodes were saved up to the stop and moved by under 20 mV, with nothing growing. The stop comes at an LO edge with both the LO and RF strong, in the fast HBT models at 125 C, and its cause is open. Neither capacitor was kept.
 
 ### Cost of sign-off
@@ -299,9 +299,10 @@ The CI run of commit e014d0f, the first with the I/Q rows, spent about 500 CPU-m
 |---|---|---|---|---|
 | Sine LO in place of the 0.2 V trapezoid | gain, typical | 32,136 points (CI run of e014d0f) | 25,009 points, 137 s | the LO is now the true -10 dBm, so every figure moved (see below) |
 | Each finger group of the drawn core as one device (60 MOS to 13) | gain, typical | 137.0 s | 103.3 s (same machine, side by side) | none to 1e-9 V; gain 17.7344 dB in both |
-| KLU with a 1 pS shunt on every node in place of Sparse | iq, typical | 453 s | 223 s, the same 30,020 points and 113,008 iterations | none to the printed digits |
+| KLU with a 1 pS shunt on every node in place of Sparse, withdrawn from the iq deck (below) | iq, typical | 453 s | 223 s, the same 30,020 points and 113,008 iterations | none to the printed digits |
 | The same | divider, typical | 373 s user time | 232 s | none |
 | Both cores merged as above, on KLU | iq, typical | 223 s | 180 s | none to the printed digits |
+| Everything above, in CI | whole CI run | about 500 CPU-minutes, 67.9 min (e014d0f) | 268 CPU-minutes, 36.8 min (8c294bc) | see the README's results |
 | A 15 ps step limit in the mixer bench in place of 10 ps | mixer, fast | 991 s (236,150 points) | 683 s (157,985 points) | gain 17.021 to 17.013 dB, LO amplitude 0.3673 to 0.3720 V, pair VCE through the wake-up 0.9693 to 0.9709 V, power 41.520 mW in both, wake-up errors 2.8e-7 to 2.7e-7 dB and 5.5e-5 mV in both |
 | The transistor IIP3 row from the model bench's own two-tone run | twotone | 11.7 CPU-minutes in CI | 0 (make twotone) | none, the model's core run is the same deck |
 | A 10 ps step limit in the supply deck in place of 20 ps | supply, sample 2 | 7,512 points, 41 s | 15,009 points, 77 s | the tone stopped wandering (below) |
@@ -311,7 +312,7 @@ The CI run of commit e014d0f, the first with the I/Q rows, spent about 500 CPU-m
 - **The headroom deck stopped at fast and slow with the sine.** Its LO and RF start at 2.15 us after a wake-up taken on 1 ns steps. A sine has no breakpoint where it starts, so the first step into the carrier could be 1 ns long, and at fast and slow it failed there as above (2.1497 us). A pulse source now puts a breakpoint at 2.15 us. Both corners then ran through (69,592 and 59,735 points, largest pair VCE 1.304 and 1.434 V at 3.6 V).
 - **The model's gain tracked the netlist at 20 ps.** The model bench's -30 dBm gain run read 17.720 dB with the finger-by-finger core and 17.677 dB with the merged one at a 20 ps limit, though the two netlists give identical waveforms at 5 ps. The model's gain and strong-RF runs stay at 10 ps.
 - **Mismatch of the merged core.** The kit scales each MOS's mismatch by 1/sqrt(m l w), so a merged device of m fingers draws one value with the spread of the m fingers together. The statistics are those of the finger-by-finger netlist, but the draws differ, so each mismatch sample reads another figure than before (supply sample 2: 0.378 mV finger by finger, 0.291 mV merged).
-- **KLU needs the shunt, and is not enough everywhere.** KLU alone failed the iq deck's operating point at slow. With 1 pS from every node to ground (3.3 pA at VCC) it converged at every corner and on the ten mismatch samples, and the figures match Sparse's. With the same shunt the divider wake-up deck's operating point failed at fast, and the supply deck's on samples 7 and 8 of its 20 (that sample 2 ran, 63 s against 77 s on Sparse, with the same tone), so both stay on Sparse, as do the gain and model decks, whose rows were not run on KLU.
+- **KLU needs the shunt, and is not enough everywhere.** KLU alone failed the iq deck's operating point at slow. With 1 pS from every node to ground (3.3 pA at VCC) it converged at every corner and on the ten mismatch samples in runs on this machine, and the figures match Sparse's. In the CI run of 43b9b03 the same deck's operating point failed on 5 of its 16 runs (typical, slow, fast, fast at 3.6 V and sample 7). That run's fresh extraction had named the core's internal nets in another order than the one the earlier runs used, and nothing else in the deck differed, which suggests that KLU's operating point here rests on the order of the netlist. The iq deck is back on Sparse (CI run of 8c294bc, 82.4 CPU-minutes for the 16 runs against 47.2 for the 11 that ran on KLU). With the same shunt the divider wake-up deck's operating point failed at fast, and the supply deck's on samples 7 and 8 of its 20 (that sample 2 ran, 63 s against 77 s on Sparse, with the same tone), so both stay on Sparse, as do the gain and model decks, whose rows were not run on KLU.
 
 ### Convergence of the step limits
 
@@ -388,7 +389,7 @@ The supply current is above the plan's 7 mA at every corner. The input buffer ca
 - **The I/Q benches need a 5 ps step limit.** With a 10 ps limit the iq bench stopped within 1 ns of its start with "timestep too small", naming the bank's clamp replica XQCR, the input buffer or a clock pair depending on the settings (reltol=1e-4, no start pull and a 7 ps limit all stopped as well, scratch copies of the typical deck). The same deck stopped at 2.6 ns with neither LO nor start pull, because the divider leaves its balanced state on numerical noise alone and self-oscillates at about 18 GHz. A 1 ps run to 3 ns showed every latch output swinging 0.26 V by then. The run goes through at 5 ps, as the divider benches do, so the divider's own edges and its 55 ps self-oscillation period set the step. The replica that ngspice names moved by under 1.6 mV at its emitter in that run, so it is where Newton failed, not what moved.
 - **The iq bench printed no power.** Its power line read the supply voltage from the operating point's plot after the transient had replaced it, and ngspice refused the line, which voided every figure of the run. It now reads the transient's own supply vector.
 - **I/Q phase error of 2.9 degrees in a mismatch sample.** The first three of the ten image-rejection samples read 31.2, 34.8 and 40.5 dB, the first with a gain ratio of 0.196 dB and a phase error of +2.89 degrees (iq bench at typical, mismatch seed 1, commit f7c517c). A 40 ns copy of that sample saved the divider's nodes: the Q LO lagged the I LO by 93.17 degrees at the quads and the slave's output the master's by 92.90 degrees, while the clock at the latches' clock pairs had a duty cycle of 51.44% and at the buffer's collectors 52.55%, against 50.03% at the LO pins. A duty error d gives 180 d degrees between the latches, 2.6 degrees here. At the operating point the buffer's outputs sat 74 mV apart, about 9.6 mV referred to its input, and that offset moves the crossings of the input sine. The buffer pair now has four units a side, which halves its offset for the same current. The ten samples of the new draw then read 37.7 to 59.9 dB, with phase errors of at most 1.02 degrees and gain ratios of at most 0.17 dB (`signoff sim signoff/mixer.toml iq` at commit 83c0450, on KLU, which gives the same figures where its operating point converges). Without mismatch the divider bench with the new buffer gives the LO at the quads from 0.353 V (fast, -4 dBm) to 0.429 V (slow, 3.6 V, -16 dBm), divides at every point, and draws 7.29 to 7.79 mA, and the wake-up deck gives 1.269, 1.407 and 1.060 V at typical, slow and fast (`signoff sim signoff/mixer.toml divider` and `divider_wake` at commit e014d0f).
-- **KLU's operating point failed at slow.** On the iq deck KLU took 25 s of CPU against 43 s for Sparse over the same 2,020 time points (typical, 10 ns, scratch copies), but in the first run on KLU the slow corner stopped at its operating point: gmin stepping, source stepping and the transient operating point all failed, naming the clamp replica (`signoff sim signoff/mixer.toml iq` at commit 83c0450). The deck is back on Sparse, as the single-path decks that start with the enables on. With 1 pS from every node to ground the operating point converged at every corner and on every mismatch sample, and the iq and divider decks now run on KLU (see "Sine LO and the cost of the I/Q rows").
+- **KLU's operating point failed at slow.** On the iq deck KLU took 25 s of CPU against 43 s for Sparse over the same 2,020 time points (typical, 10 ns, scratch copies), but in the first run on KLU the slow corner stopped at its operating point: gmin stepping, source stepping and the transient operating point all failed, naming the clamp replica (`signoff sim signoff/mixer.toml iq` at commit 83c0450). The deck is back on Sparse, as the single-path decks that start with the enables on. With 1 pS from every node to ground the operating point converged at every corner and on every mismatch sample, and the divider deck now runs on KLU. The iq deck went back to Sparse after its operating point failed on 5 runs of a CI run (see "Sine LO and the cost of the I/Q rows").
 - **150 ns of carrier.** The first iq runs took 250 ns, 50,020 time points at the 5 ps limit. From the same waveforms, the gains and the Q phase over the IF period from 100 ns read within 0.0003 dB and 0.0003 degrees of those from 200 ns (typical, -10 dBm LO, and typical at 3.6 V with -4 dBm LO and -10 dBm RF), so the bench now runs 150 ns and reads its figures from 100 ns.
 
 - **The I/Q wake-up stopped at SHORT's release.** `make iq-wake` at commit 83c0450 stopped at 1.38545 us at all three corners with "timestep too small" on one of the divider's latch HBTs (the slave's XQSTN at typical, the master's XQMHN at slow and fast), after 277,786 time points and 106 minutes of analysis at typical. That instant is the sequencer's release of SHORT, the same at every corner because the clock sets it, and the divider had run through bias_en, load_en and the SHORT window before it. The single-path mixer bench passes the same edge on a 10 ps limit with the limiter. The cause is open, so doc/iq_wake.md holds no figure, and the wake-up of the I/Q top stands in signoff/pending.
