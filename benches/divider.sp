@@ -5,8 +5,9 @@ divider: division, LO amplitude at both quads, self-oscillation and VCE of the L
 .include ../spice/lo_divider.spice
 
 * SOLVER
-* KLU with 1 pS from every node to ground, as in the iq deck: same time points and figures as
-* Sparse in about 40% less time (typical).
+* KLU with 1 pS from every node to ground: the same time points and figures as Sparse in about
+* 40% less time. KLU alone failed the iq deck's operating point at slow. This deck includes the
+* schematic core, so its netlist order is fixed, and it converged at every corner in CI.
 .option klu rshunt=1e12
 
 * SUPPLIES AND REFERENCE

@@ -50,9 +50,8 @@ save v(ready) v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(xdut.
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xcore.tail) v(xdut.vqb) v(xdut.vgb) v(xdut.xif.sump)
-* The step limit is held at 15 ps, not 20 ps. At fast a 20 ps step across a limiter edge fails
-* Newton, and ngspice retries from that failed iterate, at which the PSP and rppd devices are
-* evaluated, so no shorter retry converges and the run stops with "timestep too small".
+* The step limit is held at 15 ps, not 20 ps. At fast a 20 ps step across a limiter edge failed
+* Newton, no shorter retry converged, and the run stopped with "timestep too small".
 tran 5p 2.35u 0 15p
 rusage all
 
