@@ -13,11 +13,13 @@ Each figure below names its source: the extracted layout (the drawn mixer_core, 
 | DVDD | supply | 1.08 to 1.32 V | logic supply of the sequencer and the level-shifter inputs |
 | RFP, RFN | input | AC coupled | RF, from a 100 ohm differential source |
 | LOP, LON | input | AC coupled | LO, from a 100 ohm differential source, -10 dBm |
-| IFP, IFN | output | common mode about VCC - 1.4 V | differential IF, each loaded by up to 2 pF and 10 kohm to VSS |
+| IFP, IFN | output | common mode about VCC - 1.4 V | differential IF, each loaded by 2 pF and 10 kohm to VSS |
 | IREF | input | about 0.9 V | 50 uA reference current into the macro |
 | PD | input | DVDD logic | high powers the macro down at once; must be high until VCC, DVDD and CLK are valid |
 | CLK | input | DVDD logic | 40 MHz clock, may keep running in power-down |
 | READY | output | DVDD logic | high once the wake-up sequence has ended |
+
+The loop margins hold with this load. With a lighter load the CMFB loop's phase margin falls below 45 degrees.
 
 The sequencer has no power-on reset. PD high is its only reset, so the chip must hold PD high while the supplies and the clock come up.
 
@@ -122,8 +124,8 @@ csmixer_iq is the second top cell of the IP. Two copies of the drawn mixer core 
 | VCC, VSS, DVDD | supply | as csmixer | |
 | RFP, RFN | input | AC coupled | RF from a 100 ohm differential source, into both gm pairs |
 | LOP, LON | input | AC coupled | LO at twice the mixing frequency (4.76 GHz for 2.38 GHz), -16 to -4 dBm from a 100 ohm differential source, -10 dBm nominal |
-| IFIP, IFIN | output | as IFP, IFN | in-phase IF, each pin loaded by up to 2 pF and 10 kohm to VSS |
-| IFQP, IFQN | output | as IFP, IFN | quadrature IF, each pin loaded by up to 2 pF and 10 kohm to VSS |
+| IFIP, IFIN | output | as IFP, IFN | in-phase IF, each pin loaded by 2 pF and 10 kohm to VSS |
+| IFQP, IFQN | output | as IFP, IFN | quadrature IF, each pin loaded by 2 pF and 10 kohm to VSS |
 | IREF, PD, CLK, READY | | as csmixer | |
 
 ### Phase convention
