@@ -67,7 +67,7 @@ save v(ifp) v(ifn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd) v(en) v(enb) v(x
 + v(ifcp) v(ifcn) v(qbp) v(qbn) v(xcore.emp) v(xcore.egp1) v(xcore.emn) v(xcore.egn1)
 + v(xcore.tail) v(vqb) v(xif.sump)
 + v(xcore.egp2) v(xcore.egp3) v(xcore.egp4) v(xcore.egn2) v(xcore.egn3) v(xcore.egn4)
-+ v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c2n) v(xlo.e1) v(xlo.e2) v(xbias.xcb.ecr)
++ v(xlo.c1p) v(xlo.c1n) v(xlo.c2p) v(xlo.c2n) v(xlo.e1) v(xlo.e2) v(xbias.xcb.ecr) v(xbias.xcb.tc) v(xbias.xcb.te)
 
 * ENABLES AT A RAIL
 op
@@ -130,6 +130,7 @@ let l1n = vecmax(v(xlo.c1p) - v(xlo.e1) - early)
 let l2p = vecmax(v(xlo.c2n) - v(xlo.e2) - early)
 let l2n = vecmax(v(xlo.c2p) - v(xlo.e2) - early)
 let cr = vecmax(v(vcc) - v(xbias.xcb.ecr) - early)
+let th = vecmax(v(xbias.xcb.tc) - v(xbias.xcb.te) - early)
 * the larger of a and b is (a + b + abs(a - b))/2
 let q12 = (q1 + q2 + abs(q1 - q2))/2
 let q34 = (q3 + q4 + abs(q3 - q4))/2
@@ -145,7 +146,8 @@ let l1 = (l1p + l1n + abs(l1p - l1n))/2
 let l2 = (l2p + l2n + abs(l2p - l2n))/2
 let limiter = (l1 + l2 + abs(l1 - l2))/2
 let core = (quad + pair + abs(quad - pair))/2
-let rest = (limiter + cr + abs(limiter - cr))/2
+let bias = (cr + th + abs(cr - th))/2
+let rest = (limiter + bias + abs(limiter - bias))/2
 let vce_max_v = (core + rest + abs(core - rest))/2
 print vce_max_v
 .endc

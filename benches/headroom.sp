@@ -48,6 +48,7 @@ save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
 + v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
 + v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
 + v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.xcb.ecr)
++ v(xdut.xbias.xcb.tc) v(xdut.xbias.xcb.te)
 * No step limit below the LO: the wake-up has no carrier, and from 2.15 us the truncation
 * error sets the step. A sine sets no breakpoint where it starts, so VSTART puts one at
 * 2.15 us. Without it a 1 ns step ran into the first LO swing at fast and slow, failed
@@ -89,6 +90,7 @@ let vce_l1n = v(xdut.xlo.c1p) - v(xdut.xlo.e1)
 let vce_l2p = v(xdut.xlo.c2n) - v(xdut.xlo.e2)
 let vce_l2n = v(xdut.xlo.c2p) - v(xdut.xlo.e2)
 let vce_cr = v(vcc) - v(xdut.xbias.xcb.ecr)
+let vce_th = v(xdut.xbias.xcb.tc) - v(xdut.xbias.xcb.te)
 meas tran q1 max vce_q1
 meas tran q2 max vce_q2
 meas tran q3 max vce_q3
@@ -105,7 +107,9 @@ meas tran l1p max vce_l1p
 meas tran l1n max vce_l1n
 meas tran l2p max vce_l2p
 meas tran l2n max vce_l2n
-meas tran vce_bias_v max vce_cr
+meas tran cr max vce_cr
+meas tran th max vce_th
+let vce_bias_v = (cr + th + abs(cr - th))/2
 * the larger of a and b is (a + b + abs(a - b))/2
 let q12 = (q1 + q2 + abs(q1 - q2))/2
 let q34 = (q3 + q4 + abs(q3 - q4))/2

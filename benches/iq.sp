@@ -65,7 +65,8 @@ save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd) i(vdvdd
 + v(xdut.qip) v(xdut.qin) v(xdut.qqp) v(xdut.qqn) v(xdut.vgbi) v(xdut.vqbi) v(xdut.vgbq) v(xdut.vqbq)
 + v(xdut.xcorei.tail) v(xdut.xcoreq.tail)
 + v(xdut.ifcin) v(xdut.ifcip) v(xdut.ifcqn) v(xdut.ifcqp) v(xdut.xbias.xbank.xcb.ecr)
-+ v(xdut.xbias.xcbq.ecr) v(xdut.xcorei.egn1) v(xdut.xcorei.egn2) v(xdut.xcorei.egn3)
++ v(xdut.xbias.xcbq.ecr) v(xdut.xbias.xbank.xcb.tc) v(xdut.xbias.xbank.xcb.te) v(xdut.xbias.xcbq.tc)
++ v(xdut.xbias.xcbq.te) v(xdut.xcorei.egn1) v(xdut.xcorei.egn2) v(xdut.xcorei.egn3)
 + v(xdut.xcorei.egn4) v(xdut.xcorei.egp1) v(xdut.xcorei.egp2) v(xdut.xcorei.egp3)
 + v(xdut.xcorei.egp4) v(xdut.xcorei.emn) v(xdut.xcorei.emp) v(xdut.xcoreq.egn1)
 + v(xdut.xcoreq.egn2) v(xdut.xcoreq.egn3) v(xdut.xcoreq.egn4) v(xdut.xcoreq.egp1)
@@ -175,13 +176,15 @@ let vce_39 = vecmax(v(vcc) - v(xdut.xdiv.fip) - early)
 let vce_40 = vecmax(v(vcc) - v(xdut.xdiv.fin) - early)
 let vce_41 = vecmax(v(vcc) - v(xdut.xdiv.fqp) - early)
 let vce_42 = vecmax(v(vcc) - v(xdut.xdiv.fqn) - early)
-* clamp replicas
+* clamp replicas and base-current trackers
 let vce_43 = vecmax(v(vcc) - v(xdut.xbias.xbank.xcb.ecr) - early)
 let vce_44 = vecmax(v(vcc) - v(xdut.xbias.xcbq.ecr) - early)
+let vce_45 = vecmax(v(xdut.xbias.xbank.xcb.tc) - v(xdut.xbias.xbank.xcb.te) - early)
+let vce_46 = vecmax(v(xdut.xbias.xcbq.tc) - v(xdut.xbias.xcbq.te) - early)
 
 * the larger of a and b is (a + b + abs(a - b))/2
 let vce_max_v = vce_1
-foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
+foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46
   let vce_max_v = (vce_max_v + vce_$k + abs(vce_max_v - vce_$k))/2
 end
 print vce_max_v

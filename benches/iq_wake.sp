@@ -58,6 +58,7 @@ save v(ready) v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(vcc) i(vcc) v(dvdd
 + v(xdut.xana.qip) v(xdut.xana.qin) v(xdut.xana.qqp) v(xdut.xana.qqn)
 + v(xdut.xana.ifcin) v(xdut.xana.ifcip) v(xdut.xana.ifcqn) v(xdut.xana.ifcqp)
 + v(xdut.xana.xbias.xbank.xcb.ecr) v(xdut.xana.xbias.xcbq.ecr) v(xdut.xana.xcorei.egn1)
++ v(xdut.xana.xbias.xbank.xcb.tc) v(xdut.xana.xbias.xbank.xcb.te) v(xdut.xana.xbias.xcbq.tc) v(xdut.xana.xbias.xcbq.te)
 + v(xdut.xana.xcorei.egn2) v(xdut.xana.xcorei.egn3) v(xdut.xana.xcorei.egn4)
 + v(xdut.xana.xcorei.egp1) v(xdut.xana.xcorei.egp2) v(xdut.xana.xcorei.egp3)
 + v(xdut.xana.xcorei.egp4) v(xdut.xana.xcorei.emn) v(xdut.xana.xcorei.emp)
@@ -151,13 +152,15 @@ let vce_39 = vecmax(v(vcc) - v(xdut.xana.xdiv.fip))
 let vce_40 = vecmax(v(vcc) - v(xdut.xana.xdiv.fin))
 let vce_41 = vecmax(v(vcc) - v(xdut.xana.xdiv.fqp))
 let vce_42 = vecmax(v(vcc) - v(xdut.xana.xdiv.fqn))
-* clamp replicas
+* clamp replicas and base-current trackers
 let vce_43 = vecmax(v(vcc) - v(xdut.xana.xbias.xbank.xcb.ecr))
 let vce_44 = vecmax(v(vcc) - v(xdut.xana.xbias.xcbq.ecr))
+let vce_45 = vecmax(v(xdut.xana.xbias.xbank.xcb.tc) - v(xdut.xana.xbias.xbank.xcb.te))
+let vce_46 = vecmax(v(xdut.xana.xbias.xcbq.tc) - v(xdut.xana.xbias.xcbq.te))
 
 * the larger of a and b is (a + b + abs(a - b))/2
 let wake_vce_max_v = vce_1
-foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44
+foreach k 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46
   let wake_vce_max_v = (wake_vce_max_v + vce_$k + abs(wake_vce_max_v - vce_$k))/2
 end
 print wake_vce_max_v

@@ -26,9 +26,8 @@ XMBN4 OUT BUFB VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 * BASE BIAS STRING
 * 100 uA from VCC: 0.62 V to VQB and 0.85 V more to VGB, trimmed for the base currents drawn.
 * In power-down the sink stops and PMOS pull-ups take both to VCC with the core nodes.
-* The clamp tap Q1 splits the VQB drop 0.36 to 0.26 V.
-XRQ1 VCC Q1 VSS rppd w=1u l=12.43u
-XRQ2 Q1 VQB VSS rppd w=1u l=8.97u
+XRQ1 VCC Q1 VSS rppd w=1u l=7.8u
+XRQ2 Q1 VQB VSS rppd w=1u l=13.6u
 XRG1 VQB G1 VSS rppd w=1u l=14.9u
 XRG2 G1 VGB VSS rppd w=1u l=14.9u
 XMSG VGB VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
@@ -37,15 +36,36 @@ XCG VGB VCC cap_cmim w=36.5u l=36.5u
 XMUQ VQB EN VCC VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 
+* CLAMP REFERENCE
+* The gm pair's base current crosses the whole string, so hot and with slow HBTs VGB falls
+* further than the tap Q1. QTH draws the base current of a 100 uA HBT through 1.0 Mohm, so
+* the reference X falls with the same 1/beta, 0.14 V below Q1 at typical and 0.44 V at slow
+* and 125 C. Half of 1.0 Mohm cancels the string's extra drop. The other half takes out the
+* rise of the rppd drop and of the replica VBE against the pair's.
+* Decoupled to VCC like VQB, because 1.0 Mohm alone lets X lag a supply tone.
+* QTH's self-heating is off: it dissipates 0.1 mW, and the model's thermal node gave NaN in
+* the operating point at typical and 125 C.
+XRT1 Q1 T1 VSS rppd w=0.5u l=240u
+XRT2 T1 T2 VSS rppd w=0.5u l=240u
+XRT3 T2 T3 VSS rppd w=0.5u l=240u
+XRT4 T3 T4 VSS rppd w=0.5u l=240u
+XRT5 T4 T5 VSS rppd w=0.5u l=240u
+XRT6 T5 T6 VSS rppd w=0.5u l=240u
+XRT7 T6 T7 VSS rppd w=0.5u l=240u
+XRT8 T7 X VSS rppd w=0.5u l=240u
+XCX X VCC cap_cmim w=22u l=22u
+XQTH TC X TE VSS npn13G2 selft=0
+XRTC VCC TC VSS rppd w=1u l=15u                                        ; holds its VCE near 1 V
+XMTS TE VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+
 * CLAMP GATE
-* 0.26 V above VQB, less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad
-* and the gm pair over temperature. With the tap at 0.3 V the pair reached 1.48 V at
-* -10 dBm (slow, 3.6 V, extracted core), too close to 1.5 V for 13 mV sigma of mismatch.
+* X less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad and the gm pair.
+* X sits 0.26 V above VQB at typical.
 * Decoupled to VCC: referred to VSS, a supply tone modulated the clamps near the LO peaks
 * and doubled the differential IF tone.
 * The replica's well is on VCC like the clamps', so both carry the same body effect where
 * the clamps turn on (quad-emitter node at ECR).
-XQCR VCC Q1 ECR VSS npn13G2
+XQCR VCC X ECR VSS npn13G2
 XMCL VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
