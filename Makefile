@@ -152,14 +152,15 @@ MODEL_CORNERS := typical slow fast
 .PHONY: model-params
 model-params: cosim layout
 	rm -rf $(BUILD)/model-params
-	$(MAKE) -j3 $(foreach corner,$(MODEL_CORNERS),model/params/$(corner).txt)
+	$(MAKE) -j3 MODEL_COMMIT="$$(git describe --always --dirty)" $(foreach corner,$(MODEL_CORNERS),model/params/$(corner).txt)
 
 # one corner a job; a corner that fails leaves its committed file as it was
+# The commit is read once before the runs, because each finished file leaves the tree dirty.
 model/params/%.txt: FORCE
 	signoff sim signoff/mixer.toml model --corner $* --out $(BUILD)/model-params/$* > $(BUILD)/model-params.$*.log 2>&1 \
 		|| { tail -n 3 $(BUILD)/model-params.$*.log; exit 1; }
 	{ head -n 1 $(BUILD)/model-params/$*/spec/model/$*/params.txt; \
-	  echo "# Commit $$(git describe --always --dirty)"; \
+	  echo "# Commit $(MODEL_COMMIT)"; \
 	  tail -n +2 $(BUILD)/model-params/$*/spec/model/$*/params.txt; } > $@
 
 .PHONY: FORCE
