@@ -42,9 +42,10 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * the reference X falls with the same 1/beta, 0.14 V below Q1 at typical and 0.44 V at slow
 * and 125 C. Half of 1.0 Mohm cancels the string's extra drop. The other half takes out the
 * rise of the rppd drop and of the replica VBE against the pair's.
-* Decoupled to VCC like VQB, because 1.0 Mohm alone lets X lag a supply tone.
-* QTH's self-heating is off: it dissipates 0.1 mW, and the model's thermal node gave NaN in
-* the operating point at typical and 125 C.
+* The capacitor to Q1 keeps X on Q1 through a supply tone and through the wake-up, where Q1
+* falls in tens of ns. To VCC, 1 pF held X up with a 1 us time constant after PD fell.
+* QTH's thermal node is tied to VSS, which turns its self-heating off. It dissipates 0.1 mW,
+* and the model's own thermal node gave NaN in the operating point at typical and 125 C.
 XRT1 Q1 T1 VSS rppd w=0.5u l=240u
 XRT2 T1 T2 VSS rppd w=0.5u l=240u
 XRT3 T2 T3 VSS rppd w=0.5u l=240u
@@ -53,8 +54,8 @@ XRT5 T4 T5 VSS rppd w=0.5u l=240u
 XRT6 T5 T6 VSS rppd w=0.5u l=240u
 XRT7 T6 T7 VSS rppd w=0.5u l=240u
 XRT8 T7 X VSS rppd w=0.5u l=240u
-XCX X VCC cap_cmim w=22u l=22u
-XQTH TC X TE VSS npn13G2 selft=0
+XCX X Q1 cap_cmim w=11u l=11u
+XQTH TC X TE VSS VSS npn13G2_5t
 XRTC VCC TC VSS rppd w=1u l=15u                                        ; holds its VCE near 1 V
 XMTS TE VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
 
