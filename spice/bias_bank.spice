@@ -39,9 +39,11 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * CLAMP REFERENCE
 * The gm pair's base current crosses the whole string, so hot and with slow HBTs VGB falls
 * further than the tap Q1. QTH draws the base current of a 100 uA HBT through 1.0 Mohm, so
-* the reference X falls with the same 1/beta, 0.14 V below Q1 at typical and 0.44 V at slow
-* and 125 C. Half of 1.0 Mohm cancels the string's extra drop. The other half takes out the
-* rise of the rppd drop and of the replica VBE against the pair's.
+* the reference X falls with the same 1/beta. Half of 1.0 Mohm cancels the string's extra
+* drop. The other half takes out the rise of the rppd drop and of the replica VBE against the
+* pair's. QTH's emitter resistor sets about 110 uA at 3.6 V and less at 3.0 V, where the pair
+* has more room, so the clamps conduct less at the LO peaks there. Its emitter current forced
+* by a sink instead stopped operating points of the iq and divider benches.
 * The capacitor to Q1 keeps X on Q1 through a supply tone and through the wake-up, where Q1
 * falls in tens of ns. To VCC, 1 pF held X up with a 1 us time constant after PD fell.
 * QTH's thermal node is tied to VSS, which turns its self-heating off. It dissipates 0.1 mW,
@@ -57,7 +59,11 @@ XRT8 T7 X VSS rppd w=0.5u l=240u
 XCX X Q1 cap_cmim w=11u l=11u
 XQTH TC X TE VSS VSS npn13G2_5t
 XRTC VCC TC VSS rppd w=1u l=15u                                        ; holds its VCE near 1 V
-XMTS TE VNB VSS VSS sg13_hv_nmos w=24u l=1u as=9.6p ad=9.6p ps=48.8u pd=48.8u
+XRTE1 TE TE1 VSS rppd w=1u l=18u
+XRTE2 TE1 TE2 VSS rppd w=1u l=18u
+XRTE3 TE2 TE3 VSS rppd w=1u l=18u
+XRTE4 TE3 TS VSS rppd w=1u l=18u
+XMTS TS EN VSS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * CLAMP GATE
 * X less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad and the gm pair.
