@@ -111,7 +111,7 @@ print lo_amplitude_v
 
 * LARGEST VCE OF EVERY HBT
 * The same devices as benches/headroom.sp, over the carrier from 150 ns. The maxima are taken
-* with vecmax on an offset wave rather than meas, so the bench prints one figure for all 17.
+* with vecmax on an offset wave rather than meas, so the bench prints one figure for all 18.
 let early = 100 * (time lt 150e-9)
 let q1 = vecmax(v(ifcp) - v(xcore.emp) - early)
 let q2 = vecmax(v(ifcn) - v(xcore.emp) - early)

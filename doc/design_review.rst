@@ -123,10 +123,10 @@ it. "Open" means the covering run exists and still fails, and the row stands in
        fixed-gate PMOS cascode keeps conducting and the pair reaches about 1.6 V.
      - major
      - A PMOS clamp from each quad-emitter node to VSS, its n-well on VCC, 40 times a
-       replica in bias_bank whose gate sits a VBE and a VSG below a tap 0.26 V above VQB,
-       so it tracks the quad and the pair over temperature and stays off through the LO
-       swing.
-     - headroom bench at -10 dBm; row vce_pair_strong_rf
+       replica in bias_bank whose gate sits a VBE and a VSG below a reference 0.26 V above
+       VQB at typical. The reference falls with the pair's base current, so the clamp
+       tracks the pair over temperature and HBT corner and stays off through the LO swing.
+     - headroom bench at -10 dBm; rows vce_pair_strong_rf and vce_max_slow_hot
    * - S2
      - With the header open after bias_en, the quad must carry 0.7 mA a side through its
        bases, VQB collapses, and closing the header later gives 1.7 V of quad VCE.
@@ -499,3 +499,25 @@ and the cost of the I/Q rows" and "Convergence of the step limits".
        binds unevenly, 1e-4 moved figures away from the half-step run, so the half step
        is the reference. The gain carries 0.03 dB of spread from the step and tolerance.
      - convergence table in the design notes
+
+Review of the slow corner hot
+-----------------------------
+
+A later reading of the VCE rows against the specification's whole temperature range found
+one case, shown by a run of each bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 8 32 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - H1
+     - Slow, 3.6 V, 125 C, RF -10 dBm: base current drops VGB below the clamp tap, pair
+       VCE 1.60 V.
+     - major
+     - Clamp reference follows 1/beta through 1.0 Mohm.
+     - rows vce_max_slow_hot, iq_vce_max_slow_hot

@@ -167,7 +167,7 @@ def write_record(folder, document, table):
             "the differential peak EMF of a sine LO from 2 x 50 ohm whose available power, EMF^2/(8 x 100 ohm), is the point's "
             "LO power (0.283 V at -10 dBm). "
             "The gain is taken at the corner's own supply with RF at -30 dBm. The largest collector-emitter voltage "
-            f"over the 17 HBTs (quad, gm pair units, limiter and bias bank) comes from a second run with "
+            f"over the 18 HBTs (quad, gm pair units, limiter and bias bank) comes from a second run with "
             f"`--at vdd={VCE_VDD:g} --at rf_emf={STRONG_RF_EMF_V:g}`, RF at -10 dBm, over the carrier from 150 ns. "
             "The enables are static. These are records and gate nothing.", ""]
     if views == ["Extracted netlists"]:

@@ -38,16 +38,16 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 
 * CLAMP REFERENCE
 * The gm pair's base current crosses the whole string, so hot and with slow HBTs VGB falls
-* further than the tap Q1. QTH draws the base current of a 100 uA HBT through 1.0 Mohm, so
-* the reference X falls with the same 1/beta. Half of 1.0 Mohm cancels the string's extra
-* drop. The other half takes out the rise of the rppd drop and of the replica VBE against the
-* pair's. QTH's emitter resistor sets about 110 uA at 3.6 V and less at 3.0 V, where the pair
-* has more room, so the clamps conduct less at the LO peaks there. Its emitter current forced
-* by a sink instead stopped operating points of the iq and divider benches.
+* further than the tap Q1. X hangs 1.0 Mohm below Q1 and carries the base current of QTH, an
+* HBT at about 0.1 mA, so X falls with the same 1/beta. Half of 1.0 Mohm cancels the string's
+* extra drop. The other half takes out the rise of the rppd drop and of the replica VBE against
+* the pair's. An emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded
+* current at the operating point, and the current falls at 3.0 V, where the pair has more room
+* and the clamps then conduct less at the LO peaks.
 * The capacitor to Q1 keeps X on Q1 through a supply tone and through the wake-up, where Q1
-* falls in tens of ns. To VCC, 1 pF held X up with a 1 us time constant after PD fell.
-* QTH's thermal node is tied to VSS, which turns its self-heating off. It dissipates 0.1 mW,
-* and the model's own thermal node gave NaN in the operating point at typical and 125 C.
+* falls in tens of ns, which a capacitor to VCC would hold back for a 1 us time constant.
+* QTH's thermal node is tied to VSS, which turns its self-heating off: it dissipates 0.1 mW,
+* and the model's own thermal node does not converge at the operating point at typical, 125 C.
 XRT1 Q1 T1 VSS rppd w=0.5u l=240u
 XRT2 T1 T2 VSS rppd w=0.5u l=240u
 XRT3 T2 T3 VSS rppd w=0.5u l=240u

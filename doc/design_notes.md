@@ -42,6 +42,22 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 
   Every figure is a single `signoff sim` run of the bench on the schematic (headroom with `--at vdd=3.6`), except the headroom figures before the change, which are from the CI sign-off run of commit 4fc5cdc. The two-tone runs at slow and fast before the change used the same deck on a scratch copy of the landed core, and the gain run before it the same deck on a copy with 0 V current senses added. The clamps' n-well capacitance to the substrate is not in the schematic at all, and it now hangs on VCC instead of the quad-emitter node, so the drawn core gains more than these runs show. The supply bench's first two mismatch samples at typical gave 0.67 and 0.24 mV before the change and 0.53 and 0.18 mV after (`signoff sim` with `--samples 2`, the landed core in a scratch copy); the other 18 samples were not run.
 - **gm pair VCE within 13 mV of 1.5 V with 120u clamps on the drawn core.** With the extracted core the gain bench at -10 dBm (`rf_emf=0.283`, slow, 3.6 V) gave 1.487 V, against 1.475 V on the schematic in the same bench, and four mismatch samples gave 1.468 to 1.491 V (12 mV sigma), so the worst of ten or twenty would have crossed 1.5 V. The clamp threshold comes from a 4u replica, an npn VBE and a resistor tap, and each sample moves it on its own. The clamps went back to 160u with their n-wells kept on VCC, which gave 1.439 to 1.461 V over four samples on the first drawing (`signoff sim signoff/mixer.toml gain --corner slow --at vdd=3.6 --at rf_emf=0.283 --samples 4`). On the drawn core with the quad-emitter row beside the quad, the same five samples gave 1.457 to 1.485 V, because the node with less wiring capacitance follows the RF faster, and the headroom bench gave 1.479 V (slow, 3.6 V). The clamp tap then moved from 0.30 to 0.26 V above VQB, with the string's total unchanged, which gave 1.418 to 1.446 V over the five samples and cost 0.65 dB of IIP3 at typical (-1.75 to -2.40 dBm, twotone bench) as the clamps come nearer to conduction at the LO peaks. The row vce_pair_strong_rf_mismatch holds this case over ten samples.
+- **gm pair VCE of 1.60 V at slow process, 3.6 V and 125 C.** The headroom bench gave 1.599 V and the iq bench 1.574 V there (LO -4 dBm, RF -10 dBm), against 1.434 V at the slow corner's own -40 C, and no row reached slow process hot (`signoff sim` at 1252306, rows vce_max_slow_hot and iq_vce_max_slow_hot). On the gain bench at -10 dBm and 3.6 V the pair read 1.433, 1.512 and 1.601 V at slow and -40, 27 and 125 C, 1.327 to 1.438 V at typical and 1.231 to 1.306 V at fast. The pair's base current crosses the whole base string from VCC, so VGB falls with it while the clamp tap Q1 sits above most of that drop. At slow it grows from 5.7 to 18.7 uA from -40 to 125 C, because the SiGe HBT's beta falls hot, and Q1 - VGB grew by 0.175 V, 0.13 V of it from base current and the rest from the rppd drop's rise. Over the same range the replica's VBE at 5 uA falls about 80 mV more than the pair's base-emitter drop at 1 mA. Every attempt below was run on a scratch copy with the gain bench at -10 dBm and 3.6 V (slow), and with the two-tone and supply benches where the table says.
+
+  | Attempt | slow, -40 / 27 / 125 C (V) | Why it was left out |
+  |---|---|---|
+  | Clamp reference 22 kohm above VGB, fed 50 uA by the bank's PMOS mirror | 1.414 / 1.455 / 1.506 | still over 1.5 V; the replica VBE's drift remains |
+  | Pair's base current returned into VGB by a 61.5x PMOS mirror of a 100 uA replica HBT, 1.4 times over | 1.434 / 1.445 / 1.433 | the mirror's gate, 2.3 pF slewed by the replica's 0.13 uA of base current, had not settled 2 us after PD fell, and the headroom bench read 1.516 V at -40 C |
+  | Clamp replica at 100 uA, 0.7 Mohm tracking resistor | 1.447 / 1.452 / 1.476 | two-tone IIP3 0.34 dB lower at typical and 0.43 dB lower at fast, from the replica's VBE at 20 times the density |
+  | Unity-gain buffer for VGB from an unloaded string, 160 kohm tracking resistor | 1.434 / - / 1.456 | supply tone of 0.13 to 0.54 mV over four mismatch samples, against 0.10 to 0.29 mV before |
+  | Tracking resistor 1.0 Mohm from Q1 with a tracking HBT on a 100 uA sink | 1.434 / 1.440 / 1.452 | kept, with an emitter resistor for that HBT in place of the sink (see below) |
+
+  The kept circuit hangs the replica's base X 1.0 Mohm below Q1 and draws through it the base current of QTH, a tracking HBT at about 0.1 mA, so X falls with 1/beta as VGB does. Half of the resistance cancels the extra string drop and the other half the rest of the drift. With 0.7 Mohm the pair still read 1.433 and 1.498 V at -40 and 125 C. Q1 moved up so that X sits where the tap sat at typical, 0.26 V above VQB. With QTH on its first 100 uA sink, the gain bench at 3.6 V and -10 dBm gave 1.371, 1.381 and 1.392 V at typical and 1.297, 1.312 and 1.314 V at fast over -40, 27 and 125 C. The two-tone IIP3 at typical, slow and fast read -2.24, -2.69 and -2.73 dBm against -2.17, -2.69 and -2.78 dBm, and four supply-bench samples at typical gave 0.11 to 0.30 mV. Those runs had QTH's self-heating on, and most of them no capacitor on X (see the entries below). With the emitter resistor that replaced the sink, the gain bench at slow and 3.6 V gives 1.430 and 1.464 V at -40 and 125 C. The figures of the kept circuit at the locked corners and on both slow-hot rows are those of the CI run of 891a6ae (25 Dec 2026): the headroom bench at 3.6 V gave 1.366, 1.430 and 1.292 V at typical, slow and fast, at each corner's own temperature, and 1.462 V at slow and 125 C; the iq bench with LO -4 dBm and RF -10 dBm gave 1.349, 1.412 and 1.276 V, and 1.441 V at slow and 125 C; ten mismatch samples of the gain bench at slow, 3.6 V and -10 dBm gave 1.404 to 1.460 V. Against the CI run of 8c294bc, the two-tone IIP3 of the transistors moved from -2.17, -2.70 and -2.78 dBm to -2.32, -2.49 and -2.97 dBm at typical, slow and fast, the worst of the twenty supply-bench samples from 0.66 to 0.49 mV, the mixer bench's gain error 2 us after PD falls from 0.000003 to 0.0004 dB at slow (limit 1 dB), and the active power at 3.3 V from 36.9 to 37.2 mW, about 0.1 mA more drawn through QTH.
+
+  The cost is at slow process, 3.0 V and 125 C, where the pair's VCE at rest has grown with the base current and the clamp reference no longer grows with it. The clamps conduct at the LO peaks at -30 dBm there. With the sink the gain bench read 16.01 dB against 16.91 dB before, and the two-tone IIP3 rose from -3.72 to -1.81 dBm, because the clamps soak up the peaks. The emitter resistor carries less at 3.0 V, and the gain bench now reads 16.65 dB there (row conv_gain_slow_hot, at least 12 dB). A buffer that supplies the base current would remove the cost, but the one tried raised the supply tone (table above).
+- **Operating point failed with the tracking HBT.** At typical, 3.3 V and 125 C the gain bench's operating point failed in gmin stepping, source stepping and the transient operating point, and QTH's thermal node had gone to NaN (`signoff sim signoff/core.toml gain --corner typical --at temp=125` on a scratch copy). With selft=0 that run converged, but the power-down bench then stopped at its operating point at the crossing of fast MOS with slow passives and HBTs, naming QTH (`make crossings` at 345a9d7). PMOS pull-ups on QTH's emitter and base in power-down stopped it there as well. QTH is now the kit's five-terminal npn13G2_5t with its thermal node tied to VSS, which takes the self-heating out without leaving a node to the model. It dissipates 0.1 mW, about 1 K of self-heating.
+- **Operating points stopped with the tracking HBT's emitter current forced.** The CI run of e7bfbda ended SIGNOFF FAIL: the iq bench at slow, 3.6 V, LO -4 dBm and RF -10 dBm and the divider bench at typical and 3.6 V failed at their operating points in gmin stepping, source stepping and the transient operating point, naming QTH. With a 100 uA sink on its emitter and its base fed through 1.0 Mohm, QTH gave Newton no bounded current. An emitter resistor to an NMOS switch on EN, which keeps it off in power-down, let both converge (scratch runs with 18.7 kohm), and the typical, 125 C gain bench and the power-down bench at the crossing above converged with it too (scratch runs with 21.5 kohm, 17.04 dB and 0.058 uA). 18.7 kohm gives the sink's current at slow, 3.6 V and 125 C. The resistor carries less at 3.0 V, so the tracking drop is smaller there.
+- **Clamp reference held up after PD fell.** X was first decoupled to VCC by 1 pF, against the supply tone. With the 1.0 Mohm that is a 1 us time constant, so 2.3 us into the headroom bench X had not come down and the pair read 1.49 V at -10 dBm at the crossing of slow process, 3.6 V and -40 C (`make crossings` at 345a9d7). A 0.24 pF capacitor to Q1 follows Q1 down in the wake-up and still holds X to Q1 at 20 MHz, and the same bench read 1.435 V there. Twenty supply-bench samples at typical gave at most 0.53 mV with that capacitor, on a scratch copy that also had the power-down pull-ups above.
 
 ## Layout
 
