@@ -140,7 +140,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after five recorded CI runs with the I/Q rows, and the best figures are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The latest, of 891a6ae, took 42.1 minutes and 310 CPU-minutes (280 by `times`), and doc/ci_cost.md holds every run of it. Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after six recorded CI runs with the I/Q rows, and the best figures are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The latest, of 891a6ae, took 42.1 minutes and 310 CPU-minutes (280 by `times`), and doc/ci_cost.md holds every run of it. Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
@@ -151,6 +151,7 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | the same with the iq deck back on Sparse | 8c294bc | 36.8 min | 268 min | 255 min | SIGNOFF PASS |
 | clamp reference with its tracking HBT on a 100 uA sink | e7bfbda | 41.8 min | 298.5 min | 283.8 min | SIGNOFF FAIL, the operating point of the iq run at slow and 3.6 V and of the divider run at typical and 3.6 V failed on the tracking HBT |
 | the tracking HBT with an emitter resistor | 891a6ae | 42.1 min | 309.8 min | 279.7 min | SIGNOFF PASS |
+| the same circuit, records and documents | 3dce582 | 46.5 min | 338.5 min | 321.5 min | SIGNOFF FAIL, the divider_wake run at fast stopped with "timestep too small" after PD rose (design notes) |
 
 The two runs that the targets were measured on, before and after the levers of the design notes ("Sine LO and the cost of the I/Q rows"):
 

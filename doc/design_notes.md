@@ -58,6 +58,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **Operating point failed with the tracking HBT.** At typical, 3.3 V and 125 C the gain bench's operating point failed in gmin stepping, source stepping and the transient operating point, and QTH's thermal node had gone to NaN (`signoff sim signoff/core.toml gain --corner typical --at temp=125` on a scratch copy). With selft=0 that run converged, but the power-down bench then stopped at its operating point at the crossing of fast MOS with slow passives and HBTs, naming QTH (`make crossings` at 345a9d7). PMOS pull-ups on QTH's emitter and base in power-down stopped it there as well. QTH is now the kit's five-terminal npn13G2_5t with its thermal node tied to VSS, which takes the self-heating out without leaving a node to the model. It dissipates 0.1 mW, about 1 K of self-heating.
 - **Operating points stopped with the tracking HBT's emitter current forced.** The CI run of e7bfbda ended SIGNOFF FAIL: the iq bench at slow, 3.6 V, LO -4 dBm and RF -10 dBm and the divider bench at typical and 3.6 V failed at their operating points in gmin stepping, source stepping and the transient operating point, naming QTH. With a 100 uA sink on its emitter and its base fed through 1.0 Mohm, QTH gave Newton no bounded current. An emitter resistor to an NMOS switch on EN, which keeps it off in power-down, let both converge (scratch runs with 18.7 kohm), and the typical, 125 C gain bench and the power-down bench at the crossing above converged with it too (scratch runs with 21.5 kohm, 17.04 dB and 0.058 uA). 18.7 kohm gives the sink's current at slow, 3.6 V and 125 C. The resistor carries less at 3.0 V, so the tracking drop is smaller there.
 - **Clamp reference held up after PD fell.** X was first decoupled to VCC by 1 pF, against the supply tone. With the 1.0 Mohm that is a 1 us time constant, so 2.3 us into the headroom bench X had not come down and the pair read 1.49 V at -10 dBm at the crossing of slow process, 3.6 V and -40 C (`make crossings` at 345a9d7). A 0.24 pF capacitor to Q1 follows Q1 down in the wake-up and still holds X to Q1 at 20 MHz, and the same bench read 1.435 V there. Twenty supply-bench samples at typical gave at most 0.53 mV with that capacitor, on a scratch copy that also had the power-down pull-ups above.
+- **The I/Q wake-up run stopped 1 ns after PD rose.** The CI run of 3dce582, whose circuit equals that of 891a6ae, ended SIGNOFF FAIL: the divider_wake run at fast and 3.6 V stopped with "timestep too small" at 261.47 ns, 1 ns after the bench raises PD in mid-wake, naming the divider's input HBT. Magic writes the extraction's capacitors in another order on each run, and of five extractions with the same content the run stopped on four, naming the divider's input HBT or QTH, while the circuit of 64a05c5 ran on all five (`signoff sim signoff/mixer.toml divider_wake --corner fast --at vdd=3.6` on scratch copies). The switch XMTS then sat below QTH's emitter resistor, so in power-down the whole resistor floated, and when PD rose its lower end slewed 2.7 V in under 1 ns. A 0.6 pF capacitor on that end ran on all five, but the operating points of the headroom, pdcur and mixer decks, which start in power-down on KLU, then failed at fast on both extractions tried. A 0.6 pF capacitor on QTH's emitter, a PMOS pull-up beside the capacitor on the lower end, an RC on the switch's gate, the switch halfway down the resistor and a 16u switch at the emitter all stopped the divider_wake run as well. With the 4u switch at QTH's emitter and the resistor from its source to VSS, only the emitter floats in power-down, and the run went through on all five extractions, with the resistor at 4 x 18u and at 4 x 16u; the headroom and pdcur runs at fast converged with it on the extractions tried. The switch then drops about 0.2 V with its source on the resistor, which took 6 to 9% off QTH's current and left the pair 15 mV higher at slow, 3.6 V and 125 C on the gain bench (1.480 against 1.464 V), so the resistor went from 4 x 18u to 4 x 16u.
 
 ## Layout
 
