@@ -47,7 +47,9 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * the resistor, and drops about 0.2 V at 0.1 mA with its source on the resistor; the resistor
 * is sized with it. In power-down only TE floats and the resistor rests at VSS; a resistor
 * floating below an open switch makes the divider_wake run at fast stop with "timestep too
-* small" just after PD rises.
+* small" just after PD rises. XCTE (0.19 pF) spreads QTH's turn-on and turn-off at the enable
+* edges over a few ns; without it QTH's emitter is dragged to VSS in one step when the switch
+* closes, and the model bench's wake-up run stops there with the bleed-replica fault at fast.
 * The capacitor to Q1 keeps X on Q1 through a supply tone and through the wake-up, where Q1
 * falls in tens of ns, which a capacitor to VCC would hold back for a 1 us time constant.
 * QTH's thermal node is tied to VSS, which turns its self-heating off: it dissipates 0.1 mW,
@@ -68,6 +70,7 @@ XRTE1 TS TE1 VSS rppd w=1u l=16u
 XRTE2 TE1 TE2 VSS rppd w=1u l=16u
 XRTE3 TE2 TE3 VSS rppd w=1u l=16u
 XRTE4 TE3 VSS VSS rppd w=1u l=16u
+XCTE TE VSS cap_cmim w=8u l=8u                                         ; eases QTH on and off
 
 * CLAMP GATE
 * X less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad and the gm pair.

@@ -52,13 +52,13 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Unity-gain buffer for VGB from an unloaded string, 160 kohm tracking resistor | 1.434 / - / 1.456 | supply tone of 0.13 to 0.54 mV over four mismatch samples, against 0.10 to 0.29 mV before |
   | Tracking resistor 1.0 Mohm from Q1 with a tracking HBT on a 100 uA sink | 1.434 / 1.440 / 1.452 | kept, with an emitter resistor for that HBT in place of the sink (see below) |
 
-  The kept circuit hangs the replica's base X 1.0 Mohm below Q1 and draws through it the base current of QTH, a tracking HBT at about 0.1 mA, so X falls with 1/beta as VGB does. Half of the resistance cancels the extra string drop and the other half the rest of the drift. With 0.7 Mohm the pair still read 1.433 and 1.498 V at -40 and 125 C. Q1 moved up so that X sits where the tap sat at typical, 0.26 V above VQB. With QTH on its first 100 uA sink, the gain bench at 3.6 V and -10 dBm gave 1.371, 1.381 and 1.392 V at typical and 1.297, 1.312 and 1.314 V at fast over -40, 27 and 125 C. The two-tone IIP3 at typical, slow and fast read -2.24, -2.69 and -2.73 dBm against -2.17, -2.69 and -2.78 dBm, and four supply-bench samples at typical gave 0.11 to 0.30 mV. Those runs had QTH's self-heating on, and most of them no capacitor on X (see the entries below). With the emitter resistor that replaced the sink, the gain bench at slow and 3.6 V gives 1.430 and 1.464 V at -40 and 125 C. The figures of the kept circuit at the locked corners and on both slow-hot rows are those of the CI run of 891a6ae (25 Dec 2026): the headroom bench at 3.6 V gave 1.366, 1.430 and 1.292 V at typical, slow and fast, at each corner's own temperature, and 1.462 V at slow and 125 C; the iq bench with LO -4 dBm and RF -10 dBm gave 1.349, 1.412 and 1.276 V, and 1.441 V at slow and 125 C; ten mismatch samples of the gain bench at slow, 3.6 V and -10 dBm gave 1.404 to 1.460 V. Against the CI run of 8c294bc, the two-tone IIP3 of the transistors moved from -2.17, -2.70 and -2.78 dBm to -2.32, -2.49 and -2.97 dBm at typical, slow and fast, the worst of the twenty supply-bench samples from 0.66 to 0.49 mV, the mixer bench's gain error 2 us after PD falls from 0.000003 to 0.0004 dB at slow (limit 1 dB), and the active power at 3.3 V from 36.9 to 37.2 mW, about 0.1 mA more drawn through QTH.
+  The kept circuit hangs the replica's base X 1.0 Mohm below Q1 and draws through it the base current of QTH, a tracking HBT at about 0.1 mA, so X falls with 1/beta as VGB does. Half of the resistance cancels the extra string drop and the other half the rest of the drift. With 0.7 Mohm the pair still read 1.433 and 1.498 V at -40 and 125 C. Q1 moved up so that X sits where the tap sat at typical, 0.26 V above VQB. With QTH on its first 100 uA sink, the gain bench at 3.6 V and -10 dBm gave 1.371, 1.381 and 1.392 V at typical and 1.297, 1.312 and 1.314 V at fast over -40, 27 and 125 C. The two-tone IIP3 at typical, slow and fast read -2.24, -2.69 and -2.73 dBm against -2.17, -2.69 and -2.78 dBm, and four supply-bench samples at typical gave 0.11 to 0.30 mV. Those runs had QTH's self-heating on, and most of them no capacitor on X (see the entries below). With the emitter resistor that replaced the sink, the gain bench at slow and 3.6 V gives 1.430 and 1.464 V at -40 and 125 C. The figures of the kept circuit at the locked corners and on both slow-hot rows are those of the CI run of 891a6ae (25 Dec 2026): the headroom bench at 3.6 V gave 1.366, 1.430 and 1.292 V at typical, slow and fast, at each corner's own temperature, and 1.462 V at slow and 125 C; the iq bench with LO -4 dBm and RF -10 dBm gave 1.349, 1.412 and 1.276 V, and 1.441 V at slow and 125 C; ten mismatch samples of the gain bench at slow, 3.6 V and -10 dBm gave 1.404 to 1.460 V. With QTH's switch at its emitter (entry below), the CI run of c4b490c gave 1.365, 1.428 and 1.294 V and 1.455 V on the headroom bench, 1.348, 1.409 and 1.278 V and 1.434 V on the iq bench, 1.401 to 1.458 V over the mismatch samples, and 16.61 dB on conv_gain_slow_hot. Against the CI run of 8c294bc, that of 891a6ae moved the two-tone IIP3 of the transistors from -2.17, -2.70 and -2.78 dBm to -2.32, -2.49 and -2.97 dBm at typical, slow and fast, the worst of the twenty supply-bench samples from 0.66 to 0.49 mV, the mixer bench's gain error 2 us after PD falls from 0.000003 to 0.0004 dB at slow (limit 1 dB), and the active power at 3.3 V from 36.9 to 37.2 mW, about 0.1 mA more drawn through QTH.
 
-  The cost is at slow process, 3.0 V and 125 C, where the pair's VCE at rest has grown with the base current and the clamp reference no longer grows with it. The clamps conduct at the LO peaks at -30 dBm there. With the sink the gain bench read 16.01 dB against 16.91 dB before, and the two-tone IIP3 rose from -3.72 to -1.81 dBm, because the clamps soak up the peaks. The emitter resistor carries less at 3.0 V, and the gain bench now reads 16.65 dB there (row conv_gain_slow_hot, at least 12 dB). A buffer that supplies the base current would remove the cost, but the one tried raised the supply tone (table above).
+  The cost is at slow process, 3.0 V and 125 C, where the pair's VCE at rest has grown with the base current and the clamp reference no longer grows with it. The clamps conduct at the LO peaks at -30 dBm there. With the sink the gain bench read 16.01 dB against 16.91 dB before, and the two-tone IIP3 rose from -3.72 to -1.81 dBm, because the clamps soak up the peaks. The emitter resistor carries less at 3.0 V, and the gain bench read 16.65 dB there in the CI run of 891a6ae and 16.61 dB in that of c4b490c (row conv_gain_slow_hot, at least 12 dB). A buffer that supplies the base current would remove the cost, but the one tried raised the supply tone (table above).
 - **Operating point failed with the tracking HBT.** At typical, 3.3 V and 125 C the gain bench's operating point failed in gmin stepping, source stepping and the transient operating point, and QTH's thermal node had gone to NaN (`signoff sim signoff/core.toml gain --corner typical --at temp=125` on a scratch copy). With selft=0 that run converged, but the power-down bench then stopped at its operating point at the crossing of fast MOS with slow passives and HBTs, naming QTH (`make crossings` at 345a9d7). PMOS pull-ups on QTH's emitter and base in power-down stopped it there as well. QTH is now the kit's five-terminal npn13G2_5t with its thermal node tied to VSS, which takes the self-heating out without leaving a node to the model. It dissipates 0.1 mW, about 1 K of self-heating.
 - **Operating points stopped with the tracking HBT's emitter current forced.** The CI run of e7bfbda ended SIGNOFF FAIL: the iq bench at slow, 3.6 V, LO -4 dBm and RF -10 dBm and the divider bench at typical and 3.6 V failed at their operating points in gmin stepping, source stepping and the transient operating point, naming QTH. With a 100 uA sink on its emitter and its base fed through 1.0 Mohm, QTH gave Newton no bounded current. An emitter resistor to an NMOS switch on EN, which keeps it off in power-down, let both converge (scratch runs with 18.7 kohm), and the typical, 125 C gain bench and the power-down bench at the crossing above converged with it too (scratch runs with 21.5 kohm, 17.04 dB and 0.058 uA). 18.7 kohm gives the sink's current at slow, 3.6 V and 125 C. The resistor carries less at 3.0 V, so the tracking drop is smaller there.
 - **Clamp reference held up after PD fell.** X was first decoupled to VCC by 1 pF, against the supply tone. With the 1.0 Mohm that is a 1 us time constant, so 2.3 us into the headroom bench X had not come down and the pair read 1.49 V at -10 dBm at the crossing of slow process, 3.6 V and -40 C (`make crossings` at 345a9d7). A 0.24 pF capacitor to Q1 follows Q1 down in the wake-up and still holds X to Q1 at 20 MHz, and the same bench read 1.435 V there. Twenty supply-bench samples at typical gave at most 0.53 mV with that capacitor, on a scratch copy that also had the power-down pull-ups above.
-- **The I/Q wake-up run stopped 1 ns after PD rose.** The CI run of 3dce582, whose circuit equals that of 891a6ae, ended SIGNOFF FAIL: the divider_wake run at fast and 3.6 V stopped with "timestep too small" at 261.47 ns, 1 ns after the bench raises PD in mid-wake, naming the divider's input HBT. Magic writes the extraction's capacitors in another order on each run, and of five extractions with the same content the run stopped on four, naming the divider's input HBT or QTH, while the circuit of 64a05c5 ran on all five (`signoff sim signoff/mixer.toml divider_wake --corner fast --at vdd=3.6` on scratch copies). The switch XMTS then sat below QTH's emitter resistor, so in power-down the whole resistor floated, and when PD rose its lower end slewed 2.7 V in under 1 ns. A 0.6 pF capacitor on that end ran on all five, but the operating points of the headroom, pdcur and mixer decks, which start in power-down on KLU, then failed at fast on both extractions tried. A 0.6 pF capacitor on QTH's emitter, a PMOS pull-up beside the capacitor on the lower end, an RC on the switch's gate, the switch halfway down the resistor and a 16u switch at the emitter all stopped the divider_wake run as well. With the 4u switch at QTH's emitter and the resistor from its source to VSS, only the emitter floats in power-down, and the run went through on all five extractions, with the resistor at 4 x 18u and at 4 x 16u; the headroom and pdcur runs at fast converged with it on the extractions tried. The switch then drops about 0.2 V with its source on the resistor, which took 6 to 9% off QTH's current and left the pair 15 mV higher at slow, 3.6 V and 125 C on the gain bench (1.480 against 1.464 V), so the resistor went from 4 x 18u to 4 x 16u.
+- **The I/Q wake-up run stopped 1 ns after PD rose.** The CI run of 3dce582, whose circuit equals that of 891a6ae, ended SIGNOFF FAIL: the divider_wake run at fast and 3.6 V stopped with "timestep too small" at 261.47 ns, 1 ns after the bench raises PD in mid-wake, naming the divider's input HBT. Magic writes the extraction's capacitors in another order on each run, and of five extractions with the same content the run stopped on four, naming the divider's input HBT or QTH, while the circuit of 64a05c5 ran on all five (`signoff sim signoff/mixer.toml divider_wake --corner fast --at vdd=3.6` on scratch copies). The switch XMTS then sat below QTH's emitter resistor, so in power-down the whole resistor floated, and when PD rose its lower end slewed 2.7 V in under 1 ns. A 0.6 pF capacitor on that end ran on all five, but the operating points of the headroom, pdcur and mixer decks, which start in power-down on KLU, then failed at fast on both extractions tried. A 0.6 pF capacitor on QTH's emitter, a PMOS pull-up beside the capacitor on the lower end, an RC on the switch's gate, the switch halfway down the resistor and a 16u switch at the emitter all stopped the divider_wake run as well. With the 4u switch at QTH's emitter and the resistor from its source to VSS, only the emitter floats in power-down, and the run went through on all five extractions, with the resistor at 4 x 18u and at 4 x 16u; the headroom and pdcur runs at fast converged with it on the extractions tried. The switch then drops about 0.2 V with its source on the resistor, which took 6 to 9% off QTH's current and left the pair 15 mV higher at slow, 3.6 V and 125 C on the gain bench (1.480 against 1.464 V), so the resistor went from 4 x 18u to 4 x 16u. The CI run of c4b490c, with that circuit, met every row but ended SIGNOFF FAIL: with the planted bleed-replica fault, the model bench's wake-up run at fast stopped with "timestep too small" at 64 ns, 14 ns after the enables rose, naming QTH, so the fault's row gave no figure. With the switch at the emitter, QTH's emitter floats near its base in power-down and the closing switch drags it to VSS in one step. A 0.19 pF capacitor on the emitter (XCTE) spreads that step, and a 0.24 pF capacitor from base to emitter did as well: with either, that wake-up run went through at every corner with and without the fault (the run decks of that CI run rerun with the capacitor), the divider_wake run at fast went through on three extractions, and the headroom, pdcur and mixer decks found their operating points at fast. XCTE was kept.
 
 ## Layout
 
