@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit 891a6ae (25 Dec 2026, `make test` through `.ci/run` on a fresh clone), in which every LO is a sine at its available power (0.283 V peak EMF differential at -10 dBm). The wake-up plot alone comes from an earlier run, which drove a 0.2 V trapezoid LO labelled -10 dBm, about 0.9 dB weaker with sharper edges, and an earlier bias bank, and it was not run again.
+Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit c4b490c (25 Dec 2026, `make test` through `.ci/run` on a fresh clone), in which every LO is a sine at its available power (0.283 V peak EMF differential at -10 dBm) and every row was met (README, results). Commit ee76def then added a 0.19 pF capacitor on the clamp reference's tracking HBT emitter, which moves no operating point. The wake-up plot alone comes from an earlier run, which drove a 0.2 V trapezoid LO labelled -10 dBm, about 0.9 dB weaker with sharper edges, and an earlier bias bank, and it was not run again. The records made at commit 891a6ae (the crossed corners, the LO range, the temperature points, the gain at -15 and -10 dBm, and the model's parameter files with `make sweeps`) predate commit c4b490c, which moved the clamp reference's tracking HBT switch to its emitter and shortened its emitter resistor; in the gain bench's operating point that moved the clamp reference by 1.3 mV at typical and by 12 mV at slow, 3.6 V and 125 C, and those records were not run again.
 
 ## Ports
 
@@ -45,12 +45,12 @@ The columns are the three corners of sign-off: typical is tt at 3.3 V and 27 C, 
 
 | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|
-| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.70 dB | 18.05 dB | 16.99 dB | extracted layout, mixer bench |
-| the same, static enables | at least 12 dB | 17.72 dB | 18.01 dB | 17.00 dB | extracted layout, gain bench (core configuration) |
-| the same, model bench's own transistor run | | 17.72 dB | 18.01 dB | 17.00 dB | extracted layout, model bench |
-| the same, real-number model | within 1 dB of the transistors | 17.69 dB | 17.99 dB | 16.97 dB | model, model bench |
-| slow process, 3.0 V, 125 C | at least 12 dB | | 16.65 dB | | extracted layout, gain bench |
-| gain error 2 us after PD falls | at most 1 dB | 0.0001 dB | 0.0004 dB | 0.00002 dB | extracted layout, mixer bench |
+| -30 dBm at 2.40 GHz to 20 MHz, LO -10 dBm at 2.38 GHz, through wake-up | at least 12 dB | 17.70 dB | 18.04 dB | 17.00 dB | extracted layout, mixer bench |
+| the same, static enables | at least 12 dB | 17.72 dB | 18.00 dB | 17.01 dB | extracted layout, gain bench (core configuration) |
+| the same, model bench's own transistor run | | 17.72 dB | 18.00 dB | 17.01 dB | extracted layout, model bench |
+| the same, real-number model | within 1 dB of the transistors | 17.69 dB | 17.98 dB | 16.98 dB | model, model bench |
+| slow process, 3.0 V, 125 C | at least 12 dB | | 16.61 dB | | extracted layout, gain bench |
+| gain error 2 us after PD falls | at most 1 dB | 0.0002 dB | 0.0005 dB | 0.00003 dB | extracted layout, mixer bench |
 
 Against temperature at the typical process and 3.3 V, the gain bench gives 18.13 dB at -40 C, 17.72 dB at 27 C and 17.00 dB at 125 C (extracted layout, `signoff sim signoff/core.toml gain --corner typical --at temp=-40,125` at commit 891a6ae, and the CI run for 27 C).
 
@@ -62,12 +62,12 @@ Against LO power, `make lo-range` (commit 891a6ae, extracted layout, static enab
 
 | Figure | Condition | Specification | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
-| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.76 dBm | -1.98 dBm | -2.41 dBm | model, model bench |
-| IIP3 | the same | at least -8 dBm (project row) | -2.32 dBm | -2.49 dBm | -2.97 dBm | extracted layout, model bench's two-tone core run |
+| IIP3 | two tones at 2.400 and 2.405 GHz, -30 dBm each, worse IM3 product | at least -8 dBm (-3 dBm stretch) | -1.78 dBm | -2.06 dBm | -2.37 dBm | model, model bench |
+| IIP3 | the same | at least -8 dBm (project row) | -2.34 dBm | -2.56 dBm | -2.94 dBm | extracted layout, model bench's two-tone core run |
 | Input 1 dB compression | single tone, against the gain at -40 dBm, on the model sweep's input scale (about 0.2 dB below the benches') | | -13.2 dBm | -13.5 dBm | -13.3 dBm | model, `make sweeps` at commit b7fc163 |
 | Gain at -15 and -10 dBm | single tone, typical process, 125 C | | 16.52 and 14.87 dB (17.00 dB at -30 dBm) | | | extracted layout, gain bench (`signoff sim` at commit 891a6ae) |
-| Gain at -10 dBm | single tone, static enables | | 15.36 dB | 15.44 dB | 14.70 dB | extracted layout, model bench's own transistor run |
-| the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.33 dB | 15.42 dB | 14.67 dB | model, model bench |
+| Gain at -10 dBm | single tone, static enables | | 15.36 dB | 15.45 dB | 14.69 dB | extracted layout, model bench's own transistor run |
+| the same, real-number model with the soft limit | | within 1 dB of the transistors (project row) | 15.33 dB | 15.43 dB | 14.66 dB | model, model bench |
 
 The model takes the transconductor's gm and its third-order term from a two-tone run of the RF stage as loaded, at 2.4 GHz with the LO running, at each corner. Its IIP3 reads 0.5 to 0.6 dB above the transistors' (whose two-tone run holds a 5 ps step, design notes), within the 1 dB that the model may be optimistic. The signal current into the quad passes a soft limit whose limit current is fitted to a single-tone transistor run at -10 dBm at each corner, because the bleed cascode gives up current as the quad-emitter node rises and the quad carries more than its standing current. The model's gain at -10 dBm is then within 0.05 dB of the transistors' at every corner, and the limit moved its IIP3 by at most 0.003 dB.
 
@@ -83,8 +83,8 @@ The plot is drawn from doc/data/model_sweeps.csv of `make sweeps` at commit b7fc
 |---|---|---|---|---|---|---|
 | RF input impedance, differential | 2.40 GHz, quad steered, small signal | | 1116 - j1760 ohm | 1063 - j1820 ohm | 1153 - j1683 ohm | extracted layout, noise bench |
 | IF bandwidth, collectors to IF pins | -3 dB, SHORT released, 2 pF and 10 kohm loads | | 173 MHz | 171 MHz | 162 MHz | extracted layout, loop bench |
-| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.50 dB | 11.26 dB | 11.94 dB | extracted layout, noise bench |
-| Output common-mode error 2 us after PD falls | against the settled value | at most 20 mV | 0.0003 mV | 0.0013 mV | 0.00006 mV | extracted layout, mixer bench |
+| DSB noise figure | estimate, see below | at most 14 dB (stretch) | 11.51 dB | 11.27 dB | 11.94 dB | extracted layout, noise bench |
+| Output common-mode error 2 us after PD falls | against the settled value | at most 20 mV | 0.0003 mV | 0.0013 mV | 0.00007 mV | extracted layout, mixer bench |
 | IF inside the SHORT window | over the settled IF | at most 0.1 (project row) | 0.012 | 0.011 | 0.015 | extracted layout, mixer bench |
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Two parts are added as noise factors. The first is the IF noise at 20 MHz with the quad held at its switching point, referred to the source through the conversion gain of both sidebands. The second is the whole noise at the collectors at 2.40 GHz with the quad steered, counted as the RF stage's and referred to the source EMF. The second part also holds the little that the loads, quad and IF amplifier put on the collectors at the carrier, so the estimate is about 0.25 dB high (schematic, typical). Noise folded from the LO harmonics is left out.
@@ -97,8 +97,8 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 | Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.68 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
 | of which VCC / DVDD | the same | | | | 0.18 / 1.50 uA | the same |
 | Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.49 mV | | | extracted layout, supply bench |
-| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.37 V | 1.43 V | 1.29 V | extracted layout, headroom bench |
-| the same | 125 C, the rest as above | at most 1.5 V | | 1.46 V | | extracted layout, headroom bench |
+| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.365 V | 1.428 V | 1.294 V | extracted layout, headroom bench |
+| the same | 125 C, the rest as above | at most 1.5 V | | 1.455 V | | extracted layout, headroom bench |
 | gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted layout, gain bench |
 
 The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.
@@ -114,7 +114,7 @@ The DVDD current is the routed sequencer's, simulated from the kit's transistor 
 | Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench |
 | Logic bench failures, unknown outputs after reset | model and RTL in Icarus Verilog | 0, 0 | 0, 0 | | | logic bench |
 
-doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit 891a6ae). Every figure there meets its row. The lowest gain is 16.64 dB (slow, 3.0 V, 125 C), the largest power-down current 1.43 uA (fast, 3.0 V, 125 C), the largest HBT VCE 1.430 V (slow, 3.6 V, -40 C, of the two crossings at 3.6 V where the headroom bench runs; the row vce_max_slow_hot gives 1.462 V at slow, 3.6 V and 125 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.86 dB (slow, 3.0 V, 125 C).
+doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit 891a6ae). Every figure there meets its row. The lowest gain is 16.64 dB (slow, 3.0 V, 125 C), the largest power-down current 1.43 uA (fast, 3.0 V, 125 C), the largest HBT VCE 1.430 V (slow, 3.6 V, -40 C, of the two crossings at 3.6 V where the headroom bench runs; the row vce_max_slow_hot gives 1.455 V at slow, 3.6 V and 125 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.86 dB (slow, 3.0 V, 125 C).
 
 ## I/Q version
 
@@ -137,7 +137,7 @@ The divider's master latch drives the I quad and its slave latch the Q quad, so 
 
 ### Figures
 
-Unless a line says otherwise, the figures come from the CI run of commit 891a6ae (25 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
+Unless a line says otherwise, the figures come from the CI run of commit c4b490c (25 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
 
 | Figure | Condition | Limit (project row) | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
@@ -151,13 +151,13 @@ Unless a line says otherwise, the figures come from the CI run of commit 891a6ae
 | Division by two | 4.28 and 5.24 GHz at -10 dBm, 4.76 GHz from -16 to -4 dBm | divides | yes | yes | yes | divider bench |
 | Self-oscillation | no LO | printed | 18.1 GHz | 16.3 GHz | 19.9 GHz | divider bench |
 | Divider current | -10 dBm, with its 50 uA bias input | | 7.58 mA | 7.29 mA | 7.79 mA | divider bench |
-| Largest HBT VCE | LO -4 dBm, RF -10 dBm, 3.6 V, static enables | at most 1.5 V | 1.349 V | 1.412 V | 1.276 V | extracted cores, iq bench |
-| the same | 125 C, the rest as above | at most 1.5 V | | 1.441 V | | extracted cores, iq bench |
+| Largest HBT VCE | LO -4 dBm, RF -10 dBm, 3.6 V, static enables | at most 1.5 V | 1.348 V | 1.409 V | 1.278 V | extracted cores, iq bench |
+| the same | 125 C, the rest as above | at most 1.5 V | | 1.434 V | | extracted cores, iq bench |
 | Largest divider and quad VCE | power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V, divider into one quad | at most 1.5 V | 1.269 V | 1.407 V | 1.060 V | extracted core, divider_wake bench |
 | Active power | 3.3 V | at most 80 mW | 77.1 mW | | | extracted cores, iq bench |
 | Power-down current, VCC and DVDD | 3.6 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.85 uA (0.35 VCC, 1.50 DVDD) | extracted cores and the routed sequencer's cells, iq_pdcur bench |
 
-The mismatch samples of the image rejection read from 39.7 to 54.4 dB in the CI run of 891a6ae. With the core merged into one device for each finger group, each sample draws other values than before, with the same statistics (design notes). In the draw of commit 83c0450 they read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
+The mismatch samples of the image rejection read from 39.7 to 53.8 dB in the CI run of c4b490c. With the core merged into one device for each finger group, each sample draws other values than before, with the same statistics (design notes). In the draw of commit 83c0450 they read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
 
 The whole I/Q wake-up through the sequencer is a record outside CI, `make iq-wake`, in doc/iq_wake.md. It has no figure yet, because the run stopped in the divider at the release of SHORT at every corner (design notes). The I and Q gain against LO power (a plan row, iq_lo_range) is not built yet and stands in signoff/pending.
 
