@@ -19,7 +19,7 @@ The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer
 
 ## Results
 
-The figures below are from the CI sign-off run of commit c4b490c (`make test` through `.ci/run` on a fresh clone with an empty HOME, 25 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Every row of both configurations was met there, and three of the four planted faults were caught; the run ended SIGNOFF FAIL because the model bench's run of the planted bleed-replica fault stopped at fast with "timestep too small" on the tracking HBT as the enables rose, so its row gave no figure. Commit ee76def then added a 0.19 pF capacitor on the tracking HBT's emitter, which moves no operating point and lets that run through (design notes). Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
+The figures below are from the CI sign-off run of commit c4b490c (`make test` through `.ci/run` on a fresh clone with an empty HOME, 25 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Every row of both configurations was met there, and three of the four planted faults were caught; the run ended SIGNOFF FAIL because the model bench's run of the planted bleed-replica fault stopped at fast with "timestep too small" on the tracking HBT as the enables rose, so its row gave no figure. Commit ee76def then added a 0.19 pF capacitor on the tracking HBT's emitter, which moves no operating point and lets that run through (design notes). The CI run of 20939e4, which holds it, ended SIGNOFF PASS in both configurations with all four faults caught. Its figures equal those below to the digits shown, except the mismatch samples, which are drawn anew with the added device: worst supply tone 0.57 mV, image rejection 42.6 to 52.8 dB, and gm pair VCE at -10 dBm 1.409 to 1.452 V. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
@@ -140,7 +140,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after seven recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The latest, of 891a6ae, took 42.1 minutes and 310 CPU-minutes (280 by `times`), and doc/ci_cost.md holds every run of it. Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after eight recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The run of 891a6ae, the first to pass with the rows at slow process, 3.6 V and 125 C, took 42.1 minutes and 310 CPU-minutes (280 by `times`), and doc/ci_cost.md holds every run of it. Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
@@ -153,6 +153,7 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | the tracking HBT with an emitter resistor | 891a6ae | 42.1 min | 309.8 min | 279.7 min | SIGNOFF PASS |
 | the same circuit, records and documents | 3dce582 | 46.5 min | 338.5 min | 321.5 min | SIGNOFF FAIL, the divider_wake run at fast stopped with "timestep too small" after PD rose (design notes) |
 | the tracking HBT's switch at its emitter | c4b490c | 35.6 min | 254.2 min, with one planted-fault run stopped at 64 ns of its wake-up deck | 242.3 min | SIGNOFF FAIL, every row met; that planted-fault run gave no figure (design notes) |
+| the capacitor on the tracking HBT's emitter | 20939e4 | 39.2 min | 277.4 min | 265.0 min | SIGNOFF PASS |
 
 The two runs that the targets were measured on, before and after the levers of the design notes ("Sine LO and the cost of the I/Q rows"):
 
