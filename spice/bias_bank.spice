@@ -43,13 +43,10 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * extra drop. The other half takes out the rise of the rppd drop and of the replica VBE against
 * the pair's. An emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded
 * current at the operating point, and the current falls at 3.0 V, where the pair has more room
-* and the clamps then conduct less at the LO peaks. The switch XMTS sits at QTH's emitter, above
-* the resistor, and drops about 0.2 V at 0.1 mA with its source on the resistor; the resistor
-* is sized with it. In power-down only TE floats and the resistor rests at VSS; a resistor
-* floating below an open switch makes the divider_wake run at fast stop with "timestep too
-* small" just after PD rises. XCTE (0.19 pF) spreads QTH's turn-on and turn-off at the enable
-* edges over a few ns; without it QTH's emitter is dragged to VSS in one step when the switch
-* closes, and the model bench's wake-up run stops there with the bleed-replica fault at fast.
+* and the clamps then conduct less at the LO peaks. The switch XMTS sits at QTH's emitter, so
+* in power-down only TE floats and the resistor rests at VSS; a resistor floating below an
+* open switch stops the I/Q wake-up transient just after PD rises. XCTE spreads QTH's turn-on
+* and turn-off at the enable edges over a few ns instead of one time step.
 * The capacitor to Q1 keeps X on Q1 through a supply tone and through the wake-up, where Q1
 * falls in tens of ns, which a capacitor to VCC would hold back for a 1 us time constant.
 * QTH's thermal node is tied to VSS, which turns its self-heating off: it dissipates 0.1 mW,
@@ -65,12 +62,12 @@ XRT8 T7 X VSS rppd w=0.5u l=240u
 XCX X Q1 cap_cmim w=11u l=11u
 XQTH TC X TE VSS VSS npn13G2_5t
 XRTC VCC TC VSS rppd w=1u l=15u                                        ; holds its VCE near 1 V
-XMTS TE EN TS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XRTE1 TS TE1 VSS rppd w=1u l=16u
-XRTE2 TE1 TE2 VSS rppd w=1u l=16u
+XMTS TE EN TS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u ; ~2 kohm on, source on the resistor
+XRTE1 TS TE1 VSS rppd w=1u l=16u                                      ; 4 x 16u, 16.6 kohm: with XMTS
+XRTE2 TE1 TE2 VSS rppd w=1u l=16u                                     ; about 0.1 mA at 3.6 V, slow, 125 C
 XRTE3 TE2 TE3 VSS rppd w=1u l=16u
 XRTE4 TE3 VSS VSS rppd w=1u l=16u
-XCTE TE VSS cap_cmim w=8u l=8u                                         ; eases QTH on and off
+XCTE TE VSS cap_cmim w=8u l=8u                                         ; 0.19 pF, a few ns with 16.6 kohm
 
 * CLAMP GATE
 * X less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad and the gm pair.
