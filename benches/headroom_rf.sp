@@ -1,0 +1,145 @@
+headroom_rf: largest collector-emitter voltage of any HBT through power-down and wake-up with RF and LO running
+.include ../spice/csmixer.spice
+
+* SOLVER
+.option klu
+
+* SUPPLIES AND REFERENCE
+VCC VCC 0 {vdd}
+VDVDD DVDD 0 {dvdd}
+VREFS REFS 0 {vdd}
+IREF REFS IREF 50u
+
+* CONTROL
+* One wake-up from power-down at 0.1 us, READY near 1.44 us. Unlike the headroom bench, PD is
+* not raised again mid-wake: the clamp gate then starts part way down, and a wake-up from a
+* long power-down, with the gate at VCC, gives the pair the higher peak.
+VPD PDS 0 pwl(0 {dvdd} 100n {dvdd} 101n 0)
+RPD PDS PD 50
+VCLK CLKS 0 pulse(0 {dvdd} 10n 0.5n 0.5n 12n 25n)
+RCLK CLKS CLK 50
+
+* RF AND LO FROM THE START
+* rf_emf and lo_emf are differential peak EMFs of sines from 2 x 50 ohm, whose available power
+* is EMF^2/(8 x 100 ohm): 0.283 V is -10 dBm and 0.564 V is -4 dBm. Both run from t = 0,
+* before PD falls, so the clamps meet the RF peaks while their gate VCL settles.
+.param rf_emf = 0.283
+.param lo_emf = 0.564
+VRFP RFPS 0 dc 0 sin(0 {rf_emf/2} 2.4e9)
+VRFN RFNS 0 dc 0 sin(0 {-rf_emf/2} 2.4e9)
+RRFP RFPS RFP 50
+RRFN RFNS RFN 50
+VLOP LOPS 0 dc 0 sin(0 {lo_emf/2} 2.38e9)
+VLON LONS 0 dc 0 sin(0 {-lo_emf/2} 2.38e9)
+RLOP LOPS LOP 50
+RLON LONS LON 50
+
+* IF LOADS
+CIFP IFP 0 2p
+CIFN IFN 0 2p
+RIFP IFP 0 10k
+RIFN IFN 0 10k
+
+XDUT VCC 0 DVDD RFP RFN LOP LON IFP IFN IREF PD CLK READY csmixer
+
+.control
+set num_threads=1
+save v(vcc) v(dvdd) v(ready) v(xdut.en) v(xdut.enb) v(xdut.xbias.ldenb)
++ v(xdut.ifcp) v(xdut.ifcn) v(xdut.xcore.emp) v(xdut.xcore.emn)
++ v(xdut.xcore.egp1) v(xdut.xcore.egp2) v(xdut.xcore.egp3) v(xdut.xcore.egp4)
++ v(xdut.xcore.egn1) v(xdut.xcore.egn2) v(xdut.xcore.egn3) v(xdut.xcore.egn4)
++ v(xdut.xlo.c1p) v(xdut.xlo.c1n) v(xdut.xlo.c2p) v(xdut.xlo.c2n) v(xdut.xlo.e1) v(xdut.xlo.e2) v(xdut.xbias.xcb.ecr)
++ v(xdut.xbias.xcb.tc) v(xdut.xbias.xcb.te) v(xdut.vcl)
+* The carriers run throughout, so the step is held at 15 ps, as in the mixer bench, about 28
+* points to an RF period. The run ends soon after READY: the settled pair under RF is the
+* headroom bench's.
+tran 5p 1.55u 0 15p
+rusage all
+
+* ENABLES AT A RAIL AT THE FIRST TIME POINT
+let vsup = v(vcc)[0]
+let rail = abs(v(xdut.en)[0]) lt 0.05 and abs(v(xdut.enb)[0] - vsup) lt 0.05 and abs(v(xdut.xbias.ldenb)[0] - vsup) lt 0.05
+if rail = 0
+  echo "enables not at a rail at the first time point, no figure printed"
+  quit
+end
+
+* READY WITHIN THE RUN
+meas tran ready_at when v(ready)=0.5*v(dvdd) rise=1
+let ready_early = ready_at lt 1.5u
+if ready_early = 0
+  echo "READY did not rise by 1.5 us, no figure printed"
+  quit
+end
+
+* COLLECTOR-EMITTER VOLTAGES
+let vce_q1 = v(xdut.ifcp) - v(xdut.xcore.emp)
+let vce_q2 = v(xdut.ifcn) - v(xdut.xcore.emp)
+let vce_q3 = v(xdut.ifcn) - v(xdut.xcore.emn)
+let vce_q4 = v(xdut.ifcp) - v(xdut.xcore.emn)
+let vce_gp1 = v(xdut.xcore.emp) - v(xdut.xcore.egp1)
+let vce_gp2 = v(xdut.xcore.emp) - v(xdut.xcore.egp2)
+let vce_gp3 = v(xdut.xcore.emp) - v(xdut.xcore.egp3)
+let vce_gp4 = v(xdut.xcore.emp) - v(xdut.xcore.egp4)
+let vce_gn1 = v(xdut.xcore.emn) - v(xdut.xcore.egn1)
+let vce_gn2 = v(xdut.xcore.emn) - v(xdut.xcore.egn2)
+let vce_gn3 = v(xdut.xcore.emn) - v(xdut.xcore.egn3)
+let vce_gn4 = v(xdut.xcore.emn) - v(xdut.xcore.egn4)
+let vce_l1p = v(xdut.xlo.c1n) - v(xdut.xlo.e1)
+let vce_l1n = v(xdut.xlo.c1p) - v(xdut.xlo.e1)
+let vce_l2p = v(xdut.xlo.c2n) - v(xdut.xlo.e2)
+let vce_l2n = v(xdut.xlo.c2p) - v(xdut.xlo.e2)
+let vce_cr = v(vcc) - v(xdut.xbias.xcb.ecr)
+let vce_th = v(xdut.xbias.xcb.tc) - v(xdut.xbias.xcb.te)
+meas tran q1 max vce_q1
+meas tran q2 max vce_q2
+meas tran q3 max vce_q3
+meas tran q4 max vce_q4
+meas tran gp1 max vce_gp1
+meas tran gp2 max vce_gp2
+meas tran gp3 max vce_gp3
+meas tran gp4 max vce_gp4
+meas tran gn1 max vce_gn1
+meas tran gn2 max vce_gn2
+meas tran gn3 max vce_gn3
+meas tran gn4 max vce_gn4
+meas tran l1p max vce_l1p
+meas tran l1n max vce_l1n
+meas tran l2p max vce_l2p
+meas tran l2n max vce_l2n
+meas tran cr max vce_cr
+meas tran th max vce_th
+let vce_bias_v = (cr + th + abs(cr - th))/2
+* the larger of a and b is (a + b + abs(a - b))/2
+let q12 = (q1 + q2 + abs(q1 - q2))/2
+let q34 = (q3 + q4 + abs(q3 - q4))/2
+let vce_quad_v = (q12 + q34 + abs(q12 - q34))/2
+let gp12 = (gp1 + gp2 + abs(gp1 - gp2))/2
+let gp34 = (gp3 + gp4 + abs(gp3 - gp4))/2
+let gn12 = (gn1 + gn2 + abs(gn1 - gn2))/2
+let gn34 = (gn3 + gn4 + abs(gn3 - gn4))/2
+let gp = (gp12 + gp34 + abs(gp12 - gp34))/2
+let gn = (gn12 + gn34 + abs(gn12 - gn34))/2
+let vce_pair_v = (gp + gn + abs(gp - gn))/2
+let l1 = (l1p + l1n + abs(l1p - l1n))/2
+let l2 = (l2p + l2n + abs(l2p - l2n))/2
+let vce_limiter_v = (l1 + l2 + abs(l1 - l2))/2
+let core = (vce_quad_v + vce_pair_v + abs(vce_quad_v - vce_pair_v))/2
+let rest = (vce_limiter_v + vce_bias_v + abs(vce_limiter_v - vce_bias_v))/2
+let vce_max_v = (core + rest + abs(core - rest))/2
+
+* WHERE THE PAIR PEAKS, AND THE CLAMP GATE AT THE END
+* the larger of two vectors point by point, as above
+let vgp12 = (vce_gp1 + vce_gp2 + abs(vce_gp1 - vce_gp2))/2
+let vgp34 = (vce_gp3 + vce_gp4 + abs(vce_gp3 - vce_gp4))/2
+let vgn12 = (vce_gn1 + vce_gn2 + abs(vce_gn1 - vce_gn2))/2
+let vgn34 = (vce_gn3 + vce_gn4 + abs(vce_gn3 - vce_gn4))/2
+let vgp = (vgp12 + vgp34 + abs(vgp12 - vgp34))/2
+let vgn = (vgn12 + vgn34 + abs(vgn12 - vgn34))/2
+let vpair = (vgp + vgn + abs(vgp - vgn))/2
+meas tran pair_wake_v max vpair from=0.1u to=1u
+meas tran pair_late_v max vpair from=1u to=1.55u
+meas tran vcl_end_v avg v(xdut.vcl) from=1.5u to=1.55u
+print vce_max_v vce_quad_v vce_pair_v vce_limiter_v vce_bias_v pair_wake_v pair_late_v vcl_end_v
+.endc
+.end
