@@ -39,9 +39,9 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * CLAMP REFERENCE
 * The gm pair's base current crosses the whole string, so hot and with slow HBTs VGB falls
 * further than the tap Q1. X hangs 1.0 Mohm below Q1 and carries the base current of QTH, an
-* HBT at about 0.1 mA, so X falls with the same 1/beta. Half of 1.0 Mohm cancels the string's
-* extra drop. The other half takes out the rise of the rppd drop and of the replica VBE against
-* the pair's. An emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded
+* HBT at about 93 uA, and of the replica XQCR at about 17 uA (3.6 V, slow, 125 C), so X falls
+* with the same 1/beta as VGB. Half of 1.0 Mohm cancels the string's extra drop. The other
+* half takes out the rise of the rppd drop and of the replica VBE against the pair's. An emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded
 * current at the operating point, and the current falls at 3.0 V, where the pair has more room
 * and the clamps then conduct less at the LO peaks. The switch XMTS sits at QTH's emitter, so
 * in power-down only TE floats and the resistor rests at VSS; a resistor floating below an
@@ -63,22 +63,34 @@ XCX X Q1 cap_cmim w=11u l=11u
 XQTH TC X TE VSS VSS npn13G2_5t
 XRTC VCC TC VSS rppd w=1u l=15u                                        ; holds its VCE near 1 V
 XMTS TE EN TS VSS sg13_hv_nmos w=4u l=0.45u as=1.6p ad=1.6p ps=8.8u pd=8.8u ; ~2 kohm on, source on the resistor
-XRTE1 TS TE1 VSS rppd w=1u l=16u                                      ; 4 x 16u, 16.6 kohm: with XMTS
-XRTE2 TE1 TE2 VSS rppd w=1u l=16u                                     ; about 0.1 mA at 3.6 V, slow, 125 C
-XRTE3 TE2 TE3 VSS rppd w=1u l=16u
-XRTE4 TE3 VSS VSS rppd w=1u l=16u
-XCTE TE VSS cap_cmim w=8u l=8u                                         ; 0.19 pF, a few ns with 16.6 kohm
+XRTE1 TS TE1 VSS rppd w=1u l=18u                                      ; 4 x 18u, 18.7 kohm: with XMTS 93 uA at
+XRTE2 TE1 TE2 VSS rppd w=1u l=18u                                     ; 3.6 V, slow, 125 C, which with XQCR's
+XRTE3 TE2 TE3 VSS rppd w=1u l=18u                                     ; three units keeps X within 10 mV of its
+XRTE4 TE3 VSS VSS rppd w=1u l=18u                                     ; level with one unit and 4 x 16u
+XCTE TE VSS cap_cmim w=8u l=8u                                         ; 0.19 pF, a few ns with 18.7 kohm
 
 * CLAMP GATE
-* X less a VBE and a PMOS VSG at 5 uA, so the core clamps track the quad and the gm pair.
+* X less a VBE and a PMOS VSG at about 6 uA a unit, so the core clamps track the quad and the
+* gm pair.
 * X sits 0.26 V above VQB at typical.
+* Three units, because in power-down VCL sits at VCC and must come down about 2.6 V from
+* bias_en on, before load_en starts the tail and bleed about 0.2 us after PD falls. XCCL and
+* the clamp gates hold about 1.25 pF, which one unit slewed at about 4 V/us, so VCL arrived
+* 0.7 us after PD fell, and with RF at -10 dBm the pair overshot to 1.52 V at slow, 3.6 V and
+* 125 C, where the clamps conduct at the RF peaks. Three units slew it three times as fast.
 * Decoupled to VCC: referred to VSS, a supply tone modulated the clamps near the LO peaks
 * and doubled the differential IF tone.
 * The replica's well is on VCC like the clamps', so both carry the same body effect where
 * the clamps turn on (quad-emitter node at ECR).
-XQCR VCC X ECR VSS npn13G2
-XMCL VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
-XMCS VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XQCR VCC X ECR VSS npn13G2 Nx=3                                        ; three emitters, one per unit
+* The PMOS and sink units repeat the 4u and 1.2u devices: one 12u PMOS on one 3.6u sink put
+* VCL 12 to 58 mV off the level of three units over the corners, from narrow-width effects.
+XMCL1 VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCL2 VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCL3 VCL VCL ECR VCC sg13_hv_pmos w=4u l=0.4u as=1.6p ad=1.6p ps=8.8u pd=8.8u
+XMCS1 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u    ; 1/10 of the 50 uA diode each
+XMCS2 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
+XMCS3 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
 XCCL VCL VCC cap_cmim w=26u l=26u
 .ends bias_core_bias
