@@ -503,8 +503,8 @@ and the cost of the I/Q rows" and "Convergence of the step limits".
 Review of the slow corner hot
 -----------------------------
 
-A later reading of the VCE rows against the specification's whole temperature range found
-one case, shown by a run of each bench.
+Readings of the VCE rows against the specification's whole temperature range found two
+cases, each shown by a run of its bench.
 
 .. list-table::
    :header-rows: 1
@@ -521,3 +521,9 @@ one case, shown by a run of each bench.
      - major
      - Clamp reference follows 1/beta through 1.0 Mohm.
      - rows vce_max_slow_hot, iq_vce_max_slow_hot
+   * - H2
+     - Slow, 3.6 V, 125 C, RF -10 dBm through the wake-up: clamp gate arrives 0.7 us after
+       PD falls, pair VCE 1.52 V.
+     - minor
+     - Clamp gate replica of three units slews three times as fast.
+     - row vce_max_wake_rf_slow_hot

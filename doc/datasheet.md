@@ -97,8 +97,9 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 | Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.68 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
 | of which VCC / DVDD | the same | | | | 0.18 / 1.50 uA | the same |
 | Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.49 mV | | | extracted layout, supply bench |
-| Largest HBT VCE | 3.6 V, power-down, wake-up, RF up to -10 dBm | at most 1.5 V | 1.365 V | 1.428 V | 1.294 V | extracted layout, headroom bench |
+| Largest HBT VCE | 3.6 V, power-down, wake-up, then RF up to -10 dBm | at most 1.5 V | 1.365 V | 1.428 V | 1.294 V | extracted layout, headroom bench |
 | the same | 125 C, the rest as above | at most 1.5 V | | 1.455 V | | extracted layout, headroom bench |
+| the same | 3.6 V, 125 C, wake-up from power-down with RF at -10 dBm and LO at -4 dBm running | at most 1.5 V | | 1.466 V | | extracted layout, headroom_rf bench |
 | gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.46 V | | extracted layout, gain bench |
 
 The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.

@@ -59,6 +59,25 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
 - **Operating points stopped with the tracking HBT's emitter current forced.** The CI run of e7bfbda ended SIGNOFF FAIL: the iq bench at slow, 3.6 V, LO -4 dBm and RF -10 dBm and the divider bench at typical and 3.6 V failed at their operating points in gmin stepping, source stepping and the transient operating point, naming QTH. With a 100 uA sink on its emitter and its base fed through 1.0 Mohm, QTH gave Newton no bounded current. An emitter resistor to an NMOS switch on EN, which keeps it off in power-down, let both converge (scratch runs with 18.7 kohm), and the typical, 125 C gain bench and the power-down bench at the crossing above converged with it too (scratch runs with 21.5 kohm, 17.04 dB and 0.058 uA). 18.7 kohm gives the sink's current at slow, 3.6 V and 125 C. The resistor carries less at 3.0 V, so the tracking drop is smaller there.
 - **Clamp reference held up after PD fell.** X was first decoupled to VCC by 1 pF, against the supply tone. With the 1.0 Mohm that is a 1 us time constant, so 2.3 us into the headroom bench X had not come down and the pair read 1.49 V at -10 dBm at the crossing of slow process, 3.6 V and -40 C (`make crossings` at 345a9d7). A 0.24 pF capacitor to Q1 follows Q1 down in the wake-up and still holds X to Q1 at 20 MHz, and the same bench read 1.435 V there. Twenty supply-bench samples at typical gave at most 0.53 mV with that capacitor, on a scratch copy that also had the power-down pull-ups above.
 - **The I/Q wake-up run stopped 1 ns after PD rose.** The CI run of 3dce582, whose circuit equals that of 891a6ae, ended SIGNOFF FAIL: the divider_wake run at fast and 3.6 V stopped with "timestep too small" at 261.47 ns, 1 ns after the bench raises PD in mid-wake, naming the divider's input HBT. Magic writes the extraction's capacitors in another order on each run, and of five extractions with the same content the run stopped on four, naming the divider's input HBT or QTH, while the circuit of 64a05c5 ran on all five (`signoff sim signoff/mixer.toml divider_wake --corner fast --at vdd=3.6` on scratch copies). The switch XMTS then sat below QTH's emitter resistor, so in power-down the whole resistor floated, and when PD rose its lower end slewed 2.7 V in under 1 ns. A 0.6 pF capacitor on that end ran on all five, but the operating points of the headroom, pdcur and mixer decks, which start in power-down on KLU, then failed at fast on both extractions tried. A 0.6 pF capacitor on QTH's emitter, a PMOS pull-up beside the capacitor on the lower end, an RC on the switch's gate, the switch halfway down the resistor and a 16u switch at the emitter all stopped the divider_wake run as well. With the 4u switch at QTH's emitter and the resistor from its source to VSS, only the emitter floats in power-down, and the run went through on all five extractions, with the resistor at 4 x 18u and at 4 x 16u; the headroom and pdcur runs at fast converged with it on the extractions tried. The switch then drops about 0.2 V with its source on the resistor, which took 6 to 9% off QTH's current and left the pair 15 mV higher at slow, 3.6 V and 125 C on the gain bench (1.480 against 1.464 V), so the resistor went from 4 x 18u to 4 x 16u. The CI run of c4b490c, with that circuit, met every row but ended SIGNOFF FAIL: with the planted bleed-replica fault, the model bench's wake-up run at fast stopped with "timestep too small" at 64 ns, 14 ns after the enables rose, naming QTH, so the fault's row gave no figure. With the switch at the emitter, QTH's emitter floats near its base in power-down and the closing switch drags it to VSS in one step. A 0.19 pF capacitor on the emitter (XCTE) spreads that step, and a 0.24 pF capacitor from base to emitter did as well: with either, that wake-up run went through at every corner with and without the fault (the run decks of that CI run rerun with the capacitor), the divider_wake run at fast went through on three extractions, and the headroom, pdcur and mixer decks found their operating points at fast. XCTE was kept.
+- **gm pair VCE of 1.52 V through the wake-up with RF at -10 dBm.** At slow process, 3.6 V and 125 C, with RF at -10 dBm and LO at -4 dBm running from before PD fell, the pair peaked at 1.518 V in the first microsecond after PD fell and settled to 1.468 V (headroom_rf bench, `signoff sim` at 408ff2c). The headroom bench starts its carriers after READY, so no row had run RF through a wake-up. In power-down the clamp gate VCL sits at VCC, and one replica unit, 5 to 6 uA into XCCL and the clamp gates (about 1.25 pF), brought it down at about 4 V/us, so it arrived about 0.7 us after PD fell, while load_en starts the tail and bleed about 0.2 us after. At slow process and 125 C the clamps conduct at the RF peaks, so until VCL arrived the pair overshot. The replica now runs three units at the old density, XQCR with three emitters, three 4u PMOS diodes and three 1.2u sinks, so VCL slews three times as fast to the same level. Its base current flows through the 1.0 Mohm above X, so QTH's emitter resistor went from 4 x 16u to 4 x 18u, which keeps X within 10 mV and VCL within 13 mV of their old levels at the seven operating points scanned: slow at 3.0 V and 125 C, at 3.6 V and 125 C and at 3.6 V and -40 C, typical at 3.3 and 3.6 V, fast at 3.0 and 3.6 V (scratch operating points of the gain bench). The peak of the wake-up now lies within 1 mV of the settled pair at every point below (`signoff sim signoff/mixer.toml headroom_rf --at vdd=3.6 --at temp=T` at d9702ef, 15 ps step limit):
+
+  | Largest HBT VCE through the wake-up, RF -10 dBm, LO -4 dBm, 3.6 V (V) | -40 C | 27 C | 125 C |
+  |---|---|---|---|
+  | slow | 1.428 | 1.437 | 1.466 (1.518 before) |
+  | typical | 1.361 | 1.370 | 1.379 (1.380 before) |
+  | fast | 1.289 | 1.299 | 1.298 |
+
+  The I/Q top has the same clamp gate in both base strings. A scratch copy of the iq_wake deck with RF at -10 dBm and LO at -4 dBm, cut at 1.3 us before the stop at SHORT's release (see "I/Q top"), read 1.430 V at slow, 3.6 V and 125 C both before and after the change, so its pair had not overshot there. Its cores share the RF pins and it was run at that corner alone.
+
+  | Attempt | Slow, 3.6 V, 125 C (V) | Why it was left out |
+  |---|---|---|
+  | Four times the current: four XQCR, one 16u PMOS, one 4.8u sink, 4 x 16u | 1.448 | VCL settled 36 mV lower, because the replica's base current pulls X down through 1.0 Mohm, which moves the clamps in every row |
+  | Three times the current: three XQCR, one 12u PMOS, one 3.6u sink, 4 x 16u | 1.456 | VCL settled 20 mV lower, for the same reason |
+  | Three repeated units of each device, 4 x 16u | - | X fell 32 mV (operating point only) |
+  | Three XQCR, one 12u PMOS, one 3.6u sink, 4 x 18u | - | VCL 12 to 58 mV off the level of three repeated units over the corners, from narrow-width effects in the PMOS and the sink (operating point only) |
+  | Three repeated units, XQCR as three separate HBTs, 4 x 18u | 1.466 | the same figures, but the headroom and headroom_rf decks failed their power-down operating point at typical, 3.6 V and 125 C on six extractions of the core; the circuit of 80023c2 and the kept one with a three-emitter XQCR converge there, and both converge on the same six extractions at every CI condition of the headroom, headroom_rf, mixer, pdcur, divider_wake and iq_pdcur decks, which start in power-down |
+
+  PMOS pull-ups on XQCR's and QTH's emitters in power-down, tried against the operating point failure, did not remove it. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there.
 
 ## Layout
 
