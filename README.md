@@ -19,31 +19,32 @@ The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer
 
 ## Results
 
-The figures below are from the CI sign-off run of commit c4b490c (`make test` through `.ci/run` on a fresh clone with an empty HOME, 25 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Every row of both configurations was met there, and three of the four planted faults were caught; the run ended SIGNOFF FAIL because the model bench's run of the planted bleed-replica fault stopped at fast with "timestep too small" on the tracking HBT as the enables rose, so its row gave no figure. Commit ee76def then added a 0.19 pF capacitor on the tracking HBT's emitter, which moves no operating point and lets that run through (design notes). The CI run of 20939e4, which holds it, ended SIGNOFF PASS in both configurations with all four faults caught. Its figures equal those below to the digits shown, except the mismatch samples, which are drawn anew with the added device: worst supply tone 0.57 mV, image rejection 42.6 to 52.8 dB, and gm pair VCE at -10 dBm 1.409 to 1.452 V. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
+The figures below are from the CI sign-off run of commit 2eb1c45 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 26 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS: every row was met and all four planted faults were caught. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
-| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, through the wake-up, mixer bench (dB) | at least 12 | 17.70 | 18.04 | 17.00 |
+| Conversion gain, -30 dBm at 2.40 GHz to 20 MHz, through the wake-up, mixer bench (dB) | at least 12 | 17.69 | 18.01 | 17.00 |
 | Conversion gain of the real-number model against the model bench's transistor run (dB) | at most 1 | 0.03 | 0.02 | 0.03 |
 | The same at -10 dBm, static enables (dB) | at most 1 (project row) | 0.03 | 0.02 | 0.03 |
-| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.78 | -2.06 | -2.37 |
-| IIP3 of the transistors, the model bench's two-tone core run (dBm) | at least -8 (project row) | -2.34 | -2.56 | -2.94 |
-| Active power at 3.3 V (mW) | at most 45 | 37.2 | | |
-| Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0005 | 0.00003 |
-| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0013 | 0.00007 |
-| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.49 | | |
+| IIP3, real-number model, two tones at -30 dBm each (dBm) | at least -8 (-3 stretch) | -1.85 | -2.25 | -2.36 |
+| IIP3 of the transistors, the model bench's two-tone core run (dBm) | at least -8 (project row) | -2.40 | -2.73 | -2.93 |
+| Active power at 3.3 V (mW) | at most 45 | 37.3 | | |
+| Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0007 | 0.00003 |
+| Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0014 | 0.00008 |
+| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.37 | | |
 | Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.68 |
-| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.365 | 1.428 | 1.294 |
-| The same at 125 C (V) | at most 1.5 | | 1.455 | |
-| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.46 | |
+| Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.363 | 1.420 | 1.295 |
+| The same at 125 C (V) | at most 1.5 | | 1.456 | |
+| The same at 125 C through a wake-up with RF at -10 dBm and LO at -4 dBm running, headroom_rf bench (V) | at most 1.5 | | 1.466 | |
+| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.44 | |
 | Differential loop phase margin (deg) | at least 55 | 74.7 | 74.9 | 76.0 |
 | CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.2 / 59.6 | 60.1 / 59.8 |
-| DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.51 | 11.27 | 11.94 |
+| DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.51 | 11.30 | 11.94 |
 | Sequencer logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | |
 | Sequencer setup and hold slack, slow and fast Liberty, 5% derate (ns) | at least 0 | 18.90 / 0.123 | | |
 | Sequencer detailed-routing violations | 0 | 0 | | |
 
-The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.61 dB (row conv_gain_slow_hot); there the gm pair's clamps conduct at the LO peaks (design notes). The core's own configuration gives 17.72, 18.00 and 17.01 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
+The conversion gain at slow process, 125 C and 3.0 V, where the tail has least headroom, is 16.56 dB (row conv_gain_slow_hot); there the gm pair's clamps conduct at the LO peaks (design notes). The core's own configuration gives 17.71, 17.97 and 17.01 dB from its gain bench with static enables, and it refused both of its planted faults (a quad collector strap on the wrong IF node, which LVS must refuse, and a bleed replica sized against half the tail). The mixer configuration refused a sequencer that releases SHORT one clock early and a bleed replica with the wrong degeneration, which the model's IIP3 row must catch.
 
 `signoff/pending` lists what is not met, and CI prints it. It holds two rows of the I/Q version: iq_lo_range, which is not built yet, and the wake-up of the I/Q top, whose record run stopped before it gave a figure. `doc/datasheet.md` gives the ports, the wake-up sequence and every figure with its source and run. Its plots are drawn with matplotlib by `doc/plots.py` from small tables under `doc/data/`, each of which names on its first lines the generator and the run that wrote it.
 
@@ -68,23 +69,23 @@ The conversion gain at slow process, 125 C and 3.0 V, where the tail has least h
 | IFQP, IFQN | output | quadrature IF; for an RF above the LO it leads the in-phase IF by 90 degrees |
 | IREF, PD, CLK, READY | | as csmixer |
 
-The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit c4b490c (25 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
+The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit 2eb1c45 (26 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
 
 | Figure | Row limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Conversion gain of I / Q, -30 dBm RF, LO -10 dBm (dB) | at least 12 | 17.76 / 17.76 | 18.06 / 18.06 | 17.05 / 17.05 | iq |
+| Conversion gain of I / Q, -30 dBm RF, LO -10 dBm (dB) | at least 12 | 17.76 / 17.76 | 18.05 / 18.05 | 17.05 / 17.05 | iq |
 | Gain imbalance, no mismatch (dB) | at most 0.1 | 0.0001 | 0.0001 | 0.0001 | iq |
-| Q phase error from 90 degrees, no mismatch (deg) | at most 1 | 0.0001 | 0.0001 | 0.0001 | iq |
-| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 39.7 | | | iq |
+| Q phase error from 90 degrees, no mismatch (deg) | at most 1 | 0.0002 | 0.0002 | 0.0002 | iq |
+| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 39.0 | | | iq |
 | LO at the quad bases, LO -10 dBm, smaller of I and Q (V peak) | at least 0.30 | 0.379 | 0.396 | 0.356 | iq |
 | LO at the quad bases, LO -4 dBm, RF -10 dBm, 3.6 V, larger of I and Q (V peak) | at most 0.45 | 0.385 | 0.417 | 0.352 | iq |
-| Largest HBT VCE, LO -4 dBm, RF -10 dBm, 3.6 V (V) | at most 1.5 | 1.348 | 1.409 | 1.278 | iq |
-| The same at 125 C (V) | at most 1.5 | | 1.434 | | iq |
+| Largest HBT VCE, LO -4 dBm, RF -10 dBm, 3.6 V (V) | at most 1.5 | 1.346 | 1.403 | 1.279 | iq |
+| The same at 125 C (V) | at most 1.5 | | 1.435 | | iq |
 | Active power at 3.3 V (mW) | at most 80 | 77.1 | | | iq |
 | Divides by two at 4.28 and 5.24 GHz (-10 dBm) and at 4.76 GHz (-16 to -4 dBm) | divides | yes | yes | yes | divider |
 | LO at the quad bases over -16 to -4 dBm, divider alone, own supply (V peak) | at least 0.30 | 0.376 to 0.384 | 0.392 to 0.403 | 0.353 to 0.364 | divider |
 | The same at 3.6 V (V peak) | at most 0.45 | 0.387 to 0.395 | 0.419 to 0.429 | 0.353 to 0.364 | divider |
-| Largest divider and quad VCE through power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V (V) | at most 1.5 | 1.269 | 1.407 | 1.060 | divider_wake |
+| Largest divider and quad VCE through power-down, wake-up and PD raised mid-wake, LO -4 dBm, 3.6 V (V) | at most 1.5 | 1.269 | 1.407 | 1.059 | divider_wake |
 | Power-down current, VCC and DVDD, 3.6 V, 125 C (uA) | at most 2 | | | 1.85 | iq_pdcur |
 
 The divider self-oscillates at 18.1, 16.3 and 19.9 GHz with no LO and draws 7.2 to 7.8 mA, above the plan's 7 mA. The whole I/Q wake-up through the sequencer runs outside CI as `make iq-wake`. Its record, doc/iq_wake.md, holds no figure yet: at every corner the run stopped with "timestep too small" in the divider at 1.385 us, the release of SHORT, and that case stands in `signoff/pending`. The datasheet's I/Q section gives the phase convention and every figure with its source.
@@ -140,7 +141,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after eight recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The run of 891a6ae, the first to pass with the rows at slow process, 3.6 V and 125 C, took 42.1 minutes and 310 CPU-minutes (280 by `times`), and doc/ci_cost.md holds every run of it. Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after nine recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The run of 891a6ae, the first to pass with the rows at slow process, 3.6 V and 125 C, took 42.1 minutes and 310 CPU-minutes (280 by `times`). Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
@@ -154,6 +155,9 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | the same circuit, records and documents | 3dce582 | 46.5 min | 338.5 min | 321.5 min | SIGNOFF FAIL, the divider_wake run at fast stopped with "timestep too small" after PD rose (design notes) |
 | the tracking HBT's switch at its emitter | c4b490c | 35.6 min | 254.2 min, with one planted-fault run stopped at 64 ns of its wake-up deck | 242.3 min | SIGNOFF FAIL, every row met; that planted-fault run gave no figure (design notes) |
 | the capacitor on the tracking HBT's emitter | 20939e4 | 39.2 min | 277.4 min | 265.0 min | SIGNOFF PASS |
+| clamp gate replica of three units, and the headroom_rf row | 2eb1c45 | 56.5 min | 365.4 min | 337.0 min | SIGNOFF PASS; `make sweeps` ran beside its first 15 minutes |
+
+The CI run of 2eb1c45 took longer than any passing run since e014d0f, and doc/ci_cost.md holds every run of it. Its one new run, headroom_rf at slow process, 3.6 V and 125 C, took 10.3 CPU-minutes on its 15 ps step through 1.55 us of carrier. Its row follows the locked rows in the configuration, so the run started 38 minutes in, was the last run of the rows, and ran alone for most of its 10 minutes; starting it among the first runs is the lever for that wall time, and it was not tried. Every other run took the same time points as in the run of 891a6ae and from 20% less to 30% more CPU (the iq runs 118.9 against 96.8 CPU-minutes in all). The circuit added four MOS to each clamp gate. `make sweeps` (10.6 CPU-minutes) ran beside the first 15 minutes, and no side-by-side runs were made to part the circuit's share from the load of the machine.
 
 The two runs that the targets were measured on, before and after the levers of the design notes ("Sine LO and the cost of the I/Q rows"):
 

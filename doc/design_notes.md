@@ -67,7 +67,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | typical | 1.361 | 1.370 | 1.379 (1.380 before) |
   | fast | 1.289 | 1.299 | 1.298 |
 
-  The I/Q top has the same clamp gate in both base strings. A scratch copy of the iq_wake deck with RF at -10 dBm and LO at -4 dBm, cut at 1.3 us before the stop at SHORT's release (see "I/Q top"), read 1.430 V at slow, 3.6 V and 125 C both before and after the change, so its pair had not overshot there. Its cores share the RF pins and it was run at that corner alone.
+  The I/Q top has the same clamp gate in both base strings. A scratch copy of the iq_wake deck with RF at -10 dBm and LO at -4 dBm, cut at 1.3 us before the stop at SHORT's release (see "I/Q top"), read 1.430 V at slow, 3.6 V and 125 C on the circuits of 80023c2 and d9702ef alike, the I pair 1.427 V and the Q pair 1.426 V, so its pairs had not overshot there (`signoff sim signoff/mixer.toml iq_wake` on scratch copies, 260,000 time points at the 5 ps limit, 25 to 30 CPU-minutes each). It was run at that corner alone.
 
   | Attempt | Slow, 3.6 V, 125 C (V) | Why it was left out |
   |---|---|---|
@@ -77,7 +77,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Three XQCR, one 12u PMOS, one 3.6u sink, 4 x 18u | - | VCL 12 to 58 mV off the level of three repeated units over the corners, from narrow-width effects in the PMOS and the sink (operating point only) |
   | Three repeated units, XQCR as three separate HBTs, 4 x 18u | 1.466 | the same figures, but the headroom and headroom_rf decks failed their power-down operating point at typical, 3.6 V and 125 C on six extractions of the core; the circuit of 80023c2 and the kept one with a three-emitter XQCR converge there, and both converge on the same six extractions at every CI condition of the headroom, headroom_rf, mixer, pdcur, divider_wake and iq_pdcur decks, which start in power-down |
 
-  PMOS pull-ups on XQCR's and QTH's emitters in power-down, tried against the operating point failure, did not remove it. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there.
+  PMOS pull-ups on XQCR's and QTH's emitters in power-down, tried against the operating point failure, did not remove it. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there. In `make crossings` at f292ff3 the power-down bench's operating point failed at two crossings at 3.3 V and 27 C, slow MOS with fast resistors, capacitors and HBTs and fast MOS with slow ones, after gmin and source stepping, with the tail-gate string's nodes named singular. The same runs converged on the circuit of 80023c2 and on the variant with three separate XQCR HBTs (scratch `signoff sim crossings/crossings.toml pdcur`), so which netlist converges where moves with the replica's form, as it moved with the extraction's order before. The cause is open, and both crossings stand without a figure in doc/crossings.md.
 
 ## Layout
 
