@@ -76,8 +76,9 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Three repeated units of each device, 4 x 16u | - | X fell 32 mV (operating point only) |
   | Three XQCR, one 12u PMOS, one 3.6u sink, 4 x 18u | - | VCL 12 to 58 mV off the level of three repeated units over the corners, from narrow-width effects in the PMOS and the sink (operating point only) |
   | Three repeated units, XQCR as three separate HBTs, 4 x 18u | 1.466 | the same figures, but the headroom_rf deck failed its power-down operating point at typical, 3.6 V and 125 C on six extractions of the core, and the headroom deck on the one tried; there the kept circuit, with a three-emitter XQCR, converges on all six and the circuit of 80023c2 on the one tried, and both converge on the same six extractions at every CI condition of the headroom, headroom_rf, mixer, pdcur, divider_wake and iq_pdcur decks, which start in power-down |
+  | The kept circuit with XQCR's thermal node on VSS, as QTH's | - | the two crossings below converged, and VCL moved by at most 0.1 mV at the seven operating points above, but the mixer deck's power-down operating point at typical, a CI condition, failed on one of the five extractions of the core tried, with NaN in ngspice's temperature limiting (operating point only) |
 
-  PMOS pull-ups on XQCR's and QTH's emitters in power-down, tried against the operating point failure, did not remove it. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there. In `make crossings` at f292ff3 the power-down bench's operating point failed at two crossings at 3.3 V and 27 C, slow MOS with fast resistors, capacitors and HBTs and fast MOS with slow ones, after gmin and source stepping, with the tail-gate string's nodes named singular. The same runs converged on the circuit of 80023c2 and on the variant with three separate XQCR HBTs (scratch `signoff sim crossings/crossings.toml pdcur`), so which netlist converges where moves with the replica's form, as it moved with the extraction's order before. The cause is open, and both crossings stand without a figure in doc/crossings.md.
+  PMOS pull-ups on XQCR's and QTH's emitters in power-down did not remove the failure of the variant with three separate HBTs at typical, 3.6 V and 125 C. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there. In `make crossings` at f292ff3 the power-down bench's operating point failed at two crossings at 3.3 V and 27 C, slow MOS with fast resistors, capacitors and HBTs and fast MOS with slow ones, after gmin and source stepping, with the tail-gate string's nodes named singular and NaN in ngspice's temperature limiting. It failed there on all six extractions tried, and converged on the circuit of 80023c2 and on the variant with three separate XQCR HBTs (scratch `signoff sim crossings/crossings.toml pdcur`). A PMOS pull-up on XQCR's emitter or on QTH's, or both, or XQCR's thermal node on VSS let both converge, but none held every CI condition of the decks that start in power-down on the six extractions: the pull-up on XQCR's emitter failed the headroom and mixer decks at fast on three of them and the pdcur deck on two, both pull-ups together the mixer deck at typical on one, and the thermal node on VSS the same on one of five (table above; the pull-up on QTH's emitter alone was tried on one extraction). The kept circuit holds every CI condition on all six. Which netlist converges where moves with small changes that leave the operating point as it was, so the cause is taken to be numerical and is open, and both crossings stand without a figure in doc/crossings.md.
 
 ## Layout
 
