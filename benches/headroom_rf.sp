@@ -73,6 +73,7 @@ if ready_early = 0
 end
 
 * COLLECTOR-EMITTER VOLTAGES
+* quad, gm pair units, limiter, clamp replica and tracking HBT
 let vce_q1 = v(xdut.ifcp) - v(xdut.xcore.emp)
 let vce_q2 = v(xdut.ifcn) - v(xdut.xcore.emp)
 let vce_q3 = v(xdut.ifcn) - v(xdut.xcore.emn)
@@ -91,45 +92,11 @@ let vce_l2p = v(xdut.xlo.c2n) - v(xdut.xlo.e2)
 let vce_l2n = v(xdut.xlo.c2p) - v(xdut.xlo.e2)
 let vce_cr = v(vcc) - v(xdut.xbias.xcb.ecr)
 let vce_th = v(xdut.xbias.xcb.tc) - v(xdut.xbias.xcb.te)
-meas tran q1 max vce_q1
-meas tran q2 max vce_q2
-meas tran q3 max vce_q3
-meas tran q4 max vce_q4
-meas tran gp1 max vce_gp1
-meas tran gp2 max vce_gp2
-meas tran gp3 max vce_gp3
-meas tran gp4 max vce_gp4
-meas tran gn1 max vce_gn1
-meas tran gn2 max vce_gn2
-meas tran gn3 max vce_gn3
-meas tran gn4 max vce_gn4
-meas tran l1p max vce_l1p
-meas tran l1n max vce_l1n
-meas tran l2p max vce_l2p
-meas tran l2n max vce_l2n
-meas tran cr max vce_cr
-meas tran th max vce_th
-let vce_bias_v = (cr + th + abs(cr - th))/2
-* the larger of a and b is (a + b + abs(a - b))/2
-let q12 = (q1 + q2 + abs(q1 - q2))/2
-let q34 = (q3 + q4 + abs(q3 - q4))/2
-let vce_quad_v = (q12 + q34 + abs(q12 - q34))/2
-let gp12 = (gp1 + gp2 + abs(gp1 - gp2))/2
-let gp34 = (gp3 + gp4 + abs(gp3 - gp4))/2
-let gn12 = (gn1 + gn2 + abs(gn1 - gn2))/2
-let gn34 = (gn3 + gn4 + abs(gn3 - gn4))/2
-let gp = (gp12 + gp34 + abs(gp12 - gp34))/2
-let gn = (gn12 + gn34 + abs(gn12 - gn34))/2
-let vce_pair_v = (gp + gn + abs(gp - gn))/2
-let l1 = (l1p + l1n + abs(l1p - l1n))/2
-let l2 = (l2p + l2n + abs(l2p - l2n))/2
-let vce_limiter_v = (l1 + l2 + abs(l1 - l2))/2
-let core = (vce_quad_v + vce_pair_v + abs(vce_quad_v - vce_pair_v))/2
-let rest = (vce_limiter_v + vce_bias_v + abs(vce_limiter_v - vce_bias_v))/2
-let vce_max_v = (core + rest + abs(core - rest))/2
 
-* WHERE THE PAIR PEAKS, AND THE CLAMP GATE AT THE END
-* the larger of two vectors point by point, as above
+* the larger of a and b, point by point, is (a + b + abs(a - b))/2
+let vq12 = (vce_q1 + vce_q2 + abs(vce_q1 - vce_q2))/2
+let vq34 = (vce_q3 + vce_q4 + abs(vce_q3 - vce_q4))/2
+let vquad = (vq12 + vq34 + abs(vq12 - vq34))/2
 let vgp12 = (vce_gp1 + vce_gp2 + abs(vce_gp1 - vce_gp2))/2
 let vgp34 = (vce_gp3 + vce_gp4 + abs(vce_gp3 - vce_gp4))/2
 let vgn12 = (vce_gn1 + vce_gn2 + abs(vce_gn1 - vce_gn2))/2
@@ -137,6 +104,19 @@ let vgn34 = (vce_gn3 + vce_gn4 + abs(vce_gn3 - vce_gn4))/2
 let vgp = (vgp12 + vgp34 + abs(vgp12 - vgp34))/2
 let vgn = (vgn12 + vgn34 + abs(vgn12 - vgn34))/2
 let vpair = (vgp + vgn + abs(vgp - vgn))/2
+let vl1 = (vce_l1p + vce_l1n + abs(vce_l1p - vce_l1n))/2
+let vl2 = (vce_l2p + vce_l2n + abs(vce_l2p - vce_l2n))/2
+let vlim = (vl1 + vl2 + abs(vl1 - vl2))/2
+let vbias = (vce_cr + vce_th + abs(vce_cr - vce_th))/2
+let vce_quad_v = vecmax(vquad)
+let vce_pair_v = vecmax(vpair)
+let vce_limiter_v = vecmax(vlim)
+let vce_bias_v = vecmax(vbias)
+let core = (vce_quad_v + vce_pair_v + abs(vce_quad_v - vce_pair_v))/2
+let rest = (vce_limiter_v + vce_bias_v + abs(vce_limiter_v - vce_bias_v))/2
+let vce_max_v = (core + rest + abs(core - rest))/2
+
+* WHERE THE PAIR PEAKS, AND THE CLAMP GATE AT THE END
 meas tran pair_wake_v max vpair from=0.1u to=1u
 meas tran pair_late_v max vpair from=1u to=1.55u
 meas tran vcl_end_v avg v(xdut.vcl) from=1.5u to=1.55u

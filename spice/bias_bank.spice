@@ -41,9 +41,10 @@ XMUG VGB EN VCC VCC sg13_hv_pmos w=16u l=0.4u as=6.4p ad=6.4p ps=32.8u pd=32.8u
 * further than the tap Q1. X hangs 1.0 Mohm below Q1 and carries the base current of QTH, an
 * HBT at about 93 uA, and of the replica XQCR at about 17 uA (3.6 V, slow, 125 C), so X falls
 * with the same 1/beta as VGB. Half of 1.0 Mohm cancels the string's extra drop. The other
-* half takes out the rise of the rppd drop and of the replica VBE against the pair's. An emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded
-* current at the operating point, and the current falls at 3.0 V, where the pair has more room
-* and the clamps then conduct less at the LO peaks. The switch XMTS sits at QTH's emitter, so
+* half takes out the rise of the rppd drop and of the replica VBE against the pair's. An
+* emitter resistor, not a sink, sets QTH's current, so Newton sees a bounded current at the
+* operating point, and the current falls at 3.0 V, where the pair has more room and the
+* clamps then conduct less at the LO peaks. The switch XMTS sits at QTH's emitter, so
 * in power-down only TE floats and the resistor rests at VSS; a resistor floating below an
 * open switch stops the I/Q wake-up transient just after PD rises. XCTE spreads QTH's turn-on
 * and turn-off at the enable edges over a few ns instead of one time step.
