@@ -5,10 +5,11 @@ divider: division, LO amplitude at both quads, self-oscillation and VCE of the L
 .include ../spice/lo_divider.spice
 
 * SOLVER
-* KLU with 1 pS from every node to ground: the same time points and figures as Sparse in about
-* 40% less time. KLU alone failed the iq deck's operating point at slow. This deck includes the
-* schematic core, so its netlist order is fixed, and it converged at every corner in CI.
-.option klu rshunt=1e12
+* Sparse with 1 pS from every node to ground. On KLU, with the same shunt, the operating point
+* failed at typical in a CI run and for some runs whose temperature moved by a millikelvin,
+* and on Sparse for none of those tried, with the same figures in about 17% more time (design
+* notes, "Operating points that rest on rounding").
+.option rshunt=1e12
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

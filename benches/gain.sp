@@ -4,7 +4,7 @@ gain: conversion gain with static enables and a short carrier run
 .include ../spice/if_amp.spice
 
 * SOLVER
-* Sparse, not KLU as in the decks that start in power-down. KLU has no absolute pivot
+* Sparse, as in every deck. KLU has no absolute pivot
 * tolerance, and its operating point with the enables on failed for 13 of 50 slightly
 * resized cores at slow and for one supply mismatch sample at typical, where Sparse
 * converged every time.

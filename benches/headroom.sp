@@ -2,7 +2,9 @@ headroom: largest collector-emitter voltage of any HBT through power-down, wake-
 .include ../spice/csmixer.spice
 
 * SOLVER
-.option klu
+* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
+* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
+* points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -2,7 +2,9 @@ headroom_rf: largest collector-emitter voltage of any HBT through power-down and
 .include ../spice/csmixer.spice
 
 * SOLVER
-.option klu
+* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
+* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
+* points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -3,7 +3,7 @@ iq: gain, imbalance, quadrature, LO amplitude and operating point of the I/Q top
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* Sparse, as in the other decks that start with the enables on. KLU with 1 pS from every node
+* Sparse, as in every deck. KLU with 1 pS from every node
 * to ground took half the time for the same time points and figures, but its operating point
 * failed on 5 of the 16 runs of a CI run, though the same runs had converged on a netlist of
 * the core extracted in another order.

@@ -5,7 +5,9 @@ iq_pdcur: supply current of the I/Q top in power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SOLVER
-.option klu
+* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
+* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
+* points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -3,7 +3,9 @@ iq_wake: gain and common mode of both paths of the I/Q top through the wake-up, 
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-.option klu
+* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
+* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
+* points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
