@@ -115,7 +115,7 @@ The DVDD current is the routed sequencer's, simulated from the kit's transistor 
 | Sequencer routing violations | detailed routing | 0 | 0 | | | flow bench |
 | Logic bench failures, unknown outputs after reset | model and RTL in Icarus Verilog | 0, 0 | 0, 0 | | | logic bench |
 
-doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit f292ff3, whose circuit is that of 2eb1c45). Every figure there meets its row, and two runs gave no figure: the power-down bench's operating point failed at the crossings of slow MOS with fast resistors, capacitors and HBTs and of fast MOS with slow ones (3.3 V, 27 C), where the record of 891a6ae read 0.0015 and 0.058 uA; the CI rows of the decks that start in power-down were not affected, and the cause is open (design notes). The lowest gain is 16.56 dB (slow, 3.0 V, 125 C), the largest power-down current 1.43 uA (fast, 3.0 V, 125 C), the largest HBT VCE 1.420 V (slow, 3.6 V, -40 C, of the two crossings at 3.6 V where the headroom bench runs; the row vce_max_slow_hot gives 1.456 V at slow, 3.6 V and 125 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.92 dB (slow, 3.0 V, 125 C).
+doc/crossings.md records the shortest bench of each block at eight crossed corners, with the extracted core (`make crossings` at commit f292ff3, whose circuit is that of 2eb1c45). Every figure there meets its row, and two runs gave no figure: the power-down bench's operating point failed at the crossings of slow MOS with fast resistors, capacitors and HBTs and of fast MOS with slow ones (3.3 V, 27 C), where the record of 891a6ae read 0.0015 and 0.058 uA; the CI rows of the decks that start in power-down were not affected. With the power-down pull-ups on QTH's and the clamp replica's emitters and the deck on Sparse (commit b44e981), both runs converge and read 0.0015 and 0.058 uA again (`signoff sim crossings/crossings.toml pdcur` at those two crossings; the rest of the record was not rerun, design notes). The lowest gain is 16.56 dB (slow, 3.0 V, 125 C), the largest power-down current 1.43 uA (fast, 3.0 V, 125 C), the largest HBT VCE 1.420 V (slow, 3.6 V, -40 C, of the two crossings at 3.6 V where the headroom bench runs; the row vce_max_slow_hot gives 1.456 V at slow, 3.6 V and 125 C), the lowest differential and CMFB phase margins 71.3 and 58.7 degrees (fast, 3.6 V, -40 C), and the worst noise estimate 12.92 dB (slow, 3.0 V, 125 C).
 
 ## I/Q version
 

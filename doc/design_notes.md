@@ -78,7 +78,7 @@ Each entry is a failure met while bringing up the first whole circuit, with its 
   | Three repeated units, XQCR as three separate HBTs, 4 x 18u | 1.466 | the same figures, but the headroom_rf deck failed its power-down operating point at typical, 3.6 V and 125 C on six extractions of the core, and the headroom deck on the one tried; there the kept circuit, with a three-emitter XQCR, converges on all six and the circuit of 80023c2 on the one tried, and both converge on the same six extractions at every CI condition of the headroom, headroom_rf, mixer, pdcur, divider_wake and iq_pdcur decks, which start in power-down |
   | The kept circuit with XQCR's thermal node on VSS, as QTH's | - | the two crossings below converged, and VCL moved by at most 0.1 mV at the seven operating points above, but the mixer deck's power-down operating point at typical, a CI condition, failed on one of the five extractions of the core tried, with NaN in ngspice's temperature limiting (operating point only) |
 
-  PMOS pull-ups on XQCR's and QTH's emitters in power-down did not remove the failure of the variant with three separate HBTs at typical, 3.6 V and 125 C. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there. In `make crossings` at f292ff3 the power-down bench's operating point failed at two crossings at 3.3 V and 27 C, slow MOS with fast resistors, capacitors and HBTs and fast MOS with slow ones, after gmin and source stepping, with the tail-gate string's nodes named singular and NaN in ngspice's temperature limiting. It failed there on all six extractions tried, and converged on the circuit of 80023c2 and on the variant with three separate XQCR HBTs (scratch `signoff sim crossings/crossings.toml pdcur`). A PMOS pull-up on XQCR's emitter or on QTH's, or both, or XQCR's thermal node on VSS let both converge, but none held every CI condition of the decks that start in power-down on the six extractions: the pull-up on XQCR's emitter failed the headroom and mixer decks at fast on three of them and the pdcur deck on two, both pull-ups together the mixer deck at typical on one, and the thermal node on VSS the same on one of five (table above; the pull-up on QTH's emitter alone was tried on one extraction). The kept circuit holds every CI condition on all six. Which netlist converges where moves with small changes that leave the operating point as it was, so the cause is taken to be numerical and is open, and both crossings stand without a figure in doc/crossings.md.
+  PMOS pull-ups on XQCR's and QTH's emitters in power-down did not remove the failure of the variant with three separate HBTs at typical, 3.6 V and 125 C. A power-down operating point at typical, 3.0 V and -40 C fails in the headroom_rf deck on the circuit of 80023c2 as well as on the kept one; no CI row runs there. In `make crossings` at f292ff3 the power-down bench's operating point failed at two crossings at 3.3 V and 27 C, slow MOS with fast resistors, capacitors and HBTs and fast MOS with slow ones, after gmin and source stepping, with the tail-gate string's nodes named singular and NaN in ngspice's temperature limiting. It failed there on all six extractions tried, and converged on the circuit of 80023c2 and on the variant with three separate XQCR HBTs (scratch `signoff sim crossings/crossings.toml pdcur`). A PMOS pull-up on XQCR's emitter or on QTH's, or both, or XQCR's thermal node on VSS let both converge, but none held every CI condition of the decks that start in power-down on the six extractions: the pull-up on XQCR's emitter failed the headroom and mixer decks at fast on three of them and the pdcur deck on two, both pull-ups together the mixer deck at typical on one, and the thermal node on VSS the same on one of five (table above; the pull-up on QTH's emitter alone was tried on one extraction). The kept circuit holds every CI condition on all six. Which netlist converges where moves with small changes that leave the operating point as it was, so the cause is taken to be numerical and is open, and both crossings stand without a figure in doc/crossings.md. Those emitters were left to junction leakage in power-down, and with PMOS pull-ups on both and every deck on Sparse both crossings converge, at 0.0015 and 0.058 uA (`signoff sim crossings/crossings.toml pdcur` at b44e981; see "Operating points that rest on rounding"); doc/crossings.md is the record of f292ff3 and was not rerun.
 
 ## Layout
 
@@ -296,10 +296,29 @@ For the real-number model this means:
 - **CPU time of the whole circuit.** With reltol=1e-4, the XSPICE sequencer (which forces trtol to 1) and the 2.4 GHz carrier, ngspice took 3 ps steps and 7 minutes of CPU for 600 ns at typical. With reltol=1e-3 (the ngspice default) the median step is 8 ps and the same run takes 4 minutes. Every bench now runs at reltol=1e-3.
 
 - **IIP3 moved by 4.5 dB with the measurement window.** With the LO pulse period of the gain bench (420.17 ps, 2.379988 GHz), the IF tones sit 12 kHz off their 5 MHz bins, and each 197 mV wanted tone leaks about 0.5 mV into the IM3 bins of a 200 ns window. As the window start moved in 25 ns steps, the 15 MHz product read 0.30 to 0.86 mV, so IIP3 from that product read -1.9 to -6.4 dBm and from the worse product -3.7 to -6.9 dBm (scratch two-tone deck run to 805 ns, typical), which is where the -4.6 dBm first quoted for the transistors came from. The two-tone deck now gives the LO period to 1e-8 (420.16807 ps), and the IM3 stays between 0.388 and 0.393 mV for every window start from 70 ns on (IIP3 -2.98 dBm from 150 ns). A 50 ns gain window puts the 20 MHz tone only 0.0006 of a bin off, so the gain benches keep 420.17 ps.
-- **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run.
+- **Operating point failed at slow in the core's sign-off run** once the clamps went to 44u (`signoff run signoff/core.toml -j 2` at commit 0bdc8a8, gain bench at slow: gmin stepping, source stepping and the transient operating point all failed), while typical and fast passed. The circuit was not at fault, since moving the tail or clamp width by 0.1u let it converge. KLU has no absolute pivot tolerance, and its gmin stepping failed for 13 of 50 cores whose tail or clamp width was moved in 0.01u steps (scratch .op of the slow gain deck), and for 1 of 20 at typical. Sparse converged for all 50. Finding the operating point with Sparse and switching to KLU for the transient is not enough, because the transient takes its own operating point from a cold start: on the second supply mismatch sample at typical, KLU failed there after Sparse had converged, and the deck on KLU throughout failed as well. The gain, two-tone and supply decks, which start with the enables on, are back on Sparse throughout. Their figures at typical are the same to the last printed digit (17.756 dB gain, -1.901 dBm IIP3), and they take more CPU: 158 against 117 s for the gain bench and 207 against 163 s for the two-tone bench at typical, and 17.5 against 12.3 minutes for the four samples at -10 dBm (each pair on the same machine under similar load). The headroom, mixer and pdcur decks start in power-down and keep KLU. Their operating points converged at all three corners with the resized core (scratch .op of each run deck), and their transients were not run. They went to Sparse later (see "Operating points that rest on rounding").
 
 - **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm. With the sine LO at its true power the same point ran through on the gain bench's 10 ps limit, and the range is -16 to -4 dBm at every corner (`make lo-range` at 43d74cc). The stop belongs with the Newton failures of a wide step across a limiter edge (see "Sine LO and the cost of the I/Q rows").
 - **The device that ngspice names is not the cause.** The LO-range case that stopped at fast (LO at -3 dBm in a scratch run, stopping 30 ns in) was run again with a 0.15 pF MIM from the clamp replica's base to VCC, and again with one from its emitter to VCC. Both stopped at the same time, now naming the limiter's input HBT. The replica's base, emitter and gate nodes were saved up to the stop and moved by under 20 mV, with nothing growing. The stop comes at an LO edge with both the LO and RF strong, in the fast HBT models at 125 C, and its cause is open. Neither capacitor was kept.
+
+- **Operating points that rest on rounding.** The CI run of 142c9a0 ended SIGNOFF FAIL: the divider bench at typical gave no time points after 11 s of CPU, so the divider rows had no figure there. The same deck, with the same netlist, converged on this machine in the CI run of 2eb1c45 and again in a single run, so the failure came from the other machine's rounding. To measure how near each operating point stands to such a failure, each deck's run deck as signoff writes it was copied with its control block cut to a bare `op`, and run again at each CI condition with the temperature moved by 0 to 0.1 K and the supply by 0 to 0.3 mV, tens of times (scratch ngspice runs on one extraction of the core). On KLU every deck that starts in power-down failed some of these, and the divider deck too. Where a run failed, the log shows a singular matrix on an internal node of an rppd resistor or of a PSP transistor, then NaN in ngspice's temperature limiting, after which gmin stepping, source stepping and the transient operating point all fail. Sparse failed the mixer deck at typical as well. In power-down two nodes of bias_core_bias were left to junction leakage: QTH's emitter TE, below its open switch, and the replica's emitter ECR, above PMOS diodes whose gate and drain sit at VCC. Two 0.5u PMOS pull-ups on EN now hold both at VCC in power-down, where QTH and XQCR are then off with no bias, and every deck runs on Sparse. The runs that failed, of those tried (first number KLU, second Sparse):
+
+  | Deck, CI condition | Before, KLU | Before, Sparse | Pull-ups, KLU | Pull-ups, Sparse |
+  |---|---|---|---|---|
+  | divider, typical | 6 of 120 | 0 of 120 | 1 of 30 | 0 of 30 |
+  | divider, fast | 8 of 60 | 0 of 60 | 6 of 30 | 0 of 30 |
+  | divider, slow at 3.0 and 3.6 V, typical at 3.6 V | 5 of 180 | 0 of 180 | | |
+  | mixer, typical | 15 of 50 | 7 of 20 | 1 of 60 | 0 of 50 |
+  | mixer, slow and fast | 0 of 100 | 0 of 40 | 2 of 60 | 0 of 60 |
+  | pdcur, fast | 2 of 30 | 0 of 60 | 1 of 30 | 0 of 30 |
+  | headroom, slow at 125 C | 1 of 20 | 0 of 60 | 16 of 30 | 0 of 30 |
+  | headroom, typical | 1 of 20 | 1 of 60 | 0 of 30 | 0 of 30 |
+  | headroom, slow at -40 C and fast | 0 of 40 | 0 of 100 | | 0 of 40 |
+  | headroom_rf, slow at 125 C | 1 of 20 | 0 of 60 | 16 of 30 | 0 of 30 |
+  | iq_pdcur, fast | 0 of 50 | 0 of 20 | | 0 of 20 |
+  | divider_wake, three corners | | 0 of 60 | | 0 of 60 |
+
+  The failures fall in bands of temperature a few millikelvin wide, and the supply moves them little, so the table gives their rate and not a bound. The figures did not move: the divider bench at typical on Sparse read the same digits as on KLU, and took 7.2 against 6.2 CPU-minutes for its two runs; headroom_rf at slow, 3.6 V and 125 C read 1.465771 V on Sparse and on KLU (13.0 and 10.5 CPU-minutes, side by side), and 1.465736 V with the pull-ups; the mixer bench at typical read the same gain, power and short ratio on both solvers (11.5 and 9.6 CPU-minutes) and with the pull-ups, and the wake-up gain error 0.000206 dB; divider_wake at fast read 1.0588 V and pdcur at fast 1.6836 uA with the pull-ups (`signoff sim` on scratch copies). The iq deck, on Sparse with the enables on, failed 1 of 20 at slow, 3.6 V and 125 C (the condition of the row iq_vce_max_slow_hot) before the pull-ups and 2 of 20 with them (1 of 40 with a 1 pS shunt on every node), and none of 80 at typical, slow and fast, so its operating point keeps a small risk of the same kind, whose cause is open.
 
 ### Cost of sign-off
 
@@ -321,7 +340,7 @@ The CI run of commit e32f219 spent about 560 CPU-minutes in simulation, with the
 
 - **The supply tone from the operating point** differs by up to 7% a sample from the tone measured after a whole wake-up, with the same mismatch draws (the IF offset of sample 2 reads 5.29 mV against 5.26 mV). The tone from the operating point is settled to within 6 uV from 50 ns on, so the difference lies in the state after the wake-up and not in the new run's settling. The worst of the three samples run both ways moved by 0.004 mV.
 - **The headroom deck took 20 ps steps through 2.15 us of wake-up with no carrier.** With no step limit, the LO pulse's own breakpoints and the truncation error set the step from 2.15 us on. trtol at 7 in this deck as well halved its time points again but moved the VCE peaks by up to 4.6 mV (the pair's at -30 dBm), because a coarser step misses the top of each peak, so the deck keeps trtol at 1.
-- **KLU failed where Sparse converged.** KLU's operating point with the enables on failed for 13 of 50 slightly resized cores at slow, and its transient failed on one supply mismatch sample (see the entry above), so the gain, two-tone and supply decks stay on Sparse. The mixer, headroom and pdcur decks start in power-down, where every run so far converged on KLU.
+- **KLU failed where Sparse converged.** KLU's operating point with the enables on failed for 13 of 50 slightly resized cores at slow, and its transient failed on one supply mismatch sample (see the entry above), so the gain, two-tone and supply decks stay on Sparse. The mixer, headroom and pdcur decks start in power-down, where every run so far converged on KLU. They have since gone to Sparse as well ("Operating points that rest on rounding").
 - **A 20 ps step limit in the mixer bench, withdrawn.** At typical the 20 ps step read the gain 0.1 dB low, as the kit's note gives for the gain bench, and left the wake-up errors under 1e-4 dB, because they compare windows of the same run. With no step limit below the LO's breakpoints (1 ns, as in the headroom deck) the run took 8.7 minutes, but the gain read 0.34 dB low and the wake-up gain error rose to 0.049 dB from window-to-window noise (scratch copies of the deck at typical, commit eb4c6c7). In the CI run of 330804f the 20 ps deck stopped at fast, 310 ns into the run, with ngspice's "timestep too small", naming the clamp replica's HBT in bias_bank, so three mixer rows had no figure there. The mixer bench went back to 10 ps, on which every corner has run in every CI run so far. That CI run took 22.9 minutes and 170 CPU-minutes of simulation with the fast mixer run stopped early, so the 20 ps step would have met both targets of the cost of sign-off.
 - **The supply tone from 50 ns.** The first 150 ns of a 200 ns run are the whole of a 150 ns run, because the step limit, not the stop time, sets the steps. The tone read from 50 to 100 ns of the CI run's 20 waveforms, against the one from 100 to 150 ns, moved by at most 6.2 uV a sample. Two samples run to 150 ns gave the same figures to the last digit printed (0.14153 and 0.37322 mV, `signoff sim --samples 2` at 330804f).
 - **The two-tone windows from 100 ns.** Read from the CI run's 355 ns waveforms, a window from 100 ns gives IIP3 0.014 to 0.020 dB higher than one from 150 ns at the three corners, because the IM3 products keep settling by about 0.5% over that time. A 305 ns run at typical gave the same figures as the reading of the longer waveform (`signoff sim` at 330804f). The model's core run uses the same window, and its IIP3 rose by 0.025 dB at typical.
