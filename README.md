@@ -19,7 +19,7 @@ The IP has two top cells. `csmixer` is the single-path mixer below, and `csmixer
 
 ## Results
 
-The figures below are from the CI sign-off run of commit 2eb1c45 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 26 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS: every row was met and all four planted faults were caught. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
+The figures below are from the CI sign-off run of commit 25da812 (`make test` through `.ci/run` on a fresh clone with an empty HOME, 26 Dec 2026), with the drawn mixer_core extracted (capacitance only, each finger group as one device) and the other blocks as schematics with estimated wire loads. Both configurations ended SIGNOFF PASS: every row was met and all four planted faults were caught. Every bench drives its LO with a sine at its available power, 0.283 V peak EMF differential at -10 dBm. Earlier runs drove a 0.2 V trapezoid labelled -10 dBm, about 0.9 dB weaker and with sharper edges, so some figures moved (design notes, "Sine LO and the cost of the I/Q rows").
 
 | Figure | Specification | typical | slow | fast |
 |---|---|---|---|---|
@@ -31,12 +31,12 @@ The figures below are from the CI sign-off run of commit 2eb1c45 (`make test` th
 | Active power at 3.3 V (mW) | at most 45 | 37.3 | | |
 | Gain error 2 us after PD falls (dB) | at most 1 | 0.0002 | 0.0007 | 0.00003 |
 | Output common-mode error 2 us after PD falls (mV) | at most 20 | 0.0003 | 0.0014 | 0.00008 |
-| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.37 | | |
+| Differential IF tone from 50 mV at 20 MHz on VCC, worst of 20 samples (mV) | at most 0.9 | 0.49 | | |
 | Power-down current at 3.6 V and 125 C, VCC and DVDD with the routed sequencer's cells (uA) | at most 2 | | | 1.68 |
 | Largest HBT VCE at 3.6 V, headroom bench (V) | at most 1.5 | 1.363 | 1.420 | 1.295 |
 | The same at 125 C (V) | at most 1.5 | | 1.456 | |
 | The same at 125 C through a wake-up with RF at -10 dBm and LO at -4 dBm running, headroom_rf bench (V) | at most 1.5 | | 1.466 | |
-| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.44 | |
+| gm pair VCE at -10 dBm, 3.6 V, worst of 10 mismatch samples (V) | at most 1.5 | | 1.45 | |
 | Differential loop phase margin (deg) | at least 55 | 74.7 | 74.9 | 76.0 |
 | CMFB loop phase margin, SHORT released / asserted (deg) | at least 45 | 62.0 / 62.1 | 59.2 / 59.6 | 60.1 / 59.8 |
 | DSB noise figure, .noise estimate (dB) | at most 14 (stretch) | 11.51 | 11.30 | 11.94 |
@@ -69,14 +69,14 @@ The conversion gain at slow process, 125 C and 3.0 V, where the tail has least h
 | IFQP, IFQN | output | quadrature IF; for an RF above the LO it leads the in-phase IF by 90 degrees |
 | IREF, PD, CLK, READY | | as csmixer |
 
-The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit 2eb1c45 (26 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
+The rows of the I/Q version are the project's own, in `signoff/mixer.toml` beside the locked rows, on the same corners. The figures below are from the CI run of commit 25da812 (26 Dec 2026, `.ci/run` on a fresh clone with an empty HOME), with both cores extracted from the drawn layout and the other blocks as schematics with estimated wire loads. Every LO in these benches is a sine at its available power, 0.283 V peak EMF differential at -10 dBm.
 
 | Figure | Row limit | typical | slow | fast | Bench |
 |---|---|---|---|---|---|
 | Conversion gain of I / Q, -30 dBm RF, LO -10 dBm (dB) | at least 12 | 17.76 / 17.76 | 18.05 / 18.05 | 17.05 / 17.05 | iq |
 | Gain imbalance, no mismatch (dB) | at most 0.1 | 0.0001 | 0.0001 | 0.0001 | iq |
 | Q phase error from 90 degrees, no mismatch (deg) | at most 1 | 0.0002 | 0.0002 | 0.0002 | iq |
-| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 39.0 | | | iq |
+| Image rejection, worst of 10 mismatch samples (dB) | at least 30 | 35.7 | | | iq |
 | LO at the quad bases, LO -10 dBm, smaller of I and Q (V peak) | at least 0.30 | 0.379 | 0.396 | 0.356 | iq |
 | LO at the quad bases, LO -4 dBm, RF -10 dBm, 3.6 V, larger of I and Q (V peak) | at most 0.45 | 0.385 | 0.417 | 0.352 | iq |
 | Largest HBT VCE, LO -4 dBm, RF -10 dBm, 3.6 V (V) | at most 1.5 | 1.346 | 1.403 | 1.279 | iq |
@@ -141,7 +141,7 @@ CI runs `.ci/run`, which checks the tools, calls `make setup` and then `make tes
 
 ## CPU time
 
-Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after nine recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The run of 891a6ae, the first to pass with the rows at slow process, 3.6 V and 125 C, took 42.1 minutes and 310 CPU-minutes (280 by `times`). Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
+Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims at 30 minutes on 8 cores for the whole of `.ci/run`, with at most 200 CPU-minutes of simulation. Neither is met after eleven recorded CI runs with the I/Q rows, and the best figures of a run that ended SIGNOFF PASS are those of 8c294bc. The CI run of commit 8c294bc, with every row of both tops, took 36.8 minutes and 268 CPU-minutes by ngspice's accounting (255 by `times`), against 68 minutes and about 500 CPU-minutes for the first run with the I/Q rows. The run of 891a6ae, the first to pass with the rows at slow process, 3.6 V and 125 C, took 42.1 minutes and 310 CPU-minutes (280 by `times`). Two of its runs are new, the headroom and iq runs at slow process, 3.6 V and 125 C (2.6 and 4.7 CPU-minutes). The rest of the rise is the tracking HBT of the clamp reference, whose branch adds 190 equations to the iq deck's 3076 over its two bias banks, and the spread of single runs on this machine: side by side at 64a05c5 and 891a6ae, `signoff sim` runs took 885 and 966 seconds of ngspice analysis for the iq run at slow, 3.6 V, LO -4 dBm and RF -10 dBm, 161 and 172 for the core configuration's gain run at slow, and 307 and 300 for the iq run at typical, while the same iq run at slow took 630 CPU-seconds in the CI run of 8c294bc and 794 in that of 891a6ae.
 
 | CI run | Commit | Wall on 8 cores | Simulation CPU, ngspice's accounting | CPU of all of .ci/run, `times` | Verdict |
 |---|---|---|---|---|---|
@@ -156,8 +156,12 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | the tracking HBT's switch at its emitter | c4b490c | 35.6 min | 254.2 min, with one planted-fault run stopped at 64 ns of its wake-up deck | 242.3 min | SIGNOFF FAIL, every row met; that planted-fault run gave no figure (design notes) |
 | the capacitor on the tracking HBT's emitter | 20939e4 | 39.2 min | 277.4 min | 265.0 min | SIGNOFF PASS |
 | clamp gate replica of three units, and the headroom_rf row | 2eb1c45 | 56.5 min | 365.4 min | 337.0 min | SIGNOFF PASS; `make sweeps` ran beside its first 15 minutes |
+| the same circuit, records and documents, on the project's CI machine | 142c9a0 | 56.8 min, core count not printed | 366.2 min | 346.6 min | SIGNOFF FAIL, the divider run at typical stopped at its operating point on KLU, which converged on this machine (design notes, "Operating points that rest on rounding") |
+| power-down pull-ups on two emitters of the clamp reference, every deck on Sparse | 25da812 | 74.6 min | 488.5 min | 463.5 min | SIGNOFF PASS |
 
-The CI run of 2eb1c45 took longer than any passing run since e014d0f, and doc/ci_cost.md holds every run of it. Its one new run, headroom_rf at slow process, 3.6 V and 125 C, took 10.3 CPU-minutes on its 15 ps step through 1.55 us of carrier. Its row follows the locked rows in the configuration, so the run started 38 minutes in, was the last run of the rows, and ran alone for most of its 10 minutes; starting it among the first runs is the lever for that wall time, and it was not tried. Every other run took the same time points as in the run of 891a6ae and from 20% less to 30% more CPU (the iq runs 118.9 against 96.8 CPU-minutes in all). The circuit added four MOS to each clamp gate. `make sweeps` (10.6 CPU-minutes) ran beside the first 15 minutes, and no side-by-side runs were made to part the circuit's share from the load of the machine.
+The CI run of 25da812 took 74.6 minutes and 488.5 CPU-minutes, the most of any passing run in the table, and doc/ci_cost.md holds every run of it. Each run took within 0.1% of the time points of the run of 2eb1c45, made on the same machine five hours earlier. The decks that went from KLU to Sparse took 54 CPU-minutes more in all (mixer 61.4 against 39.8, headroom 31.8 against 17.1, divider 27.2 against 17.1, headroom_rf 13.9 against 10.3, iq_pdcur 6.4 against 4.0 and pdcur 5.0 against 3.6), where single runs side by side had shown Sparse 17 to 23% slower than KLU (design notes). The decks that did not change took 10 to 39% more as well (iq 164.7 against 118.9, gain 39.9 against 33.1, supply 31.8 against 27.3, divider_wake 26.1 against 22.2, model 30.3 against 27.6), so part of the rise is the load or speed of the machine, and no run here parted it from the solver's share. Sparse stays for its operating points: on KLU the divider run failed in the project's CI run of 142c9a0.
+
+The CI run of 2eb1c45 took longer than any passing run before it since e014d0f. Its one new run, headroom_rf at slow process, 3.6 V and 125 C, took 10.3 CPU-minutes on its 15 ps step through 1.55 us of carrier. Its row follows the locked rows in the configuration, so the run started 38 minutes in, was the last run of the rows, and ran alone for most of its 10 minutes; starting it among the first runs is the lever for that wall time, and it was not tried. Every other run took the same time points as in the run of 891a6ae and from 20% less to 30% more CPU (the iq runs 118.9 against 96.8 CPU-minutes in all). The circuit added four MOS to each clamp gate. `make sweeps` (10.6 CPU-minutes) ran beside the first 15 minutes, and no side-by-side runs were made to part the circuit's share from the load of the machine.
 
 The two runs that the targets were measured on, before and after the levers of the design notes ("Sine LO and the cost of the I/Q rows"):
 

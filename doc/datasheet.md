@@ -2,7 +2,7 @@
 
 The macro downconverts a 2.40 GHz RF input to a 20 MHz differential IF. An LO limiter squares the LO and drives a switching quad of npn13G2 through MIM coupling. A degenerated npn13G2 pair converts the RF voltage to current, and PMOS bleed sources inject 65% of that current at its collectors, so the quad and its rppd loads carry only 0.7 mA a side. A folded-cascode OTA with resistive feedback drives the IF pins. A bias bank fed from IREF biases every block and powers it down, and a small sequencer on a 40 MHz clock wakes the macro up.
 
-Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit 2eb1c45 (26 Dec 2026, `make test` through `.ci/run` on a fresh clone), in which every LO is a sine at its available power (0.283 V peak EMF differential at -10 dBm), every row was met and all four planted faults were caught (README, results). The records (the crossed corners, the LO range, the temperature points, the gain at -15 and -10 dBm, the model's parameter files and `make sweeps`) were run on the same circuit, at commits d9702ef to f292ff3, and the wake-up plot is read from the CI run.
+Each figure below names its source: the extracted layout (the drawn mixer_core, capacitance only, with the other blocks as schematics with estimated wire loads), the schematic, or the real-number model. Unless a line says otherwise, a figure comes from the CI run of commit 25da812 (26 Dec 2026, `make test` through `.ci/run` on a fresh clone), in which every LO is a sine at its available power (0.283 V peak EMF differential at -10 dBm), every row was met and all four planted faults were caught (README, results). The records (the crossed corners, the LO range, the temperature points, the gain at -15 and -10 dBm, the model's parameter files and `make sweeps`) were run on the circuit of 2eb1c45, at commits d9702ef to f292ff3; it differs from the circuit of 25da812 only by two PMOS pull-ups that hold two emitters of the clamp reference at VCC in power-down (design notes, "Operating points that rest on rounding"). Of the records, only the model's parameter files were made again on the new circuit (`make model-params` at b44e981, which moved them in the sixth digit), and the others were not rerun. The wake-up plot is read from the CI run.
 
 ## Ports
 
@@ -35,7 +35,7 @@ READY rises about 1.34 us after PD falls. PD high takes every enable, SHORT and 
 
 ![IF output through wake-up](wakeup.png)
 
-The plot shows the differential IF amplitude at 20 MHz and the output common mode of each 50 ns window, stepped by 5 ns, in the mixer bench at typical with the extracted core (the CI run of 2eb1c45, reduced by `make wakeup` to doc/data/wakeup.csv).
+The plot shows the differential IF amplitude at 20 MHz and the output common mode of each 50 ns window, stepped by 5 ns, in the mixer bench at typical with the extracted core (the CI run of 25da812, reduced by `make wakeup` to doc/data/wakeup.csv).
 
 ## Performance
 
@@ -96,11 +96,11 @@ The noise figure is an estimate from .noise, because ngspice has no periodic noi
 | Active power | 3.3 V | at most 45 mW | 37.3 mW | | | extracted layout, mixer bench |
 | Power-down current, VCC and DVDD | 3.6 V, DVDD 1.32 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.68 uA | extracted layout and the routed sequencer's standard cells, pdcur bench |
 | of which VCC / DVDD | the same | | | | 0.18 / 1.50 uA | the same |
-| Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.37 mV | | | extracted layout, supply bench |
+| Supply rejection | 50 mV peak at 20 MHz on VCC, static enables from the operating point, worst of 20 mismatch samples | at most 0.9 mV | 0.49 mV | | | extracted layout, supply bench |
 | Largest HBT VCE | 3.6 V, power-down, wake-up, then RF up to -10 dBm | at most 1.5 V | 1.363 V | 1.420 V | 1.295 V | extracted layout, headroom bench |
 | the same | 125 C, the rest as above | at most 1.5 V | | 1.456 V | | extracted layout, headroom bench |
 | the same | 3.6 V, 125 C, wake-up from power-down with RF at -10 dBm and LO at -4 dBm running | at most 1.5 V | | 1.466 V | | extracted layout, headroom_rf bench |
-| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.44 V | | extracted layout, gain bench |
+| gm pair VCE at -10 dBm | 3.6 V, static enables, worst of 10 mismatch samples | at most 1.5 V | | 1.45 V | | extracted layout, gain bench |
 
 The DVDD current is the routed sequencer's, simulated from the kit's transistor netlists of its standard cells (flow/wake_seq_routed.spice) at the fast corner and 125 C. It is leakage, mostly of the 11 flip-flops. The flow's own power report at the fast Liberty, which is characterised at -40 C, gives 0.03 uA.
 
@@ -138,14 +138,14 @@ The divider's master latch drives the I quad and its slave latch the Q quad, so 
 
 ### Figures
 
-Unless a line says otherwise, the figures come from the CI run of commit 2eb1c45 (26 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
+Unless a line says otherwise, the figures come from the CI run of commit 25da812 (26 Dec 2026), with both mixer cores extracted from the drawn layout (capacitance only) and the divider, IF amplifiers and bias bank as schematics with estimated wire loads. The enables are static from the operating point, and the LO is a sine at its available power.
 
 | Figure | Condition | Limit (project row) | typical | slow | fast | Source |
 |---|---|---|---|---|---|---|
 | Conversion gain, I and Q | -30 dBm RF at 2.40 GHz to 20 MHz, LO -10 dBm at 4.76 GHz | at least 12 dB | 17.76 / 17.76 dB | 18.05 / 18.05 dB | 17.05 / 17.05 dB | extracted cores, iq bench |
 | Gain imbalance | no mismatch | at most 0.1 dB | 0.0001 dB | 0.0001 dB | 0.0001 dB | extracted cores, iq bench |
 | Q phase less +90 degrees | no mismatch, signed | at most 1 deg | -0.0002 deg | -0.0002 deg | -0.0002 deg | extracted cores, iq bench |
-| Image rejection | worst of 10 mismatch samples | at least 30 dB | 39.0 dB | | | extracted cores, iq bench |
+| Image rejection | worst of 10 mismatch samples | at least 30 dB | 35.7 dB | | | extracted cores, iq bench |
 | LO at the quad bases, smaller of I and Q | LO -10 dBm | at least 0.30 V peak | 0.379 V | 0.396 V | 0.356 V | extracted cores, iq bench |
 | LO at the quad bases, larger of I and Q | LO -4 dBm, RF -10 dBm, 3.6 V | at most 0.45 V peak | 0.385 V | 0.417 V | 0.352 V | extracted cores, iq bench |
 | LO at the quad bases, divider alone | 4.76 GHz, -16 to -4 dBm, 3.6 V | 0.30 to 0.45 V peak | 0.387 to 0.395 V | 0.419 to 0.429 V | 0.353 to 0.364 V | extracted cores as loads, divider bench |
@@ -158,7 +158,7 @@ Unless a line says otherwise, the figures come from the CI run of commit 2eb1c45
 | Active power | 3.3 V | at most 80 mW | 77.1 mW | | | extracted cores, iq bench |
 | Power-down current, VCC and DVDD | 3.6 V, 125 C, CLK, LO and RF running | at most 2 uA | | | 1.85 uA (0.35 VCC, 1.50 DVDD) | extracted cores and the routed sequencer's cells, iq_pdcur bench |
 
-The mismatch samples of the image rejection read from 39.0 to 54.9 dB in the CI run of 2eb1c45. Each added or merged device makes every sample draw other values, with the same statistics (design notes). In the draw of commit 83c0450 they read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
+The mismatch samples of the image rejection read from 35.7 to 56.7 dB in the CI run of 25da812, and from 39.0 to 54.9 dB in that of 2eb1c45. Each added or merged device makes every sample draw other values, with the same statistics (design notes). In the draw of commit 83c0450 they read from 37.7 to 59.9 dB, with gain ratios up to 0.17 dB and phase errors up to 1.02 degrees. The divider's input buffer sets most of the phase error, because its offset moves the crossings of the input sine and with them the duty cycle of the clock, so the buffer pair is made of four units a side.
 
 The whole I/Q wake-up through the sequencer is a record outside CI, `make iq-wake`, in doc/iq_wake.md. It has no figure yet, because the run stopped in the divider at the release of SHORT at every corner (design notes). A scratch copy of its deck with RF at -10 dBm and LO at -4 dBm, cut at 1.3 us, read 1.430 V as the largest HBT VCE through the wake-up at slow process, 3.6 V and 125 C (`signoff sim` at d9702ef, design notes). The I and Q gain against LO power (a plan row, iq_lo_range) is not built yet and stands in signoff/pending.
 
