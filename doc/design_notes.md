@@ -318,7 +318,7 @@ For the real-number model this means:
   | iq_pdcur, fast | 0 of 50 | 0 of 20 | | 0 of 20 |
   | divider_wake, three corners | | 0 of 60 | | 0 of 60 |
 
-  The failures fall in bands of temperature a few millikelvin wide, and the supply moves them little, so the table gives their rate and not a bound. The figures did not move: the divider bench at typical on Sparse read the same digits as on KLU, and took 7.2 against 6.2 CPU-minutes for its two runs; headroom_rf at slow, 3.6 V and 125 C read 1.465771 V on Sparse and on KLU (13.0 and 10.5 CPU-minutes, side by side), and 1.465736 V with the pull-ups; the mixer bench at typical read the same gain, power and short ratio on both solvers (11.5 and 9.6 CPU-minutes) and with the pull-ups, and the wake-up gain error 0.000206 dB; divider_wake at fast read 1.0588 V and pdcur at fast 1.6836 uA with the pull-ups (`signoff sim` on scratch copies). The iq deck, on Sparse with the enables on, failed 1 of 20 at slow, 3.6 V and 125 C (the condition of the row iq_vce_max_slow_hot) before the pull-ups and 2 of 20 with them (1 of 40 with a 1 pS shunt on every node), and none of 80 at typical, slow and fast, so its operating point keeps a small risk of the same kind, whose cause is open. The CI run of 25da812, with the pull-ups and every deck on Sparse, ended SIGNOFF PASS with every row met and all four planted faults caught, and every figure without mismatch read as in the run of 2eb1c45 to the digits the README prints. The four added devices drew new mismatch values for every sample, so the mismatch rows moved: the supply tone's worst sample read 0.49 mV (0.37 before), the gm pair's 1.450 V (1.444) and the image rejection's 35.7 dB (39.0), all within their limits. The run took 488.5 CPU-minutes against 365.4 for that of 2eb1c45 (README, CPU time).
+  The failures fall in bands of temperature a few millikelvin wide, and the supply moves them little, so the table gives their rate and not a bound. The figures did not move: the divider bench at typical on Sparse read the same digits as on KLU, and took 7.2 against 6.2 CPU-minutes for its two runs; headroom_rf at slow, 3.6 V and 125 C read 1.465771 V on Sparse and on KLU (13.0 and 10.5 CPU-minutes, side by side), and 1.465736 V with the pull-ups; the mixer bench at typical read the same gain, power and short ratio on both solvers (11.5 and 9.6 CPU-minutes) and with the pull-ups, and the wake-up gain error 0.000206 dB; divider_wake at fast read 1.0588 V and pdcur at fast 1.6836 uA with the pull-ups (`signoff sim` on scratch copies). The iq deck, on Sparse with the enables on, failed 1 of 20 at slow, 3.6 V and 125 C (the condition of the row iq_vce_max_slow_hot) before the pull-ups and 2 of 20 with them (1 of 40 with a 1 pS shunt on every node), and none of 80 at typical, slow and fast, so its operating point keeps a small risk of the same kind, whose cause is open. The CI run of 25da812, with the pull-ups and every deck on Sparse, ended SIGNOFF PASS with every row met and all four planted faults caught, and every figure without mismatch read as in the run of 2eb1c45 to the digits the README prints. The added devices, two in each clamp reference, drew new mismatch values for every sample, so the mismatch rows moved: the supply tone's worst sample read 0.49 mV (0.37 before), the gm pair's 1.450 V (1.444) and the image rejection's 35.7 dB (39.0), all within their limits. The run took 488.5 CPU-minutes against 365.4 for that of 2eb1c45 (README, CPU time).
 
 ### Cost of sign-off
 
