@@ -6,9 +6,10 @@ divider: division, LO amplitude at both quads, self-oscillation and VCE of the L
 
 * SOLVER
 * Sparse with 1 pS from every node to ground. On KLU, with the same shunt, the operating point
-* failed at typical in a CI run and for some runs whose temperature moved by a millikelvin,
-* and on Sparse for none of those tried, with the same figures in about 17% more time (design
-* notes, "Operating points that rest on rounding").
+* failed at typical in a CI run, and with the power-down pull-ups of the clamp reference for 7
+* of 60 runs whose temperature moved by up to 0.1 K, and on Sparse for none of 60. Sparse gives
+* the same figures, and one run at typical took 17% more CPU (design notes, "Operating points
+* that rest on rounding").
 .option rshunt=1e12
 
 * SUPPLIES AND REFERENCE

@@ -2,9 +2,9 @@ headroom: largest collector-emitter voltage of any HBT through power-down, wake-
 .include ../spice/csmixer.spice
 
 * SOLVER
-* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
-* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
-* points that rest on rounding").
+* Sparse, ngspice's default. With the power-down pull-ups of the clamp reference, this deck's
+* operating point failed on KLU for 16 of 60 runs whose temperature moved by up to 0.1 K, and
+* on Sparse for none of 100 (design notes, "Operating points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

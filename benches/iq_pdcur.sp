@@ -5,9 +5,10 @@ iq_pdcur: supply current of the I/Q top in power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SOLVER
-* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
-* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
-* points that rest on rounding").
+* Sparse, ngspice's default, as in the csmixer decks that start in power-down, whose operating
+* points failed on KLU for small moves of temperature. This deck's converged on KLU for 50 runs
+* whose temperature moved by up to 0.1 K before the power-down pull-ups of the clamp reference,
+* and on Sparse for 20 with them (design notes, "Operating points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -3,9 +3,9 @@ iq_wake: gain and common mode of both paths of the I/Q top through the wake-up, 
 .include ../spice/csmixer_iq.spice
 
 * SOLVER
-* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
-* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
-* points that rest on rounding").
+* Sparse, ngspice's default, as in the other decks that start in power-down, whose operating
+* points failed on KLU for small moves of temperature (design notes, "Operating points that
+* rest on rounding"). This deck runs outside CI, and it has not been run on Sparse.
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -2,9 +2,9 @@ mixer: conversion gain, wake-up and active power of the whole circuit
 .include ../spice/csmixer.spice
 
 * SOLVER
-* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
-* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
-* points that rest on rounding").
+* Sparse, ngspice's default. With the power-down pull-ups of the clamp reference, this deck's
+* operating point failed on KLU for 3 of 120 runs whose temperature moved by up to 0.1 K, and
+* on Sparse for none of 110 (design notes, "Operating points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}

@@ -4,9 +4,9 @@ pdcur: supply current of the whole circuit in power-down
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SOLVER
-* Sparse, ngspice's default. On KLU the operating point failed for some runs whose temperature
-* moved by a millikelvin, and on Sparse for none of those tried (design notes, "Operating
-* points that rest on rounding").
+* Sparse, ngspice's default. With the power-down pull-ups of the clamp reference, this deck's
+* operating point failed on KLU for 1 of 30 runs whose temperature moved by up to 0.1 K, and
+* on Sparse for none of 30 (design notes, "Operating points that rest on rounding").
 
 * SUPPLIES AND REFERENCE
 VCC VCC 0 {vdd}
