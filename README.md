@@ -157,7 +157,7 @@ Each ngspice run uses one thread, and signoff runs up to eight at once. CI aims 
 | the capacitor on the tracking HBT's emitter | 20939e4 | 39.2 min | 277.4 min | 265.0 min | SIGNOFF PASS |
 | clamp gate replica of three units, and the headroom_rf row | 2eb1c45 | 56.5 min | 365.4 min | 337.0 min | SIGNOFF PASS; `make sweeps` ran beside its first 15 minutes |
 | the same circuit, records and documents, on the project's CI machine | 142c9a0 | 56.8 min, core count not printed | 366.2 min | 346.6 min | SIGNOFF FAIL, the divider run at typical stopped at its operating point on KLU, which converged on this machine (design notes, "Operating points that rest on rounding") |
-| power-down pull-ups on two emitters of the clamp reference, every deck on Sparse | 25da812 | 74.6 min | 488.5 min | 463.5 min | SIGNOFF PASS |
+| power-down pull-ups on two emitters of the clamp reference, every deck on Sparse | 25da812 | 74.6 min | 488.5 min | 463.6 min | SIGNOFF PASS |
 
 The CI run of 25da812 took 74.6 minutes and 488.5 CPU-minutes, the most of any passing run in the table, and doc/ci_cost.md holds every run of it. Each run took within 0.1% of the time points of the run of 2eb1c45, made on the same machine five hours earlier. The decks that went from KLU to Sparse took 54 CPU-minutes more in all (mixer 61.4 against 39.8, headroom 31.8 against 17.1, divider 27.2 against 17.1, headroom_rf 13.9 against 10.3, iq_pdcur 6.4 against 4.0 and pdcur 5.0 against 3.6), where single runs side by side had shown Sparse 17 to 23% slower than KLU (design notes). The decks that did not change took 10 to 39% more as well (iq 164.7 against 118.9, gain 39.9 against 33.1, supply 31.8 against 27.3, divider_wake 26.1 against 22.2, model 30.3 against 27.6), so part of the rise is the load or speed of the machine, and no run here parted it from the solver's share. Sparse stays for its operating points: on KLU the divider run failed in the project's CI run of 142c9a0.
 
