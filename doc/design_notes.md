@@ -301,7 +301,7 @@ For the real-number model this means:
 - **The LO-range run at fast, -4 dBm and 3.6 V stopped.** With RF at -10 dBm, ngspice gave "timestep too small" at 3.6 ns, naming the clamp replica's HBT (XQCR) in bias_bank (`make lo-range` at 35a040b). The same bench ran at -4.2 dBm (1.306 V largest VCE) and at -4 dBm with RF at -30 dBm, and stopped at 30 ns at -3 dBm with RF at -10 dBm (scratch `signoff sim` runs at fast and 3.6 V). In these runs it came only with a strong LO and a strong RF together. One possible path: the clamps' gate line, which the replica drives, takes a kick from the quad-emitter nodes through the clamps' gate-drain capacitance, but that is a reading of the netlist, and no run has yet shown the replica's node voltages up to the stop. The cause is open, so the datasheet states the LO range at fast only up to -7 dBm. With the sine LO at its true power the same point ran through on the gain bench's 10 ps limit, and the range is -16 to -4 dBm at every corner (`make lo-range` at 43d74cc). The stop belongs with the Newton failures of a wide step across a limiter edge (see "Sine LO and the cost of the I/Q rows").
 - **The device that ngspice names is not the cause.** The LO-range case that stopped at fast (LO at -3 dBm in a scratch run, stopping 30 ns in) was run again with a 0.15 pF MIM from the clamp replica's base to VCC, and again with one from its emitter to VCC. Both stopped at the same time, now naming the limiter's input HBT. The replica's base, emitter and gate nodes were saved up to the stop and moved by under 20 mV, with nothing growing. The stop comes at an LO edge with both the LO and RF strong, in the fast HBT models at 125 C, and its cause is open. Neither capacitor was kept.
 
-- **Operating points that rest on rounding.** The CI run of 142c9a0 ended SIGNOFF FAIL: the divider bench at typical gave no time points after 11 s of CPU, so the divider rows had no figure there. The same deck, with the same netlist, converged on this machine in the CI run of 2eb1c45 and again in a single run, so the failure came from the other machine's rounding. To measure how near each operating point stands to such a failure, each deck's run deck as signoff writes it was copied with its control block cut to a bare `op`, and run again at each CI condition with the temperature moved by 0 to 0.1 K and the supply by 0 to 0.3 mV, tens of times (scratch ngspice runs on one extraction of the core). On KLU the mixer, headroom, headroom_rf and pdcur decks, which start in power-down, failed some of these, and so did the divider deck; iq_pdcur did not. Where a run failed, the log shows a singular matrix on an internal node of an rppd resistor or of a PSP transistor, then NaN in ngspice's temperature limiting, after which gmin stepping, source stepping and the transient operating point all fail. On Sparse the mixer deck at typical failed as well, and the headroom deck once. In power-down two nodes of bias_core_bias were left to junction leakage: QTH's emitter TE, below its open switch, and the replica's emitter ECR, above PMOS diodes whose gate and drain sit at VCC. Two 0.5u PMOS pull-ups on EN now hold both at VCC in power-down, where QTH and XQCR are then off with no bias, and every deck runs on Sparse. The runs that failed, of those tried (first number KLU, second Sparse):
+- **Operating points that rest on rounding.** The CI run of 142c9a0 ended SIGNOFF FAIL: the divider bench at typical gave no time points after 11 s of CPU, so the divider rows had no figure there. The same deck, with the same netlist, converged on this machine in the CI run of 2eb1c45 and again in a single run, so the failure came from the other machine's rounding. To measure how near each operating point stands to such a failure, each deck's run deck as signoff writes it was copied with its control block cut to a bare `op`, and run again at each CI condition with the temperature moved by 0 to 0.1 K and the supply by 0 to 0.3 mV, tens of times (scratch ngspice runs on one extraction of the core). On KLU the mixer, headroom, headroom_rf and pdcur decks, which start in power-down, failed some of these, and so did the divider deck; iq_pdcur did not. Where a run failed, the log shows a singular matrix on an internal node of an rppd resistor or of a PSP transistor, then NaN in ngspice's temperature limiting, after which gmin stepping, source stepping and the transient operating point all fail. On Sparse the mixer deck at typical failed as well, and the headroom deck once. In power-down two nodes of bias_core_bias were left to junction leakage: QTH's emitter TE, below its open switch, and the replica's emitter ECR, above PMOS diodes whose gate and drain sit at VCC. Two 0.5u PMOS pull-ups on EN now hold both at VCC in power-down, where QTH and XQCR are then off with no bias, and every deck runs on Sparse. The runs that failed, of those tried, before and after the pull-ups:
 
   | Deck, CI condition | Before, KLU | Before, Sparse | Pull-ups, KLU | Pull-ups, Sparse |
   |---|---|---|---|---|
