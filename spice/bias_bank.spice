@@ -70,7 +70,7 @@ XRTE2 TE1 TE2 VSS rppd w=1u l=18u                                     ; 3.6 V, s
 XRTE3 TE2 TE3 VSS rppd w=1u l=18u                                     ; three units keeps X within 10 mV of its
 XRTE4 TE3 VSS VSS rppd w=1u l=18u                                     ; level with one unit and 4 x 16u
 XCTE TE VSS cap_cmim w=8u l=8u                                         ; 0.19 pF, a few ns with 18.7 kohm
-XMUTE TE EN VCC VCC sg13_hv_pmos w=0.5u l=0.4u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; off when awake; feeds only XMTS's leakage in power-down
+XMUTE TE EN VCC VCC sg13_hv_pmos w=0.5u l=0.4u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; smallest usual size: off when awake, and in power-down it feeds only XMTS's leakage
 
 * CLAMP GATE
 * X less a VBE and a PMOS VSG at about 6 uA a unit, so the core clamps track the quad and the
@@ -85,8 +85,8 @@ XMUTE TE EN VCC VCC sg13_hv_pmos w=0.5u l=0.4u as=0.2p ad=0.2p ps=1.8u pd=1.8u ;
 * and doubled the differential IF tone.
 * The replica's well is on VCC like the clamps', so both carry the same body effect where
 * the clamps turn on (quad-emitter node at ECR). In power-down the sinks stop and VCL sits at
-* VCC, so XMUCR takes ECR to VCC: left to leakage, ECR and TE made every power-down operating
-* point hang on pA currents, and ngspice's failed on small changes of temperature.
+* VCC, so nothing but leakage held ECR; XMUCR now takes it to VCC. Left to pA currents, ECR
+* and TE made ngspice's power-down operating points fail for millikelvin moves of temperature.
 XQCR VCC X ECR VSS npn13G2 Nx=3                                        ; three emitters, one per unit
 * The PMOS and sink units repeat the 4u and 1.2u devices: one 12u PMOS on one 3.6u sink put
 * VCL 12 to 58 mV off the level of three units over the corners, from narrow-width effects.
@@ -97,7 +97,7 @@ XMCS1 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMCS2 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMCS3 VCL VNB VSS VSS sg13_hv_nmos w=1.2u l=1u as=0.48p ad=0.48p ps=3.2u pd=3.2u
 XMUC VCL EN VCC VCC sg13_hv_pmos w=0.5u l=2u as=0.2p ad=0.2p ps=1.8u pd=1.8u
-XMUCR ECR EN VCC VCC sg13_hv_pmos w=0.5u l=0.4u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; ECR to VCC in power-down, as TE
+XMUCR ECR EN VCC VCC sg13_hv_pmos w=0.5u l=0.4u as=0.2p ad=0.2p ps=1.8u pd=1.8u ; as XMUTE: carries only leakage, ECR to VCC in power-down
 XCCL VCL VCC cap_cmim w=26u l=26u
 .ends bias_core_bias
 
