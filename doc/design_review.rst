@@ -450,10 +450,13 @@ and the cost of the I/Q rows" and "Convergence of the step limits".
      - The I/Q rows as planned add about 100 CPU-minutes to the 241 of the single mixer's
        rows, past 200 CPU-minutes and past 30 minutes on 8 cores.
      - major
-     - Open. The levers C2 to C5 are taken, with KLU and a 1 pS shunt on the divider
-       deck. The CI run of 8c294bc took 36.8 minutes and 268 CPU-minutes, against 67.9
-       and about 500 for e014d0f, so both targets are still missed. The README tables
-       both runs and a third, whose iq runs on KLU failed.
+     - Open. The levers C2 to C5 are taken. KLU, on the divider deck and the decks that
+       start in power-down, was withdrawn once their operating points failed for small
+       moves of temperature (design notes, "Operating points that rest on rounding").
+       The CI run of 8c294bc took 36.8 minutes and 268 CPU-minutes, against 67.9 and
+       about 500 for e014d0f, and that of 25da812, with every deck on Sparse, 74.6
+       minutes and 488.5 CPU-minutes, so both targets are still missed. The README
+       tables these runs and the others since.
      - README CPU table from the CI run
    * - C2
      - The trapezoid LO's breakpoints hold the step below its limit; a sine at 20 ps
